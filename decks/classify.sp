@@ -1,0 +1,34 @@
+* Stress-state transient of one cell
+* --------------------------------------------------------------------------
+* classify.sp
+* Cell transient with saved channel currents
+* --------------------------------------------------------------------------
+${header}
+
+* supplies
+vpwr VPWR 0 ${supply}
+vgnd VGND 0 0
+
+* cell, flattened
+${cell}
+
+* inputs
+${inputs}
+
+* loads
+${loads}
+
+.control
+save ${vectors}
+
+* the step is capped at ten samples, because with the default cap of a
+* fiftieth of the run fa_1 stalled on an input corner (timestep too small)
+tran ${step} ${stop} 0 ${max_step}
+
+* resample onto the fixed step; .option interp stops short once a step cap is set
+linearize
+set filetype=binary
+write out.raw ${vectors}
+echo wearout_done
+.endc
+.end

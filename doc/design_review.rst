@@ -1,0 +1,152 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst
+.. Design review findings and what covers them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings of the first review
+-------------------------------
+
+The plan was reviewed before design work began. Each finding is listed below
+with its failing case, its severity, the fix taken and the test or run that
+covers it. A finding whose part is not built yet names the step that will
+cover it, and its part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - inv_1 output falling (0.12 ns input, 10 fF): booking HCI whenever a
+       device is on with large VDS put the whole discharge tail into HCI.
+     - high
+     - HCI needs crowbar current in the device's own stage; an on device
+       with large VDS and no crowbar is in drive, which ages nothing.
+     - Spec rows ``fast_edge_nfet_drive``, ``fast_edge_pfet_drive``,
+       ``fast_edge_nfet_hci`` and ``fast_edge_pfet_hci`` of
+       ``signoff/wearout_ci.toml`` (0.1 ns edge into 100 fF).
+   * - R2
+     - An output overshoot to 1.834 V raised to m/n = 152 000 overflows.
+     - high
+     - Voltage ratios clipped to 0 to 1, mapping in log space, card loader
+       limits n to 0.05 to 1 and m to at least 1.
+     - ``tests/test_card.py`` (limits just past and at, clipping at
+       m/n = 152 000); spec rows ``overshoot_present``,
+       ``overshoot_nfet_off`` and ``overshoot_pfet_off``.
+   * - R3
+     - n and m exchanged still gives an exact power law, so the VINV
+       extrapolation and exponent recovery miss it.
+     - high
+     - Time mapping checked against a hand value at VN not equal to V; the
+       classifier path checked against direct evaluation at 1.62 V.
+     - Fault ``swapped_exponents`` (caught by
+       ``tests/test_card.py::test_hand_value_and_direct_check``); spec rows
+       ``partial_*``. The bench's direct-shift check is pending (step 3).
+   * - R4
+     - The VINV shift changes sign between 2.2 and 2.8 V, so one power law
+       cannot fit it.
+     - high
+     - Two-term fit of each device's shift beside the single-term fit.
+     - Pending, step 3 (inverter bench).
+   * - R5
+     - LVF agreement at 50 samples fails by chance in 27 to 45% of builds.
+     - high
+     - Linearity against the first-order estimate on the same draws;
+       closed-form agreement only at 200 samples.
+     - Pending, step 5 (LVF).
+   * - R6
+     - Side states that do not switch the output make a measurement
+       undefined.
+     - medium
+     - Only sensitising side states, from the Boolean difference.
+     - Pending, step 4 (library).
+   * - R7
+     - The CI run does not fit in 60 minutes on two cores.
+     - high
+     - Fixed CI sample, committed grids, batched Monte Carlo.
+     - CI time table in ``README.md``, measured on two cores for what is
+       built now. The three-cell library sample is pending (step 4).
+   * - R8
+     - ``dvth`` and ``dmu`` interact, so single-knob checks hide a 28%
+       over-shift.
+     - medium
+     - VTH at peak transconductance and a 2 by 2 calibration per type and
+       geometry.
+     - Pending, step 2 (injector).
+   * - R9
+     - The slowest-state rule can push the pooled kit median past 10%.
+     - high
+     - Repeat the median study with the project's code before the library
+       step.
+     - Pending, step 4.
+   * - R10
+     - Full LVF costs 25 to 28 CPU hours, not 10.
+     - medium
+     - Budget restated, samples batched per ngspice session.
+     - Pending, step 5.
+   * - R11
+     - Per-entry seed agreement fails 5 to 32% of correct runs.
+     - medium
+     - One pooled figure per arc class at four combined standard errors.
+     - Pending, step 5.
+
+2. Cases of the second review
+-----------------------------
+
+A second reading of the plan gave the cases below. Each was checked against
+what is built, with the shortest simulation where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - fa_1 with B = 1, CIN = 0, A falling: a cell-wide minimum of the VPWR
+       and VGND currents stayed above 1 uA for 1.17 ns while only the output
+       inverters moved their loads, so both would be booked to HCI.
+     - high
+     - Crowbar per channel-connected stage, from the channel currents of
+       the stage's devices on each rail, with the sense set by potential.
+     - Spec rows ``fa1_cout_nfet_drive`` and ``fa1_sum_pfet_drive``
+       (bench ``classifier_fa1``).
+   * - S2
+     - An allowance of 0.5 ps passes an LVF sigma of 0.4 ps against 0.2 ps,
+       or zero.
+     - high
+     - Linearity bound of a few femtoseconds; median sigma ratio per arc
+       class to 15% with no absolute allowance.
+     - Pending, step 5 (``plan:lvf:linearity``, ``plan:lvf:agreement``).
+   * - S3
+     - A group that keeps only the slowest side state makes hold analysis
+       optimistic (a21oi_1, B1 falling, 2R against 1.5R).
+     - high
+     - A when-conditioned group per side state beside the default group.
+     - Pending, step 4 (``plan:nldm:conditioned_groups``).
+   * - S4
+     - LVF sigma on a 3 by 3 grid is never checked between points; linear
+       interpolation can be 28% high.
+     - medium
+     - Interpolated sigma against a direct sensitivity run at interval
+       midpoints on both axes, the last interval included.
+     - Pending, step 5 (``plan:lvf:between_points``).
+   * - S5
+     - One equivalent time per mechanism: 300 s at 2.5 V maps to 1.3e8 s
+       for VTH but 3.5e9 s for mobility, so mobility loss came out 3.7%
+       instead of 11.6%.
+     - high
+     - Two equivalent times per mechanism, each mapped with its own
+       exponents.
+     - ``tests/test_card.py::test_two_exponents_per_mechanism``; spec rows
+       ``partial_nfet_off_mu`` and ``partial_pfet_bti_mu``.

@@ -1,0 +1,24 @@
+# -----------------------------------------------------------------------------
+# partial.toml
+# DC stress at nine tenths of the corner supply
+# -----------------------------------------------------------------------------
+# Each phase lasts ten years at 1.62 V. The shifts booked through the time
+# mapping must equal the power law evaluated directly at 1.62 V.
+name           = "partial"
+kind           = "sequence"
+edge_s         = 0.1e-9
+step_s         = 10e-12
+settle_s       = 0
+phase_sim_s    = 20e-9
+supply_v       = 1.62
+default_load_f = 0
+
+[[phase]]
+name       = "low"
+duration_s = 315576000
+levels     = { A = 0 }
+
+[[phase]]
+name       = "high"
+duration_s = 315576000
+levels     = { A = 1 }

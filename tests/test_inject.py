@@ -1,0 +1,273 @@
+# -----------------------------------------------------------------------------
+# test_inject.py
+# Aged device models and aged cell netlists
+# -----------------------------------------------------------------------------
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wearout import kit
+from wearout.inject import (
+    InjectError,
+    aged_lines,
+    write_aged_netlist,
+    write_device_models,
+    write_fresh_netlist,
+)
+from wearout.netlist import read_cell
+from wearout.pool import Pool
+from wearout.spice import Deck
+
+EXTRACTED = Path(__file__).resolve().parent / "fixtures" / "extracted"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+NOTE = "aged by wearout from tests, card sky130_default, profile default; generated, do not edit"
+
+# drain biases and cell sizes (w, l in um)
+VDS_LOW = 0.05
+VDS_HIGH = 1.8
+SIZES = {NFET: [(0.65, 0.15), (0.42, 0.15)], PFET: [(1.0, 0.15), (0.42, 0.15)]}
+KNOBS = {"slow": (0.03, 0.0), "fast": (-0.03, 0.0), "mobility": (0.0, 0.1)}
+
+
+def fixture(short):
+    return EXTRACTED / f"sky130_fd_sc_hd__{short}.spice"
+
+
+# -- Generator -----------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit_lines():
+    return kit.models_fet().read_text().split("\n")
+
+
+@pytest.fixture(scope="module")
+def aged_models(tmp_path_factory):
+    return write_device_models(tmp_path_factory.mktemp("models") / "ageing_devices.spice")
+
+
+def nfet_bounds(lines):
+    start = lines.index(f".subckt  {NFET}  d g s b  mult=1")
+    return start, lines.index(f".ends {NFET}", start)
+
+
+def nfet_delvto(lines):
+    start, end = nfet_bounds(lines)
+    (index,) = [i for i in range(start, end) if lines[i].startswith("+ delvto = {")]
+    return index
+
+
+def test_generator_on_kit(aged_models):
+    text = aged_models.read_text()
+    lines = text.split("\n")
+    assert all(line.startswith("* ") for line in lines[:3])
+    assert "do not edit" in lines[1] and str(kit.models_fet()) in lines[2]
+    assert [line for line in lines if line.startswith(".subckt")] == [
+        ".subckt  wo_nfet_01v8  d g s b  mult=1 dvth=0 dmu=0",
+        ".subckt  wo_pfet_01v8_hvt  d g s b  mult=1 dvth=0 dmu=0",
+    ]
+    ends = [line for line in lines if line.startswith(".ends")]
+    assert ends == [".ends wo_nfet_01v8", ".ends wo_pfet_01v8_hvt"]
+
+    delvto = [index for index, line in enumerate(lines) if line.startswith("+ delvto")]
+    assert lines[delvto[0]].endswith(") + dvth}") and lines[delvto[1]].endswith(") - dvth}")
+    assert [lines[index + 1] for index in delvto] == ["+ mulu0 = {1 - dmu}"] * 2
+    assert NFET not in [line.split()[1] for line in lines if line.startswith((".subckt", ".ends"))]
+
+
+def delvto_twice(lines):
+    index = nfet_delvto(lines)
+    return lines[:index + 1] + lines[index:]
+
+
+def delvto_missing(lines):
+    index = nfet_delvto(lines)
+    return lines[:index] + lines[index + 1:]
+
+
+def subckt_missing(lines):
+    start, end = nfet_bounds(lines)
+    return lines[:start] + lines[end + 1:]
+
+
+def subckt_twice(lines):
+    start, end = nfet_bounds(lines)
+    return lines + lines[start:end + 1]
+
+
+def mulu0_present(lines):
+    index = nfet_delvto(lines)
+    return lines[:index + 1] + ["+ mulu0 = 1"] + lines[index + 1:]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (delvto_twice, r'delvto = \{" line found 2 times'),
+    (delvto_missing, r'delvto = \{" line not found'),
+    (subckt_missing, r"\.subckt line not found"),
+    (subckt_twice, r"\.subckt line found 2 times"),
+    (mulu0_present, r"active mulu0 line already present"),
+])
+def test_generator_refuses_edited_kit(tmp_path, kit_lines, edit, message):
+    source = tmp_path / "models_fet.spice"
+    source.write_text("\n".join(edit(kit_lines)))
+    out = tmp_path / "out" / "ageing_devices.spice"
+    with pytest.raises(InjectError, match=rf"subckt {NFET}, .*{message}"):
+        write_device_models(out, source)
+    assert not out.parent.exists()
+
+
+# -- Device currents -----------------------------------------------------------
+
+def device_deck(aged_models):
+    """Kit and aged devices side by side, each with its own drain source."""
+    lines = ["* wearout kit and aged device currents", kit.header(kit.FRESH, aged_devices=aged_models),
+             "vg g 0 0", "egp gp 0 g 0 -1"]
+    currents = {}
+
+    def place(label, model, w, l, vds, knobs=""):
+        kind = kit.device_type(model)
+        aged = kit.AGED_DEVICES.get(model, model)
+        gate, drain = ("g", vds) if kind == "nfet" else ("gp", -vds)
+        lines.append(f"vd_{label} d_{label} 0 {drain}")
+        lines.append(f"x_{label} d_{label} {gate} 0 0 {aged} w={w} l={l}{knobs}")
+        currents[label] = f"i(vd_{label})"
+
+    for model, sizes in SIZES.items():
+        for size, (w, l) in enumerate(sizes):
+            for vds in (VDS_LOW, VDS_HIGH):
+                for aged in (False, True):
+                    name = kit.AGED_DEVICES[model] if aged else model
+                    place(f"{name}_{size}_{vds:g}", name, w, l, vds)
+        w, l = sizes[0]
+        for knob, (dvth, dmu) in KNOBS.items():
+            place(f"{knob}_{kit.KIT_DEVICES[model]}", kit.AGED_DEVICES[model], w, l, VDS_LOW,
+                  f" dvth={dvth:g} dmu={dmu:g}")
+
+    lines += [".control", "dc vg -0.2 1.8 0.01", "set filetype=binary",
+              "write out.raw v(g) " + " ".join(currents.values()), "echo wearout_done", ".endc", ".end"]
+    return Deck("device_currents", "\n".join(lines) + "\n", raw=True), currents
+
+
+@pytest.fixture(scope="module")
+def device_currents(aged_models, tmp_path_factory):
+    deck, currents = device_deck(aged_models)
+    result = Pool(tmp_path_factory.mktemp("pool"), workers=1).run_one(deck)
+    sweep = result.vectors["v(g)"]
+    return sweep, {label: np.abs(result.vectors[vector]) for label, vector in currents.items()}
+
+
+def twin_deck(aged_models, aged):
+    """Kit or zero-shift aged devices in decks that differ only in the model names."""
+    lines = ["* wearout zero shift twin", kit.header(kit.FRESH, aged_devices=aged_models),
+             "vg g 0 0", "egp gp 0 g 0 -1"]
+    vectors = []
+    for model, sizes in SIZES.items():
+        name = kit.AGED_DEVICES[model] if aged else model
+        for size, (w, l) in enumerate(sizes):
+            for vds in (VDS_LOW, VDS_HIGH):
+                label = f"{kit.KIT_DEVICES[model]}_{size}_{round(vds * 1000)}"
+                gate, drain = ("g", vds) if kit.KIT_DEVICES[model] == "nfet" else ("gp", -vds)
+                lines.append(f"vd_{label} d_{label} 0 {drain}")
+                lines.append(f"x_{label} d_{label} {gate} 0 0 {name} w={w} l={l}")
+                vectors.append(f"i(vd_{label})")
+    lines += [".control", "dc vg -0.2 1.8 0.01", "set filetype=binary",
+              "write out.raw " + " ".join(vectors), "echo wearout_done", ".endc", ".end"]
+    return Deck(f"zero_shift_{'aged' if aged else 'kit'}", "\n".join(lines) + "\n", raw=True)
+
+
+def test_zero_shift_matches_kit(aged_models, tmp_path):
+    # separate decks of one structure, because two devices in one matrix are
+    # rounded differently by the sparse solver in deep subthreshold
+    kit_run, aged_run = Pool(tmp_path, workers=2, cache=False).run(
+        [twin_deck(aged_models, False), twin_deck(aged_models, True)])
+    currents = [name for name in kit_run.vectors if name.startswith("i(")]
+    assert len(currents) == 2 * 2 * 2
+    for name in currents:
+        fresh = kit_run.vectors[name]
+        assert np.abs(fresh).max() > 1e-6
+        np.testing.assert_allclose(aged_run.vectors[name], fresh, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_knobs_move_current_the_right_way(device_currents, kind):
+    sweep, currents = device_currents
+    model = next(name for name, device in kit.KIT_DEVICES.items() if device == kind)
+    fresh = currents[f"{model}_0_{VDS_LOW:g}"]
+    mid = int(np.argmin(np.abs(sweep - 0.9)))
+    top = int(np.argmin(np.abs(sweep - 1.8)))
+
+    # dvth of 30 mV moves the mid-gate current by far more than 1 %
+    assert currents[f"slow_{kind}"][mid] < 0.99 * fresh[mid]
+    assert currents[f"fast_{kind}"][mid] > 1.01 * fresh[mid]
+    assert currents[f"mobility_{kind}"][top] < 0.99 * fresh[top]
+
+
+# -- Cell netlists -------------------------------------------------------------
+
+def test_aged_netlist_keeps_everything_but_transistors(tmp_path):
+    cell = read_cell(fixture("fa_1"))
+    shifts = {device.name: (0.0123456789 * index, 0.001 * index)
+              for index, device in enumerate(cell.devices)}
+    out = write_aged_netlist(cell, shifts, tmp_path / "aged" / "fa_1.spice", NOTE)
+
+    written = out.read_text().splitlines()
+    assert written[0] == f"* sky130_fd_sc_hd__fa_1, {NOTE}"
+    assert len(written) == len(cell.lines) + 1
+    transistors = {device.name for device in cell.devices}
+    for before, after in zip(cell.lines, written[1:]):
+        if before.split()[0] not in transistors:
+            assert after == before
+            continue
+        kit_model = next(word for word in before.split() if word in kit.AGED_DEVICES)
+        name = before.split()[0]
+        dvth, dmu = shifts[name]
+        assert after == (before.replace(kit_model, kit.AGED_DEVICES[kit_model])
+                         + f" dvth={dvth:.6g} dmu={dmu:.6g}")
+    assert written[3].endswith(" dvth=0.0123457 dmu=0.001")
+
+    aged = read_cell(out)
+    assert (aged.name, aged.ports, aged.capacitors) == (cell.name, cell.ports, cell.capacitors)
+    assert {device.model for device in aged.devices} == set(kit.AGED_DEVICES.values())
+    with pytest.raises(InjectError, match="not a fresh kit device"):
+        aged_lines(aged, {device.name: (0.0, 0.0) for device in aged.devices})
+
+
+def test_fresh_netlist(tmp_path):
+    cell = read_cell(fixture("inv_1"))
+    note = "fresh copy by wearout; do not edit"
+    out = write_fresh_netlist(cell, tmp_path / "fresh" / "inv_1.spice", note)
+    assert out.read_text().splitlines() == [f"* sky130_fd_sc_hd__inv_1, {note}", *cell.lines]
+    with pytest.raises(InjectError, match="one non-empty line"):
+        write_fresh_netlist(cell, tmp_path / "bad.spice", "two\nlines")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"X0": None}, r"no shift for X0"),
+    ({"X9": (0.0, 0.0)}, r"no device X9"),
+    ({"X1": (math.nan, 0.0)}, r"shift of X1 is not finite"),
+    ({"X1": (0.0, math.inf)}, r"shift of X1 is not finite"),
+    ({"X1": (0.0, 1.0)}, r"dmu of X1 is 1.0, it must stay below 1"),
+])
+def test_writer_refuses_bad_shifts(tmp_path, change, message):
+    cell = read_cell(fixture("inv_1"))
+    shifts = {"X0": (0.01, 0.02), "X1": (0.01, 0.02), **change}
+    shifts = {name: shift for name, shift in shifts.items() if shift is not None}
+    out = tmp_path / "aged.spice"
+    with pytest.raises(InjectError, match=message):
+        write_aged_netlist(cell, shifts, out, NOTE)
+    assert not out.exists()
+
+
+def test_writer_limits(tmp_path):
+    cell = read_cell(fixture("inv_1"))
+    lines = aged_lines(cell, {"X0": (0.0, 0.999), "X1": (-0.01, -0.5)})
+    assert lines[1].endswith(" wo_nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15"
+                             " dvth=0 dmu=0.999")
+    assert lines[2].endswith(" dvth=-0.01 dmu=-0.5")
+
+    doubled = dataclasses.replace(cell, lines=[*cell.lines[:2], *cell.lines[1:]])
+    with pytest.raises(InjectError, match="line of device X0 found 2 times"):
+        aged_lines(doubled, {"X0": (0.0, 0.0), "X1": (0.0, 0.0)})

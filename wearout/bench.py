@@ -1,0 +1,191 @@
+# -----------------------------------------------------------------------------
+# bench.py
+# Classifier cases run as signoff benches
+# -----------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+import numpy as np
+
+from wearout import card as ageing
+from wearout import kit
+from wearout.netlist import read_cell, stages
+from wearout.pool import Pool
+from wearout.profile import load_profile
+from wearout.stress import classify_many
+
+CASES = Path("tests/cases/classifier")
+DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
+
+# S0V1 of the Inverter stress study, section II, booked by hand: (phase, device type) -> state
+S0V1_PHASES = {"low": 300.0, "inversion": 30.0, "high": 300.0}
+S0V1_EXPECTED = {
+    ("low", "nfet"): "off", ("low", "pfet"): "bti",
+    ("inversion", "nfet"): "hci", ("inversion", "pfet"): "hci",
+    ("high", "nfet"): "bti", ("high", "pfet"): "off",
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _row(table, device_type=None, device=None):
+    rows = table[table["type"] == device_type] if device is None else table[table["device"] == device]
+    if len(rows) != 1:
+        raise BenchError(f"expected one {device or device_type} device, found {len(rows)}")
+    return rows.iloc[0]
+
+
+def _drive_share(row, what):
+    busy = row["drive_s"] + row["hci_s"]
+    if not busy > 0:
+        raise BenchError(f"{what} never conducts with a large VDS, so the case tells nothing")
+    return row["drive_s"] / busy
+
+
+# -- inv_1 cases ---------------------------------------------------------------
+
+def s0v1_figures(result):
+    figures = {}
+    case_of = {"low": "a", "inversion": "b", "high": "c"}
+    for (phase, device_type), state in S0V1_EXPECTED.items():
+        row = _row(result.segments[phase], device_type)
+        figures[f"case_{case_of[phase]}_{device_type}_{state}_share"] = row[f"{state}_fraction"]
+
+    # hand calculation: each device spends each phase in one state at full rail voltage
+    total = result.total
+    for device_type in ("nfet", "pfet"):
+        row = _row(total, device_type)
+        for phase, seconds in S0V1_PHASES.items():
+            state = S0V1_EXPECTED[(phase, device_type)]
+            figures[f"s0v1_{device_type}_{state}_ratio"] = row[f"{state}_s"] / seconds
+            if state != "hci":
+                figures[f"s0v1_{device_type}_{state}_eq_ratio"] = row[f"{state}_vth_eq_s"] / seconds
+    return figures
+
+
+def edge_figures(prefix, result, shares=True):
+    """HCI time of the device that turns on at each edge, and its share of drive."""
+    rise = _row(result.segments["rise"], "nfet")
+    fall = _row(result.segments["fall"], "pfet")
+    figures = {f"{prefix}_nfet_hci_ps": rise["hci_s"] * 1e12, f"{prefix}_pfet_hci_ps": fall["hci_s"] * 1e12}
+    if shares:
+        figures[f"{prefix}_nfet_drive_share"] = _drive_share(rise, "the nfet on the rising input")
+        figures[f"{prefix}_pfet_drive_share"] = _drive_share(fall, "the pfet on the falling input")
+    return figures
+
+
+def overshoot_figures(result, supply):
+    output = result.vectors["v(y)"]
+    rise = _row(result.segments["rise"], "nfet")
+    fall = _row(result.segments["fall"], "pfet")
+    for row, what in ((rise, "nfet"), (fall, "pfet")):
+        if not row["off_s"] > 0:
+            raise BenchError(f"the {what} is never off during its edge")
+    return {
+        "overshoot_mv": (output.max() - supply) * 1e3,
+        "undershoot_mv": -output.min() * 1e3,
+        "overshoot_nfet_off_gain": rise["off_vth_eq_s"] / rise["off_s"],
+        "overshoot_pfet_off_gain": fall["off_vth_eq_s"] / fall["off_s"],
+    }
+
+
+def partial_figures(result, card, supply, vdd_ref):
+    """Shifts through the time mapping against the power law at the stress voltage."""
+    figures = {}
+    low = result.segments["low"]
+    for device_type, state in (("nfet", "off"), ("pfet", "bti")):
+        row = _row(low, device_type)
+        for quantity in ageing.QUANTITIES:
+            law = card.law(state, device_type, quantity)
+            mapped = ageing.shift(law, vdd_ref, row[f"{state}_{quantity}_eq_s"])
+            direct = ageing.direct_shift(law, supply, row[f"{state}_s"])
+            figures[f"partial_{device_type}_{state}_{quantity}_ratio"] = mapped / direct
+    return figures
+
+
+def inv1_cases(cell, header, card, vdd, pool):
+    names = ("s0v1", "fast_edge", "slow_edge", "overshoot", "partial")
+    profiles = {name: load_profile(CASES / f"{name}.toml") for name in names}
+    results = dict(zip(names, classify_many(cell, list(profiles.values()), header, card, vdd, pool)))
+    return [
+        ("cases A, B, C and S0V1", lambda: s0v1_figures(results["s0v1"])),
+        ("fast edge", lambda: edge_figures("fast_edge", results["fast_edge"])),
+        ("slow edge", lambda: edge_figures("slow_edge", results["slow_edge"], shares=False)),
+        ("overshoot", lambda: overshoot_figures(results["overshoot"], vdd)),
+        ("partial voltage", lambda: partial_figures(results["partial"], card, profiles["partial"].supply_v, vdd)),
+    ]
+
+
+# -- fa_1 case -----------------------------------------------------------------
+
+def output_stage(cell, output):
+    found = [stage for stage in stages(cell) if output in stage.nets]
+    if len(found) != 1:
+        raise BenchError(f"{cell.name}: output {output} lies in {len(found)} stages")
+    return found[0]
+
+
+def fa1_cases(cell, header, card, vdd, pool):
+    result = classify_many(cell, [load_profile(CASES / "fa1_a_fall.toml")], header, card, vdd, pool)[0]
+
+    def figures():
+        after = result.segments["after"]
+        carry, total = output_stage(cell, "COUT"), output_stage(cell, "SUM")
+        if len(carry.pull_down) != 1 or len(total.pull_up) != 1:
+            raise BenchError(f"{cell.name}: output inverters are not single devices")
+        return {
+            "fa1_cout_nfet_drive_share": _drive_share(_row(after, device=carry.pull_down[0]), "the COUT nfet"),
+            "fa1_sum_pfet_drive_share": _drive_share(_row(after, device=total.pull_up[0]), "the SUM pfet"),
+        }
+    return [("fa_1 output stages", figures)]
+
+
+CELL_CASES = {
+    kit.cell_name("inv_1"): inv1_cases,
+    kit.cell_name("fa_1"): fa1_cases,
+}
+
+
+# -- Entry ---------------------------------------------------------------------
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; this command runs under signoff")
+    return value
+
+
+def decide(groups):
+    """Figures of every group that can be decided, and why the others cannot."""
+    figures, notes = {}, []
+    for label, compute in groups:
+        try:
+            values = compute()
+        except BenchError as error:
+            notes.append(f"{label} left out: {error}")
+            continue
+        for name, value in values.items():
+            if np.isfinite(value):
+                figures[name] = value
+            else:
+                notes.append(f"{name} left out: it is {value}")
+    return figures, notes
+
+
+def classifier_bench():
+    """Runs the cell's cases; a figure left out leaves its spec row without a value, which fails."""
+    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    header = f".include {Path(_environment('SIGNOFF_HEADER')).resolve()}\n"
+    try:
+        vdd = float(_environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
+    workdir = Path(_environment("SIGNOFF_DIR"))
+
+    cell = read_cell(netlist)
+    if cell.name not in CELL_CASES:
+        raise BenchError(f"no classifier cases for {cell.name}")
+    card = ageing.load_card(DEFAULT_CARD)
+    return decide(CELL_CASES[cell.name](cell, header, card, vdd, Pool(workdir)))

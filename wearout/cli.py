@@ -1,0 +1,135 @@
+# -----------------------------------------------------------------------------
+# cli.py
+# wearout command line
+# -----------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from wearout import bench, inject, kit, stress
+from wearout.card import CardError, load_card
+from wearout.extract import ExtractError
+from wearout.inject import InjectError
+from wearout.kit import KitError
+from wearout.liberty import LibertyError
+from wearout.netlist import NetlistError, read_cell
+from wearout.pool import Pool
+from wearout.profile import ProfileError, load_profile
+from wearout.report import ageing_report, run_label
+from wearout.spice import SpiceError
+
+DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
+DEFAULT_PROFILE = Path("models/activity/default.toml")
+JOB_CELLS = ("inv_1", "fa_1")
+FAILURES = (bench.BenchError, CardError, ExtractError, InjectError, KitError, LibertyError,
+            NetlistError, ProfileError, SpiceError, stress.ClassifyError)
+
+
+# -- Main job ------------------------------------------------------------------
+
+def age_cell(short, card, profile, pool, command):
+    name = kit.cell_name(short)
+    extracted = Path("build/extracted") / f"{name}.spice"
+    if not extracted.is_file():
+        raise NetlistError(f"{extracted} not found; run signoff extract first (make extract)")
+    cell = read_cell(extracted)
+    corner = kit.AGED
+    if abs(profile.lifetime_s - corner.lifetime_years * 365.25 * 86400) > 1.0:
+        raise ProfileError(f"profile {profile.name} covers {profile.lifetime_s:.4g} s, "
+                           f"but corner {corner.name} is aged {corner.lifetime_years:g} years")
+
+    result = stress.classify(cell, profile, kit.header(corner), card, corner.vdd, pool)
+    shifts = stress.shifts(result.total, card, corner.vdd)
+    note = f"written by wearout from {extracted}"
+    inject.write_fresh_netlist(cell, Path("build") / kit.FRESH.name / f"{name}.sp", f"fresh, {note}")
+    inject.write_aged_netlist(cell, {row.device: (row.dvth, row.dmu) for row in shifts.itertuples()},
+                              Path("build") / corner.name / f"{name}.sp",
+                              f"aged {corner.lifetime_years:g} years, {note}, card {card.name}, "
+                              f"profile {profile.name}")
+
+    reports = Path("build/reports")
+    reports.mkdir(parents=True, exist_ok=True)
+    result.total.merge(shifts, on="device").to_csv(reports / f"ageing_{short}.csv", index=False)
+    (reports / f"ageing_{short}.md").write_text(ageing_report(name, result, shifts, card, profile,
+                                                              run_label(command)))
+    return shifts
+
+
+def job(arguments):
+    card = load_card(arguments.card)
+    profile = load_profile(arguments.profile)
+    pool = Pool("build", workers=arguments.workers)
+    inject.write_device_models()
+    command = "wearout job " + " ".join(arguments.cells)
+    for short in arguments.cells:
+        shifts = age_cell(short, card, profile, pool, command)
+        print(f"{short}: aged netlist written, largest dVth {shifts['dvth'].max() * 1e3:.2f} mV, "
+              f"largest mobility loss {shifts['dmu'].max() * 100:.2f} %")
+    return 0
+
+
+# -- Single steps --------------------------------------------------------------
+
+def models(arguments):
+    print(inject.write_device_models())
+    return 0
+
+
+def classify(arguments):
+    card = load_card(arguments.card)
+    profile = load_profile(arguments.profile)
+    cell = read_cell(arguments.netlist)
+    corner = kit.CORNERS[arguments.corner]
+    result = stress.classify(cell, profile, kit.header(corner), card, corner.vdd,
+                             Pool("build", workers=arguments.workers))
+    table = result.total.merge(stress.shifts(result.total, card, corner.vdd), on="device")
+    print(table.to_string(index=False))
+    return 0
+
+
+def run_bench(arguments):
+    figures, notes = bench.classifier_bench()
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    for note in notes:
+        print(f"wearout: {note}", file=sys.stderr)
+    return 0
+
+
+# -- Entry ---------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="wearout", description="Aged Liberty corners for sky130_fd_sc_hd cells")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("job", help="classify, age and write the netlists of the job's cells")
+    run.add_argument("cells", nargs="*", default=list(JOB_CELLS))
+    run.add_argument("--card", default=DEFAULT_CARD)
+    run.add_argument("--profile", default=DEFAULT_PROFILE)
+    run.add_argument("--workers", type=int)
+    run.set_defaults(handler=job)
+
+    generate = commands.add_parser("models", help="write the wo_ device subcircuits")
+    generate.set_defaults(handler=models)
+
+    single = commands.add_parser("classify", help="classify one cell netlist and print its table")
+    single.add_argument("netlist")
+    single.add_argument("--card", default=DEFAULT_CARD)
+    single.add_argument("--profile", default=DEFAULT_PROFILE)
+    single.add_argument("--corner", default=kit.AGED.name, choices=sorted(kit.CORNERS))
+    single.add_argument("--workers", type=int)
+    single.set_defaults(handler=classify)
+
+    benches = commands.add_parser("bench", help="a signoff bench; reads the SIGNOFF_ variables")
+    benches.add_argument("name", choices=["classifier"])
+    benches.set_defaults(handler=run_bench)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except FAILURES as error:
+        print(f"wearout: {error}", file=sys.stderr)
+        return 1

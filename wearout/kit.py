@@ -1,0 +1,95 @@
+# -----------------------------------------------------------------------------
+# kit.py
+# Process kit paths, device types and corners
+# -----------------------------------------------------------------------------
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+
+# -- Device types --------------------------------------------------------------
+
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8": "nfet",
+    "sky130_fd_pr__pfet_01v8_hvt": "pfet",
+}
+AGED_DEVICES = {
+    "sky130_fd_pr__nfet_01v8": "wo_nfet_01v8",
+    "sky130_fd_pr__pfet_01v8_hvt": "wo_pfet_01v8_hvt",
+}
+DEVICE_TYPES = {**KIT_DEVICES, **{aged: KIT_DEVICES[kit] for kit, aged in AGED_DEVICES.items()}}
+
+RAILS = ("VPWR", "VGND")
+WELLS = {"VPB": "VPWR", "VNB": "VGND"}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def internal_device(model):
+    """Name of the BSIM4 instance inside a kit or wo_ device subcircuit."""
+    kit_model = next((kit for kit, aged in AGED_DEVICES.items() if aged == model), model)
+    if kit_model not in KIT_DEVICES:
+        raise KitError(f"device model {model} has no known inner instance")
+    return "m" + kit_model
+
+
+def device_type(model):
+    try:
+        return DEVICE_TYPES[model]
+    except KeyError:
+        raise KitError(f"device model {model} is not one of {', '.join(DEVICE_TYPES)}") from None
+
+
+# -- Paths ---------------------------------------------------------------------
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"kit {KIT} not found under {root}")
+    return path
+
+
+def combined_lib():
+    return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def models_fet():
+    return pdk_root() / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+
+
+def cell_name(short):
+    return short if short.startswith(LIBRARY + "__") else f"{LIBRARY}__{short}"
+
+
+# -- Corners -------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lifetime_years: float
+
+
+FRESH = Corner("tt_025C_1v80", "tt", 1.8, 25.0, 0.0)
+AGED = Corner("tt_025C_1v80_10y", "tt", 1.8, 25.0, 10.0)
+CORNERS = {corner.name: corner for corner in (FRESH, AGED)}
+
+AGED_DEVICE_FILE = Path("build/models/ageing_devices.spice")
+
+
+def header(corner, aged_devices=AGED_DEVICE_FILE):
+    """Model lines for the project's own decks at a corner."""
+    lines = [f".lib {combined_lib()} {corner.process}"]
+    if aged_devices is not None:
+        lines.append(f".include {Path(aged_devices).resolve()}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,89 @@
+# -----------------------------------------------------------------------------
+# pool.py
+# joblib job pool with a content-keyed result cache
+# -----------------------------------------------------------------------------
+import json
+import os
+from pathlib import Path
+
+import numpy as np
+from joblib import Parallel, delayed
+
+from wearout.spice import Result, SpiceError, cache_key, run_deck
+
+MEASURES_KEY = "__measures__"
+
+
+def default_workers():
+    return len(os.sched_getaffinity(0))
+
+
+# -- Cache ---------------------------------------------------------------------
+
+def _load(path):
+    with np.load(path, allow_pickle=False) as stored:
+        measures = json.loads(str(stored[MEASURES_KEY]))
+        vectors = {name: stored[name] for name in stored.files if name != MEASURES_KEY}
+    return Result(measures=measures, vectors=vectors)
+
+
+def _store(path, result):
+    partial = path.with_name(path.name + f".{os.getpid()}.part")
+    with open(partial, "wb") as handle:
+        np.savez(handle, **{MEASURES_KEY: json.dumps(result.measures)}, **result.vectors)
+    partial.replace(path)
+
+
+def _job(deck, cache_dir, runs_dir):
+    """One deck in one worker; returns the result or the error, never both."""
+    try:
+        key = cache_key(deck)
+        cached = cache_dir / f"{key}.npz" if cache_dir is not None else None
+        if cached is not None and cached.is_file():
+            result = _load(cached)
+            missing = [name for name in deck.measures if name not in result.measures]
+            if missing or (deck.raw and not result.vectors):
+                raise SpiceError(f"{deck.name}: cached run lacks {', '.join(missing) or 'its vectors'}")
+            return result
+        result = run_deck(deck, runs_dir / f"worker-{os.getpid()}")
+        if cached is not None:
+            _store(cached, result)
+        return result
+    except SpiceError as error:
+        return error
+
+
+# -- Pool ----------------------------------------------------------------------
+
+class Pool:
+    """Runs decks in parallel; the first failure stops the pool by default."""
+
+    def __init__(self, root="build", workers=None, max_failures=1, cache=True):
+        root = Path(root).resolve()
+        self.runs_dir = root / "runs"
+        self.cache_dir = root / "cache" if cache else None
+        self.workers = workers or default_workers()
+        if max_failures < 1:
+            raise ValueError("max_failures must be at least 1")
+        self.max_failures = max_failures
+        self.runs_dir.mkdir(parents=True, exist_ok=True)
+        if self.cache_dir is not None:
+            self.cache_dir.mkdir(parents=True, exist_ok=True)
+
+    def run(self, decks):
+        decks = list(decks)
+        workers = min(self.workers, max(1, len(decks)))
+        jobs = (delayed(_job)(deck, self.cache_dir, self.runs_dir) for deck in decks)
+        results, failures = [], []
+        for deck, outcome in zip(decks, Parallel(n_jobs=workers, return_as="generator")(jobs)):
+            if isinstance(outcome, SpiceError):
+                failures.append(str(outcome))
+                if len(failures) >= self.max_failures:
+                    break
+            results.append(outcome)
+        if failures:
+            raise SpiceError(f"{len(failures)} run(s) failed: " + " | ".join(failures))
+        return results
+
+    def run_one(self, deck):
+        return self.run([deck])[0]

@@ -1,0 +1,290 @@
+# -----------------------------------------------------------------------------
+# profile.py
+# Input activity profiles and their stimulus waveforms
+# -----------------------------------------------------------------------------
+import tomllib
+import zlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+SECONDS_PER_YEAR = 365.25 * 86400
+PROFILE_KEYS = {"name", "kind", "edge_s", "step_s", "settle_s", "seed", "lifetime_years",
+                "window_events", "min_dwell_edges", "phase_sim_s", "supply_v", "default_load_f",
+                "default", "pin", "phase", "load"}
+ACTIVITY_KEYS = {"probability", "toggle_rate_hz"}
+PHASE_KEYS = {"name", "duration_s", "levels"}
+
+
+class ProfileError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Activity:
+    probability: float
+    toggle_rate_hz: float
+
+
+@dataclass(frozen=True)
+class Phase:
+    name: str
+    duration_s: float
+    levels: dict
+
+
+@dataclass(frozen=True)
+class Profile:
+    name: str
+    kind: str
+    edge_s: float
+    step_s: float
+    settle_s: float
+    default_load_f: float
+    supply_v: float | None = None
+    seed: int = 0
+    lifetime_s: float = 0.0
+    window_events: int = 0
+    min_dwell_edges: float = 5.0
+    default: Activity | None = None
+    pins: dict = field(default_factory=dict)
+    phase_sim_s: float = 0.0
+    phases: tuple = ()
+    loads: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Segment:
+    name: str
+    start: float
+    stop: float
+    seconds: float
+
+    @property
+    def scale(self):
+        return self.seconds / (self.stop - self.start)
+
+
+@dataclass
+class Stimulus:
+    drive: dict        # pin -> list of (time, volts)
+    select: dict       # pin -> (followed output, list of (time, 0..1))
+    loads: dict        # output pin -> farads
+    supply: float
+    stop: float
+    step: float
+    segments: list
+
+
+# -- Loading -------------------------------------------------------------------
+
+def _number(table, key, where, minimum=None, maximum=None, required=True):
+    if key not in table:
+        if required:
+            raise ProfileError(f"{where}: {key} is missing")
+        return None
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise ProfileError(f"{where}: {key} = {value!r} is not a number")
+    if minimum is not None and value < minimum:
+        raise ProfileError(f"{where}: {key} = {value} lies below {minimum}")
+    if maximum is not None and value > maximum:
+        raise ProfileError(f"{where}: {key} = {value} lies above {maximum}")
+    return float(value)
+
+
+def _activity(table, where):
+    unknown = set(table) - ACTIVITY_KEYS
+    if unknown:
+        raise ProfileError(f"{where}: unknown key {', '.join(sorted(unknown))}")
+    probability = _number(table, "probability", where, 0.0, 1.0)
+    rate = _number(table, "toggle_rate_hz", where, 0.0)
+    if 0.0 < probability < 1.0 and rate <= 0:
+        raise ProfileError(f"{where}: a pin with probability {probability} must toggle")
+    if probability in (0.0, 1.0) and rate > 0:
+        raise ProfileError(f"{where}: a pin held at {probability:g} cannot toggle")
+    return Activity(probability, rate)
+
+
+def load_profile(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ProfileError(f"profile {path} not found") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ProfileError(f"profile {path}: {error}") from None
+    where = f"profile {path.name}"
+    for key in ("default", "pin", "load"):
+        if key in table and not isinstance(table[key], dict):
+            raise ProfileError(f"{where}: {key} must be a table")
+    for pin, entry in table.get("pin", {}).items():
+        if not isinstance(entry, dict):
+            raise ProfileError(f"{where}: pin {pin} must be a table")
+    phases = table.get("phase", [])
+    if not isinstance(phases, list) or not all(isinstance(entry, dict) for entry in phases):
+        raise ProfileError(f"{where}: phase must be an array of tables")
+    unknown = set(table) - PROFILE_KEYS
+    if unknown:
+        raise ProfileError(f"{where}: unknown key {', '.join(sorted(unknown))}")
+    kind = table.get("kind")
+    if kind not in ("activity", "sequence"):
+        raise ProfileError(f"{where}: kind must be activity or sequence, not {kind!r}")
+    name = table.get("name")
+    if not isinstance(name, str) or not name:
+        raise ProfileError(f"{where}: name is missing")
+
+    common = dict(
+        name=name, kind=kind,
+        edge_s=_number(table, "edge_s", where, 1e-13, 1e-6),
+        step_s=_number(table, "step_s", where, 1e-14, 1e-9),
+        settle_s=_number(table, "settle_s", where, 0.0),
+        default_load_f=_number(table, "default_load_f", where, 0.0, 1e-9),
+        supply_v=_number(table, "supply_v", where, 0.1, 5.0, required=False),
+        loads={pin: _number(table["load"], pin, where + " load", 0.0, 1e-9) for pin in table.get("load", {})},
+    )
+    if common["step_s"] > common["edge_s"] / 4:
+        raise ProfileError(f"{where}: step_s must resolve an edge in four samples or more")
+
+    if kind == "activity":
+        for key in ("phase", "phase_sim_s"):
+            if key in table:
+                raise ProfileError(f"{where}: {key} belongs to a sequence profile")
+        if "default" not in table:
+            raise ProfileError(f"{where}: default activity is missing")
+        seed = table.get("seed")
+        if not isinstance(seed, int) or isinstance(seed, bool):
+            raise ProfileError(f"{where}: seed must be an integer")
+        return Profile(
+            **common, seed=seed,
+            lifetime_s=_number(table, "lifetime_years", where, 0.0) * SECONDS_PER_YEAR,
+            window_events=int(_number(table, "window_events", where, 1)),
+            min_dwell_edges=_number(table, "min_dwell_edges", where, 1.0),
+            default=_activity(table["default"], where + " default"),
+            pins={pin: _activity(entry, f"{where} pin {pin}") for pin, entry in table.get("pin", {}).items()},
+        )
+
+    for key in ("default", "pin", "seed", "lifetime_years", "window_events"):
+        if key in table:
+            raise ProfileError(f"{where}: {key} belongs to an activity profile")
+    phases = []
+    for index, entry in enumerate(table.get("phase", [])):
+        label = f"{where} phase {index}"
+        unknown = set(entry) - PHASE_KEYS
+        if unknown:
+            raise ProfileError(f"{label}: unknown key {', '.join(sorted(unknown))}")
+        levels = entry.get("levels")
+        if not isinstance(levels, dict) or not levels:
+            raise ProfileError(f"{label}: levels are missing")
+        for pin, level in levels.items():
+            if not (level in (0, 1) and not isinstance(level, bool)) and not isinstance(level, str):
+                raise ProfileError(f"{label}: level of {pin} must be 0, 1 or the name of an output")
+        phases.append(Phase(str(entry.get("name", index)), _number(entry, "duration_s", label, 0.0), levels))
+    if not phases:
+        raise ProfileError(f"{where}: a sequence needs at least one phase")
+    return Profile(**common, phase_sim_s=_number(table, "phase_sim_s", where, 1e-10), phases=tuple(phases))
+
+
+# -- Stimulus ------------------------------------------------------------------
+
+def _check_pins(profile, inputs, outputs):
+    known = set(inputs)
+    named = set(profile.pins)
+    for phase in profile.phases:
+        named |= set(phase.levels)
+        missing = known - set(phase.levels)
+        if missing:
+            raise ProfileError(f"profile {profile.name} phase {phase.name}: no level for {', '.join(sorted(missing))}")
+        for pin, level in phase.levels.items():
+            if isinstance(level, str) and level not in outputs:
+                raise ProfileError(f"profile {profile.name} phase {phase.name}: {pin} follows {level}, "
+                                   f"which is not an output of the cell")
+    unknown = named - known
+    if unknown:
+        raise ProfileError(f"profile {profile.name} names {', '.join(sorted(unknown))}, "
+                           f"which is not an input of the cell ({', '.join(inputs)})")
+    unknown_loads = set(profile.loads) - set(outputs)
+    if unknown_loads:
+        raise ProfileError(f"profile {profile.name} loads {', '.join(sorted(unknown_loads))}, "
+                           f"which is not an output of the cell ({', '.join(outputs)})")
+
+
+def _toggles(activity, window, minimum_dwell, rng):
+    """Level at the start and toggle times of a two-state process with the given activity."""
+    high = rng.random() < activity.probability
+    if activity.toggle_rate_hz == 0:
+        return high, []
+    mean_high = 2 * activity.probability / activity.toggle_rate_hz
+    mean_low = 2 * (1 - activity.probability) / activity.toggle_rate_hz
+    if min(mean_high, mean_low) <= minimum_dwell:
+        raise ProfileError(f"mean dwell of {min(mean_high, mean_low):.3g} s is too short for edges "
+                           f"that need {minimum_dwell:.3g} s")
+    times, time, level = [], 0.0, high
+
+    # a floor on each dwell keeps edges from overlapping, and the exponential
+    # part is shortened by the same amount so the mean stays as specified
+    while True:
+        mean = mean_high if level else mean_low
+        time += minimum_dwell + rng.exponential(mean - minimum_dwell)
+        if time >= window:
+            return high, times
+        times.append(time)
+        level = not level
+
+
+def stimulus(profile, inputs, outputs, vdd):
+    _check_pins(profile, inputs, outputs)
+    supply = profile.supply_v if profile.supply_v is not None else vdd
+    loads = {pin: profile.loads.get(pin, profile.default_load_f) for pin in outputs}
+    edge, settle = profile.edge_s, profile.settle_s
+
+    if profile.kind == "activity":
+        activities = {pin: profile.pins.get(pin, profile.default) for pin in inputs}
+        rates = [activity.toggle_rate_hz for activity in activities.values() if activity.toggle_rate_hz > 0]
+        if not rates:
+            raise ProfileError(f"profile {profile.name}: no input toggles, so the window has no length")
+        window = profile.window_events / min(rates)
+        drive = {}
+        for pin in inputs:
+            rng = np.random.default_rng([profile.seed, zlib.crc32(pin.encode())])
+            level, times = _toggles(activities[pin], window, profile.min_dwell_edges * edge, rng)
+            points = [(0.0, supply * level)]
+            for time in times:
+                points += [(settle + time, supply * level), (settle + time + edge, supply * (not level))]
+                level = not level
+            drive[pin] = points
+        segments = [Segment("window", settle, settle + window, profile.lifetime_s)]
+        return Stimulus(drive, {}, loads, supply, settle + window, profile.step_s, segments)
+
+    # sequence: phase 0 holds from time 0, later phases start with an edge
+    drive = {pin: [] for pin in inputs}
+    select = {}
+    segments = []
+    for index, phase in enumerate(profile.phases):
+        start = 0.0 if index == 0 else settle + index * profile.phase_sim_s
+        stop = settle + (index + 1) * profile.phase_sim_s
+        segments.append(Segment(phase.name, settle + index * profile.phase_sim_s, stop, phase.duration_s))
+        for pin in inputs:
+            level = phase.levels[pin]
+            followed = level if isinstance(level, str) else None
+            volts = supply * level if followed is None else (drive[pin][-1][1] if drive[pin] else 0.0)
+            selected = 1.0 if followed else 0.0
+            if followed:
+                previous = select.get(pin, (followed, []))
+                if previous[0] != followed:
+                    raise ProfileError(f"profile {profile.name}: {pin} follows more than one output")
+                select[pin] = previous
+            if index == 0:
+                drive[pin].append((0.0, volts))
+                if followed:
+                    select[pin][1].append((0.0, 1.0))
+            else:
+                drive[pin] += [(start, drive[pin][-1][1]), (start + edge, volts)]
+                if pin in select:
+                    last = select[pin][1][-1][1] if select[pin][1] else 0.0
+                    select[pin][1].extend([(start, last), (start + edge, selected)])
+    for pin, (followed, points) in select.items():
+        if points[0][0] > 0:
+            points.insert(0, (0.0, 0.0))
+    return Stimulus(drive, select, loads, supply, segments[-1].stop, profile.step_s, segments)

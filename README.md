@@ -1,0 +1,85 @@
+# wearout-corners
+
+wearout-corners turns a device ageing model into end-of-life timing corners for the sky130_fd_sc_hd standard cells. Every transistor of a cell is given the stress that it sees under an input activity profile, the stress is turned into a threshold-voltage shift and a mobility loss, and the shifted transistors are written back into the cell netlist. The aged netlists are then characterised in ngspice beside the fresh ones, to give a Liberty corner with NLDM and LVF tables next to a fresh base corner.
+
+## 1. Design
+
+The flow is made of the steps below. Each step reads what the step before it wrote, so a step can be rerun alone. The table gives the state of each step in this release.
+
+| Step | Input | Output | State |
+|---|---|---|---|
+| Extract | kit cell layout | C-extracted netlist (`signoff extract`) | built |
+| Classify | cell netlist, activity profile | seconds per device in BTI, HCI, drive, OFF and idle | built |
+| Age | durations, ageing model card | dVth and mobility loss per device | built |
+| Inject | cell netlist, shifts | aged netlist with `wo_` devices | built, uncalibrated |
+| Bench | inverter netlists | VINV, peak current, power-law fit | not built |
+| Characterise | fresh and aged netlists | NLDM tables, Liberty | not built |
+| Vary | aged netlists, defect statistics | LVF sigma tables | not built |
+
+### 1.1 Classifier
+
+The classifier runs one transient of the cell under the activity profile, flattened so that every net and every channel current can be saved, and samples it at a fixed step. A device is on while its gate drive exceeds its VTH, taken by linear extrapolation at the peak transconductance of a lone device at 50 mV drain bias. Drain and source are told apart by potential at every sample. The states are those of the Inverter stress study, section II, with one more for a conducting device that only drives its load.
+
+| State | Condition | Mechanism (nfet, pfet) |
+|---|---|---|
+| BTI | on, abs(VDS) at most 0.1 V | PBTI, NBTI |
+| HCI | on, abs(VDS) above 0.1 V, stage crowbar above 100 nA | HCI |
+| drive | on, abs(VDS) above 0.1 V, no crowbar | none |
+| OFF | off, abs(VDS) at least 0.1 V | OFF-state |
+| idle | off, abs(VDS) below 0.1 V | none |
+
+The crowbar of a stage (a channel-connected group of devices) is the smaller of the channel current that leaves VPWR through its devices and the channel current that enters VGND through them. Channel currents are used rather than rail currents, because the rail currents carry about 12 uA of gate displacement current at a 0.1 ns edge. Stress seen at a partial voltage is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the voltage ratio clipped to 0 to 1 and the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times.
+
+### 1.2 Ageing model card and aged netlists
+
+The kit ships no ageing model, so `models/ageing/sky130_default.toml` holds C, m and n for each mechanism, device type and quantity, the defect-centric reference and the classifier thresholds. Each value cites its source or states why it is assumed. The default activity profile (`models/activity/default.toml`) has every input at signal probability 0.5 and 50 MHz, with 0.1 ns edges, over a lifetime of 10 years. The generated subcircuits `wo_nfet_01v8` and `wo_pfet_01v8_hvt` (in `build/models/ageing_devices.spice`) are the kit devices with `dvth` added to `delvto` and `mulu0 = 1 - dmu`. At zero shift they reproduce the kit devices exactly.
+
+## 2. Set-up
+
+The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1 and fa_1, classifies them under the default profile, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/` and writes a short report per cell to `build/reports/`. The second passes the tests.
+
+    make job
+    make test
+
+Both create a Python 3.11 virtual environment in `build/venv` with the packages of `pyproject.toml`. Every package named in the request (numpy, scipy, pandas, lmfit, liberty-parser, joblib, pytest) is served from PyPI, so no substitute is used. The tools below must be on the machine.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, in batch mode |
+| sky130A kit at `$PDK_ROOT` | combined device models, cell layouts and the shipped Liberty |
+| `signoff` | extraction and the project's sign-off |
+
+## 3. Sign-off
+
+`signoff` is the project's sign-off. `signoff run signoff/wearout_ci.toml` judges what CI has just built, with the locked limits of `signoff/wearout_ci.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Until Liberty is written, the configuration sets `no_liberty` and its `[[spec]]` rows hold the classifier cases of the bench `wearout bench classifier` at both corners. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
+
+The planted faults below are patches under `tests/faults/` that signoff applies to a copy of the project.
+
+| Fault | Caught by |
+|---|---|
+| OFF-state time booked as HCI | spec row `case_a_nfet_off` |
+| n and m exchanged in the time mapping | `tests/test_card.py::test_hand_value_and_direct_check` |
+
+## 4. Continuous integration
+
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone with `taskset -c 0,1 .ci/run` and an empty HOME.
+
+| Part | Time (s) |
+|---|---|
+| virtual environment and packages | to be measured |
+| tests | to be measured |
+| extraction and main job | to be measured |
+| signoff run, faults included | to be measured |
+| total | to be measured |
+
+## 5. Repository layout
+
+| Path | Contents |
+|---|---|
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, spice, pool, liberty, bench, report, cli |
+| `decks/` | SPICE deck templates |
+| `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
+| `signoff/` | signoff configuration, locked limits, pending list |
+| `tests/` | pytest suites; `tests/cases/` self-written inputs; `tests/fixtures/` files from elsewhere; `tests/faults/` planted faults |
+| `reports/` | short committed reports, each naming the run that made it |
+| `doc/` | design review table |
