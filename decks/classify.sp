@@ -21,8 +21,7 @@ ${loads}
 .control
 save ${vectors}
 
-* the step is capped at ten samples, because with the default cap of a
-* fiftieth of the run fa_1 stalled on an input corner (timestep too small)
+* step capped at ten samples and a twentieth of an input edge
 tran ${step} ${stop} 0 ${max_step}
 
 * resample onto the fixed step; .option interp stops short once a step cap is set

@@ -78,8 +78,12 @@ cover it, and its part stands on ``signoff/pending``.
        over-shift.
      - medium
      - VTH at peak transconductance and a 2 by 2 calibration per type and
-       geometry.
-     - Pending, step 2 (injector).
+       geometry, fitted at the card's largest shift.
+     - Spec rows ``injector*_nfet_dvth``, ``injector*_nfet_mu``,
+       ``injector*_pfet_dvth``, ``injector*_pfet_mu`` (combined requests
+       on all four geometries), ``injector*_aged_dvth`` and
+       ``injector*_aged_mu`` (every aged device of inv_1 and fa_1);
+       ``tests/test_calibrate.py``.
    * - R9
      - The slowest-state rule can push the pooled kit median past 10%.
      - high
@@ -117,8 +121,8 @@ what is built, with the shortest simulation where the part exists.
        and VGND currents stayed above 1 uA for 1.17 ns while only the output
        inverters moved their loads, so both would be booked to HCI.
      - high
-     - Crowbar per channel-connected stage, from the channel currents of
-       the stage's devices on each rail, with the sense set by potential.
+     - Crowbar per device: the widest VPWR-to-VGND path of channel current
+       through it within its stage (finding C1 below).
      - Spec rows ``fa1_cout_nfet_drive`` and ``fa1_sum_pfet_drive``
        (bench ``classifier_fa1``).
    * - S2
@@ -150,3 +154,49 @@ what is built, with the shortest simulation where the part exists.
        exponents.
      - ``tests/test_card.py::test_two_exponents_per_mechanism``; spec rows
        ``partial_nfet_off_mu`` and ``partial_pfet_bti_mu``.
+
+3. Review of the crowbar change
+------------------------------
+
+Case S1 moved the crowbar from the cell to its stages, and the rail currents
+were replaced by channel currents, because the rail currents carried about
+12 uA of gate displacement current at a 0.1 ns edge. This change was reviewed
+on its own by running every single-input transition of the seven cells. Its
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A per-stage minimum of pull-up and pull-down currents still books
+       charge sharing as HCI: a21oi_1 with B1 rising (A1 = A2 = 0) booked
+       651 ps of HCI on X2 while no VPWR-to-VGND path conducted, and fa_1's
+       inner nfets doubled their dVth under the default profile.
+     - high
+     - A device's crowbar is the widest path of channel current from VPWR
+       to VGND through it, each device passing current only downhill in
+       potential. For an inverter it equals the smaller network current.
+     - Spec rows ``a21oi1_drive``, ``mux2i1_drive`` and ``nand3b4_drive``;
+       ``tests/test_stress.py::test_charge_sharing_is_no_crowbar``.
+   * - C2
+     - A simulator step of 20 ps on a 0.1 ns edge booked 166 ps of HCI on
+       inv_1 under the default profile, none of which a finer step shows.
+     - medium
+     - Step capped at a twentieth of the input edge. Inputs drive through
+       1 ohm, because an ideal source into gate capacitance stalled fa_1 at a
+       breakpoint once a step cap was set.
+     - Spec row ``slow_edge_step`` (HCI change when the step is halved).
+   * - C3
+     - VTH at zero source-bulk bias calls a stacked nfet of nand3b_4 on at a
+       gate drive of 0.77 V, below its 0.88 V VTH at 1.1 V of bias.
+     - low
+     - VTH measured at source-bulk biases of 0, 0.4, 0.8 and 1.2 V and
+       interpolated per sample.
+     - ``tests/test_extract.py`` (biased sweep); the charge-sharing rows
+       above run with it.

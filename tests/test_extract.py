@@ -167,3 +167,39 @@ def test_sweep_deck_refuses_shift_on_kit_device(header):
                     DeviceSpec(PFET.model, PFET.w, PFET.l, dmu=-0.05)):
         with pytest.raises(ExtractError, match="a kit device takes no shift"):
             sweep_deck([shifted], header, 1.8)
+
+
+# -- Source-bulk bias ---------------------------------------------------------
+
+BIASES = (0.0, 0.4, 0.8, 1.2)
+
+
+@pytest.fixture(scope="module")
+def biased(header, pool):
+    specs = [DeviceSpec(spec.model, spec.w, spec.l, vsb=vsb) for spec in (NFET, PFET) for vsb in BIASES]
+    return measure(specs, header, pool, 1.8)
+
+
+def test_vth_rises_with_source_bulk_bias(biased, nfet_first):
+    for spec in (NFET, PFET):
+        vth = [biased[DeviceSpec(spec.model, spec.w, spec.l, vsb=vsb)].vth for vsb in BIASES]
+        assert np.all(np.diff(vth) > 0.02), spec.label
+
+        # no bias is the plain sweep
+        assert vth[0] == pytest.approx(nfet_first[spec].vth, abs=1e-9)
+
+
+def test_drain_current_at_biased_vth_cc(biased, header, pool):
+    spec = DeviceSpec(NFET.model, NFET.w, NFET.l, vsb=0.8)
+
+    # second simulation at the biased vth_cc
+    text = Template((DECKS / "nfet_op_biased.sp").read_text()).substitute(
+        header=header, vsb="0.8", vgs=f"{biased[spec].vth_cc:.6f}", vds=f"{VDS_LINEAR:g}",
+        w=f"{NFET.w:g}", l=f"{NFET.l:g}")
+    result = pool.run_one(Deck("nfet_op_biased", text, ("drain_current",)))
+    assert result.measures["drain_current"] == pytest.approx(100e-9 * NFET.w / NFET.l, rel=0.02)
+
+
+def test_negative_bias_refused(header):
+    with pytest.raises(ExtractError, match="source-bulk bias must be 0 or above"):
+        sweep_deck([DeviceSpec(NFET.model, NFET.w, NFET.l, vsb=-0.1)], header, 1.8)

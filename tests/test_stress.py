@@ -22,8 +22,8 @@ from wearout.stress import (
     classify_deck,
     classify_many,
     device_states,
+    device_crowbar,
     shifts,
-    stage_crowbar,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,14 +129,15 @@ def test_exchanged_cell_books_the_same(card, inverter):
                                nfet_amps=[1e-9, 2e-6, 4e-5, 8e-6, 1e-5, 3e-6, 2e-6],
                                pfet_amps=[-1e-5, -8e-6, -4e-5, -2e-6, -1e-9, -3e-6, -2e-6])
     flipped = dataclasses.replace(inverter, devices=[exchanged(device) for device in inverter.devices])
-    straight = stage_crowbar(inverter, stages(inverter), vectors, 7)
-    swapped = stage_crowbar(flipped, stages(flipped), vectors, 7)
-    assert np.array_equal(straight[0], swapped[0])
+    straight = device_crowbar(inverter, stages(inverter), vectors, 7)
+    swapped = device_crowbar(flipped, stages(flipped), vectors, 7)
+    for name in ("X0", "X1"):
+        assert np.array_equal(straight[name], swapped[name])
 
     # booked tables
     step = 1e-12
     vectors["time"] = np.arange(7) * step
-    stim = Stimulus({}, {}, {}, VDD, 7 * step, step, [Segment("window", 0.0, 7 * step, 1.0)])
+    stim = Stimulus({}, {}, {}, VDD, 7 * step, step, 100 * step, [Segment("window", 0.0, 7 * step, 1.0)])
     vth = {"X0": VTH, "X1": VTH}
     tables = [_classify_run(cell, stages(cell), {"X0": 0, "X1": 0}, stim, vectors, vth, card, VDD).total
               for cell in (inverter, flipped)]
@@ -154,19 +155,47 @@ def test_crowbar_takes_smaller_network(card, inverter):
     vectors = inverter_vectors(VDD, [0.9, 0.9, 1.9, -0.1],
                                nfet_amps=[2e-6, 5e-6, 2e-6, 4e-6],
                                pfet_amps=[-5e-6, -2e-6, -5e-6, -3e-6])
-    crowbar = stage_crowbar(inverter, [stage], vectors, 4)[stage.index]
-    assert crowbar[:2].tolist() == [2e-6, 2e-6]
+    crowbar = device_crowbar(inverter, [stage], vectors, 4)
+    for name in ("X0", "X1"):
+        assert crowbar[name][:2].tolist() == [2e-6, 2e-6]
 
-    # reverse current at overshoot
-    assert crowbar[2:].tolist() == [-5e-6, -4e-6]
-    assert np.all(crowbar[2:] < card.i_hci_min)
+        # output beyond a rail: the current runs back into that rail, so no path
+        assert crowbar[name][2:].tolist() == [0.0, 0.0]
+
+
+def sharing_vectors(bridge_amps):
+    """a21oi_1 with B1 high: X2 discharges Y while X1 and X3 top up a_113_297 through X4."""
+    return {
+        "v(vpwr)": np.array([VDD]), "v(vgnd)": np.array([0.0]), "v(y)": np.array([0.9]),
+        "v(a_113_297)": np.array([1.7]), "v(a_199_47)": np.array([0.0]),
+        "@m.xx0.msky130_fd_pr__nfet_01v8[id]": np.array([0.0]),
+        "@m.xx1.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([1.2e-7]),
+        "@m.xx2.msky130_fd_pr__nfet_01v8[id]": np.array([5e-5]),
+        "@m.xx3.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([1.2e-7]),
+        "@m.xx4.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([bridge_amps]),
+        "@m.xx5.msky130_fd_pr__nfet_01v8[id]": np.array([0.0]),
+    }
+
+
+def test_charge_sharing_is_no_crowbar(card):
+    cell = read_cell(ROOT / "tests" / "fixtures" / "extracted" / "sky130_fd_sc_hd__a21oi_1.spice")
+
+    # B1's pfet X4 off: the pull-up pfets only top up the inner node
+    crowbar = device_crowbar(cell, stages(cell), sharing_vectors(0.0), 1)
+    assert all(float(values[0]) == 0.0 for values in crowbar.values())
+
+    # X4 conducting 3 uA: the widest path is X1 and X3 (0.12 uA each) feeding it
+    crowbar = device_crowbar(cell, stages(cell), sharing_vectors(3e-6), 1)
+    assert float(crowbar["X2"][0]) == pytest.approx(1.2e-7)
+    assert float(crowbar["X4"][0]) == pytest.approx(1.2e-7)
+    assert float(crowbar["X0"][0]) == 0.0
 
 
 # -- Clipping ------------------------------------------------------------------
 
 def test_overshoot_books_own_time(card, inverter):
     step = 1e-12
-    stim = Stimulus({}, {}, {}, VDD, 3 * step, step, [Segment("window", 0.0, 3 * step, 3 * step)])
+    stim = Stimulus({}, {}, {}, VDD, 3 * step, step, 100 * step, [Segment("window", 0.0, 3 * step, 3 * step)])
     # overshoot, rail, idle
     vectors = inverter_vectors(0.0, [2.2, VDD, 0.0])
     vectors["time"] = np.arange(3) * step
@@ -201,9 +230,9 @@ def test_missing_vector(card, inverter):
     current = channel_current(inverter.device("X1"))
     without_current = {key: value for key, value in vectors.items() if key != current}
     with pytest.raises(ClassifyError, match=re.escape(current)):
-        stage_crowbar(inverter, stages(inverter), without_current, 3)
+        device_crowbar(inverter, stages(inverter), without_current, 3)
 
-    stim = Stimulus({}, {}, {}, VDD, 2e-12, 1e-12, [Segment("window", 0.0, 2e-12, 2e-12)])
+    stim = Stimulus({}, {}, {}, VDD, 2e-12, 1e-12, 1e-10, [Segment("window", 0.0, 2e-12, 2e-12)])
     with pytest.raises(ClassifyError, match="lacks vector time"):
         _classify_run(inverter, stages(inverter), {"X0": 0, "X1": 0}, stim, vectors,
                       {"X0": VTH, "X1": VTH}, card, VDD)
@@ -239,7 +268,7 @@ def test_shifts_per_type(card, devices):
     assert result["device"].to_list() == [name for name, _ in devices]
     for (name, device_type), row in zip(devices, result.itertuples(index=False)):
         dvth, dmu = device_shift(card, device_type, EQUIVALENT, VDD)
-        assert (row.dvth, row.dmu) == pytest.approx((dvth, dmu), rel=1e-12)
+        assert (row.dvth, row.mobility_loss) == pytest.approx((dvth, dmu), rel=1e-12)
 
     nfet = device_shift(card, "nfet", EQUIVALENT, VDD)
     pfet = device_shift(card, "pfet", EQUIVALENT, VDD)

@@ -3,12 +3,17 @@
 # Classifier cases run as signoff benches
 # -----------------------------------------------------------------------------
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from wearout import card as ageing
 from wearout import kit
+from wearout.calibrate import (HAND_DVTH, CalibrationError, calibrate, dc_check, error_ratios, geometry_of,
+                               measured_shift, worst, zero_shift_error)
+from wearout.extract import DeviceSpec
+from wearout.inject import read_requests
 from wearout.netlist import read_cell, stages
 from wearout.pool import Pool
 from wearout.profile import load_profile
@@ -105,11 +110,26 @@ def partial_figures(result, card, supply, vdd_ref):
     return figures
 
 
+def step_figures(coarse, fine):
+    """Change of each device's HCI time when the step is halved, in percent of the finer run's."""
+    def hci(result, device):
+        return sum(_row(result.segments[phase], device=device)["hci_s"] for phase in ("rise", "fall"))
+
+    devices = list(coarse.total["device"])
+    booked = max(hci(fine, device) for device in devices)
+    if not booked > 0:
+        raise BenchError("the slow edge books no HCI, so halving the step tells nothing")
+    change = max(abs(hci(coarse, device) - hci(fine, device)) for device in devices)
+    return {"slow_edge_step_change_pct": change / booked * 100}
+
+
 def inv1_cases(cell, header, card, vdd, pool):
     names = ("s0v1", "fast_edge", "slow_edge", "overshoot", "partial")
     profiles = {name: load_profile(CASES / f"{name}.toml") for name in names}
-    results = dict(zip(names, classify_many(cell, list(profiles.values()), header, card, vdd, pool)))
+    profiles["slow_edge_half_step"] = replace(profiles["slow_edge"], step_s=profiles["slow_edge"].step_s / 2)
+    results = dict(zip(profiles, classify_many(cell, list(profiles.values()), header, card, vdd, pool)))
     return [
+        ("step halving", lambda: step_figures(results["slow_edge"], results["slow_edge_half_step"])),
         ("cases A, B, C and S0V1", lambda: s0v1_figures(results["s0v1"])),
         ("fast edge", lambda: edge_figures("fast_edge", results["fast_edge"])),
         ("slow edge", lambda: edge_figures("slow_edge", results["slow_edge"], shares=False)),
@@ -142,10 +162,97 @@ def fa1_cases(cell, header, card, vdd, pool):
     return [("fa_1 output stages", figures)]
 
 
+# -- Charge sharing ------------------------------------------------------------
+
+def drive_share(result, phase):
+    """Drive over drive plus HCI, summed over every device of the cell."""
+    table = result.segments[phase]
+    busy = float(table["drive_s"].sum() + table["hci_s"].sum())
+    if not busy > 0:
+        raise BenchError(f"no device of {result.cell} conducts with a large VDS in phase {phase}")
+    return float(table["drive_s"].sum()) / busy
+
+
+def sharing_cases(profile_name, figure):
+    """A transition whose inner nodes only share charge, so its stage has no crowbar."""
+    def cases(cell, header, card, vdd, pool):
+        result = classify_many(cell, [load_profile(CASES / f"{profile_name}.toml")], header, card, vdd, pool)[0]
+        return [(profile_name, lambda: {figure: drive_share(result, "after")})]
+    return cases
+
+
 CELL_CASES = {
     kit.cell_name("inv_1"): inv1_cases,
     kit.cell_name("fa_1"): fa1_cases,
+    kit.cell_name("a21oi_1"): sharing_cases("a21oi1_b1_rise", "a21oi1_drive_share"),
+    kit.cell_name("mux2i_1"): sharing_cases("mux2i1_s_fall", "mux2i1_drive_share"),
+    kit.cell_name("nand3b_4"): sharing_cases("nand3b4_b_fall", "nand3b4_drive_share"),
 }
+
+
+# -- Injector DC check --------------------------------------------------------
+
+def aged_specs(cell):
+    """The wo_ devices of an aged netlist with their knobs."""
+    specs = {}
+    for device in cell.devices:
+        if device.model in kit.AGED_DEVICES.values():
+            try:
+                knobs = (float(device.params["dvth"]), float(device.params["dmu"]))
+            except (KeyError, ValueError):
+                raise BenchError(f"{cell.name}: aged device {device.name} lacks readable dvth and dmu") from None
+            specs[device.name] = DeviceSpec(device.model, device.w, device.l, *knobs)
+    return specs
+
+
+def aged_figures(cell, requests, specs, extracted):
+    if sorted(requests) != sorted(specs):
+        raise BenchError(f"{cell.name}: requests name {sorted(requests)}, aged devices are {sorted(specs)}")
+    fresh = [device.name for device in cell.devices if device.name not in specs]
+    if fresh:
+        raise BenchError(f"{cell.name}: devices {', '.join(fresh)} are not aged beside aged ones")
+    ratios = []
+    for device in cell.devices:
+        base = extracted[geometry_of(device).spec()]
+        ratios.append(error_ratios(requests[device.name], measured_shift(base, extracted[specs[device.name]])))
+    return {"dc_aged_dvth_worst": max(ratio[0] for ratio in ratios),
+            "dc_aged_mu_worst": max(ratio[1] for ratio in ratios)}
+
+
+def injector_cases(cell, netlist, header, card, vdd, pool):
+    lifetime = kit.AGED.lifetime_years * 365.25 * 86400
+    geometries = sorted({geometry_of(device) for device in cell.devices}, key=lambda item: item.label)
+    nfets = [geometry for geometry in geometries if geometry.type == "nfet"]
+    hand = nfets[0].spec(dvth=HAND_DVTH) if nfets else None
+    requests = read_requests(netlist)
+    specs = aged_specs(cell)
+    if bool(requests) != bool(specs):
+        raise BenchError(f"{cell.name}: aged devices and request lines must come together")
+
+    extra = list(specs.values()) + ([hand] if hand else [])
+    calibrations, extracted = calibrate(geometries, card, header, pool, vdd, lifetime, extra)
+    rows = dc_check(calibrations, card, header, pool, vdd, lifetime)
+
+    def check():
+        figures = {}
+        for device_type in sorted({geometry.type for geometry in geometries}):
+            figures[f"dc_{device_type}_dvth_worst"] = worst(rows, "dvth_ratio", device_type)
+            figures[f"dc_{device_type}_mu_worst"] = worst(rows, "mobility_ratio", device_type)
+        return figures
+
+    def hand_check():
+        if hand is None:
+            raise BenchError(f"{cell.name} holds no nfet for the hand check")
+        return {"dc_hand_nfet_dvth_mv": measured_shift(extracted[nfets[0].spec()], extracted[hand])[0] * 1e3}
+
+    groups = [
+        ("calibration check", check),
+        ("zero shift", lambda: {"dc_zero_worst_rel": zero_shift_error(geometries, header, pool, vdd)}),
+        ("hand check", hand_check),
+    ]
+    if specs:
+        groups.append(("aged devices", lambda: aged_figures(cell, requests, specs, extracted)))
+    return groups
 
 
 # -- Entry ---------------------------------------------------------------------
@@ -163,7 +270,7 @@ def decide(groups):
     for label, compute in groups:
         try:
             values = compute()
-        except BenchError as error:
+        except (BenchError, CalibrationError) as error:
             notes.append(f"{label} left out: {error}")
             continue
         for name, value in values.items():
@@ -174,18 +281,31 @@ def decide(groups):
     return figures, notes
 
 
-def classifier_bench():
-    """Runs the cell's cases; a figure left out leaves its spec row without a value, which fails."""
+def _signoff_inputs():
     netlist = Path(_environment("SIGNOFF_NETLIST"))
     header = f".include {Path(_environment('SIGNOFF_HEADER')).resolve()}\n"
     try:
         vdd = float(_environment("SIGNOFF_VDD"))
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    workdir = Path(_environment("SIGNOFF_DIR"))
+    return netlist, header, vdd, Path(_environment("SIGNOFF_DIR"))
 
+
+def classifier_bench():
+    """Runs the cell's cases; a figure left out leaves its spec row without a value, which fails."""
+    netlist, header, vdd, workdir = _signoff_inputs()
     cell = read_cell(netlist)
     if cell.name not in CELL_CASES:
         raise BenchError(f"no classifier cases for {cell.name}")
     card = ageing.load_card(DEFAULT_CARD)
     return decide(CELL_CASES[cell.name](cell, header, card, vdd, Pool(workdir)))
+
+
+def injector_bench():
+    netlist, header, vdd, workdir = _signoff_inputs()
+    cell = read_cell(netlist)
+    card = ageing.load_card(DEFAULT_CARD)
+    return decide(injector_cases(cell, netlist, header, card, vdd, Pool(workdir)))
+
+
+BENCHES = {"classifier": classifier_bench, "injector": injector_bench}

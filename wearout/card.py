@@ -321,6 +321,11 @@ def device_shift(card, device, eq_times, v_ref) -> tuple[float, float]:
     return total["vth"], total["mu"]
 
 
+def largest_shift(card, device, quantity, v_ref, lifetime):
+    """Most the card can give one device: every mechanism at full stress for the whole lifetime."""
+    return sum(float(shift(card.law(state, device, quantity), v_ref, lifetime)) for state in AGEING_STATES)
+
+
 # -- Defect-centric spread ----------------------------------------------------
 
 

@@ -6,9 +6,12 @@ import argparse
 import sys
 from pathlib import Path
 
+import pandas as pd
+
 from wearout import bench, inject, kit, stress
+from wearout.calibrate import CALIBRATED, CalibrationError, calibrate, geometry_of, measured_shift
 from wearout.card import CardError, load_card
-from wearout.extract import ExtractError
+from wearout.extract import ExtractError, measure
 from wearout.inject import InjectError
 from wearout.kit import KitError
 from wearout.liberty import LibertyError
@@ -20,39 +23,51 @@ from wearout.spice import SpiceError
 
 DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
 DEFAULT_PROFILE = Path("models/activity/default.toml")
-JOB_CELLS = ("inv_1", "fa_1")
-FAILURES = (bench.BenchError, CardError, ExtractError, InjectError, KitError, LibertyError,
+JOB_CELLS = ("inv_1", "fa_1", "a21oi_1", "mux2i_1", "nand3b_4")
+FAILURES = (bench.BenchError, CalibrationError, CardError, ExtractError, InjectError, KitError, LibertyError,
             NetlistError, ProfileError, SpiceError, stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
 
-def age_cell(short, card, profile, pool, command):
+def age_cell(short, card, profile, pool, calibrations, command):
     name = kit.cell_name(short)
     extracted = Path("build/extracted") / f"{name}.spice"
     if not extracted.is_file():
         raise NetlistError(f"{extracted} not found; run signoff extract first (make extract)")
     cell = read_cell(extracted)
     corner = kit.AGED
-    if abs(profile.lifetime_s - corner.lifetime_years * 365.25 * 86400) > 1.0:
-        raise ProfileError(f"profile {profile.name} covers {profile.lifetime_s:.4g} s, "
-                           f"but corner {corner.name} is aged {corner.lifetime_years:g} years")
+    header = kit.header(corner)
 
-    result = stress.classify(cell, profile, kit.header(corner), card, corner.vdd, pool)
+    result = stress.classify(cell, profile, header, card, corner.vdd, pool)
     shifts = stress.shifts(result.total, card, corner.vdd)
+    requests = {row.device: (row.dvth, row.mobility_loss) for row in shifts.itertuples()}
+    geometries = {device.name: geometry_of(device) for device in cell.devices}
+    knobs = {device: calibrations[geometries[device]].knobs(*request) for device, request in requests.items()}
+
     note = f"written by wearout from {extracted}"
     inject.write_fresh_netlist(cell, Path("build") / kit.FRESH.name / f"{name}.sp", f"fresh, {note}")
-    inject.write_aged_netlist(cell, {row.device: (row.dvth, row.dmu) for row in shifts.itertuples()},
-                              Path("build") / corner.name / f"{name}.sp",
+    inject.write_aged_netlist(cell, knobs, Path("build") / corner.name / f"{name}.sp",
                               f"aged {corner.lifetime_years:g} years, {note}, card {card.name}, "
-                              f"profile {profile.name}")
+                              f"profile {profile.name}", requests=requests)
+
+    # each aged device alone, against its own geometry at zero shift
+    specs = {device: geometries[device].spec(*knobs[device]) for device in requests}
+    extracted_runs = measure(list(specs.values()) + [geometry.spec() for geometry in set(geometries.values())],
+                             header, pool, corner.vdd)
+    injection = pd.DataFrame([
+        {"device": device, "requested_dvth": requests[device][0], "requested_loss": requests[device][1],
+         "dvth": knobs[device][0], "dmu": knobs[device][1],
+         **dict(zip(("measured_dvth", "measured_loss"),
+                    measured_shift(extracted_runs[geometries[device].spec()], extracted_runs[specs[device]])))}
+        for device in requests])
 
     reports = Path("build/reports")
     reports.mkdir(parents=True, exist_ok=True)
-    result.total.merge(shifts, on="device").to_csv(reports / f"ageing_{short}.csv", index=False)
-    (reports / f"ageing_{short}.md").write_text(ageing_report(name, result, shifts, card, profile,
+    result.total.merge(injection, on="device").to_csv(reports / f"ageing_{short}.csv", index=False)
+    (reports / f"ageing_{short}.md").write_text(ageing_report(name, result, shifts, injection, card, profile,
                                                               run_label(command)))
-    return shifts
+    return injection
 
 
 def job(arguments):
@@ -60,11 +75,13 @@ def job(arguments):
     profile = load_profile(arguments.profile)
     pool = Pool("build", workers=arguments.workers)
     inject.write_device_models()
+    corner = kit.AGED
+    calibrations, _ = calibrate(CALIBRATED, card, kit.header(corner), pool, corner.vdd, profile.lifetime_s)
     command = "wearout job " + " ".join(arguments.cells)
     for short in arguments.cells:
-        shifts = age_cell(short, card, profile, pool, command)
-        print(f"{short}: aged netlist written, largest dVth {shifts['dvth'].max() * 1e3:.2f} mV, "
-              f"largest mobility loss {shifts['dmu'].max() * 100:.2f} %")
+        injection = age_cell(short, card, profile, pool, calibrations, command)
+        print(f"{short}: aged netlist written, largest dVth {injection['requested_dvth'].max() * 1e3:.2f} mV, "
+              f"largest mobility loss {injection['requested_loss'].max() * 100:.2f} %")
     return 0
 
 
@@ -88,7 +105,7 @@ def classify(arguments):
 
 
 def run_bench(arguments):
-    figures, notes = bench.classifier_bench()
+    figures, notes = bench.BENCHES[arguments.name]()
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
     for note in notes:
@@ -121,7 +138,7 @@ def parser():
     single.set_defaults(handler=classify)
 
     benches = commands.add_parser("bench", help="a signoff bench; reads the SIGNOFF_ variables")
-    benches.add_argument("name", choices=["classifier"])
+    benches.add_argument("name", choices=sorted(bench.BENCHES))
     benches.set_defaults(handler=run_bench)
     return top
 

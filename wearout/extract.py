@@ -25,6 +25,7 @@ class DeviceSpec:
     l: float
     dvth: float = 0.0
     dmu: float = 0.0
+    vsb: float = 0.0
 
     @property
     def type(self):
@@ -35,6 +36,8 @@ class DeviceSpec:
         text = f"{self.model} {self.w:g}/{self.l:g}"
         if self.dvth or self.dmu:
             text += f" dvth={self.dvth:g} dmu={self.dmu:g}"
+        if self.vsb:
+            text += f" vsb={self.vsb:g}"
         return text
 
 
@@ -91,8 +94,19 @@ def sweep_deck(specs, header, vmax, vds=VDS_LINEAR, step=SWEEP_STEP, name="vth_s
         knobs = f" dvth={spec.dvth:.9g} dmu={spec.dmu:.9g}" if spec.model in kit.AGED_DEVICES.values() else ""
         if (spec.dvth or spec.dmu) and not knobs:
             raise ExtractError(f"{spec.label}: a kit device takes no shift")
-        lines.append(f"vdrain{index} drain{index} 0 {drain_bias:g}")
-        lines.append(f"xdut{index} drain{index} {gate} 0 0 {spec.model} w={spec.w:g} l={spec.l:g}{knobs}")
+        if spec.vsb < 0:
+            raise ExtractError(f"{spec.label}: source-bulk bias must be 0 or above")
+        size = f"{spec.model} w={spec.w:g} l={spec.l:g}{knobs}"
+        if spec.vsb == 0:
+            lines.append(f"vdrain{index} drain{index} 0 {drain_bias:g}")
+            lines.append(f"xdut{index} drain{index} {gate} 0 0 {size}")
+        else:
+            # source lifted off the grounded bulk, gate and drain riding on the source
+            sign = 1 if spec.type == "nfet" else -1
+            lines.append(f"vsource{index} source{index} 0 {sign * spec.vsb:g}")
+            lines.append(f"egate{index} gate{index} source{index} gate 0 {sign}")
+            lines.append(f"vdrain{index} drain{index} source{index} {drain_bias:g}")
+            lines.append(f"xdut{index} drain{index} gate{index} source{index} 0 {size}")
         vectors.append(f"i(vdrain{index})")
     text = render("vth_sweep.sp", header=header, devices="\n".join(lines), vmax=f"{vmax:g}",
                   step=f"{step:g}", vectors=" ".join(vectors))

@@ -8,11 +8,13 @@ import re
 from pathlib import Path
 
 from wearout import kit
+from wearout.netlist import physical_lines
 
 # Positive dvth weakens both devices. The pfet threshold is negative, so its
 # shift is subtracted from delvto.
 DVTH_SIGN = {"nfet": "+", "pfet": "-"}
 SHIFT_DIGITS = 6
+REQUEST_LINE = re.compile(r"^\*\s*request\s+(\S+)\s+dvth=(\S+)\s+mobility_loss=(\S+)\s*$")
 
 _DELVTO = re.compile(r"\bdelvto\s*=", re.IGNORECASE)
 _DELVTO_LINE = re.compile(r"^\s*\+\s*delvto\s*=\s*\{[^{}]*\}\s*$", re.IGNORECASE)
@@ -184,9 +186,44 @@ def aged_lines(cell, shifts):
     return lines
 
 
-def write_aged_netlist(cell, shifts, out, note):
-    text = [_title(cell, note), *aged_lines(cell, shifts)]
+def request_lines(cell, requests):
+    """Comment lines that keep each device's requested shift beside its knobs."""
+    names = [device.name for device in cell.devices]
+    if sorted(requests) != sorted(names):
+        raise InjectError(f"cell {cell.name}: requests name {', '.join(sorted(requests))}, "
+                          f"the cell holds {', '.join(sorted(names))}")
+    lines = []
+    for name in names:
+        dvth, loss = _shift(cell, name, requests[name])
+        lines.append(f"* request {name} dvth={dvth:.{SHIFT_DIGITS}g} mobility_loss={loss:.{SHIFT_DIGITS}g}")
+    return lines
+
+
+def write_aged_netlist(cell, shifts, out, note, requests=None):
+    """shifts holds the knobs (dvth, dmu); requests, if given, the measured shifts they stand for."""
+    text = [_title(cell, note), *(request_lines(cell, requests) if requests is not None else []),
+            *aged_lines(cell, shifts)]
     return _write_atomic(out, "\n".join(text) + "\n")
+
+
+def read_requests(path):
+    """Requested shifts recorded in an aged netlist, includes followed."""
+    requests = {}
+    for text in physical_lines(path):
+        match = REQUEST_LINE.match(text)
+        if not match:
+            continue
+        name = match.group(1)
+        if name in requests:
+            raise InjectError(f"{path}: request of {name} given twice")
+        try:
+            values = (float(match.group(2)), float(match.group(3)))
+        except ValueError:
+            raise InjectError(f"{path}: cannot read the request line {text.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise InjectError(f"{path}: request of {name} is not finite ({text.strip()!r})")
+        requests[name] = values
+    return requests
 
 
 def write_fresh_netlist(cell, out, note):

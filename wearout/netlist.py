@@ -125,6 +125,11 @@ def _read_lines(path, seen=(), origin=None):
     return lines
 
 
+def physical_lines(path):
+    """Text of every line of a netlist, includes followed."""
+    return [line.text for line in _read_lines(path)]
+
+
 # -- Subcircuit blocks ---------------------------------------------------------
 
 def _is_comment(text):

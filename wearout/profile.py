@@ -74,6 +74,7 @@ class Stimulus:
     supply: float
     stop: float
     step: float
+    edge: float
     segments: list
 
 
@@ -255,7 +256,7 @@ def stimulus(profile, inputs, outputs, vdd):
                 level = not level
             drive[pin] = points
         segments = [Segment("window", settle, settle + window, profile.lifetime_s)]
-        return Stimulus(drive, {}, loads, supply, settle + window, profile.step_s, segments)
+        return Stimulus(drive, {}, loads, supply, settle + window, profile.step_s, edge, segments)
 
     # sequence: phase 0 holds from time 0, later phases start with an edge
     drive = {pin: [] for pin in inputs}
@@ -287,4 +288,4 @@ def stimulus(profile, inputs, outputs, vdd):
     for pin, (followed, points) in select.items():
         if points[0][0] > 0:
             points.insert(0, (0.0, 0.0))
-    return Stimulus(drive, select, loads, supply, segments[-1].stop, profile.step_s, segments)
+    return Stimulus(drive, select, loads, supply, segments[-1].stop, profile.step_s, edge, segments)

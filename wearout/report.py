@@ -28,16 +28,22 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
-def ageing_report(cell, result, shifts, card, profile, run):
+def ageing_report(cell, result, shifts, injection, card, profile, run):
     total = result.total.merge(shifts, on="device")
+    labels = {"bti": "BTI", "hci": "HCI", "drive": "drive", "off": "OFF", "idle": "idle"}
     state_rows = [[row.device, row.type, f"{row.w:g}/{row.l:g}", str(row.stage)]
                   + [f"{getattr(row, f'{state}_fraction') * 100:.2f}" for state in STATES]
                   for row in total.itertuples(index=False)]
     shift_rows = [[row.device, f"{row.bti_vth_eq_s:.3g}", f"{row.hci_vth_eq_s:.3g}", f"{row.off_vth_eq_s:.3g}",
                    f"{row.bti_mu_eq_s:.3g}", f"{row.off_mu_eq_s:.3g}", f"{row.dvth * 1e3:.3f}",
-                   f"{row.dmu * 100:.3f}"]
+                   f"{row.mobility_loss * 100:.3f}"]
                   for row in total.itertuples(index=False)]
-    vth_rows = [[device, f"{volts:.4f}"] for device, volts in result.vth.items()]
+    injection_rows = [[row.device, f"{row.requested_dvth * 1e3:.3f}", f"{row.requested_loss * 100:.3f}",
+                       f"{row.dvth * 1e3:.3f}", f"{row.dmu * 100:.3f}", f"{row.measured_dvth * 1e3:.3f}",
+                       f"{row.measured_loss * 100:.3f}"]
+                      for row in injection.itertuples(index=False)]
+    vth_rows = [[device, f"{values[0]:.4f}", f"{values[-1]:.4f}"] for device, (grid, values) in result.vth.items()]
+    top_bias = next(iter(result.vth.values()))[0][-1]
     return "\n".join([
         f"# Ageing of {cell}",
         "",
@@ -49,22 +55,31 @@ def ageing_report(cell, result, shifts, card, profile, run):
         "",
         "The share of the booked window that each device spends in each state is given below, in percent.",
         "",
-        _table(["Device", "Type", "W/L (um)", "Stage"] + [state.upper() if state != "drive" else "drive"
-                                                           for state in STATES], state_rows),
+        _table(["Device", "Type", "W/L (um)", "Stage"] + [labels[state] for state in STATES], state_rows),
         "",
-        "## 2. Equivalent times and shifts",
+        "## 2. Equivalent times and requested shifts",
         "",
         "Equivalent times are seconds at the reference supply over the lifetime. HCI is booked at the supply, "
-        "so its mobility time equals its threshold time. The shifts are the sums over mechanisms.",
+        "so its mobility time equals its threshold time. The requested shifts are the sums over mechanisms.",
         "",
         _table(["Device", "BTI vth (s)", "HCI (s)", "OFF vth (s)", "BTI mu (s)", "OFF mu (s)", "dVth (mV)",
                 "Mobility loss (%)"], shift_rows),
         "",
-        "## 3. Threshold voltages used by the classifier",
+        "## 3. Injection",
         "",
-        "Each device is on while its gate drive exceeds this VTH, taken by linear extrapolation at the peak "
-        "transconductance at 50 mV drain bias.",
+        "Each request is turned into the instance parameters dvth and dmu by the calibration of the device's "
+        "geometry. The measured shifts come from a DC sweep of the aged device alone at 50 mV drain bias, "
+        "against the same geometry at zero shift.",
         "",
-        _table(["Device", "VTH (V)"], vth_rows),
+        _table(["Device", "Requested dVth (mV)", "Requested loss (%)", "dvth (mV)", "dmu (%)",
+                "Measured dVth (mV)", "Measured loss (%)"], injection_rows),
+        "",
+        "## 4. Threshold voltages used by the classifier",
+        "",
+        "Each device is on while its gate drive exceeds its VTH at the sample's source-bulk bias, taken by "
+        "linear extrapolation at the peak transconductance at 50 mV drain bias and interpolated between the "
+        "measured biases.",
+        "",
+        _table(["Device", "VTH at 0 V (V)", f"VTH at {top_bias:g} V (V)"], vth_rows),
         "",
     ])

@@ -2,7 +2,7 @@
 # stress.py
 # Per-device stress-state classifier
 # -----------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import pandas as pd
@@ -17,6 +17,14 @@ from wearout.spice import Deck, render
 
 STATES = ("bti", "hci", "drive", "off", "idle")
 PWL_PAIRS_PER_LINE = 4
+
+# An ideal source into pure gate capacitance stalled fa_1 on breakpoints
+# (timestep too small on the source branch), so inputs drive through 1 ohm.
+SOURCE_OHMS = 1.0
+
+# Twenty simulator steps per input edge at least: at five, a 0.1 ns edge
+# booked 12 ps of HCI on inv_1 that a finer step does not show.
+STEPS_PER_EDGE = 20
 
 
 class ClassifyError(RuntimeError):
@@ -62,6 +70,10 @@ def channel_current(device):
     return f"@m.x{device.name}.{kit.internal_device(device.model)}[id]".lower()
 
 
+def max_step(stim):
+    return min(10 * stim.step, stim.edge / STEPS_PER_EDGE)
+
+
 def classify_deck(cell, stim, header, name):
     body = []
     for device in cell.devices:
@@ -80,13 +92,14 @@ def classify_deck(cell, stim, header, name):
             inputs.append(f"bfollow_{pin} {pin} 0 v = v(wo_select_{pin}) * v({followed})"
                           f" + (1 - v(wo_select_{pin})) * v(wo_drive_{pin})")
         else:
-            inputs.append(_pwl(f"vin_{pin}", pin, points))
+            inputs.append(_pwl(f"vin_{pin}", f"wo_in_{pin}", points))
+            inputs.append(f"rin_{pin} wo_in_{pin} {pin} {SOURCE_OHMS:g}")
     loads = [f"cload_{pin} {pin} 0 {farads:.6g}" for pin, farads in stim.loads.items() if farads > 0]
 
     vectors = [f"v({net})" for net in _device_nets(cell)] + [channel_current(device) for device in cell.devices]
     text = render("classify.sp", header=header, supply=f"{stim.supply:.6g}", cell="\n".join(body),
                   inputs="\n".join(inputs), loads="\n".join(loads) or "* none",
-                  step=f"{stim.step:.6g}", stop=f"{stim.stop:.6g}", max_step=f"{10 * stim.step:.6g}",
+                  step=f"{stim.step:.6g}", stop=f"{stim.stop:.6g}", max_step=f"{max_step(stim):.6g}",
                   vectors=" ".join(vectors))
     return Deck(name, text, raw=True)
 
@@ -98,10 +111,18 @@ def device_spec(device):
     return DeviceSpec(device.model, device.w, device.l, **knobs)
 
 
+# Source-bulk biases at which VTH is measured; stacked devices sit up to
+# about 1.1 V above their bulk, and VTH is held beyond the last point.
+VSB_GRID = (0.0, 0.4, 0.8, 1.2)
+
+
 def threshold_voltages(cell, header, pool, vmax):
+    """VTH of every device against its source-bulk bias, as (bias grid, VTH)."""
     specs = {device.name: device_spec(device) for device in cell.devices}
-    extracted = measure(list(specs.values()), header, pool, vmax)
-    return {name: extracted[spec].vth for name, spec in specs.items()}
+    biased = {name: [replace(spec, vsb=vsb) for vsb in VSB_GRID] for name, spec in specs.items()}
+    extracted = measure([spec for row in biased.values() for spec in row], header, pool, vmax)
+    return {name: (np.array(VSB_GRID), np.array([extracted[spec].vth for spec in row]))
+            for name, row in biased.items()}
 
 
 # -- Classification ------------------------------------------------------------
@@ -113,24 +134,45 @@ def _vector(vectors, name):
     return vectors[key]
 
 
-def _rail_current(device, rail, vectors):
-    """Channel current leaving VPWR or entering VGND through a device on that rail."""
-    other = device.source if device.drain == rail else device.drain
-    magnitude = np.abs(_vector(vectors, channel_current(device)))
-    difference = _vector(vectors, f"v({rail})") - _vector(vectors, f"v({_net(other)})")
-    return magnitude * np.sign(difference if rail == "VPWR" else -difference)
+def device_crowbar(cell, stages, vectors, samples):
+    """Widest VPWR-to-VGND path of channel current through each device.
 
-
-def stage_crowbar(cell, stages, vectors, samples):
-    """Smaller of each stage's pull-up and pull-down network currents."""
+    Each device passes current only from its higher to its lower terminal, up
+    to its own channel current, so a device that only charges or discharges a
+    node of its stage lies on no path and has no crowbar.
+    """
     crowbar = {}
     for stage in stages:
-        if not (stage.pull_up and stage.pull_down):
-            crowbar[stage.index] = np.zeros(samples)
-            continue
-        pull_up = sum(_rail_current(cell.device(name), "VPWR", vectors) for name in stage.pull_up)
-        pull_down = sum(_rail_current(cell.device(name), "VGND", vectors) for name in stage.pull_down)
-        crowbar[stage.index] = np.minimum(pull_up, pull_down)
+        nets = ["VPWR", "VGND", *stage.nets]
+        position = {net: index for index, net in enumerate(nets)}
+        volts = [_vector(vectors, f"v({net})") for net in nets]
+        edges = []
+        for name in stage.devices:
+            device = cell.device(name)
+            first, second = position[_net(device.drain)], position[_net(device.source)]
+            current = np.abs(_vector(vectors, channel_current(device)))
+            edges.append((name, first, second, np.where(volts[first] > volts[second], current, 0.0),
+                          np.where(volts[second] > volts[first], current, 0.0)))
+
+        # widest path from VPWR and to VGND; paths never pass through a rail
+        supply, ground = 0, 1
+        from_supply = np.zeros((len(nets), samples))
+        to_ground = np.zeros((len(nets), samples))
+        from_supply[supply] = np.inf
+        to_ground[ground] = np.inf
+        for _ in nets:
+            for _name, first, second, forward, backward in edges:
+                for start_net, end_net, capacity in ((first, second, forward), (second, first, backward)):
+                    if start_net != ground and end_net != supply:
+                        np.maximum(from_supply[end_net], np.minimum(from_supply[start_net], capacity),
+                                   out=from_supply[end_net])
+                        np.maximum(to_ground[start_net], np.minimum(capacity, to_ground[end_net]),
+                                   out=to_ground[start_net])
+
+        for name, first, second, forward, backward in edges:
+            crowbar[name] = np.maximum(
+                np.minimum(np.minimum(from_supply[first], forward), to_ground[second]),
+                np.minimum(np.minimum(from_supply[second], backward), to_ground[first]))
     return crowbar
 
 
@@ -142,10 +184,17 @@ def device_states(device, vectors, vth, crowbar, card):
 
     # drain and source by potential, never by netlist order
     if device.type == "nfet":
-        gate_drive = gate - np.minimum(drain, source)
+        low = np.minimum(drain, source)
+        gate_drive = gate - low
+        source_bulk = low - _vector(vectors, f"v({_net(device.bulk)})")
     else:
-        gate_drive = np.maximum(drain, source) - gate
+        high = np.maximum(drain, source)
+        gate_drive = high - gate
+        source_bulk = _vector(vectors, f"v({_net(device.bulk)})") - high
     drain_source = np.abs(drain - source)
+    if isinstance(vth, tuple):
+        grid, values = vth
+        vth = np.interp(np.clip(source_bulk, 0.0, None), grid, values)
     conducting = gate_drive > vth
 
     state = np.full(drain.shape, STATES.index("idle"))
@@ -212,11 +261,11 @@ def _classify_run(cell, stages, stage_of, stim, vectors, vth, card, vdd_ref):
     if time.size < 2 or np.max(np.abs(time - expected)) > 1e-3 * stim.step:
         raise ClassifyError(f"{cell.name}: transient samples are not on the {stim.step:g} s grid")
 
-    crowbar = stage_crowbar(cell, stages, vectors, time.size)
+    crowbar = device_crowbar(cell, stages, vectors, time.size)
     states, ratios = {}, {}
     for device in cell.devices:
         state, gate_drive, drain_source = device_states(device, vectors, vth[device.name],
-                                                        crowbar[stage_of[device.name]], card)
+                                                        crowbar[device.name], card)
         states[device.name] = state
         ratios[device.name] = {"bti": gate_drive / vdd_ref, "off": drain_source / vdd_ref}
 
@@ -251,6 +300,6 @@ def shifts(table, card, vdd_ref):
     for row in table.itertuples(index=False):
         times = {(state, quantity): getattr(row, f"{state}_{quantity}_eq_s")
                  for state in ageing.AGEING_STATES for quantity in ageing.QUANTITIES}
-        dvth, dmu = ageing.device_shift(card, row.type, times, vdd_ref)
-        rows.append({"device": row.device, "dvth": dvth, "dmu": dmu})
+        dvth, loss = ageing.device_shift(card, row.type, times, vdd_ref)
+        rows.append({"device": row.device, "dvth": dvth, "mobility_loss": loss})
     return pd.DataFrame(rows)

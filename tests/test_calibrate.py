@@ -1,0 +1,352 @@
+# -----------------------------------------------------------------------------
+# test_calibrate.py
+# Knob calibration, DC check bounds and request lines
+# -----------------------------------------------------------------------------
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wearout import kit
+from wearout.bench import BenchError, aged_figures, aged_specs
+from wearout.calibrate import (
+    CALIBRATED,
+    CalibrationError,
+    Geometry,
+    calibrate,
+    check_requests,
+    error_ratios,
+    fit,
+    geometry_of,
+    largest_request,
+    measured_shift,
+    worst,
+)
+from wearout.card import AGEING_STATES, largest_shift, load_card, shift
+from wearout.extract import DeviceSpec, Extraction
+from wearout.inject import (
+    InjectError,
+    aged_lines,
+    read_requests,
+    request_lines,
+    write_aged_netlist,
+    write_device_models,
+)
+from wearout.netlist import read_cell
+from wearout.pool import Pool
+
+EXTRACTED = Path(__file__).resolve().parent / "fixtures" / "extracted"
+DEFAULT_CARD = Path(__file__).resolve().parents[1] / "models" / "ageing" / "sky130_default.toml"
+CELLS = ("inv_1", "a21oi_1", "mux2i_1", "xnor2_1", "fa_1", "nand3b_4", "clkinv_8")
+NOTE = "aged by wearout from tests, card sky130_default; generated, do not edit"
+
+VDD       = 1.8             # V
+TEN_YEARS = 315_576_000.0   # s
+
+NFET = Geometry("nfet", 0.65, 0.15)
+PFET = Geometry("pfet", 1.0, 0.15)
+
+# synthetic sweeps (V, V, S, V)
+NFET_BASE = Extraction(vth=0.45, vth_cc=0.42, gm_peak=1.2e-4, vgs_peak=0.90)
+PFET_BASE = Extraction(vth=0.62, vth_cc=0.60, gm_peak=4.0e-5, vgs_peak=1.10)
+
+# known calibration, measured (dVth, loss) per unit of (dvth, dmu)
+MATRIX = ((0.86, 0.03), (-0.10, 0.80))
+STEPS  = (0.037, 0.04)
+
+# ten-year targets of the default card at 1.8 V (dVth in V, mobility loss)
+TARGETS = {"nfet": (0.031, 0.105), "pfet": (0.037, 0.040)}
+
+
+def fixture(short):
+    return EXTRACTED / f"sky130_fd_sc_hd__{short}.spice"
+
+
+def shifted(base, dvth, loss):
+    return Extraction(vth=base.vth + dvth, vth_cc=base.vth_cc + dvth,
+                      gm_peak=base.gm_peak * (1.0 - loss), vgs_peak=base.vgs_peak)
+
+
+def sweeps(matrix, steps):
+    """Threshold and mobility runs that a device with this matrix would give."""
+    threshold_run = shifted(NFET_BASE, matrix[0][0] * steps[0], matrix[1][0] * steps[0])
+    mobility_run = shifted(NFET_BASE, matrix[0][1] * steps[1], matrix[1][1] * steps[1])
+    return threshold_run, mobility_run
+
+
+@pytest.fixture(scope="module")
+def card():
+    return load_card(DEFAULT_CARD)
+
+
+# -- Measured shift -----------------------------------------------------------
+
+def test_measured_shift_by_hand():
+    aged = Extraction(vth=0.47, vth_cc=0.43, gm_peak=1.14e-4, vgs_peak=0.92)
+    dvth, loss = measured_shift(NFET_BASE, aged)
+    assert dvth == pytest.approx(0.020, rel=1e-12)
+    assert loss == pytest.approx(0.050, rel=1e-12)
+
+
+# -- Fit ----------------------------------------------------------------------
+
+def test_fit_recovers_known_matrix():
+    calibration = fit(NFET, NFET_BASE, *sweeps(MATRIX, STEPS), STEPS)
+    assert calibration.geometry == NFET and calibration.steps == STEPS
+    np.testing.assert_allclose(calibration.matrix, MATRIX, rtol=1e-9, atol=1e-12)
+
+    knobs = (0.021, 0.063)
+    assert calibration.knobs(*calibration.predict(*knobs)) == pytest.approx(knobs, rel=1e-9)
+    request = (0.031, 0.105)
+    assert calibration.predict(*calibration.knobs(*request)) == pytest.approx(request, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [(0.0, 0.04), (0.037, 0.0), (-0.037, 0.04), (0.037, -0.04)])
+def test_fit_refuses_steps(steps):
+    with pytest.raises(CalibrationError, match="must both be above 0"):
+        fit(NFET, NFET_BASE, *sweeps(MATRIX, STEPS), steps)
+
+
+@pytest.mark.parametrize("threshold_run, mobility_run", [
+    (shifted(NFET_BASE, 0.0185, 0.0111), shifted(NFET_BASE, 0.0200, 0.0120)),
+    (shifted(NFET_BASE, 0.0318, -0.0037), NFET_BASE),
+    (NFET_BASE, shifted(NFET_BASE, 0.0012, 0.0320)),
+], ids=["parallel", "dead mobility knob", "dead threshold knob"])
+def test_fit_refuses_singular(threshold_run, mobility_run):
+    with pytest.raises(CalibrationError, match="nfet 0.65/0.15: calibration is singular"):
+        fit(NFET, NFET_BASE, threshold_run, mobility_run, STEPS)
+
+
+@pytest.mark.parametrize("change", [{"vth": math.nan}, {"vth": math.inf}, {"gm_peak": math.inf}])
+def test_fit_refuses_non_finite(change):
+    threshold_run, mobility_run = sweeps(MATRIX, STEPS)
+    with pytest.raises(CalibrationError, match="not finite"):
+        fit(NFET, NFET_BASE, dataclasses.replace(threshold_run, **change), mobility_run, STEPS)
+
+
+# -- Geometries ---------------------------------------------------------------
+
+def test_calibrated_set_is_the_cells_geometries():
+    used = {geometry_of(device) for short in CELLS for device in read_cell(fixture(short)).devices}
+    assert used == set(CALIBRATED)
+    assert len(set(CALIBRATED)) == len(CALIBRATED)
+
+
+def test_geometry_outside_the_set():
+    device = dataclasses.replace(read_cell(fixture("inv_1")).device("X0"), w=0.5)
+    with pytest.raises(CalibrationError, match=r"device X0 \(nfet 0.5/0.15\) lies outside"):
+        geometry_of(device)
+
+
+# -- Limits -------------------------------------------------------------------
+
+# The dVth bound is 1 mV below a 33.3 mV request and 3% above it.
+LIMITS = [
+    # request          at limit           past limit          index  past ratio
+    ((0.010, 0.040),   (0.0110, 0.040),   (0.011001, 0.040),  0,     1.001),
+    ((0.040, 0.040),   (0.0412, 0.040),   (0.041210, 0.040),  0,     1.21 / 1.2),
+    ((0.010, 0.040),   (0.0100, 0.042),   (0.010, 0.042001),  1,     1.0005),
+]
+
+
+@pytest.mark.parametrize("requested, at_limit, past_limit, index, past_ratio", LIMITS,
+                         ids=["dvth floor", "dvth share", "mobility share"])
+def test_error_ratio_limits(requested, at_limit, past_limit, index, past_ratio):
+    at = error_ratios(requested, at_limit)
+    past = error_ratios(requested, past_limit)
+    assert at[index] == pytest.approx(1.0, rel=1e-9)
+    assert past[index] == pytest.approx(past_ratio, rel=1e-6) and past[index] > 1.0
+    assert at[1 - index] == past[1 - index] == 0.0
+
+
+def test_error_ratio_sign_does_not_matter():
+    requested = (0.040, 0.040)
+    over = error_ratios(requested, (0.0418, 0.043))
+    under = error_ratios(requested, (0.0382, 0.037))
+    assert over == pytest.approx(under, rel=1e-9)
+    assert over == pytest.approx((1.5, 1.5), rel=1e-9)
+
+
+def test_error_ratio_needs_mobility_loss():
+    with pytest.raises(CalibrationError, match="no mobility loss"):
+        error_ratios((0.010, 0.0), (0.010, 0.0))
+
+
+def test_worst():
+    rows = [{"type": "nfet", "dvth_ratio": 0.4}, {"type": "pfet", "dvth_ratio": 0.9},
+            {"type": "nfet", "dvth_ratio": 0.7}]
+    for order in (rows, rows[::-1]):
+        assert worst(order, "dvth_ratio") == 0.9
+        assert worst(order, "dvth_ratio", "nfet") == 0.7
+        assert worst(order, "dvth_ratio", "pfet") == 0.9
+
+    with pytest.raises(CalibrationError, match="to take the worst dvth_ratio"):
+        worst([], "dvth_ratio")
+    with pytest.raises(CalibrationError, match="no pfet rows"):
+        worst(rows[:1], "dvth_ratio", "pfet")
+
+
+# -- Requests -----------------------------------------------------------------
+
+@pytest.mark.parametrize("device_type", ["nfet", "pfet"])
+def test_largest_request_is_the_card_targets(card, device_type):
+    requested = largest_request(card, device_type, VDD, TEN_YEARS)
+    for quantity, value in zip(("vth", "mu"), requested):
+        laws = [card.law(state, device_type, quantity) for state in AGEING_STATES]
+        assert value == largest_shift(card, device_type, quantity, VDD, TEN_YEARS)
+        assert value == pytest.approx(sum(shift(law, VDD, TEN_YEARS) for law in laws), rel=1e-12)
+
+    # Compare at 2.5e-6 rather than 1e-6. Every C of the card is rounded to six
+    # figures, so each law meets its target to about 2e-6 only.
+    assert requested == pytest.approx(TARGETS[device_type], rel=2.5e-6)
+
+
+@pytest.mark.parametrize("device_type", ["nfet", "pfet"])
+def test_check_requests(card, device_type):
+    largest = largest_request(card, device_type, VDD, TEN_YEARS)
+    requests = check_requests(card, device_type, VDD, TEN_YEARS)
+    assert len(requests) == len(set(requests)) == 4
+    assert all(dvth > 0 and loss > 0 for dvth, loss in requests)
+    assert largest in requests
+    assert all(dvth <= largest[0] and loss <= largest[1] for dvth, loss in requests)
+
+
+# -- Request lines ------------------------------------------------------------
+
+def aged_inverter(tmp_path, requests=None, shifts=None):
+    cell = read_cell(fixture("inv_1"))
+    shifts = shifts or {"X0": (0.00958892, 0.0481241), "X1": (0.030087, 0.0373437)}
+    return write_aged_netlist(cell, shifts, tmp_path / "aged_inv_1.spice", NOTE, requests=requests)
+
+
+def test_requests_round_trip(tmp_path):
+    cell = read_cell(fixture("fa_1"))
+    requests = {device.name: (0.0123456789 * (index + 1), 0.0456789123 / (index + 1))
+                for index, device in enumerate(cell.devices)}
+    shifts = {name: (0.9 * dvth, 1.1 * loss) for name, (dvth, loss) in requests.items()}
+    out = write_aged_netlist(cell, shifts, tmp_path / "aged_fa_1.spice", NOTE, requests=requests)
+
+    expected = {name: (float(f"{dvth:.6g}"), float(f"{loss:.6g}")) for name, (dvth, loss) in requests.items()}
+    assert read_requests(out) == expected
+    assert out.read_text().splitlines()[1] == "* request X0 dvth=0.0123457 mobility_loss=0.0456789"
+    assert read_cell(out).name == cell.name
+
+
+def test_requests_through_include(tmp_path):
+    out = aged_inverter(tmp_path, requests={"X0": (0.0100387, 0.0443028), "X1": (0.0269289, 0.0275558)})
+    wrapper = tmp_path / "bench" / "cells.spice"
+    wrapper.parent.mkdir()
+    wrapper.write_text(f'* The cells of bench injector\n.include "{out}"\n')
+    assert read_requests(wrapper) == {"X0": (0.0100387, 0.0443028), "X1": (0.0269289, 0.0275558)}
+
+
+def edited(tmp_path, out, old, new):
+    text = out.read_text()
+    assert old in text
+    edit = tmp_path / "edited.spice"
+    edit.write_text(text.replace(old, new, 1))
+    return edit
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("* request X1", "* request X0", "request of X0 given twice"),
+    ("dvth=0.0100387", "dvth=0.01003.87", "cannot read the request line"),
+    ("mobility_loss=0.0275558", "mobility_loss=0.0275558e", "cannot read the request line"),
+], ids=["duplicate", "garbled dvth", "garbled loss"])
+def test_requests_refused(tmp_path, old, new, message):
+    out = aged_inverter(tmp_path, requests={"X0": (0.0100387, 0.0443028), "X1": (0.0269289, 0.0275558)})
+    with pytest.raises(InjectError, match=message):
+        read_requests(edited(tmp_path, out, old, new))
+
+
+@pytest.mark.parametrize("word", ["nan", "inf"])
+def test_requests_refuse_non_finite(tmp_path, word):
+    out = aged_inverter(tmp_path, requests={"X0": (0.0100387, 0.0443028), "X1": (0.0269289, 0.0275558)})
+    with pytest.raises(InjectError):
+        read_requests(edited(tmp_path, out, "dvth=0.0269289", f"dvth={word}"))
+
+
+@pytest.mark.parametrize("requests", [
+    {"X0": (0.01, 0.04)},
+    {"X0": (0.01, 0.04), "X1": (0.02, 0.03), "X9": (0.01, 0.01)},
+], ids=["missing", "unknown"])
+def test_request_lines_need_every_device(tmp_path, requests):
+    with pytest.raises(InjectError, match="requests name"):
+        request_lines(read_cell(fixture("inv_1")), requests)
+    with pytest.raises(InjectError, match="requests name"):
+        aged_inverter(tmp_path, requests=requests)
+
+
+# -- Aged devices -------------------------------------------------------------
+
+def test_aged_specs(tmp_path):
+    specs = aged_specs(read_cell(aged_inverter(tmp_path)))
+    assert specs == {
+        "X0": DeviceSpec("wo_nfet_01v8", 0.65, 0.15, 0.00958892, 0.0481241),
+        "X1": DeviceSpec("wo_pfet_01v8_hvt", 1.0, 0.15, 0.030087, 0.0373437),
+    }
+
+
+def test_aged_specs_need_both_knobs(tmp_path):
+    out = aged_inverter(tmp_path)
+    cell = read_cell(edited(tmp_path, out, " dmu=0.0481241", ""))
+    with pytest.raises(BenchError, match="aged device X0 lacks readable dvth and dmu"):
+        aged_specs(cell)
+
+
+def aged_extractions(specs):
+    """Base sweep per geometry and one shifted sweep per aged device."""
+    return {
+        NFET.spec(): NFET_BASE,
+        PFET.spec(): PFET_BASE,
+        specs["X0"]: shifted(NFET_BASE, 0.0105, 0.0460),
+        specs["X1"]: shifted(PFET_BASE, 0.0262, 0.0270),
+    }
+
+
+def test_aged_figures(tmp_path):
+    requests = {"X0": (0.0100, 0.0440), "X1": (0.0270, 0.0280)}
+    cell = read_cell(aged_inverter(tmp_path, requests=requests))
+    specs = aged_specs(cell)
+
+    # X0 errs by 0.5 mV of 1 mV and 0.2% of 0.22%, X1 by 0.8 mV of 1 mV and 0.1% of 0.14%
+    figures = aged_figures(cell, read_requests(cell.source), specs, aged_extractions(specs))
+    assert figures == pytest.approx({"dc_aged_dvth_worst": 0.8, "dc_aged_mu_worst": 0.002 / 0.0022},
+                                    rel=1e-9)
+
+    with pytest.raises(BenchError, match="requests name"):
+        aged_figures(cell, {"X0": requests["X0"]}, specs, aged_extractions(specs))
+
+
+def test_aged_figures_with_fresh_device(tmp_path):
+    fresh = read_cell(fixture("inv_1"))
+    lines = aged_lines(fresh, {"X0": (0.00958892, 0.0481241), "X1": (0.0, 0.0)})
+
+    # X1 back to the kit device
+    lines[2] = fresh.lines[2]
+    mixed_netlist = tmp_path / "aged_mixed.spice"
+    mixed_netlist.write_text("\n".join([f"* {fresh.name}, {NOTE}", *lines]) + "\n")
+    cell = read_cell(mixed_netlist)
+
+    specs = aged_specs(cell)
+    assert list(specs) == ["X0"]
+    extracted = {NFET.spec(): NFET_BASE, PFET.spec(): PFET_BASE,
+                 specs["X0"]: shifted(NFET_BASE, 0.0105, 0.0460)}
+    with pytest.raises(BenchError):
+        aged_figures(cell, {"X0": (0.0100, 0.0440)}, specs, extracted)
+
+
+# -- Hand check ---------------------------------------------------------------
+
+def test_hand_check_on_nfet(tmp_path, card):
+    models = write_device_models(tmp_path / "ageing_devices.spice")
+    header = kit.header(kit.FRESH, aged_devices=models)
+    hand = NFET.spec(dvth=0.020)
+    calibrations, extracted = calibrate([NFET], card, header, Pool(tmp_path), VDD, TEN_YEARS, extra=[hand])
+
+    # delvto adds 20 mV to VTH0
+    dvth, _ = measured_shift(extracted[NFET.spec()], extracted[hand])
+    assert dvth == pytest.approx(0.020, abs=1e-3)
+    assert 0.95 <= calibrations[NFET].matrix[0][0] <= 1.02

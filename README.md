@@ -11,32 +11,43 @@ The flow is made of the steps below. Each step reads what the step before it wro
 | Extract | kit cell layout | C-extracted netlist (`signoff extract`) | built |
 | Classify | cell netlist, activity profile | seconds per device in BTI, HCI, drive, OFF and idle | built |
 | Age | durations, ageing model card | dVth and mobility loss per device | built |
-| Inject | cell netlist, shifts | aged netlist with `wo_` devices | built, uncalibrated |
+| Inject | cell netlist, shifts, calibration | aged netlist with `wo_` devices | built |
 | Bench | inverter netlists | VINV, peak current, power-law fit | not built |
 | Characterise | fresh and aged netlists | NLDM tables, Liberty | not built |
 | Vary | aged netlists, defect statistics | LVF sigma tables | not built |
 
 ### 1.1 Classifier
 
-The classifier runs one transient of the cell under the activity profile, flattened so that every net and every channel current can be saved, and samples it at a fixed step. A device is on while its gate drive exceeds its VTH, taken by linear extrapolation at the peak transconductance of a lone device at 50 mV drain bias. Drain and source are told apart by potential at every sample. The states are those of the Inverter stress study, section II, with one more for a conducting device that only drives its load.
+The classifier runs one transient of the cell under the activity profile, flattened so that every net and every channel current can be saved, and samples it at a fixed step. Inputs drive the cell through 1 ohm, and the simulator step is held below a twentieth of an input edge. A device is on while its gate drive exceeds its VTH at the sample's source-bulk bias, taken by linear extrapolation at the peak transconductance of a lone device at 50 mV drain bias and measured at 0, 0.4, 0.8 and 1.2 V of bias. Drain and source are told apart by potential at every sample. The states are those of the Inverter stress study, section II, with one more for a conducting device that only drives its load.
 
 | State | Condition | Mechanism (nfet, pfet) |
 |---|---|---|
 | BTI | on, abs(VDS) at most 0.1 V | PBTI, NBTI |
-| HCI | on, abs(VDS) above 0.1 V, stage crowbar above 100 nA | HCI |
+| HCI | on, abs(VDS) above 0.1 V, crowbar above 100 nA | HCI |
 | drive | on, abs(VDS) above 0.1 V, no crowbar | none |
 | OFF | off, abs(VDS) at least 0.1 V | OFF-state |
 | idle | off, abs(VDS) below 0.1 V | none |
 
-The crowbar of a stage (a channel-connected group of devices) is the smaller of the channel current that leaves VPWR through its devices and the channel current that enters VGND through them. Channel currents are used rather than rail currents, because the rail currents carry about 12 uA of gate displacement current at a 0.1 ns edge. Stress seen at a partial voltage is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the voltage ratio clipped to 0 to 1 and the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times.
+The crowbar of a device is the widest path of channel current from VPWR to VGND through it, within its channel-connected stage. Each device passes current only from its higher to its lower terminal, up to its own channel current, so a device that only charges a load or shares charge with an inner node carries no crowbar. For an inverter this is the smaller of the pull-up and pull-down currents. Channel currents are used rather than rail currents, because the rail currents carry about 12 uA of gate displacement current at a 0.1 ns edge.
+
+Stress seen at a partial voltage is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the voltage ratio clipped to 0 to 1 and the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times. Note that with 0.1 ns input edges inv_1 books no HCI at all, because the Miller bump holds its output above VPWR while both networks could conduct. HCI appears at slower edges (1 ns into 10 fF books about 180 ps per edge).
 
 ### 1.2 Ageing model card and aged netlists
 
 The kit ships no ageing model, so `models/ageing/sky130_default.toml` holds C, m and n for each mechanism, device type and quantity, the defect-centric reference and the classifier thresholds. Each value cites its source or states why it is assumed. The default activity profile (`models/activity/default.toml`) has every input at signal probability 0.5 and 50 MHz, with 0.1 ns edges, over a lifetime of 10 years. The generated subcircuits `wo_nfet_01v8` and `wo_pfet_01v8_hvt` (in `build/models/ageing_devices.spice`) are the kit devices with `dvth` added to `delvto` and `mulu0 = 1 - dmu`. At zero shift they reproduce the kit devices exactly.
 
+A requested shift is defined as the DC method measures it: the change of VTH at peak transconductance and the relative loss of peak transconductance, in a sweep of the device alone at 50 mV drain bias. The two knobs interact and do not map one to one (a `dvth` of 37 mV moves the extracted VTH of the 1/0.15 pfet by only 32 mV), so each device type and geometry has a 2 by 2 linear calibration, fitted from three sweeps at the card's largest shift. The aged netlist records every device's request as a comment line beside its knobs.
+
+| Geometry (um) | Cells |
+|---|---|
+| nfet 0.65/0.15 | inv_1, a21oi_1, mux2i_1, xnor2_1, fa_1, nand3b_4 |
+| nfet 0.42/0.15 | fa_1, clkinv_8 |
+| pfet 1/0.15 | all seven |
+| pfet 0.42/0.15 | fa_1 |
+
 ## 2. Set-up
 
-The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1 and fa_1, classifies them under the default profile, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/` and writes a short report per cell to `build/reports/`. The second passes the tests.
+The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1 and nand3b_4, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/` and writes a short report per cell to `build/reports/`. The second passes the tests.
 
     make job
     make test
@@ -51,7 +62,7 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 
 ## 3. Sign-off
 
-`signoff` is the project's sign-off. `signoff run signoff/wearout_ci.toml` judges what CI has just built, with the locked limits of `signoff/wearout_ci.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Until Liberty is written, the configuration sets `no_liberty` and its `[[spec]]` rows hold the classifier cases of the bench `wearout bench classifier` at both corners. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
+`signoff` is the project's sign-off. `signoff run signoff/wearout_ci.toml` judges what CI has just built, with the locked limits of `signoff/wearout_ci.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Until Liberty is written, the configuration sets `no_liberty` and its `[[spec]]` rows hold the classifier cases (`wearout bench classifier`) and the injector DC check (`wearout bench injector`) at both corners. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
 
 The planted faults below are patches under `tests/faults/` that signoff applies to a copy of the project.
 
