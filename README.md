@@ -73,15 +73,15 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 3619882 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-19, and are printed by `.ci/run` at each run.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 6fd82b1 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-19, and are printed by `.ci/run` at each run.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 35 |
-| tests | 26 |
-| extraction and main job | 29 |
-| signoff run, faults included | 18 |
-| total | 108 |
+| virtual environment and packages | 32 |
+| tests | 39 |
+| extraction and main job (five cells) | 112 |
+| signoff run, faults included | 32 |
+| total | 215 |
 
 ## 5. Repository layout
 
