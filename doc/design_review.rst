@@ -160,9 +160,10 @@ what is built, with the shortest simulation where the part exists.
 
 Case S1 moved the crowbar from the cell to its stages, and the rail currents
 were replaced by channel currents, because the rail currents carried about
-12 uA of gate displacement current at a 0.1 ns edge. This change was reviewed
-on its own by running every single-input transition of the seven cells. Its
-findings are listed below.
+12 uA of gate displacement current at a 0.1 ns edge. A reviewer of its own ran
+every single-input transition of the seven cells through the per-stage rule,
+at 0.1 ns and 1 ns edges, and the default profile on inv_1, mux2i_1 and fa_1.
+The findings are listed below.
 
 .. list-table::
    :header-rows: 1
