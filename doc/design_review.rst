@@ -201,3 +201,56 @@ The findings are listed below.
        interpolated per sample.
      - ``tests/test_extract.py`` (biased sweep); the charge-sharing rows
        above run with it.
+
+The widest-path rule of C1, the step cap and the biased VTH went to one more
+reviewer, who compared the rule with a brute-force path enumeration on 3000
+fa_1 samples (exact agreement), ran the default profile on fa_1, mux2i_1,
+xnor2_1 and nand3b_4, and varied the step cap and the source resistance on
+fa_1 (edge/80 moved its largest HCI time by 1.6%). The findings are listed
+below. Those that stay open stand on ``signoff/pending`` with their numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C4
+     - Devices in parallel counted alone: in a21oi_1 (B1 rising over 1 ns,
+       A1 = A2 = 0) X1 and X3 carry 55 nA each, 110 nA together, and X2
+       lost 24 ps of HCI; nand3b_4's four-finger devices lost up to 34%.
+     - medium
+     - Devices across the same pair of nets join one edge before the path
+       search, so their currents add.
+     - ``tests/test_stress.py::test_parallel_devices_add``.
+   * - C5
+     - HCI counts at full stress once a path carries more than
+       ``i_hci_min``, so its time hangs on that limit: fa_1's SUM nfet books
+       2080 ps per window at 100 nA and 40 ps at 1 uA.
+     - medium
+     - None yet; HCI weighted by current is not built.
+     - Open, ``plan:classifier:hci_threshold``.
+   * - C6
+     - A node discharging its own charge can still widen a path: fa_1
+       books 2 to 12 ps of HCI per device per window that proportional
+       attribution of the current would not.
+     - low
+     - None yet.
+     - Open, ``plan:classifier:attribution``.
+   * - C7
+     - VTH for the on/off call is taken at 50 mV drain bias, about 95 mV
+       above its value at 1.8 V, so fa_1's X10 is booked OFF while carrying
+       more than 1 uA for 1136 ps per window.
+     - low
+     - None yet; VTH against VDS is not built.
+     - Open, ``plan:classifier:dibl``.
+   * - C8
+     - Negative source-bulk bias is clipped to 0, although pumped inner
+       nodes of fa_1 reach -0.60 V.
+     - low
+     - None: following the bias would move at most 66 ps per device per
+       window between idle and BTI or OFF and drive, and no HCI.
+     - Measured by the reviewer; no case kept.

@@ -163,15 +163,15 @@ def test_crowbar_takes_smaller_network(card, inverter):
         assert crowbar[name][2:].tolist() == [0.0, 0.0]
 
 
-def sharing_vectors(bridge_amps):
+def sharing_vectors(bridge_amps, pull_up_amps=1.2e-7):
     """a21oi_1 with B1 high: X2 discharges Y while X1 and X3 top up a_113_297 through X4."""
     return {
         "v(vpwr)": np.array([VDD]), "v(vgnd)": np.array([0.0]), "v(y)": np.array([0.9]),
         "v(a_113_297)": np.array([1.7]), "v(a_199_47)": np.array([0.0]),
         "@m.xx0.msky130_fd_pr__nfet_01v8[id]": np.array([0.0]),
-        "@m.xx1.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([1.2e-7]),
+        "@m.xx1.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([pull_up_amps]),
         "@m.xx2.msky130_fd_pr__nfet_01v8[id]": np.array([5e-5]),
-        "@m.xx3.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([1.2e-7]),
+        "@m.xx3.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([pull_up_amps]),
         "@m.xx4.msky130_fd_pr__pfet_01v8_hvt[id]": np.array([bridge_amps]),
         "@m.xx5.msky130_fd_pr__nfet_01v8[id]": np.array([0.0]),
     }
@@ -184,11 +184,20 @@ def test_charge_sharing_is_no_crowbar(card):
     crowbar = device_crowbar(cell, stages(cell), sharing_vectors(0.0), 1)
     assert all(float(values[0]) == 0.0 for values in crowbar.values())
 
-    # X4 conducting 3 uA: the widest path is X1 and X3 (0.12 uA each) feeding it
+    # X4 conducting 3 uA: X1 and X3 in parallel (0.12 uA each) feed it together
     crowbar = device_crowbar(cell, stages(cell), sharing_vectors(3e-6), 1)
-    assert float(crowbar["X2"][0]) == pytest.approx(1.2e-7)
-    assert float(crowbar["X4"][0]) == pytest.approx(1.2e-7)
+    for name in ("X1", "X2", "X3", "X4"):
+        assert float(crowbar[name][0]) == pytest.approx(2.4e-7), name
     assert float(crowbar["X0"][0]) == 0.0
+
+
+def test_parallel_devices_add(card):
+    cell = read_cell(ROOT / "tests" / "fixtures" / "extracted" / "sky130_fd_sc_hd__a21oi_1.spice")
+
+    # 55 nA per pfet is below i_hci_min, the pair is above it
+    crowbar = device_crowbar(cell, stages(cell), sharing_vectors(3e-6, pull_up_amps=5.5e-8), 1)
+    assert 5.5e-8 < card.i_hci_min < float(crowbar["X2"][0])
+    assert float(crowbar["X2"][0]) == pytest.approx(1.1e-7)
 
 
 # -- Clipping ------------------------------------------------------------------

@@ -139,20 +139,26 @@ def device_crowbar(cell, stages, vectors, samples):
 
     Each device passes current only from its higher to its lower terminal, up
     to its own channel current, so a device that only charges or discharges a
-    node of its stage lies on no path and has no crowbar.
+    node of its stage lies on no path and has no crowbar. Devices in parallel
+    (fingers, or the A1 and A2 pfets of a21oi_1) join one edge, so that their
+    currents add.
     """
     crowbar = {}
     for stage in stages:
         nets = ["VPWR", "VGND", *stage.nets]
         position = {net: index for index, net in enumerate(nets)}
         volts = [_vector(vectors, f"v({net})") for net in nets]
-        edges = []
+
+        # parallel devices joined, capacity per direction
+        edges = {}
         for name in stage.devices:
             device = cell.device(name)
-            first, second = position[_net(device.drain)], position[_net(device.source)]
+            pair = tuple(sorted((position[_net(device.drain)], position[_net(device.source)])))
             current = np.abs(_vector(vectors, channel_current(device)))
-            edges.append((name, first, second, np.where(volts[first] > volts[second], current, 0.0),
-                          np.where(volts[second] > volts[first], current, 0.0)))
+            low, high = pair
+            names, forward, backward = edges.get(pair, ([], np.zeros(samples), np.zeros(samples)))
+            edges[pair] = (names + [name], forward + np.where(volts[low] > volts[high], current, 0.0),
+                           backward + np.where(volts[high] > volts[low], current, 0.0))
 
         # widest path from VPWR and to VGND; paths never pass through a rail
         supply, ground = 0, 1
@@ -161,7 +167,7 @@ def device_crowbar(cell, stages, vectors, samples):
         from_supply[supply] = np.inf
         to_ground[ground] = np.inf
         for _ in nets:
-            for _name, first, second, forward, backward in edges:
+            for (first, second), (_names, forward, backward) in edges.items():
                 for start_net, end_net, capacity in ((first, second, forward), (second, first, backward)):
                     if start_net != ground and end_net != supply:
                         np.maximum(from_supply[end_net], np.minimum(from_supply[start_net], capacity),
@@ -169,10 +175,12 @@ def device_crowbar(cell, stages, vectors, samples):
                         np.maximum(to_ground[start_net], np.minimum(capacity, to_ground[end_net]),
                                    out=to_ground[start_net])
 
-        for name, first, second, forward, backward in edges:
-            crowbar[name] = np.maximum(
+        for (first, second), (names, forward, backward) in edges.items():
+            width = np.maximum(
                 np.minimum(np.minimum(from_supply[first], forward), to_ground[second]),
                 np.minimum(np.minimum(from_supply[second], backward), to_ground[first]))
+            for name in names:
+                crowbar[name] = width
     return crowbar
 
 
