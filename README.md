@@ -30,7 +30,7 @@ The classifier runs one transient of the cell under the activity profile, flatte
 
 The crowbar of a device is the widest path of channel current from VPWR to VGND through it, within its channel-connected stage. Each device passes current only from its higher to its lower terminal, up to its own channel current, so a device that only charges a load or shares charge with an inner node carries no crowbar. For an inverter this is the smaller of the pull-up and pull-down currents. Channel currents are used rather than rail currents, because the rail currents carry about 12 uA of gate displacement current at a 0.1 ns edge.
 
-Stress seen at a partial voltage is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the voltage ratio clipped to 0 to 1 and the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times. Note that with 0.1 ns input edges inv_1 books no HCI at all, because the Miller bump holds its output above VPWR while both networks could conduct. HCI appears at slower edges (1 ns into 10 fF books about 180 ps per edge).
+Stress seen at a partial voltage is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the voltage ratio clipped to 0 to 1 and the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times. Note that with 0.1 ns input edges inv_1 books no HCI at all, because the Miller bump holds its output above VPWR while both networks could conduct. HCI appears at slower edges (1 ns into 10 fF books about 180 ps per edge). Because HCI counts at full stress once a path carries more than 100 nA, the booked HCI time depends strongly on that limit; this and the other open weaknesses of the classifier stand on `signoff/pending` with their measured size.
 
 ### 1.2 Ageing model card and aged netlists
 
@@ -73,15 +73,15 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 6fd82b1 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-19, and are printed by `.ci/run` at each run.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 9726e4b with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-19, and are printed by `.ci/run` at each run.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 32 |
-| tests | 39 |
-| extraction and main job (five cells) | 112 |
-| signoff run, faults included | 32 |
-| total | 215 |
+| virtual environment and packages | 31 |
+| tests | 50 |
+| extraction and main job (five cells) | 114 |
+| signoff run, faults included | 34 |
+| total | 229 |
 
 ## 5. Repository layout
 
