@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from wearout import kit
+from wearout.calibrate import CALIBRATED, zero_shift_error
 from wearout.inject import (
     InjectError,
     aged_lines,
@@ -159,36 +160,10 @@ def device_currents(aged_models, tmp_path_factory):
     return sweep, {label: np.abs(result.vectors[vector]) for label, vector in currents.items()}
 
 
-def twin_deck(aged_models, aged):
-    """Kit or zero-shift aged devices in decks that differ only in the model names."""
-    lines = ["* wearout zero shift twin", kit.header(kit.FRESH, aged_devices=aged_models),
-             "vg g 0 0", "egp gp 0 g 0 -1"]
-    vectors = []
-    for model, sizes in SIZES.items():
-        name = kit.AGED_DEVICES[model] if aged else model
-        for size, (w, l) in enumerate(sizes):
-            for vds in (VDS_LOW, VDS_HIGH):
-                label = f"{kit.KIT_DEVICES[model]}_{size}_{round(vds * 1000)}"
-                gate, drain = ("g", vds) if kit.KIT_DEVICES[model] == "nfet" else ("gp", -vds)
-                lines.append(f"vd_{label} d_{label} 0 {drain}")
-                lines.append(f"x_{label} d_{label} {gate} 0 0 {name} w={w} l={l}")
-                vectors.append(f"i(vd_{label})")
-    lines += [".control", "dc vg -0.2 1.8 0.01", "set filetype=binary",
-              "write out.raw " + " ".join(vectors), "echo wearout_done", ".endc", ".end"]
-    return Deck(f"zero_shift_{'aged' if aged else 'kit'}", "\n".join(lines) + "\n", raw=True)
-
-
-def test_zero_shift_matches_kit(aged_models, tmp_path):
-    # separate decks of one structure, because two devices in one matrix are
-    # rounded differently by the sparse solver in deep subthreshold
-    kit_run, aged_run = Pool(tmp_path, workers=2, cache=False).run(
-        [twin_deck(aged_models, False), twin_deck(aged_models, True)])
-    currents = [name for name in kit_run.vectors if name.startswith("i(")]
-    assert len(currents) == 2 * 2 * 2
-    for name in currents:
-        fresh = kit_run.vectors[name]
-        assert np.abs(fresh).max() > 1e-6
-        np.testing.assert_allclose(aged_run.vectors[name], fresh, rtol=1e-9, atol=0)
+@pytest.mark.parametrize("vds", [VDS_LOW, VDS_HIGH])
+def test_zero_shift_matches_kit(aged_models, tmp_path, vds):
+    header = kit.header(kit.FRESH, aged_devices=aged_models)
+    assert zero_shift_error(list(CALIBRATED), header, Pool(tmp_path, cache=False), 1.8, vds) <= 1e-9
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])

@@ -11,13 +11,12 @@ import numpy as np
 from wearout import card as ageing
 from wearout import kit
 from wearout.calibrate import (HAND_DVTH, CalibrationError, calibrate, dc_check, error_ratios, geometry_of,
-                               measured_shift, worst, zero_shift_error)
-from wearout.extract import DeviceSpec
+                               measured_shift, measured_shifts, worst, zero_shift_error)
 from wearout.inject import read_requests
 from wearout.netlist import read_cell, stages
 from wearout.pool import Pool
 from wearout.profile import load_profile
-from wearout.stress import classify_many
+from wearout.stress import classify_many, device_spec
 
 CASES = Path("tests/cases/classifier")
 DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
@@ -198,10 +197,11 @@ def aged_specs(cell):
     for device in cell.devices:
         if device.model in kit.AGED_DEVICES.values():
             try:
-                knobs = (float(device.params["dvth"]), float(device.params["dmu"]))
+                if not {"dvth", "dmu"} <= set(device.params):
+                    raise KeyError
+                specs[device.name] = device_spec(device)
             except (KeyError, ValueError):
                 raise BenchError(f"{cell.name}: aged device {device.name} lacks readable dvth and dmu") from None
-            specs[device.name] = DeviceSpec(device.model, device.w, device.l, *knobs)
     return specs
 
 
@@ -211,10 +211,8 @@ def aged_figures(cell, requests, specs, extracted):
     fresh = [device.name for device in cell.devices if device.name not in specs]
     if fresh:
         raise BenchError(f"{cell.name}: devices {', '.join(fresh)} are not aged beside aged ones")
-    ratios = []
-    for device in cell.devices:
-        base = extracted[geometry_of(device).spec()]
-        ratios.append(error_ratios(requests[device.name], measured_shift(base, extracted[specs[device.name]])))
+    measured = measured_shifts(specs, extracted)
+    ratios = [error_ratios(requests[name], measured[name]) for name in specs]
     return {"dc_aged_dvth_worst": max(ratio[0] for ratio in ratios),
             "dc_aged_mu_worst": max(ratio[1] for ratio in ratios)}
 

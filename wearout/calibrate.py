@@ -2,13 +2,13 @@
 # calibrate.py
 # Shift knob calibration and injector DC check
 # -----------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from wearout import card as ageing
 from wearout import kit
-from wearout.extract import DeviceSpec, measure, sweep_deck
+from wearout.extract import VDS_LINEAR, DeviceSpec, measure, sweep_deck
 
 DVTH_FLOOR = 1e-3
 DVTH_SHARE = 0.03
@@ -61,6 +61,20 @@ def geometry_of(device):
 def measured_shift(base, shifted):
     """Threshold shift and mobility loss as the DC method measures them."""
     return shifted.vth - base.vth, 1.0 - shifted.gm_peak / base.gm_peak
+
+
+def base_spec(spec):
+    return replace(spec, dvth=0.0, dmu=0.0)
+
+
+def with_bases(specs):
+    """Specs together with each one's own geometry at zero shift."""
+    return list(specs) + [base_spec(spec) for spec in specs]
+
+
+def measured_shifts(specs, extracted):
+    """Measured shift of every named spec against its zero-shift base."""
+    return {name: measured_shift(extracted[base_spec(spec)], extracted[spec]) for name, spec in specs.items()}
 
 
 # -- Calibration ---------------------------------------------------------------
@@ -161,12 +175,12 @@ def dc_check(calibrations, card, header, pool, vdd, lifetime):
     return rows
 
 
-def zero_shift_error(geometries, header, pool, vdd):
+def zero_shift_error(geometries, header, pool, vdd, vds=VDS_LINEAR):
     """Largest relative difference between kit and zero-shift aged sweeps, in decks of one structure."""
     kit_specs = [geometry.kit_spec() for geometry in geometries]
     aged_specs = [geometry.spec() for geometry in geometries]
-    kit_run, aged_run = pool.run([sweep_deck(kit_specs, header, vdd, name="zero shift, kit"),
-                                  sweep_deck(aged_specs, header, vdd, name="zero shift, aged")])
+    kit_run, aged_run = pool.run([sweep_deck(kit_specs, header, vdd, vds, name="zero shift, kit"),
+                                  sweep_deck(aged_specs, header, vdd, vds, name="zero shift, aged")])
     worst = 0.0
     for index in range(len(geometries)):
         fresh = kit_run.vectors[f"i(vdrain{index})"]

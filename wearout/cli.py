@@ -9,7 +9,7 @@ from pathlib import Path
 import pandas as pd
 
 from wearout import bench, inject, kit, stress
-from wearout.calibrate import CALIBRATED, CalibrationError, calibrate, geometry_of, measured_shift
+from wearout.calibrate import CALIBRATED, CalibrationError, calibrate, geometry_of, measured_shifts, with_bases
 from wearout.card import CardError, load_card
 from wearout.extract import ExtractError, measure
 from wearout.inject import InjectError
@@ -53,13 +53,11 @@ def age_cell(short, card, profile, pool, calibrations, command):
 
     # each aged device alone, against its own geometry at zero shift
     specs = {device: geometries[device].spec(*knobs[device]) for device in requests}
-    extracted_runs = measure(list(specs.values()) + [geometry.spec() for geometry in set(geometries.values())],
-                             header, pool, corner.vdd)
+    measured = measured_shifts(specs, measure(with_bases(specs.values()), header, pool, corner.vdd))
     injection = pd.DataFrame([
         {"device": device, "requested_dvth": requests[device][0], "requested_loss": requests[device][1],
          "dvth": knobs[device][0], "dmu": knobs[device][1],
-         **dict(zip(("measured_dvth", "measured_loss"),
-                    measured_shift(extracted_runs[geometries[device].spec()], extracted_runs[specs[device]])))}
+         "measured_dvth": measured[device][0], "measured_loss": measured[device][1]}
         for device in requests])
 
     reports = Path("build/reports")
@@ -70,12 +68,20 @@ def age_cell(short, card, profile, pool, calibrations, command):
     return injection
 
 
+def check_lifetime(profile, corner):
+    """The profile must cover the corner's lifetime, to the second."""
+    if abs(profile.lifetime_s - corner.lifetime_years * 365.25 * 86400) > 1.0:
+        raise ProfileError(f"profile {profile.name} covers {profile.lifetime_s:.10g} s, "
+                           f"but corner {corner.name} is aged {corner.lifetime_years:g} years")
+
+
 def job(arguments):
     card = load_card(arguments.card)
     profile = load_profile(arguments.profile)
+    corner = kit.AGED
+    check_lifetime(profile, corner)
     pool = Pool("build", workers=arguments.workers)
     inject.write_device_models()
-    corner = kit.AGED
     calibrations, _ = calibrate(CALIBRATED, card, kit.header(corner), pool, corner.vdd, profile.lifetime_s)
     command = "wearout job " + " ".join(arguments.cells)
     for short in arguments.cells:
