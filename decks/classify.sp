@@ -21,7 +21,7 @@ ${loads}
 .control
 save ${vectors}
 
-* step capped at ten samples and a twentieth of an input edge
+* step capped at ten samples and a twentieth of an input edge, scaled off round times
 tran ${step} ${stop} 0 ${max_step}
 
 * resample onto the fixed step; .option interp stops short once a step cap is set

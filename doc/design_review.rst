@@ -254,3 +254,90 @@ below. Those that stay open stand on ``signoff/pending`` with their numbers.
      - None: following the bias would move at most 66 ps per device per
        window between idle and BTI or OFF and drive, and no HCI.
      - Measured by the reviewer; no case kept.
+
+4. Repairs of the booked stress
+-------------------------------
+
+Running ``wearout classify`` on the extracted cells under profiles other than
+the default, with the expected answer worked out by hand, and reading the
+changed plan gave the cases below. Each is repaired and covered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A free random window of 32 events realised probability 0.5 on inv_1
+       as a share of 0.33 to 0.68 over seeds 1 to 5, so the pfet shift moved
+       by 13% and the nfet shift by 18% with the seed alone.
+     - high
+     - Each pin's dwells are placed so that its high time equals its
+       probability to within one simulator step, with the even toggle count
+       nearest to its rate. The seed only orders the dwells.
+     - ``tests/test_profile.py::test_window_realises_profile`` (seeds 1 to 5,
+       one and three inputs), ``test_window_check_just_past_one_step``,
+       ``test_window_check_counts_toggles``; ``reports/seed_study.md``.
+   * - P3
+     - An odd toggle count ends the window in the other state, so the
+       lifetime scaling repeats an edge never simulated. A select pin at a
+       hundredth of the data rate would sit at one level, booking its pfets
+       0% and 100%.
+     - medium
+     - Even toggle count nearest to rate times window. A pin with fewer than
+       two toggles per window is held, one window per level in the same
+       transient, each weighted by the probability of its level. A profile
+       that cannot meet both probability and rate is refused.
+     - ``tests/test_profile.py::test_toggle_count_even_and_nearest``,
+       ``test_slow_pin_held_and_weighted``,
+       ``test_held_pins_need_settle_for_their_edge``,
+       ``test_impossible_profile_refused``.
+   * - Q1
+     - The stress ratio was taken against the corner supply and clipped, and
+       HCI was booked at the corner supply. inv_1 at 1.98 V booked the 1.8 V
+       shifts (pfet 26.9 mV where the card gives about 54 mV), and HCI at
+       1.62 V with 1 ns edges came out 2.6 times too high.
+     - high
+     - Ratios taken against the profile's supply, HCI booked at that supply,
+       and both mapped to the corner supply.
+     - Spec rows ``partial_1v62_*`` and ``partial_1v98_*`` (every mechanism
+       booked at each supply, each exponent pair on its own, to 0.1%);
+       ``tests/test_card.py::test_sum_at_a_stress_supply_off_the_reference``.
+   * - Q2
+     - The B nfets in the middle of nand3b_4's stack, gate held high while C
+       toggles on 1 ns edges, sat at 0.101 to 0.141 V of VDS with 1.07 to
+       1.57 V of gate drive and booked 2168 ps of HCI per window, so their
+       dVth came out 6.46 mV where BTI alone gives 2.62 mV.
+     - high
+     - A conducting device is in BTI while abs(VDS) is at most the larger of
+       ``v_bti_max`` and its saturation voltage abs(VGS) - abs(VTH).
+     - Spec rows ``nand3b4_middle_hci`` (no HCI) and ``case_b_nfet_hci``,
+       ``case_b_pfet_hci`` (the self-biased inverter still books both
+       devices to HCI); ``tests/test_stress.py::test_limit_at_and_just_past``
+       (saturation cases).
+   * - Q3
+     - nand3b_4 with A_N low, C high and B toggling on 1 ns edges stopped
+       ngspice with a time step too small (2.5e-23 s) at a falling B edge.
+       The corners lay on a 1 ps lattice and the 20 ps step cap is a whole
+       number of picoseconds. The last accepted time point, printed to 17
+       digits, lay 4.2e-21 s before the corner after a run of capped steps.
+       The same deck ran past that corner with the corner moved by 0.1 ps, or
+       with the cap at 19 ps or 10 ps.
+     - medium
+     - Corners written at full precision from real-valued dwells, and the
+       step cap scaled by the square root of 0.8 so that no round corner
+       time lies a whole number of capped steps after another.
+     - Spec row ``nand3b4_bottom_bti`` (profile ``nand3b4_c_high`` must
+       classify).
+   * - Q4
+     - Stimulus times written with six significant digits were quantised to
+       100 ps beyond 10 us, so 636 of 1615 edges of mux2i_1's A0 at 0.04 ns
+       came out with zero width.
+     - medium
+     - Times written at full precision.
+     - ``tests/test_profile.py::test_long_window_keeps_edge_widths``
+       (32 us window, every edge within 1% of its width).

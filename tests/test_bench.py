@@ -15,8 +15,11 @@ from wearout.bench import (
     edge_figures,
     output_stage,
     overshoot_figures,
+    PARTIAL_STATES,
     partial_figures,
+    rail_devices,
     s0v1_figures,
+    stack_devices,
 )
 from wearout.card import AGEING_STATES, QUANTITIES, TEN_YEARS, equivalent_time, load_card
 from wearout.netlist import read_cell
@@ -27,7 +30,6 @@ EXTRACTED = ROOT / "tests" / "fixtures" / "extracted"
 CARD = ROOT / "models" / "ageing" / "sky130_default.toml"
 
 VDD = 1.8
-PARTIAL_SUPPLY = 1.62
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR")
 
 
@@ -161,31 +163,56 @@ def test_overshoot_needs_off_time():
 
 # -- Partial supply ------------------------------------------------------------
 
-def partial_result(card, mu_from_vth=False):
-    books = {}
-    for device_type, state in (("nfet", "off"), ("pfet", "bti")):
-        booked = {state: TEN_YEARS}
+def partial_result(card, supply, mu_from_vth=False, drop=None):
+    """Ten years per phase at the supply, booked as the classifier maps it to VDD."""
+    phases = {}
+    for phase, device_type, state in PARTIAL_STATES:
+        booked = {} if (phase, device_type) == drop else {state: TEN_YEARS}
         for quantity in QUANTITIES:
             law = card.law(state, device_type, "vth" if mu_from_vth else quantity)
-            booked[f"{state}_{quantity}"] = equivalent_time(TEN_YEARS, PARTIAL_SUPPLY, VDD, law.m, law.n)
-        books[device_type] = booked
-    return classification({"low": inverter(books["nfet"], books["pfet"])})
+            if booked:
+                booked[f"{state}_{quantity}"] = equivalent_time(TEN_YEARS, supply, VDD, law.m, law.n)
+        phases.setdefault(phase, {})[device_type] = booked
+    return classification({phase: inverter(books["nfet"], books["pfet"]) for phase, books in phases.items()})
 
 
-def test_partial_ratios():
+@pytest.mark.parametrize("supply", [1.62, 1.98])
+def test_partial_ratios(supply):
     card = load_card(CARD)
-    figures = partial_figures(partial_result(card), card, PARTIAL_SUPPLY, VDD)
-    assert len(figures) == 4
+    figures = partial_figures("partial", partial_result(card, supply), card, supply, VDD)
+    assert len(figures) == 12
     for name, value in figures.items():
         assert value == pytest.approx(1.0, rel=1e-9), name
 
     # mu booked with the vth time
-    crossed = partial_figures(partial_result(card, mu_from_vth=True), card, PARTIAL_SUPPLY, VDD)
+    crossed = partial_figures("partial", partial_result(card, supply, mu_from_vth=True), card, supply, VDD)
     for name, value in crossed.items():
         if name.endswith("_mu_ratio"):
             assert abs(value - 1.0) > 0.01, name
         else:
             assert value == pytest.approx(1.0, rel=1e-9), name
+
+    # time booked at the reference supply, as before the stress supply counted
+    flat = partial_figures("partial", partial_result(card, VDD), card, supply, VDD)
+    assert all(abs(value - 1.0) > 0.01 for value in flat.values())
+
+
+def test_partial_needs_every_state():
+    card = load_card(CARD)
+    with pytest.raises(BenchError, match="partial: the pfet books no hci time in phase inversion"):
+        partial_figures("partial", partial_result(card, 1.98, drop=("inversion", "pfet")), card, 1.98, VDD)
+
+
+# -- nand3b_4 helpers ----------------------------------------------------------
+
+def test_stack_devices():
+    cell = read_cell(fixture("nand3b_4"))
+    assert sorted(stack_devices(cell, "B")) == ["X11", "X12", "X4", "X7"]
+    assert sorted(rail_devices(cell, "C")) == ["X0", "X16", "X17", "X23"]
+    with pytest.raises(BenchError, match="no nfet gated by C inside the stack"):
+        stack_devices(cell, "C")
+    with pytest.raises(BenchError, match="no nfet gated by B on VGND"):
+        rail_devices(cell, "B")
 
 
 # -- fa_1 helpers --------------------------------------------------------------

@@ -134,6 +134,32 @@ def test_sum_against_loop():
     assert sum_equivalent_time(dt, ratio, m, n) == pytest.approx(expected, rel=1e-12)
 
 
+def test_sum_at_a_stress_supply_off_the_reference():
+    # 1000 s at 1.98 V mapped to 1.8 V with m = 9, n = 0.29: 1.1^31.03 = 19.26
+    assert sum_equivalent_time(np.array([1000.0]), np.array([1.0]), 9, 0.29, 1.98 / 1.8) == pytest.approx(
+        19257.5, rel=1e-5)
+
+    # 0.9 of 1.98 V is 0.99 of the reference: 0.99^31.03 = 0.73205
+    assert sum_equivalent_time(np.array([1000.0]), np.array([0.9]), 9, 0.29, 1.98 / 1.8) == pytest.approx(
+        732.05, rel=1e-5)
+
+    # overshoot is clipped to the stress supply, not to the reference
+    above = sum_equivalent_time(np.array([1000.0]), np.array([1.02]), 9, 0.29, 1.98 / 1.8)
+    assert above == sum_equivalent_time(np.array([1000.0]), np.array([1.0]), 9, 0.29, 1.98 / 1.8)
+
+    # mapped and direct shifts agree at the stress supply, below and above the reference
+    law = PowerLaw(3.4581e-7, 9, 0.29, "assumed: test")
+    for supply in (1.62, 1.98):
+        mapped = shift(law, 1.8, sum_equivalent_time(np.array([TEN_YEARS]), np.array([1.0]), 9, 0.29, supply / 1.8))
+        assert mapped == pytest.approx(direct_shift(law, supply, TEN_YEARS), rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.1, float("nan"), float("inf")])
+def test_sum_rejects_bad_scale(scale):
+    with pytest.raises(ValueError, match="supply scale"):
+        sum_equivalent_time(np.array([1.0]), np.array([0.5]), 9, 0.29, scale)
+
+
 @pytest.mark.parametrize("dt, ratio", [
     ([1.0, 2.0], [0.5]),
     ([1.0, -2.0], [0.5, 0.5]),

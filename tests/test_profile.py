@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wearout.profile import Activity, ProfileError, load_profile, stimulus
+from wearout.profile import (Activity, ProfileError, check_window, load_profile, realised, stimulus,
+                             toggle_count)
+from wearout.stress import _pwl
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT = ROOT / "models" / "activity" / "default.toml"
@@ -43,27 +45,110 @@ def test_default_reproducible_by_seed():
     assert first.stop == pytest.approx(2e-9 + 32 / 50e6, rel=1e-12)
 
 
-def test_long_window_statistics(tmp_path):
-    text = DEFAULT.read_text()
-    assert "window_events   = 32 " in text
-    long_text = text.replace("window_events   = 32 ", "window_events   = 4000 ")
-    profile = load_profile(write_profile(tmp_path, long_text))
+@pytest.mark.parametrize("inputs", [["A"], ["A", "B", "C"]])
+@pytest.mark.parametrize("seed", [1, 2, 3, 4, 5])
+def test_window_realises_profile(inputs, seed):
+    profile = dataclasses.replace(load_profile(DEFAULT), seed=seed)
+    stim = stimulus(profile, inputs, ["Y"], VDD)
+    (segment,) = stim.segments
+    window = segment.stop - segment.start
+    assert window == pytest.approx(32 / 50e6, rel=1e-12)
+    for pin in inputs:
+        high, toggles = realised(stim.drive[pin], segment.start, segment.stop, VDD)
+        assert toggles == 32
+        assert abs(high - 0.5 * window) <= stim.step
+
+        # dwell floor, start of one edge to the start of the next
+        starts = np.array(stim.drive[pin][1::2])[:, 0]
+        assert np.diff(starts).min() >= profile.min_dwell_edges * profile.edge_s * (1 - 1e-9)
+
+
+def test_seed_orders_dwells_only():
+    profile = load_profile(DEFAULT)
+    runs = [np.array(stimulus(dataclasses.replace(profile, seed=seed), ["A"], ["Y"], VDD).drive["A"])
+            for seed in (1, 2)]
+    assert not np.array_equal(*runs)
+
+    # every whole dwell of one seed is a dwell of the other
+    first, second = (np.diff(run[1::2, 0]) for run in runs)
+    assert np.all(np.min(np.abs(first[:, None] - second[None, :]), axis=1) < 1e-18)
+
+
+@pytest.mark.parametrize("shift_steps, fails", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("order", ["early", "late"])
+def test_window_check_just_past_one_step(shift_steps, fails, order):
+    profile = load_profile(DEFAULT)
+    stim = stimulus(profile, ["A", "B", "C"], ["Y"], VDD)
+
+    # move one whole edge of B, so only its high time changes
+    points = list(stim.drive["B"])
+    index = 3 if points[1][1] == VDD else 5
+    delta = shift_steps * stim.step * (1 if order == "late" else -1)
+    points[index:index + 2] = [(time + delta, volts) for time, volts in points[index:index + 2]]
+    moved = dataclasses.replace(stim, drive={**stim.drive, "B": points})
+    if fails:
+        with pytest.raises(ProfileError, match="pin B is high for"):
+            check_window(moved, profile, ["A", "B", "C"])
+    else:
+        check_window(moved, profile, ["A", "B", "C"])
+
+
+def test_window_check_counts_toggles():
+    profile = load_profile(DEFAULT)
     stim = stimulus(profile, ["A"], ["Y"], VDD)
-    settle = profile.settle_s
-    window = stim.stop - settle
-    times, volts = np.array(stim.drive["A"]).T
+    cut = dataclasses.replace(stim, drive={"A": stim.drive["A"][:-2]})
+    with pytest.raises(ProfileError, match="pin A toggles 31 times in window, expected 32"):
+        check_window(cut, profile, ["A"])
 
-    # high time over the window
-    held_times = np.concatenate([[settle], times[1:], [stim.stop]])
-    held_volts = np.concatenate([[volts[0]], volts[1:], [volts[-1]]])
-    probability = np.trapezoid(held_volts, held_times) / (VDD * window)
-    starts = times[1::2]
-    assert probability == pytest.approx(0.5, rel=0.05)
-    assert starts.size / window == pytest.approx(50e6, rel=0.05)
 
-    # Toggle times are running float sums, so the floor is met to one part in 1e9.
-    dwells = np.diff(np.concatenate([[settle], starts]))
-    assert dwells.min() >= profile.min_dwell_edges * profile.edge_s * (1 - 1e-9)
+@pytest.mark.parametrize("events, expected", [(0.99, 0), (1.0, 2), (9.6, 10), (10.99, 10), (11.0, 12)])
+def test_toggle_count_even_and_nearest(events, expected):
+    assert toggle_count(Activity(0.5, events), 1.0) == expected
+
+
+def test_slow_pin_held_and_weighted():
+    profile = load_profile(case("slow_select"))
+    stim = stimulus(profile, ["A", "S"], ["Y"], VDD)
+    assert [segment.name for segment in stim.segments] == ["window S=0", "window S=1"]
+    assert [segment.seconds / profile.lifetime_s for segment in stim.segments] == pytest.approx([0.7, 0.3],
+                                                                                                 rel=1e-12)
+    for segment, level in zip(stim.segments, (0, 1)):
+        high, toggles = realised(stim.drive["S"], segment.start, segment.stop, VDD)
+        assert (toggles, high) == (0, pytest.approx(level * (segment.stop - segment.start)))
+        high, toggles = realised(stim.drive["A"], segment.start, segment.stop, VDD)
+        assert toggles == 32
+
+    # the select moves once, between the windows, with a whole edge in the settle time
+    assert [time for time, _ in stim.drive["S"]] == pytest.approx(
+        [0.0, stim.segments[0].stop, stim.segments[0].stop + profile.edge_s], rel=1e-12)
+
+
+def test_held_pins_need_settle_for_their_edge(tmp_path):
+    text = case("slow_select").read_text().replace("settle_s        = 2e-9", "settle_s        = 0.05e-9")
+    profile = load_profile(write_profile(tmp_path, text))
+    with pytest.raises(ProfileError, match="cannot hold the edge of held pin S"):
+        stimulus(profile, ["A", "S"], ["Y"], VDD)
+
+
+def test_impossible_profile_refused():
+    profile = load_profile(case("impossible"))
+    with pytest.raises(ProfileError, match="pin B: probability 0.01 at 5e[+]07 Hz gives 16 high dwells"):
+        stimulus(profile, ["A", "B"], ["Y"], VDD)
+
+
+def test_long_window_keeps_edge_widths():
+    profile = load_profile(case("long_window"))
+    stim = stimulus(profile, ["A0", "A1", "S"], ["Y"], VDD)
+    assert stim.stop - stim.segments[0].start == pytest.approx(32e-6, rel=1e-12)
+
+    # written as the classifier deck writes them, and read back
+    for pin in ("A0", "A1", "S"):
+        text = _pwl(f"vin_{pin}", pin, stim.drive[pin])
+        numbers = [float(word) for line in text.splitlines()[1:-1] for word in line[2:].split()]
+        times = np.array(numbers[0::2])
+        widths = times[2::2] - times[1::2]
+        assert widths.size == 32
+        assert np.all(np.abs(widths - profile.edge_s) <= 0.01 * profile.edge_s)
 
 
 # -- Loader --------------------------------------------------------------------

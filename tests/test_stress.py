@@ -73,11 +73,18 @@ def constant_run(cell, stim, card, output_volts=VDD):
 
 # -- Limits --------------------------------------------------------------------
 
+# Gate drive less VTH, computed as the classifier does, so the limit is met exactly
+NEAR_GATE = VTH + 0.05
+FAR_GATE = VTH + 0.5
+SATURATION = FAR_GATE - VTH
+
 # gate, drain, crowbar, states
 LIMITS = {
-    "v_bti_max": ([VDD] * 3, [0.1, 0.1 + 1e-6, 0.1 + 1e-6], [0.0, 0.0, 1e-3], ("bti", "drive", "hci")),
+    "v_bti_max": ([NEAR_GATE] * 3, [0.1, 0.1 + 1e-6, 0.1 + 1e-6], [0.0, 0.0, 1e-3], ("bti", "drive", "hci")),
+    "saturation": ([FAR_GATE] * 3, [SATURATION, SATURATION + 1e-6, SATURATION + 1e-6], [1e-3, 0.0, 1e-3],
+                   ("bti", "drive", "hci")),
     "v_off_min": ([0.0] * 3, [0.1, 0.1 - 1e-6, VDD], [0.0] * 3, ("off", "idle", "off")),
-    "i_hci_min": ([VDD] * 3, [0.9] * 3, [1e-7, 1e-7 * (1 + 1e-6), 0.0], ("drive", "hci", "drive")),
+    "i_hci_min": ([VDD] * 3, [1.5] * 3, [1e-7, 1e-7 * (1 + 1e-6), 0.0], ("drive", "hci", "drive")),
     "vth": ([VTH, VTH + 1e-6, 0.0], [VDD] * 3, [0.0] * 3, ("off", "drive", "off")),
 }
 

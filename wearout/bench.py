@@ -95,17 +95,23 @@ def overshoot_figures(result, supply):
     }
 
 
-def partial_figures(result, card, supply, vdd_ref):
-    """Shifts through the time mapping against the power law at the stress voltage."""
+# phase, device type and the state that the device holds through it
+PARTIAL_STATES = (("low", "nfet", "off"), ("low", "pfet", "bti"), ("inversion", "nfet", "hci"),
+                  ("inversion", "pfet", "hci"), ("high", "nfet", "bti"), ("high", "pfet", "off"))
+
+
+def partial_figures(prefix, result, card, supply, vdd_ref):
+    """Shifts through the time mapping against the power law at the stress supply, per exponent pair."""
     figures = {}
-    low = result.segments["low"]
-    for device_type, state in (("nfet", "off"), ("pfet", "bti")):
-        row = _row(low, device_type)
+    for phase, device_type, state in PARTIAL_STATES:
+        row = _row(result.segments[phase], device_type)
+        if not row[f"{state}_s"] > 0:
+            raise BenchError(f"{prefix}: the {device_type} books no {state} time in phase {phase}")
         for quantity in ageing.QUANTITIES:
             law = card.law(state, device_type, quantity)
             mapped = ageing.shift(law, vdd_ref, row[f"{state}_{quantity}_eq_s"])
             direct = ageing.direct_shift(law, supply, row[f"{state}_s"])
-            figures[f"partial_{device_type}_{state}_{quantity}_ratio"] = mapped / direct
+            figures[f"{prefix}_{device_type}_{state}_{quantity}_ratio"] = mapped / direct
     return figures
 
 
@@ -123,7 +129,7 @@ def step_figures(coarse, fine):
 
 
 def inv1_cases(cell, header, card, vdd, pool):
-    names = ("s0v1", "fast_edge", "slow_edge", "overshoot", "partial")
+    names = ("s0v1", "fast_edge", "slow_edge", "overshoot", "partial_1v62", "partial_1v98")
     profiles = {name: load_profile(CASES / f"{name}.toml") for name in names}
     profiles["slow_edge_half_step"] = replace(profiles["slow_edge"], step_s=profiles["slow_edge"].step_s / 2)
     results = dict(zip(profiles, classify_many(cell, list(profiles.values()), header, card, vdd, pool)))
@@ -133,7 +139,10 @@ def inv1_cases(cell, header, card, vdd, pool):
         ("fast edge", lambda: edge_figures("fast_edge", results["fast_edge"])),
         ("slow edge", lambda: edge_figures("slow_edge", results["slow_edge"], shares=False)),
         ("overshoot", lambda: overshoot_figures(results["overshoot"], vdd)),
-        ("partial voltage", lambda: partial_figures(results["partial"], card, profiles["partial"].supply_v, vdd)),
+        ("stress at 1.62 V", lambda: partial_figures("partial_1v62", results["partial_1v62"], card,
+                                                     profiles["partial_1v62"].supply_v, vdd)),
+        ("stress at 1.98 V", lambda: partial_figures("partial_1v98", results["partial_1v98"], card,
+                                                     profiles["partial_1v98"].supply_v, vdd)),
     ]
 
 
@@ -180,12 +189,55 @@ def sharing_cases(profile_name, figure):
     return cases
 
 
+# -- nand3b_4 stack -------------------------------------------------------------
+
+def stack_devices(cell, gate, outputs=("Y",)):
+    """nfets gated by one pin whose channel touches neither a rail nor an output."""
+    found = [device.name for device in cell.devices
+             if device.type == "nfet" and device.gate == gate
+             and not {device.drain, device.source} & {*kit.RAILS, *outputs}]
+    if not found:
+        raise BenchError(f"{cell.name}: no nfet gated by {gate} inside the stack")
+    return found
+
+
+def rail_devices(cell, gate):
+    """nfets gated by one pin with a terminal on VGND."""
+    found = [device.name for device in cell.devices
+             if device.type == "nfet" and device.gate == gate and "VGND" in (device.drain, device.source)]
+    if not found:
+        raise BenchError(f"{cell.name}: no nfet gated by {gate} on VGND")
+    return found
+
+
+def nand3b4_cases(cell, header, card, vdd, pool):
+    names = ("nand3b4_b_fall", "nand3b4_b_high", "nand3b4_c_high")
+    results = dict(zip(names, classify_many(cell, [load_profile(CASES / f"{name}.toml") for name in names],
+                                            header, card, vdd, pool)))
+
+    def middle():
+        window = results["nand3b4_b_high"].segments["window"]
+        return {"nand3b4_middle_hci_fraction": max(_row(window, device=name)["hci_fraction"]
+                                                   for name in stack_devices(cell, "B"))}
+
+    def bottom():
+        window = results["nand3b4_c_high"].segments["window"]
+        return {"nand3b4_bottom_bti_share": min(_row(window, device=name)["bti_fraction"]
+                                                for name in rail_devices(cell, "C"))}
+
+    return [
+        ("nand3b4_b_fall", lambda: {"nand3b4_drive_share": drive_share(results["nand3b4_b_fall"], "after")}),
+        ("stack with B high", middle),
+        ("stack with C high", bottom),
+    ]
+
+
 CELL_CASES = {
     kit.cell_name("inv_1"): inv1_cases,
     kit.cell_name("fa_1"): fa1_cases,
     kit.cell_name("a21oi_1"): sharing_cases("a21oi1_b1_rise", "a21oi1_drive_share"),
     kit.cell_name("mux2i_1"): sharing_cases("mux2i1_s_fall", "mux2i1_drive_share"),
-    kit.cell_name("nand3b_4"): sharing_cases("nand3b4_b_fall", "nand3b4_drive_share"),
+    kit.cell_name("nand3b_4"): nand3b4_cases,
 }
 
 

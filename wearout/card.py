@@ -261,8 +261,15 @@ def equivalent_time(t, v_stress, v_ref, m, n):
     return _scalar(np.exp(log_time))
 
 
-def sum_equivalent_time(dt, ratio, m, n):
+def sum_equivalent_time(dt, ratio, m, n, scale=1.0):
+    """Equivalent time at the reference of samples at ratio times the stress supply.
+
+    scale is the stress supply over the reference voltage. The ratio is
+    clipped to 0 to 1 of the stress supply, the scale is not.
+    """
     _check_exponents(m, n)
+    if not (np.isfinite(scale) and scale > 0):
+        raise ValueError(f"supply scale {scale!r} must be finite and above 0")
     dt = np.asarray(dt, dtype=float)
     ratio = np.asarray(ratio, dtype=float)
     if dt.shape != ratio.shape:
@@ -272,17 +279,17 @@ def sum_equivalent_time(dt, ratio, m, n):
     if np.any(~np.isfinite(dt)) or np.any(dt < 0):
         raise ValueError("dt must be finite and 0 or above")
 
-    # Clip to 1, so an overshoot above the rail never counts as more than its
-    # own time. Every log factor is then 0 or below.
+    # Clip to 1, so an overshoot above the rail never counts as more than
+    # the rail itself.
     with np.errstate(divide="ignore"):
-        log_factor = acceleration(m, n) * np.log(np.clip(ratio, 0.0, 1.0))
+        log_factor = acceleration(m, n) * (np.log(np.clip(ratio, 0.0, 1.0)) + math.log(scale))
     live = (dt > 0) & np.isfinite(log_factor)
     if not np.any(live):
         return 0.0
 
     # Shift by the largest log factor as in logsumexp. Keep dt as a linear
-    # weight and skip the final log, so a sample at full stress returns its dt
-    # exactly.
+    # weight and skip the final log, so a sample at full stress and unit scale
+    # returns its dt exactly.
     peak = log_factor[live].max()
     return float(np.exp(peak) * np.sum(dt[live] * np.exp(log_factor[live] - peak)))
 

@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pandas as pd
@@ -18,7 +19,7 @@ from wearout.liberty import LibertyError
 from wearout.netlist import NetlistError, read_cell
 from wearout.pool import Pool
 from wearout.profile import ProfileError, load_profile
-from wearout.report import ageing_report, run_label
+from wearout.report import ageing_report, run_label, seed_report
 from wearout.spice import SpiceError
 
 DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
@@ -91,6 +92,39 @@ def job(arguments):
     return 0
 
 
+# -- Seed study ----------------------------------------------------------------
+
+SEED_STUDY = Path("build/reports/seed_study.md")
+
+
+def seeds(arguments):
+    card = load_card(arguments.card)
+    base = load_profile(arguments.profile)
+    corner = kit.AGED
+    header = kit.header(corner)
+    pool = Pool("build", workers=arguments.workers)
+    rows = []
+    for short in arguments.cells:
+        name = kit.cell_name(short)
+        cell = read_cell(Path("build/extracted") / f"{name}.spice")
+        profiles = [replace(base, seed=seed) for seed in arguments.seeds]
+        for seed, result in zip(arguments.seeds, stress.classify_many(cell, profiles, header, card, corner.vdd,
+                                                                      pool)):
+            for row in stress.shifts(result.total, card, corner.vdd).itertuples(index=False):
+                rows.append({"cell": short, "seed": seed, "device": row.device, "dvth": row.dvth,
+                             "mobility_loss": row.mobility_loss})
+        print(f"{short}: classified under seeds {', '.join(str(seed) for seed in arguments.seeds)}")
+    command = "wearout seeds " + " ".join(arguments.cells)
+    text, spread = seed_report(pd.DataFrame(rows), base, card, run_label(command))
+    SEED_STUDY.parent.mkdir(parents=True, exist_ok=True)
+    SEED_STUDY.write_text(text)
+    for row in spread.itertuples(index=False):
+        if max(row.dvth_pct, row.loss_pct) > 1.0:
+            print(f"{row.cell} {row.device}: spread {row.dvth_pct:.2f} % of dVth, {row.loss_pct:.2f} % of loss")
+    print(f"wrote {SEED_STUDY}")
+    return 0
+
+
 # -- Single steps --------------------------------------------------------------
 
 def models(arguments):
@@ -131,6 +165,14 @@ def parser():
     run.add_argument("--profile", default=DEFAULT_PROFILE)
     run.add_argument("--workers", type=int)
     run.set_defaults(handler=job)
+
+    study = commands.add_parser("seeds", help="classify cells under several seeds of one profile")
+    study.add_argument("cells", nargs="*", default=list(JOB_CELLS))
+    study.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5])
+    study.add_argument("--card", default=DEFAULT_CARD)
+    study.add_argument("--profile", default=DEFAULT_PROFILE)
+    study.add_argument("--workers", type=int)
+    study.set_defaults(handler=seeds)
 
     generate = commands.add_parser("models", help="write the wo_ device subcircuits")
     generate.set_defaults(handler=models)

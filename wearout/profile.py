@@ -2,6 +2,8 @@
 # profile.py
 # Input activity profiles and their stimulus waveforms
 # -----------------------------------------------------------------------------
+import itertools
+import math
 import tomllib
 import zlib
 from dataclasses import dataclass, field
@@ -211,27 +213,161 @@ def _check_pins(profile, inputs, outputs):
                            f"which is not an output of the cell ({', '.join(outputs)})")
 
 
-def _toggles(activity, window, minimum_dwell, rng):
-    """Level at the start and toggle times of a two-state process with the given activity."""
-    high = rng.random() < activity.probability
-    if activity.toggle_rate_hz == 0:
-        return high, []
-    mean_high = 2 * activity.probability / activity.toggle_rate_hz
-    mean_low = 2 * (1 - activity.probability) / activity.toggle_rate_hz
-    if min(mean_high, mean_low) <= minimum_dwell:
-        raise ProfileError(f"mean dwell of {min(mean_high, mean_low):.3g} s is too short for edges "
-                           f"that need {minimum_dwell:.3g} s")
-    times, time, level = [], 0.0, high
+def toggle_count(activity, window):
+    """Even toggle count nearest to rate times window, so that the window ends as it starts."""
+    return 2 * math.floor(activity.toggle_rate_hz * window / 2 + 0.5)
 
-    # a floor on each dwell keeps edges from overlapping, and the exponential
-    # part is shortened by the same amount so the mean stays as specified
-    while True:
-        mean = mean_high if level else mean_low
-        time += minimum_dwell + rng.exponential(mean - minimum_dwell)
-        if time >= window:
-            return high, times
-        times.append(time)
-        level = not level
+
+def _dwells(count, total, floor):
+    """count dwells of at least floor that sum to total, spread as quantiles of an exponential."""
+    extra = max(total - count * floor, 0.0)
+    quantiles = -np.log(1.0 - (np.arange(count) + 0.5) / count)
+    return floor + extra * quantiles / quantiles.sum()
+
+
+def _pin_edges(pin, activity, window, edge, floor, seed):
+    """Start level and edge times of one toggling pin over one window.
+
+    Each dwell runs from the start of one edge to the start of the next, so the
+    high dwells sum to the pin's high time over the window whatever the edge
+    width. The seed orders the dwells, picks the start level and sets where
+    the window cuts the cycle, inside the plateau of the last dwell.
+    """
+    count = toggle_count(activity, window)
+    high_total = activity.probability * window
+    low_total = window - high_total
+    for level, total in (("high", high_total), ("low", low_total)):
+        if total < count // 2 * floor * (1 - 1e-12):
+            raise ProfileError(
+                f"pin {pin}: probability {activity.probability:g} at {activity.toggle_rate_hz:g} Hz gives "
+                f"{count // 2} {level} dwells in {total:.4g} s, shorter than the floor of {floor:.4g} s each")
+    rng = np.random.default_rng([seed, zlib.crc32(pin.encode())])
+    high = rng.permutation(_dwells(count // 2, high_total, floor))
+    low = rng.permutation(_dwells(count // 2, low_total, floor))
+    start_high = bool(rng.random() < activity.probability)
+    first, second = (low, high) if start_high else (high, low)
+    ordered = np.empty(count)
+    ordered[0::2], ordered[1::2] = first, second
+    phase = rng.uniform(0.0, ordered[-1] - edge)
+    times = phase + np.concatenate([[0.0], np.cumsum(ordered)[:-1]])
+    return start_high, [float(time) for time in times]
+
+
+def _static_levels(pin, activity):
+    """(level, weight) pairs of a pin held through the window."""
+    if activity.probability == 0.0:
+        return [(0, 1.0)]
+    if activity.probability == 1.0:
+        return [(1, 1.0)]
+    return [(0, 1.0 - activity.probability), (1, activity.probability)]
+
+
+def _activity_stimulus(profile, inputs, loads, supply):
+    edge, settle = profile.edge_s, profile.settle_s
+    activities = {pin: profile.pins.get(pin, profile.default) for pin in inputs}
+    rates = [activity.toggle_rate_hz for activity in activities.values() if activity.toggle_rate_hz > 0]
+    if not rates:
+        raise ProfileError(f"profile {profile.name}: no input toggles, so the window has no length")
+    window = profile.window_events / max(rates)
+
+    # pins with fewer than two toggles per window are held, one window per level
+    toggling = [pin for pin in inputs if toggle_count(activities[pin], window) >= 2]
+    held = [pin for pin in inputs if pin not in toggling]
+    blocks = list(itertools.product(*[_static_levels(pin, activities[pin]) for pin in held]))
+    if len(blocks) > 1 and settle < edge:
+        raise ProfileError(f"profile {profile.name}: settle_s of {settle:g} s cannot hold the edge of "
+                           f"held pin {', '.join(held)}")
+
+    floor = profile.min_dwell_edges * edge
+    try:
+        edges = {pin: _pin_edges(pin, activities[pin], window, edge, floor, profile.seed) for pin in toggling}
+    except ProfileError as error:
+        raise ProfileError(f"profile {profile.name}: {error}") from None
+
+    drive = {pin: [] for pin in inputs}
+    segments = []
+    for index, block in enumerate(blocks):
+        start = index * (settle + window)
+        levels = {pin: level for pin, (level, _) in zip(held, block)}
+        for pin, level in levels.items():
+            volts = supply * level
+            if not drive[pin]:
+                drive[pin].append((0.0, volts))
+            elif drive[pin][-1][1] != volts:
+                drive[pin] += [(start, drive[pin][-1][1]), (start + edge, volts)]
+        for pin, (start_high, times) in edges.items():
+            level = start_high
+            if not drive[pin]:
+                drive[pin].append((0.0, supply * level))
+            for time in times:
+                time += start + settle
+                drive[pin] += [(time, supply * level), (time + edge, supply * (not level))]
+                level = not level
+        weight = math.prod(share for _, share in block)
+        label = "window" if len(blocks) == 1 else "window " + " ".join(
+            f"{pin}={level}" for pin, level in levels.items())
+        segments.append(Segment(label, start + settle, start + settle + window, profile.lifetime_s * weight))
+
+    stim = Stimulus(drive, {}, loads, supply, segments[-1].stop, profile.step_s, edge, segments)
+    check_window(stim, profile, inputs)
+    return stim
+
+
+# -- Realised activity ---------------------------------------------------------
+
+def realised(points, start, stop, supply):
+    """High time (integral of the level) and count of half-swing crossings of a PWL between two times."""
+    times = np.array([time for time, _ in points], dtype=float)
+    levels = np.array([volts for _, volts in points], dtype=float) / supply
+    if times.size == 0 or np.any(np.diff(times) < 0):
+        raise ProfileError("stimulus times must be given and must not fall")
+
+    # held flat before the first and after the last point, clipped to the span
+    grid = np.unique(np.concatenate([[start, stop], times[(times > start) & (times < stop)]]))
+    values = np.interp(grid, times, levels)
+    high = float(np.sum(np.diff(grid) * (values[:-1] + values[1:]) / 2))
+    above = values > 0.5
+    toggles = int(np.count_nonzero(above[1:] != above[:-1]))
+    return high, toggles
+
+
+def check_window(stim, profile, inputs):
+    """Every pin's realised high time and toggle count in every window against the profile."""
+    activities = {pin: profile.pins.get(pin, profile.default) for pin in inputs}
+    rates = [activity.toggle_rate_hz for activity in activities.values() if activity.toggle_rate_hz > 0]
+    window = profile.window_events / max(rates)
+    for segment in stim.segments:
+        if not math.isclose(segment.stop - segment.start, window, rel_tol=1e-12):
+            raise ProfileError(f"profile {profile.name}: {segment.name} lasts {segment.stop - segment.start:g} s, "
+                               f"not the window of {window:g} s")
+        for pin in inputs:
+            activity = activities[pin]
+            high, toggles = realised(stim.drive[pin], segment.start, segment.stop, stim.supply)
+            expected = toggle_count(activity, window)
+            if expected < 2:
+                if toggles or not (high < stim.step or high > window - stim.step):
+                    raise ProfileError(f"profile {profile.name}: held pin {pin} moves in {segment.name}")
+                continue
+            if toggles != expected:
+                raise ProfileError(f"profile {profile.name}: pin {pin} toggles {toggles} times in {segment.name}, "
+                                   f"expected {expected}")
+            if abs(high - activity.probability * window) > stim.step:
+                raise ProfileError(f"profile {profile.name}: pin {pin} is high for {high:.6g} s of "
+                                   f"{segment.name}, expected {activity.probability * window:.6g} s "
+                                   f"to within one step of {stim.step:g} s")
+
+    # held pins: window weights must add to the pin's probability
+    total = sum(segment.seconds for segment in stim.segments)
+    if not math.isclose(total, profile.lifetime_s, rel_tol=1e-9):
+        raise ProfileError(f"profile {profile.name}: windows book {total:g} s of a {profile.lifetime_s:g} s lifetime")
+    for pin in inputs:
+        if toggle_count(activities[pin], window) >= 2:
+            continue
+        high = sum(segment.seconds for segment in stim.segments
+                   if realised(stim.drive[pin], segment.start, segment.stop, stim.supply)[0] > window / 2)
+        if not math.isclose(high, activities[pin].probability * profile.lifetime_s, rel_tol=1e-9, abs_tol=1e-9):
+            raise ProfileError(f"profile {profile.name}: held pin {pin} is high for {high / profile.lifetime_s:.6g} "
+                               f"of the lifetime, expected {activities[pin].probability:g}")
 
 
 def stimulus(profile, inputs, outputs, vdd):
@@ -241,22 +377,7 @@ def stimulus(profile, inputs, outputs, vdd):
     edge, settle = profile.edge_s, profile.settle_s
 
     if profile.kind == "activity":
-        activities = {pin: profile.pins.get(pin, profile.default) for pin in inputs}
-        rates = [activity.toggle_rate_hz for activity in activities.values() if activity.toggle_rate_hz > 0]
-        if not rates:
-            raise ProfileError(f"profile {profile.name}: no input toggles, so the window has no length")
-        window = profile.window_events / min(rates)
-        drive = {}
-        for pin in inputs:
-            rng = np.random.default_rng([profile.seed, zlib.crc32(pin.encode())])
-            level, times = _toggles(activities[pin], window, profile.min_dwell_edges * edge, rng)
-            points = [(0.0, supply * level)]
-            for time in times:
-                points += [(settle + time, supply * level), (settle + time + edge, supply * (not level))]
-                level = not level
-            drive[pin] = points
-        segments = [Segment("window", settle, settle + window, profile.lifetime_s)]
-        return Stimulus(drive, {}, loads, supply, settle + window, profile.step_s, edge, segments)
+        return _activity_stimulus(profile, inputs, loads, supply)
 
     # sequence: phase 0 holds from time 0, later phases start with an edge
     drive = {pin: [] for pin in inputs}

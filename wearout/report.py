@@ -83,3 +83,49 @@ def ageing_report(cell, result, shifts, injection, card, profile, run):
         _table(["Device", "VTH at 0 V (V)", f"VTH at {top_bias:g} V (V)"], vth_rows),
         "",
     ])
+
+
+def seed_report(table, profile, card, run):
+    """Shift of every device under each seed, and the spread that the seed leaves."""
+    seeds = sorted(table["seed"].unique())
+    lines = [
+        "# Seed study of the activity window",
+        "",
+        f"Run: {run}.",
+        f"Card {card.name}, profile {profile.name} with seeds {', '.join(str(seed) for seed in seeds)}.",
+        "",
+        "The window places each pin's edges so that its high time and toggle count are those of the profile, "
+        "and the seed only orders the dwells. What the seed still moves is the joint state of several pins. "
+        "The spread of a shift is its largest minus its smallest value over the seeds, given in percent of "
+        "the mean.",
+        "",
+        "## 1. Largest spread per cell",
+        "",
+        "The table below gives, for each cell, the device whose threshold shift and mobility loss move most.",
+        "",
+    ]
+    spread = table.groupby(["cell", "device"]).agg(
+        dvth_mean=("dvth", "mean"), dvth_spread=("dvth", lambda values: values.max() - values.min()),
+        loss_mean=("mobility_loss", "mean"),
+        loss_spread=("mobility_loss", lambda values: values.max() - values.min())).reset_index()
+    spread["dvth_pct"] = 100 * spread["dvth_spread"] / spread["dvth_mean"]
+    spread["loss_pct"] = 100 * spread["loss_spread"] / spread["loss_mean"]
+    rows = []
+    for cell, group in spread.groupby("cell", sort=False):
+        worst_dvth = group.loc[group["dvth_pct"].idxmax()]
+        worst_loss = group.loc[group["loss_pct"].idxmax()]
+        rows.append([cell, worst_dvth["device"], f"{worst_dvth['dvth_mean'] * 1e3:.3f}",
+                     f"{worst_dvth['dvth_pct']:.3f}", worst_loss["device"],
+                     f"{worst_loss['loss_mean'] * 100:.3f}", f"{worst_loss['loss_pct']:.3f}"])
+    lines += [_table(["Cell", "Device", "dVth (mV)", "Spread (%)", "Device", "Mobility loss (%)", "Spread (%)"],
+                     rows), ""]
+
+    lines += ["## 2. Every device", "",
+              "Threshold shift in mV under each seed, with its spread.", ""]
+    rows = []
+    for (cell, device), group in table.groupby(["cell", "device"], sort=False):
+        values = group.set_index("seed")["dvth"]
+        row = spread[(spread["cell"] == cell) & (spread["device"] == device)].iloc[0]
+        rows.append([cell, device] + [f"{values[seed] * 1e3:.3f}" for seed in seeds] + [f"{row['dvth_pct']:.3f}"])
+    lines += [_table(["Cell", "Device"] + [f"Seed {seed}" for seed in seeds] + ["Spread (%)"], rows), ""]
+    return "\n".join(lines), spread

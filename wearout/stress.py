@@ -2,6 +2,7 @@
 # stress.py
 # Per-device stress-state classifier
 # -----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -26,6 +27,12 @@ SOURCE_OHMS = 1.0
 # booked 12 ps of HCI on inv_1 that a finer step does not show.
 STEPS_PER_EDGE = 20
 
+# The step cap is scaled by an irrational factor, so that no corner at a round
+# time lies a whole number of capped steps after another. On such a lattice a
+# run of 1118 capped steps ended 4e-21 s short of an input corner on nand3b_4,
+# and ngspice stopped with a time step too small.
+STEP_CAP_SCALE = math.sqrt(0.8)
+
 
 class ClassifyError(RuntimeError):
     pass
@@ -44,7 +51,10 @@ class Classification:
 # -- Deck ----------------------------------------------------------------------
 
 def _pwl(name, node, points):
-    pairs = [f"{time:.6g} {value:.6g}" for time, value in points]
+    # Full precision: six digits quantised a 32 us window to 100 ps and put every
+    # corner on a 1 ps lattice, on which capped steps could land a rounding error
+    # short of a corner and stall ngspice.
+    pairs = [f"{float(time)!r} {float(value)!r}" for time, value in points]
     lines = [f"{name} {node} 0 pwl("]
     for start in range(0, len(pairs), PWL_PAIRS_PER_LINE):
         lines.append("+ " + " ".join(pairs[start:start + PWL_PAIRS_PER_LINE]))
@@ -71,7 +81,7 @@ def channel_current(device):
 
 
 def max_step(stim):
-    return min(10 * stim.step, stim.edge / STEPS_PER_EDGE)
+    return min(10 * stim.step, stim.edge / STEPS_PER_EDGE) * STEP_CAP_SCALE
 
 
 def classify_deck(cell, stim, header, name):
@@ -99,7 +109,7 @@ def classify_deck(cell, stim, header, name):
     vectors = [f"v({net})" for net in _device_nets(cell)] + [channel_current(device) for device in cell.devices]
     text = render("classify.sp", header=header, supply=f"{stim.supply:.6g}", cell="\n".join(body),
                   inputs="\n".join(inputs), loads="\n".join(loads) or "* none",
-                  step=f"{stim.step:.6g}", stop=f"{stim.stop:.6g}", max_step=f"{max_step(stim):.6g}",
+                  step=repr(float(stim.step)), stop=repr(float(stim.stop)), max_step=repr(float(max_step(stim))),
                   vectors=" ".join(vectors))
     return Deck(name, text, raw=True)
 
@@ -207,7 +217,9 @@ def device_states(device, vectors, vth, crowbar, card):
 
     state = np.full(drain.shape, STATES.index("idle"))
     state[~conducting & (drain_source >= card.v_off_min)] = STATES.index("off")
-    linear = conducting & (drain_source <= card.v_bti_max)
+    # linear below the saturation voltage: a stacked device with its gate high
+    # sees gate stress, not hot carriers, at 0.1 to 0.14 V of VDS
+    linear = conducting & (drain_source <= np.maximum(card.v_bti_max, gate_drive - vth))
     state[linear] = STATES.index("bti")
     saturated = conducting & ~linear
     state[saturated & (crowbar > card.i_hci_min)] = STATES.index("hci")
@@ -215,7 +227,7 @@ def device_states(device, vectors, vth, crowbar, card):
     return state, gate_drive, drain_source
 
 
-def _table(cell, stage_of, states, ratios, weight, mask, card):
+def _table(cell, stage_of, states, ratios, weight, mask, card, scale):
     rows = []
     for device in cell.devices:
         state = states[device.name]
@@ -228,7 +240,8 @@ def _table(cell, stage_of, states, ratios, weight, mask, card):
             ratio = np.ones(int(selected.sum())) if label == "hci" else ratios[device.name][label][selected]
             for quantity in ageing.QUANTITIES:
                 law = card.law(label, device.type, quantity)
-                row[f"{label}_{quantity}_eq_s"] = ageing.sum_equivalent_time(weight[selected], ratio, law.m, law.n)
+                row[f"{label}_{quantity}_eq_s"] = ageing.sum_equivalent_time(weight[selected], ratio, law.m, law.n,
+                                                                             scale)
         rows.append(row)
     return _with_fractions(pd.DataFrame(rows))
 
@@ -275,7 +288,7 @@ def _classify_run(cell, stages, stage_of, stim, vectors, vth, card, vdd_ref):
         state, gate_drive, drain_source = device_states(device, vectors, vth[device.name],
                                                         crowbar[device.name], card)
         states[device.name] = state
-        ratios[device.name] = {"bti": gate_drive / vdd_ref, "off": drain_source / vdd_ref}
+        ratios[device.name] = {"bti": gate_drive / stim.supply, "off": drain_source / stim.supply}
 
     # samples join a segment by index, so that float times on a boundary never
     # move a sample from one segment to the next
@@ -286,7 +299,7 @@ def _classify_run(cell, stages, stage_of, stim, vectors, vth, card, vdd_ref):
         if not mask.any():
             raise ClassifyError(f"{cell.name}: segment {segment.name} holds no sample")
         weight = np.full(time.size, stim.step * segment.scale)
-        segments[segment.name] = _table(cell, stage_of, states, ratios, weight, mask, card)
+        segments[segment.name] = _table(cell, stage_of, states, ratios, weight, mask, card, stim.supply / vdd_ref)
 
     total = _total(list(segments.values()))
     return Classification(cell.name, vdd_ref, segments, total, vectors, vth)

@@ -16,23 +16,31 @@ The flow is made of the steps below. Each step reads what the step before it wro
 | Characterise | fresh and aged netlists | NLDM tables, Liberty | not built |
 | Vary | aged netlists, defect statistics | LVF sigma tables | not built |
 
-### 1.1 Classifier
+### 1.1 Activity window
 
-The classifier runs one transient of the cell under the activity profile, flattened so that every net and every channel current can be saved, and samples it at a fixed step. Inputs drive the cell through 1 ohm, and the simulator step is held below a twentieth of an input edge. A device is on while its gate drive exceeds its VTH at the sample's source-bulk bias, taken by linear extrapolation at the peak transconductance of a lone device at 50 mV drain bias and measured at 0, 0.4, 0.8 and 1.2 V of bias. Drain and source are told apart by potential at every sample. The states are those of the Inverter stress study, section II, with one more for a conducting device that only drives its load.
+An activity profile gives each input pin a signal probability and a toggle rate. The classifier simulates one window of it and scales the window to the lifetime. The window holds `window_events` toggles of the fastest pin. Each other pin gets the even toggle count nearest to its rate times the window, so that every pin ends the window at the level it started at, and its edges are placed so that its high time over the window equals its probability. The dwells between edge starts are quantiles of an exponential distribution above a floor of `min_dwell_edges` edges, scaled to sum exactly to the high and low times. The seed orders the dwells, picks the start level and sets where the window cuts the cycle, so it moves only the joint states of several pins. A pin that would toggle fewer than twice per window (a select pin at a hundredth of the data rate, say) is held static instead. The window is then simulated once per level of each such pin, one after the other in one transient, and each window is weighted by the probability of its levels. A profile whose probability and rate cannot both be met with the dwell floor is refused, naming the pin. The generator checks its own stimulus before use: every pin's high time must lie within one simulator step of its target and its toggle count must equal the even count.
+
+Stimulus times are written to full precision. Six digits had quantised a 32 us window to 100 ps, so 0.04 ns edges came out with zero width.
+
+### 1.2 Classifier
+
+The classifier runs one transient of the cell under the activity profile, flattened so that every net and every channel current can be saved, and samples it at a fixed step. Inputs drive the cell through 1 ohm, and the simulator step is held below a twentieth of an input edge. That cap is scaled by the square root of 0.8, so that no input corner at a round time lies a whole number of capped steps after another. On such a lattice a run of 1118 capped steps on nand3b_4 ended 4e-21 s short of an input corner, and ngspice stopped with a time step too small. A device is on while its gate drive exceeds its VTH at the sample's source-bulk bias, taken by linear extrapolation at the peak transconductance of a lone device at 50 mV drain bias and measured at 0, 0.4, 0.8 and 1.2 V of bias. Drain and source are told apart by potential at every sample. The states are those of the Inverter stress study, section II, with one more for a conducting device that only drives its load.
 
 | State | Condition | Mechanism (nfet, pfet) |
 |---|---|---|
-| BTI | on, abs(VDS) at most 0.1 V | PBTI, NBTI |
-| HCI | on, abs(VDS) above 0.1 V, crowbar above 100 nA | HCI |
-| drive | on, abs(VDS) above 0.1 V, no crowbar | none |
+| BTI | on, abs(VDS) at most the larger of 0.1 V and abs(VGS) - abs(VTH) | PBTI, NBTI |
+| HCI | on, abs(VDS) above that, crowbar above 100 nA | HCI |
+| drive | on, abs(VDS) above that, no crowbar | none |
 | OFF | off, abs(VDS) at least 0.1 V | OFF-state |
 | idle | off, abs(VDS) below 0.1 V | none |
 
+The split between BTI and the saturated states is the saturation voltage. A stacked nfet of nand3b_4 with its gate held high conducts at 0.10 to 0.14 V of VDS with 1.1 to 1.6 V of gate drive while the stack switches. It is in the linear region and sees gate stress, so it books BTI.
+
 The crowbar of a device is the widest path of channel current from VPWR to VGND through it, within its channel-connected stage. Each device passes current only from its higher to its lower terminal, up to its own channel current, so a device that only charges a load or shares charge with an inner node carries no crowbar. For an inverter this is the smaller of the pull-up and pull-down currents. Channel currents are used rather than rail currents, because the rail currents carry about 12 uA of gate displacement current at a 0.1 ns edge.
 
-Stress seen at a partial voltage is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the voltage ratio clipped to 0 to 1 and the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times. Note that with 0.1 ns input edges inv_1 books no HCI at all, because the Miller bump holds its output above VPWR while both networks could conduct. HCI appears at slower edges (1 ns into 10 fF books about 180 ps per edge). Because HCI counts at full stress once a path carries more than 100 nA, the booked HCI time depends strongly on that limit; this and the other open weaknesses of the classifier stand on `signoff/pending` with their measured size.
+The stress voltage is the profile's supply (`supply_v`), or the corner supply where the profile sets none. A BTI sample counts at abs(VGS) and an OFF sample at abs(VDS), each as a ratio of that supply clipped to 0 to 1, and HCI counts at the supply, as in case B of the Inverter stress study, section II. Each sample is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times. A profile at 1.98 V therefore ages inv_1's pfet by 54.8 mV where 1.8 V gives 27.5 mV. Note that with 0.1 ns input edges inv_1 books no HCI at all, because the Miller bump holds its output above VPWR while both networks could conduct. HCI appears at slower edges. Because HCI counts at full stress once a path carries more than 100 nA, the booked HCI time depends strongly on that limit; this and the other open weaknesses of the classifier stand on `signoff/pending` with their measured size.
 
-### 1.2 Ageing model card and aged netlists
+### 1.3 Ageing model card and aged netlists
 
 The kit ships no ageing model, so `models/ageing/sky130_default.toml` holds C, m and n for each mechanism, device type and quantity, the defect-centric reference and the classifier thresholds. Each value cites its source or states why it is assumed. The default activity profile (`models/activity/default.toml`) has every input at signal probability 0.5 and 50 MHz, with 0.1 ns edges, over a lifetime of 10 years. The generated subcircuits `wo_nfet_01v8` and `wo_pfet_01v8_hvt` (in `build/models/ageing_devices.spice`) are the kit devices with `dvth` added to `delvto` and `mulu0 = 1 - dmu`. At zero shift they reproduce the kit devices exactly.
 
