@@ -2,8 +2,9 @@
 # nand3b4_c_high.toml
 # nand3b_4 with C held high while B toggles on slow edges
 # -----------------------------------------------------------------------------
-# Under the first window generator, seed 1 of this profile stopped ngspice with
-# a time step too small at a falling B edge. It must classify.
+# With input corners on a 1 ps lattice this profile stopped ngspice with a time
+# step too small at a falling B edge. It must classify. The bottom C nfets
+# conduct at a VDS near zero throughout, so they are in PBTI.
 name            = "nand3b4_c_high"
 kind            = "activity"
 lifetime_years  = 10
