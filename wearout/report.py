@@ -35,8 +35,8 @@ def ageing_report(cell, result, shifts, injection, card, profile, run):
                   + [f"{getattr(row, f'{state}_fraction') * 100:.2f}" for state in STATES]
                   for row in total.itertuples(index=False)]
     shift_rows = [[row.device, f"{row.bti_vth_eq_s:.3g}", f"{row.hci_vth_eq_s:.3g}", f"{row.off_vth_eq_s:.3g}",
-                   f"{row.bti_mu_eq_s:.3g}", f"{row.off_mu_eq_s:.3g}", f"{row.dvth * 1e3:.3f}",
-                   f"{row.mobility_loss * 100:.3f}"]
+                   f"{row.bti_mu_eq_s:.3g}", f"{row.hci_mu_eq_s:.3g}", f"{row.off_mu_eq_s:.3g}",
+                   f"{row.dvth * 1e3:.3f}", f"{row.mobility_loss * 100:.3f}"]
                   for row in total.itertuples(index=False)]
     injection_rows = [[row.device, f"{row.requested_dvth * 1e3:.3f}", f"{row.requested_loss * 100:.3f}",
                        f"{row.dvth * 1e3:.3f}", f"{row.dmu * 100:.3f}", f"{row.measured_dvth * 1e3:.3f}",
@@ -59,11 +59,12 @@ def ageing_report(cell, result, shifts, injection, card, profile, run):
         "",
         "## 2. Equivalent times and requested shifts",
         "",
-        "Equivalent times are seconds at the reference supply over the lifetime. HCI is booked at the supply, "
-        "so its mobility time equals its threshold time. The requested shifts are the sums over mechanisms.",
+        f"Equivalent times are seconds at the reference supply over the lifetime. The stress supply is "
+        f"{profile.supply_v if profile.supply_v is not None else result.vdd_ref:g} V, at which HCI is booked. "
+        "The requested shifts are the sums over mechanisms.",
         "",
-        _table(["Device", "BTI vth (s)", "HCI (s)", "OFF vth (s)", "BTI mu (s)", "OFF mu (s)", "dVth (mV)",
-                "Mobility loss (%)"], shift_rows),
+        _table(["Device", "BTI vth (s)", "HCI vth (s)", "OFF vth (s)", "BTI mu (s)", "HCI mu (s)", "OFF mu (s)",
+                "dVth (mV)", "Mobility loss (%)"], shift_rows),
         "",
         "## 3. Injection",
         "",
