@@ -38,7 +38,7 @@ The split between BTI and the saturated states is the saturation voltage. A stac
 
 The crowbar of a device is the widest path of channel current from VPWR to VGND through it, within its channel-connected stage. Each device passes current only from its higher to its lower terminal, up to its own channel current, so a device that only charges a load or shares charge with an inner node carries no crowbar. For an inverter this is the smaller of the pull-up and pull-down currents. Channel currents are used rather than rail currents, because the rail currents carry about 12 uA of gate displacement current at a 0.1 ns edge.
 
-The stress voltage is the profile's supply (`supply_v`), or the corner supply where the profile sets none. A BTI sample counts at abs(VGS) and an OFF sample at abs(VDS), each as a ratio of that supply clipped to 0 to 1, and HCI counts at the supply, as in case B of the Inverter stress study, section II. Each sample is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times. A profile at 1.98 V therefore ages inv_1's pfet by 54.8 mV where 1.8 V gives 27.5 mV. Note that with 0.1 ns input edges inv_1 books no HCI at all, because the Miller bump holds its output above VPWR while both networks could conduct. HCI appears at slower edges. Because HCI counts at full stress once a path carries more than 100 nA, the booked HCI time depends strongly on that limit; this and the other open weaknesses of the classifier stand on `signoff/pending` with their measured size.
+The stress voltage is the profile's supply (`supply_v`), or the corner supply where the profile sets none. A BTI sample counts at abs(VGS) and an OFF sample at abs(VDS), each as a ratio of that supply clipped to 0 to 1, and HCI counts at the supply, as in case B of the Inverter stress study, section II. Each sample is mapped to the corner supply with TN = T (VN / V)^(m / n) of the Hot-carrier ageing of nano-devices, equation 2, with the sums taken in log space. Threshold and mobility follow their own exponents, so each state carries two equivalent times. A copy of the default profile with `supply_v = 1.98` therefore ages inv_1's pfet by 54.8 mV, where the default gives 27.5 mV (`wearout classify` of the extracted inv_1 at commit 7d1e20c). By hand, NBTI gives 30 mV x 1.1^6.2 x 0.5^0.2 = 47.2 mV and OFF-state stress 2 mV x 1.1^17.3 x 0.5^0.437 = 7.7 mV. Note that with 0.1 ns input edges inv_1 books no HCI at all, because the Miller bump holds its output above VPWR while both networks could conduct. HCI appears at slower edges. Because HCI counts at full stress once a path carries more than 100 nA, the booked HCI time depends strongly on that limit; this and the other open weaknesses of the classifier stand on `signoff/pending` with their measured size.
 
 ### 1.3 Ageing model card and aged netlists
 
