@@ -5,15 +5,20 @@
 import dataclasses
 import math
 from pathlib import Path
+from string import Template
 
 import numpy as np
 import pytest
 
+import wearout.inject
 from wearout import kit
+from wearout.bench import aged_specs
 from wearout.calibrate import CALIBRATED, zero_shift_error
+from wearout.extract import DeviceSpec
 from wearout.inject import (
     InjectError,
     aged_lines,
+    check_knobs,
     write_aged_netlist,
     write_device_models,
     write_fresh_netlist,
@@ -22,7 +27,10 @@ from wearout.netlist import read_cell
 from wearout.pool import Pool
 from wearout.spice import Deck
 
-EXTRACTED = Path(__file__).resolve().parent / "fixtures" / "extracted"
+TESTS = Path(__file__).resolve().parent
+EXTRACTED = TESTS / "fixtures" / "extracted"
+CASES = TESTS / "cases" / "netlists"
+DECKS = TESTS / "cases" / "decks"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 NOTE = "aged by wearout from tests, card sky130_default, profile default; generated, do not edit"
@@ -246,3 +254,103 @@ def test_writer_limits(tmp_path):
     doubled = dataclasses.replace(cell, lines=[*cell.lines[:2], *cell.lines[1:]])
     with pytest.raises(InjectError, match="line of device X0 found 2 times"):
         aged_lines(doubled, {"X0": (0.0, 0.0), "X1": (0.0, 0.0)})
+
+
+# -- Inline comments -----------------------------------------------------------
+
+COMMENTED_SHIFTS = {"X0": (0.03, 0.05), "X1": (0.03, 0.05)}
+
+
+@pytest.mark.parametrize("mark", ["$ ", "$", ";", "//"])
+def test_knobs_ahead_of_inline_comments(tmp_path, mark):
+    text = (CASES / "commented_inv.spice").read_text().replace("$ as drawn", f"{mark}as drawn")
+    (tmp_path / "commented_inv.spice").write_text(text)
+    cell = read_cell(tmp_path / "commented_inv.spice")
+    out = write_aged_netlist(cell, COMMENTED_SHIFTS, tmp_path / "aged.spice", NOTE)
+    written = out.read_text().splitlines()[1:]
+    assert written[1] == ("X0 Y A VGND VNB wo_nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15"
+                          " dvth=0.03 dmu=0.05 $ pull-down")
+    assert written[2] == "X1 Y A VPWR VPB wo_pfet_01v8_hvt ad=0.26 pd=2.52 ; pull-up"
+    assert written[4] == f"+ as=0.26 ps=2.52 w=1 l=0.15 dvth=0.03 dmu=0.05 {mark}as drawn"
+    assert written[5] == "+ $ nothing more"
+
+    # read back as the injector bench reads it
+    assert aged_specs(read_cell(out)) == {
+        "X0": DeviceSpec("wo_nfet_01v8", 0.65, 0.15, 0.03, 0.05),
+        "X1": DeviceSpec("wo_pfet_01v8_hvt", 1.0, 0.15, 0.03, 0.05),
+    }
+
+
+def test_model_named_in_comment_kept(tmp_path):
+    text = (CASES / "commented_inv.spice").read_text().replace("$ pull-down", f"$ pull-down {NFET}")
+    (tmp_path / "commented_inv.spice").write_text(text)
+    lines = aged_lines(read_cell(tmp_path / "commented_inv.spice"), COMMENTED_SHIFTS)
+    assert lines[1].endswith(f" wo_nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15"
+                             f" dvth=0.03 dmu=0.05 $ pull-down {NFET}")
+
+
+def test_check_knobs_refuses_knobs_in_comments():
+    cell = read_cell(CASES / "commented_inv.spice")
+    with pytest.raises(InjectError, match=r"X0 reads back from the aged netlist as wo_nfet_01v8 no dvth no dmu, "
+                                          r"written as wo_nfet_01v8 dvth=0\.03 dmu=0\.05"):
+        check_knobs(CASES / "knobs_in_comment.spice", cell, COMMENTED_SHIFTS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("l=0.15 dvth=0.03 dmu=0.05 $ pull-down", "l=0.15 dvth=0.0300001 dmu=0.05 $ pull-down",
+     r"X0 reads back .* as wo_nfet_01v8 dvth=0\.0300001 dmu=0\.05,"),
+    ("VPB wo_pfet_01v8_hvt", f"VPB {PFET}", rf"X1 reads back .* as {PFET} dvth=0\.03 dmu=0\.05,"),
+    ("dvth=0.03 dmu=0.05 $ as drawn", "dvth=0.03 $ as drawn dmu=0.05", r"X1 reads back .* dvth=0\.03 no dmu,"),
+], ids=["knob past the written digits", "model not swapped", "one knob in a comment"])
+def test_check_knobs_refuses_edits(tmp_path, old, new, message):
+    cell = read_cell(CASES / "commented_inv.spice")
+    text = write_aged_netlist(cell, COMMENTED_SHIFTS, tmp_path / "aged.spice", NOTE).read_text()
+    assert old in text
+    edited = tmp_path / "edited.spice"
+    edited.write_text(text.replace(old, new, 1))
+    with pytest.raises(InjectError, match=message):
+        check_knobs(edited, cell, COMMENTED_SHIFTS)
+
+
+def test_writer_publishes_nothing_that_reads_back_fresh(tmp_path, monkeypatch):
+    cell = read_cell(CASES / "commented_inv.spice")
+    misplaced = read_cell(CASES / "knobs_in_comment.spice").lines
+    monkeypatch.setattr(wearout.inject, "aged_lines", lambda cell, shifts: misplaced)
+    with pytest.raises(InjectError, match="X0 reads back from the aged netlist as wo_nfet_01v8 no dvth"):
+        write_aged_netlist(cell, COMMENTED_SHIFTS, tmp_path / "aged.spice", NOTE)
+    assert not list(tmp_path.iterdir())
+
+
+def test_check_knobs_needs_every_shift(tmp_path):
+    cell = read_cell(CASES / "commented_inv.spice")
+    out = write_aged_netlist(cell, COMMENTED_SHIFTS, tmp_path / "aged.spice", NOTE)
+    check_knobs(out, cell, COMMENTED_SHIFTS)
+    with pytest.raises(InjectError, match="no shift for X1"):
+        check_knobs(out, cell, {"X0": COMMENTED_SHIFTS["X0"]})
+    with pytest.raises(InjectError, match="X0 is a wo_nfet_01v8, not a fresh kit device"):
+        check_knobs(out, read_cell(out), COMMENTED_SHIFTS)
+
+
+def inverter_currents(netlist, header, pool):
+    cell = read_cell(netlist)
+    text = Template((DECKS / "inverter_currents.sp").read_text()).substitute(
+        header=header, netlist=netlist, cell=cell.name)
+    result = pool.run_one(Deck(f"inverter_currents {cell.name}", text, ("nfet_current", "pfet_current")))
+    return np.array([result.measures["nfet_current"], result.measures["pfet_current"]])
+
+
+def test_commented_netlist_simulates_aged(aged_models, tmp_path):
+    header = kit.header(kit.FRESH, aged_devices=aged_models)
+    pool = Pool(tmp_path / "pool", cache=False)
+    commented = read_cell(CASES / "commented_inv.spice")
+    fresh = write_fresh_netlist(commented, tmp_path / "fresh.spice", NOTE)
+    aged = write_aged_netlist(commented, COMMENTED_SHIFTS, tmp_path / "aged.spice", NOTE)
+    plain = write_aged_netlist(read_cell(fixture("inv_1")), COMMENTED_SHIFTS, tmp_path / "plain.spice", NOTE)
+
+    fresh_currents = inverter_currents(fresh, header, pool)
+    aged_currents = inverter_currents(aged, header, pool)
+    assert np.all(fresh_currents > 1e-6)
+
+    # both devices weakened, exactly as by the same knobs on the uncommented inv_1
+    assert np.all(aged_currents < 0.97 * fresh_currents)
+    assert aged_currents == pytest.approx(inverter_currents(plain, header, pool), rel=1e-9)

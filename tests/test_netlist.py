@@ -3,14 +3,40 @@
 # Cell netlist reader and stage finder
 # -----------------------------------------------------------------------------
 from pathlib import Path
+from string import Template
 
 import pytest
 
+from wearout import kit
 from wearout.netlist import NetlistError, read_cell, stages
+from wearout.pool import Pool
+from wearout.spice import Deck
 
 TESTS = Path(__file__).resolve().parent
 EXTRACTED = TESTS / "fixtures" / "extracted"
 CASES = TESTS / "cases" / "netlists"
+DECKS = TESTS / "cases" / "decks"
+
+# capacitances of scale_suffixes.spice as ngspice 45 prints them (F)
+SCALED = {
+    "Cw0":  4.768e-17,
+    "Cw1":  1.3208e-7,
+    "Cw2":  5.334e-11,
+    "Cw3":  4.571e-17,
+    "Cw4":  4.76e-17,
+    "Cw5":  2.4421e-16,
+    "Cw6":  1.319e-17,
+    "Cw7":  3.401e-17,
+    "Cw8":  9.986e-17,
+    "Cw9":  3.3898e-16,
+    "Cw10": 2.0582e-16,
+    "Cw11": 9.61e-17,
+    "Cw12": 6.649e-17,
+    "Cw13": 1.774e-17,
+    "Cw14": 1.2759e-16,
+    "Cw15": 5e-17,
+    "Cw16": 3e-17,
+}
 
 
 def fixture(short):
@@ -85,6 +111,8 @@ def test_relative_include_and_continuation(tmp_path):
     ("two_cells", None, r"2 subckts \(first_inv, second_inv\)"),
     ("two_cells", "third_inv", r"no subckt third_inv"),
     ("ends_mismatch", None, r"ends_mismatch\.spice:5: \.ends right_inv closes subckt left_inv"),
+    ("unit_letters", None, r"unit_letters\.spice:5: cannot read Cw0 capacitance value '47\.68fF'"),
+    ("multiplied", None, r"multiplied\.spice:3: transistor X0 has nf=2, but only 1 is supported"),
 ])
 def test_bad_netlists(case, name, message):
     with pytest.raises(NetlistError, match=message):
@@ -96,6 +124,81 @@ def test_size_with_unit_suffix(tmp_path):
     (tmp_path / "inv.spice").write_text(text)
     with pytest.raises(NetlistError, match=r"inv\.spice:3: X0 w is '0\.65u', expected a plain number"):
         read_cell(tmp_path / "inv.spice")
+
+
+def edited_case(tmp_path, case, old, new):
+    text = (CASES / f"{case}.spice").read_text()
+    assert old in text
+    path = tmp_path / f"{case}.spice"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# -- Numbers -------------------------------------------------------------------
+
+def test_scale_suffixes():
+    cell = read_cell(CASES / "scale_suffixes.spice")
+    farads = {name: value for name, _, _, value in cell.capacitors}
+    assert farads == pytest.approx(SCALED, rel=1e-12)
+
+
+def test_scale_suffixes_match_ngspice(tmp_path):
+    netlist = CASES / "scale_suffixes.spice"
+    cell = read_cell(netlist)
+    names = [name.lower() for name, *_ in cell.capacitors]
+    prints = "\n".join(f"let {name} = @c.xcell.{name}[capacitance]\nprint {name}" for name in names)
+    text = Template((DECKS / "cell_capacitances.sp").read_text()).substitute(
+        header=kit.header(kit.FRESH, aged_devices=None), netlist=netlist, cell=cell.name, prints=prints)
+    result = Pool(tmp_path, cache=False).run_one(Deck("cell_capacitances", text, tuple(names)))
+    for name, _, _, value in cell.capacitors:
+        assert value == pytest.approx(result.measures[name.lower()], rel=1e-9), name
+
+
+@pytest.mark.parametrize("word", ["47.68fF", "4.7e-17q", "47.68x", "0.0052milF", "1e-22megohm", "47.68a2",
+                                  "47.68e", "47.68 a"])
+def test_letters_past_the_scale_refused(tmp_path, word):
+    path = edited_case(tmp_path, "unit_letters", "47.68fF", word)
+    with pytest.raises(NetlistError, match=r"unit_letters\.spice:5: cannot read "):
+        read_cell(path)
+
+
+# -- Inline comments -----------------------------------------------------------
+
+@pytest.mark.parametrize("mark", ["$ ", "$", "\t$", ";", "//"])
+def test_inline_comments(tmp_path, mark):
+    text = (CASES / "commented_inv.spice").read_text().replace(" $ as drawn", f" {mark}as drawn w=9")
+    (tmp_path / "commented_inv.spice").write_text(text)
+    cell = read_cell(tmp_path / "commented_inv.spice")
+    plain = read_cell(fixture("inv_1"))
+    assert cell.ports == plain.ports
+    for name in ("X0", "X1"):
+        device, drawn = cell.device(name), plain.device(name)
+        assert (device.drain, device.gate, device.source, device.bulk) == (drawn.drain, drawn.gate, drawn.source,
+                                                                          drawn.bulk)
+        assert (device.model, device.w, device.l, device.params) == (drawn.model, drawn.w, drawn.l, drawn.params)
+    assert cell.capacitors == [("Cw0", "A", "VGND", 4.768e-17), ("Cw1", "A", "Y", 4.76e-17)]
+
+
+# -- Device multipliers --------------------------------------------------------
+
+@pytest.mark.parametrize("word", ["nf=1", "m=1.0", "MULT=1", "Nf=1e0"])
+def test_multiplier_of_one_read(tmp_path, word):
+    device = read_cell(edited_case(tmp_path, "multiplied", "nf=2", word)).device("X0")
+    assert (device.w, device.l) == (0.65, 0.15)
+
+
+@pytest.mark.parametrize("word, message", [
+    ("m=2", r"transistor X0 has m=2, but only 1"),
+    ("M=0.5", r"transistor X0 has m=0\.5, but only 1"),
+    ("mult=2", r"transistor X0 has mult=2, but only 1"),
+    ("nf=1.000001", r"transistor X0 has nf=1\.000001, but only 1"),
+    ("m=1m", r"transistor X0 has m=1m, but only 1"),
+    ("nf={2}", r"cannot read X0 nf value '\{2\}'"),
+    ("nf=1 NF=1", r"parameter NF of X0 is given twice"),
+])
+def test_multiplier_refused(tmp_path, word, message):
+    with pytest.raises(NetlistError, match=rf"multiplied\.spice:3: {message}"):
+        read_cell(edited_case(tmp_path, "multiplied", "nf=2", word))
 
 
 def test_missing_files(tmp_path):

@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from wearout import kit
-from wearout.netlist import physical_lines
+from wearout.netlist import element_spans, physical_lines, read_cell, split_comment
 
 # Positive dvth weakens both devices. The pfet threshold is negative, so its
 # shift is subtracted from delvto.
@@ -26,12 +26,15 @@ class InjectError(RuntimeError):
     pass
 
 
-def _write_atomic(out, text):
+def _write_atomic(out, text, check=None):
+    """Write through a partial file, which check may read and refuse before it is published."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(f".{out.name}.{os.getpid()}.part")
     try:
         partial.write_text(text)
+        if check is not None:
+            check(partial)
         partial.replace(out)
     finally:
         partial.unlink(missing_ok=True)
@@ -139,20 +142,18 @@ def _shift(cell, name, shift):
 
 
 def _device_span(cell, name):
-    """Indices into cell.lines of one device's line and its continuations."""
-    first = [index for index, line in enumerate(cell.lines) if line.split()[:1] == [name]]
-    if len(first) != 1:
-        found = "not found" if not first else f"found {len(first)} times"
-        raise InjectError(f"cell {cell.name}: line of device {name} {found}, expected exactly once")
-    span = [first[0]]
-    for index in range(first[0] + 1, len(cell.lines)):
-        stripped = cell.lines[index].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if not stripped.startswith("+"):
-            break
-        span.append(index)
-    return span
+    """Indices into cell.lines of the lines that carry one device's words."""
+    body = cell.lines[1:-1]
+    spans = element_spans(body, lambda index: f"cell {cell.name}, line {index + 2} of its subckt")
+    found = [indices for indices, words in spans if words.split()[0] == name]
+    if len(found) != 1:
+        count = "not found" if not found else f"found {len(found)} times"
+        raise InjectError(f"cell {cell.name}: line of device {name} {count}, expected exactly once")
+    return [index + 1 for index in found[0]]
+
+
+def _knob_words(dvth, dmu):
+    return f"dvth={dvth:.{SHIFT_DIGITS}g}", f"dmu={dmu:.{SHIFT_DIGITS}g}"
 
 
 def aged_lines(cell, shifts):
@@ -172,18 +173,42 @@ def aged_lines(cell, shifts):
                               f"not a fresh kit device")
         span = _device_span(cell, device.name)
 
-        # model swap
-        hits = [index for index in span for word in lines[index].split() if word == device.model]
+        # model swap, outside inline comments
+        hits = [index for index in span for word in split_comment(lines[index])[0].split()
+                if word == device.model]
         if len(hits) != 1:
             raise InjectError(f"cell {cell.name}: model {device.model} appears {len(hits)} times "
                               f"on the line of {device.name}")
-        lines[hits[0]] = _swap(lines[hits[0]], device.model, kit.AGED_DEVICES[device.model])
+        words, comment = split_comment(lines[hits[0]])
+        lines[hits[0]] = _swap(words, device.model, kit.AGED_DEVICES[device.model]) + comment
 
-        # knobs at the end of the last physical line
+        # Put the knobs after the last words and ahead of any inline comment,
+        # since ngspice drops everything after the comment mark.
         last = span[-1]
-        knobs = f"dvth={dvth:.{SHIFT_DIGITS}g} dmu={dmu:.{SHIFT_DIGITS}g}"
-        lines[last] = f"{lines[last].rstrip()} {knobs}"
+        words, comment = split_comment(lines[last])
+        knobs = " ".join(_knob_words(dvth, dmu))
+        lines[last] = f"{words.rstrip()} {knobs}" + (f" {comment.lstrip()}" if comment else "")
     return lines
+
+
+def check_knobs(path, cell, shifts):
+    """Read an aged netlist back and refuse it unless every device carries its own knobs."""
+    written = read_cell(path, cell.name)
+    for device in cell.devices:
+        if device.model not in kit.AGED_DEVICES:
+            raise InjectError(f"cell {cell.name}: device {device.name} is a {device.model}, "
+                              f"not a fresh kit device")
+        if device.name not in shifts:
+            raise InjectError(f"cell {cell.name}: no shift for {device.name}")
+        dvth, dmu = _shift(cell, device.name, shifts[device.name])
+        expected = (kit.AGED_DEVICES[device.model], *_knob_words(dvth, dmu))
+        aged = written.device(device.name)
+        params = {key.lower(): value for key, value in aged.params.items()}
+        found = (aged.model, *(f"{key}={params[key]}" if key in params else f"no {key}"
+                               for key in ("dvth", "dmu")))
+        if found != expected:
+            raise InjectError(f"cell {cell.name}: device {device.name} reads back from the aged netlist "
+                              f"as {' '.join(found)}, written as {' '.join(expected)}")
 
 
 def request_lines(cell, requests):
@@ -203,7 +228,7 @@ def write_aged_netlist(cell, shifts, out, note, requests=None):
     """shifts holds the knobs (dvth, dmu); requests, if given, the measured shifts they stand for."""
     text = [_title(cell, note), *(request_lines(cell, requests) if requests is not None else []),
             *aged_lines(cell, shifts)]
-    return _write_atomic(out, "\n".join(text) + "\n")
+    return _write_atomic(out, "\n".join(text) + "\n", lambda partial: check_knobs(partial, cell, shifts))
 
 
 def read_requests(path):

@@ -9,14 +9,34 @@ from pathlib import Path
 
 from wearout.kit import RAILS, KitError, device_type
 
-NODE_COUNT = 4
+NODE_COUNT  = 4
+MULTIPLIERS = ("nf", "m", "mult")
 
-_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
-                     re.IGNORECASE)
-_SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# ngspice scale suffixes, case-insensitive
+SCALES = {
+    "t":   1e12,
+    "g":   1e9,
+    "meg": 1e6,
+    "k":   1e3,
+    "mil": 25.4e-6,
+    "m":   1e-3,
+    "u":   1e-6,
+    "n":   1e-9,
+    "p":   1e-12,
+    "f":   1e-15,
+    "a":   1e-18,
+}
+
+# ngspice skips any letters after the scale, so 47.68fF, 1milx and 1q all read
+# without a warning (as 4.768e-14, 2.54e-5 and 1). Such words are refused here,
+# because a unit after the number cannot be told from a typo.
+_MANTISSA = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?"
+_PLAIN = re.compile(rf"^{_MANTISSA}$", re.IGNORECASE)
+_NUMBER = re.compile(rf"^({_MANTISSA})(meg|mil|[tgkmunpfa])?$", re.IGNORECASE)
 _EQUALS = re.compile(r"\s*=\s*")
-_INLINE_COMMENT = re.compile(r"(\s\$|;).*$")
+
+# ngspice ends a line at ';' or '//' anywhere and at '$' after a blank
+_INLINE_COMMENT = re.compile(r"\s\$|;|//")
 
 
 class NetlistError(ValueError):
@@ -183,38 +203,54 @@ def _select(blocks, path, name):
 
 # -- Element lines -------------------------------------------------------------
 
-def _logical_lines(block):
-    """Join continuation lines and drop comments; each result keeps its first line."""
-    joined = []
-    for line in block[1:-1]:
-        if _is_comment(line.text):
+def split_comment(text):
+    """A physical line cut into its words and its inline comment, as ngspice cuts it."""
+    match = _INLINE_COMMENT.search(text)
+    if match is None:
+        return text, ""
+    return text[:match.start()], text[match.start():]
+
+
+def element_spans(texts, where):
+    """Each element as the indices of the lines that carry its words, and those words joined."""
+    spans = []
+    for index, text in enumerate(texts):
+        if _is_comment(text):
             continue
-        text = _INLINE_COMMENT.sub("", line.text).strip()
-        if not text:
+        words = split_comment(text)[0].strip()
+        if not words:
             continue
-        if text.startswith("+"):
-            if not joined:
-                raise NetlistError(f"{line.where}: continuation line with nothing to continue")
-            first, previous = joined[-1]
-            joined[-1] = (first, f"{previous} {text[1:].strip()}")
+        if words.startswith("+"):
+            if not spans:
+                raise NetlistError(f"{where(index)}: continuation line with nothing to continue")
+            words = words[1:].strip()
+            if words:
+                indices, joined = spans[-1]
+                spans[-1] = ([*indices, index], f"{joined} {words}")
         else:
-            joined.append((line, text))
-    return joined
+            spans.append(([index], words))
+    return spans
+
+
+def _logical_lines(block):
+    """Joined element lines of a block, each with the line it starts on."""
+    body = block[1:-1]
+    spans = element_spans([line.text for line in body], lambda index: body[index].where)
+    return [(body[indices[0]], words) for indices, words in spans]
 
 
 def _number(text, what, line):
     match = _NUMBER.match(text)
     if not match:
-        raise NetlistError(f"{line.where}: cannot read {what} value {text!r}")
-    return float(match.group(1)) * _SCALE[match.group(2) and match.group(2).lower()]
+        raise NetlistError(f"{line.where}: cannot read {what} value {text!r}, expected a number "
+                           f"with at most one scale suffix ({' '.join(SCALES)})")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 def _microns(text, what, line):
     """Plain numbers only, because a unit suffix would turn microns into metres."""
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
+    value = float(text) if _PLAIN.match(text) else math.nan
     if not math.isfinite(value) or value <= 0:
         raise NetlistError(f"{line.where}: {what} is {text!r}, expected a plain number in um")
     return value
@@ -243,10 +279,17 @@ def _transistor(line, text):
         key, _, value = word.partition("=")
         if not key or not value:
             raise NetlistError(f"{line.where}: cannot read parameter {word!r} of {name}")
-        if key in params:
+        if key.lower() in (known.lower() for known in params):
             raise NetlistError(f"{line.where}: parameter {key} of {name} is given twice")
         params[key] = value
     lowered = {key.lower(): value for key, value in params.items()}
+
+    # one device of the drawn size only
+    for key in MULTIPLIERS:
+        if key in lowered and _number(lowered[key], f"{name} {key}", line) != 1:
+            raise NetlistError(f"{line.where}: transistor {name} has {key}={lowered[key]}, but only 1 "
+                               f"is supported, as VTH and the calibration assume one device of the drawn size")
+
     sizes = {}
     for size in ("w", "l"):
         if size not in lowered:
@@ -270,14 +313,14 @@ def read_cell(path, name=None):
     block = _select(_blocks(_read_lines(path), path), path, name)
     head, tail = block[0], block[-1]
 
-    head_words = _EQUALS.sub("=", head.text).split()
+    head_words = _EQUALS.sub("=", split_comment(head.text)[0]).split()
     cell_name = head_words[1]
     ports = []
     for word in head_words[2:]:
         if "=" in word:
             break
         ports.append(word)
-    end_words = tail.text.split()
+    end_words = split_comment(tail.text)[0].split()
     if len(end_words) > 1 and end_words[1].lower() != cell_name.lower():
         raise NetlistError(f"{tail.where}: .ends {end_words[1]} closes subckt {cell_name}")
 
