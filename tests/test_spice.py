@@ -122,10 +122,50 @@ def test_missing_measurement_raises(tmp_path):
     with pytest.raises(SpiceError, match="no value for measurement power"):
         pool.run_one(divider(resistor, ("current", "power")))
 
-    # cached with one measure, then asked for two
+    # cached with one measure, then asked for one that ngspice never prints
     pool.run_one(divider(resistor, ("current",)))
-    with pytest.raises(SpiceError, match="cached run lacks power"):
+    with pytest.raises(SpiceError, match="divider: no value for measurement power"):
         pool.run_one(divider(resistor, ("current", "power")))
+    assert len(cache_files(pool)) == 1
+
+
+@pytest.mark.parametrize("first, second", [
+    (("current",), ("current", "power")),
+    (("current", "power"), ("current",)),
+    (("power",), ("current",)),
+], ids=["narrower first", "wider first", "disjoint"])
+def test_cache_serves_every_printed_value(tmp_path, monkeypatch, first, second):
+    resistor = write_resistor(tmp_path, "2k")
+    pool = Pool(tmp_path / "pool")
+    expected = {"current": 1e-3, "power": 2e-3}
+    fresh = pool.run_one(case_deck("divider_power.sp", first, resistor=resistor))
+    assert fresh.measures == pytest.approx({name: expected[name] for name in first}, rel=1e-9)
+
+    # a patch reaches only runs in this process, and a single deck runs here
+    monkeypatch.setattr(wearout.pool, "run_deck", refuse_run)
+    cached = pool.run_one(case_deck("divider_power.sp", second, resistor=resistor))
+    assert cached.measures == pytest.approx({name: expected[name] for name in second}, rel=1e-9)
+    assert len(cache_files(pool)) == 1
+
+
+def test_cached_entry_without_a_finite_value_runs_again(tmp_path):
+    pool = Pool(tmp_path / "pool")
+    pool.run_one(case_deck("non_finite.sp"))
+    assert len(cache_files(pool)) == 1
+    with pytest.raises(SpiceError, match="non_finite: measurement huge is inf"):
+        pool.run_one(case_deck("non_finite.sp", ("huge",)))
+
+
+def test_cached_entry_without_vectors_runs_again(tmp_path, monkeypatch):
+    pool = Pool(tmp_path / "pool")
+    assert not pool.run_one(case_deck("device_raw.sp")).vectors
+    fresh = pool.run_one(case_deck("device_raw.sp", raw=True))
+    assert list(fresh.vectors) == ["v(v-sweep)", "v(g)", "@m1[id]", "i(vdrain)"]
+
+    monkeypatch.setattr(wearout.pool, "run_deck", refuse_run)
+    cached = pool.run_one(case_deck("device_raw.sp", raw=True))
+    np.testing.assert_array_equal(cached.vectors["i(vdrain)"], fresh.vectors["i(vdrain)"])
+    assert len(cache_files(pool)) == 1
 
 
 def test_garbled_deck_fails(tmp_path):

@@ -11,7 +11,7 @@ from joblib import Parallel, delayed
 
 from wearout.spice import Result, SpiceError, cache_key, run_deck
 
-MEASURES_KEY = "__measures__"
+PRINTED_KEY = "__printed__"
 
 
 def default_workers():
@@ -20,17 +20,21 @@ def default_workers():
 
 # -- Cache ---------------------------------------------------------------------
 
-def _load(path):
+def _load(path, deck):
+    """The cached run of deck, or None when the entry lacks a measure or the vectors that deck needs."""
     with np.load(path, allow_pickle=False) as stored:
-        measures = json.loads(str(stored[MEASURES_KEY]))
-        vectors = {name: stored[name] for name in stored.files if name != MEASURES_KEY}
-    return Result(measures=measures, vectors=vectors)
+        printed = json.loads(str(stored[PRINTED_KEY]))
+        vectors = {name: stored[name] for name in stored.files if name != PRINTED_KEY}
+    if any(name.lower() not in printed for name in deck.measures) or (deck.raw and not vectors):
+        return None
+    return Result(measures={name: printed[name.lower()] for name in deck.measures}, vectors=vectors,
+                  printed=printed)
 
 
 def _store(path, result):
     partial = path.with_name(path.name + f".{os.getpid()}.part")
     with open(partial, "wb") as handle:
-        np.savez(handle, **{MEASURES_KEY: json.dumps(result.measures)}, **result.vectors)
+        np.savez(handle, **{PRINTED_KEY: json.dumps(result.printed)}, **result.vectors)
     partial.replace(path)
 
 
@@ -39,12 +43,13 @@ def _job(deck, cache_dir, runs_dir):
     try:
         key = cache_key(deck)
         cached = cache_dir / f"{key}.npz" if cache_dir is not None else None
+
+        # An entry that lacks what this deck asks for is run again, so that a
+        # missing or non-finite value fails with the message of a fresh run.
         if cached is not None and cached.is_file():
-            result = _load(cached)
-            missing = [name for name in deck.measures if name not in result.measures]
-            if missing or (deck.raw and not result.vectors):
-                raise SpiceError(f"{deck.name}: cached run lacks {', '.join(missing) or 'its vectors'}")
-            return result
+            result = _load(cached, deck)
+            if result is not None:
+                return result
         result = run_deck(deck, runs_dir / f"worker-{os.getpid()}")
         if cached is not None:
             _store(cached, result)

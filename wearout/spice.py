@@ -17,8 +17,8 @@ END_MARK = "wearout_done"
 RAW_FILE = "out.raw"
 SPICEINIT = "set num_threads=1\n"
 
-# bumped whenever parsing changes, so that no entry parsed the old way is reused
-CACHE_FORMAT = "2"
+# bumped whenever parsing or the stored values change, so that no old entry is reused
+CACHE_FORMAT = "3"
 
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed!|simulation\(s\) aborted|timestep too small"
                          r"|singular matrix", re.IGNORECASE)
@@ -42,6 +42,7 @@ class Deck:
 class Result:
     measures: dict = field(default_factory=dict)
     vectors: dict = field(default_factory=dict)
+    printed: dict = field(default_factory=dict)     # every finite value, by lower-case name
 
 
 # -- Templates -----------------------------------------------------------------
@@ -193,7 +194,7 @@ def run_deck(deck, run_dir):
         raise SpiceError(f"{deck.name}: ngspice stopped before {END_MARK}")
 
     values = parse_values(output)
-    result = Result()
+    result = Result(printed={name: value for name, value in values.items() if np.isfinite(value)})
     for name in deck.measures:
         key = name.lower()
         if key not in values:
