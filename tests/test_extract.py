@@ -103,16 +103,15 @@ def test_peak_at_start_refused():
         extract(VGS[late], curve(VGS[late]), 200, 1.0)
 
 
-@pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_zero_current_below_crossing():
     coarse = np.arange(37) * 0.05
     current = curve(coarse)
     current[:11] = 0.0
-    try:
-        result = extract(coarse, current, 0.42, 1.0)
-    except ExtractError:
-        return
-    assert coarse[10] <= result.vth_cc <= coarse[11]
+
+    # the first sample above 42 nA follows a sample of exactly zero, so no log interpolation
+    assert current[11] > 100e-9 * 0.42
+    with pytest.raises(ExtractError, match=r"^device: zero current just below the 4\.2e-08 A crossing$"):
+        extract(coarse, current, 0.42, 1.0)
 
 
 # -- Simulated sweeps ---------------------------------------------------------
