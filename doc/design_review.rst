@@ -341,3 +341,83 @@ changed plan gave the cases below. Each is repaired and covered as listed.
      - Times written at full precision.
      - ``tests/test_profile.py::test_long_window_keeps_edge_widths``
        (32 us window, every edge within 1% of its width).
+
+5. Repairs of the job and its inputs
+------------------------------------
+
+Running the main job on a clean clone with two cores, and reading the
+measurement code with test inputs, gave the cases below. None of the netlist
+cases is hit by today's extracted cells. Each would have given a silent wrong
+number on the first netlist that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The main job classified its cells one after the other, one transient
+       each, so two cores ran one ngspice process at a time for 225 s.
+     - medium
+     - Every deck of a step goes to one pool run, and each step prints its
+       ngspice CPU time over wall time times workers.
+     - CI time table in ``README.md`` (CPU use per step);
+       ``tests/test_spice.py::test_cpu_seconds_against_a_second_run``,
+       ``test_usage_figures``.
+   * - J2
+     - The fault ``swapped_exponents`` was caught only by a pytest hand
+       value, while every fault must land an aged value outside its bound.
+     - medium
+     - A second fault entry, ``swapped_exponents_spec``, names the spec row
+       ``partial_1v62_nfet_off_vth``. With the exponents exchanged the mapped
+       nfet OFF-state shift is about 6.2 times the direct one.
+     - Fault ``swapped_exponents_spec`` in ``signoff/wearout_ci.toml``,
+       beside the pytest entry.
+   * - Q5a
+     - ``47.68a`` was read as 47.68 F and ``0.0052mil`` as 5.2e-6 F, where
+       ngspice reads 4.768e-17 and 1.32e-7.
+     - medium
+     - Every ngspice scale suffix read as ngspice reads it (``mil`` before
+       ``m``), and any other trailing letters refused.
+     - ``tests/test_netlist.py::test_scale_suffixes``,
+       ``test_scale_suffixes_match_ngspice``,
+       ``test_letters_past_the_scale_refused``.
+   * - Q5b
+     - With an inline comment on a device line the aged writer put ``dvth``
+       and ``dmu`` after the ``$``, so ngspice simulated the fresh device
+       while the job reported it aged.
+     - high
+     - Knobs written ahead of the comment. The writer reads the netlist back
+       before it publishes it, and the job measures the knobs that it reads
+       back, not its own requests.
+     - ``tests/test_inject.py::test_knobs_ahead_of_inline_comments``,
+       ``test_commented_netlist_simulates_aged`` (ngspice),
+       ``test_check_knobs_refuses_knobs_in_comments``.
+   * - Q5c
+     - ``nf``, ``m`` and ``mult`` were passed through but ignored by the VTH
+       table and the calibration (with ``nf=2`` the 0.65/0.15 nfet extracts
+       0.813 V against 0.739 V).
+     - medium
+     - Any value but 1 is refused with a message naming the device.
+     - ``tests/test_netlist.py::test_multiplier_refused``,
+       ``test_multiplier_of_one_read``.
+   * - J3
+     - A deck asked first for ``current`` and then for ``current`` and
+       ``power`` hit the cache and raised "cached run lacks power" until the
+       cache was deleted by hand.
+     - low
+     - The cache keeps every value that ngspice printed, and an entry that
+       lacks what a deck asks for is run again.
+     - ``tests/test_spice.py::test_cache_serves_every_printed_value`` (both
+       orders), ``test_cached_entry_without_a_finite_value_runs_again``.
+   * - J4
+     - ``test_zero_current_below_crossing`` returned on any extraction error,
+       so its assertion was never reached.
+     - low
+     - The test asserts the specific refusal. A run with the message of
+       ``extract`` changed failed it.
+     - ``tests/test_extract.py::test_zero_current_below_crossing``.

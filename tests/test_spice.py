@@ -3,6 +3,7 @@
 # ngspice batch runs, raw files and the run pool
 # -----------------------------------------------------------------------------
 import os
+import subprocess
 from pathlib import Path
 from string import Template
 
@@ -11,8 +12,8 @@ import pytest
 
 import wearout.pool
 import wearout.spice
-from wearout.pool import Pool
-from wearout.spice import Deck, SpiceError, cache_key, included_files, read_raw, run_deck
+from wearout.pool import Pool, Usage
+from wearout.spice import Deck, SpiceError, cache_key, included_files, prepare_run_dir, read_raw, run_deck
 
 DECKS = Path(__file__).resolve().parent / "cases" / "decks"
 
@@ -294,3 +295,44 @@ def test_failures_counted_up_to_limit(tmp_path):
 def test_max_failures_must_be_positive(tmp_path):
     with pytest.raises(ValueError, match="at least 1"):
         Pool(tmp_path / "pool", max_failures=0)
+
+
+# -- Usage ----------------------------------------------------------------------
+
+def test_cpu_seconds_against_a_second_run(tmp_path):
+    deck = case_deck("cpu_burner.sp")
+    pool = Pool(tmp_path / "pool", workers=2)
+    result = pool.run_one(deck)
+
+    # the same deck again, timed by the kernel's account of that one child
+    folder = prepare_run_dir(tmp_path / "second")
+    (folder / "deck.sp").write_text(deck.text)
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    _, status, usage = os.wait4(process.pid, 0)
+    assert status == 0
+    second = usage.ru_utime + usage.ru_stime
+    assert second > 0.3, "the deck must burn a measurable amount of CPU"
+    assert result.cpu_seconds == pytest.approx(second, rel=0.3)
+
+    # one deck on two workers keeps at most half of them busy
+    usage = pool.take_usage()
+    assert (usage.runs, usage.cached, usage.workers) == (1, 0, 2)
+    assert usage.cpu_seconds == result.cpu_seconds
+    assert 0 < usage.cpu_use <= 0.5
+
+    # a cached run costs no ngspice time and starts a new count
+    again = pool.run_one(deck)
+    assert (again.cached, again.cpu_seconds) == (True, 0.0)
+    usage = pool.take_usage()
+    assert (usage.runs, usage.cached, usage.cpu_seconds) == (1, 1, 0.0)
+    assert pool.usage.runs == 0
+
+
+def test_usage_figures():
+    usage = Usage(workers=2, runs=5, cached=1, cpu_seconds=90.0, wall_seconds=50.0)
+    assert usage.cpu_use == pytest.approx(0.9)
+    assert usage.summary("classification") == ("classification: 5 runs (1 from the cache), 90.0 s of ngspice CPU "
+                                                "in 50.0 s on 2 workers, CPU use 0.90")
+    with pytest.raises(ValueError, match="no wall time"):
+        Usage(workers=2).cpu_use

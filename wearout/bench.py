@@ -249,7 +249,7 @@ def aged_specs(cell):
     for device in cell.devices:
         if device.model in kit.AGED_DEVICES.values():
             try:
-                if not {"dvth", "dmu"} <= set(device.params):
+                if not {"dvth", "dmu"} <= {key.lower() for key in device.params}:
                     raise KeyError
                 specs[device.name] = device_spec(device)
             except (KeyError, ValueError):

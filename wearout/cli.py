@@ -31,42 +31,33 @@ FAILURES = (bench.BenchError, CalibrationError, CardError, ExtractError, InjectE
 
 # -- Main job ------------------------------------------------------------------
 
-def age_cell(short, card, profile, pool, calibrations, command):
-    name = kit.cell_name(short)
-    extracted = Path("build/extracted") / f"{name}.spice"
+def extracted_cell(short):
+    extracted = Path("build/extracted") / f"{kit.cell_name(short)}.spice"
     if not extracted.is_file():
         raise NetlistError(f"{extracted} not found; run signoff extract first (make extract)")
-    cell = read_cell(extracted)
-    corner = kit.AGED
-    header = kit.header(corner)
+    return read_cell(extracted)
 
-    result = stress.classify(cell, profile, header, card, corner.vdd, pool)
+
+def write_netlists(cell, result, card, profile, calibrations):
+    """Fresh and aged netlists of one classified cell; returns the aged path and the requests."""
+    corner = kit.AGED
     shifts = stress.shifts(result.total, card, corner.vdd)
     requests = {row.device: (row.dvth, row.mobility_loss) for row in shifts.itertuples()}
-    geometries = {device.name: geometry_of(device) for device in cell.devices}
-    knobs = {device: calibrations[geometries[device]].knobs(*request) for device, request in requests.items()}
+    knobs = {device.name: calibrations[geometry_of(device)].knobs(*requests[device.name]) for device in cell.devices}
+    note = f"written by wearout from {cell.source}"
+    inject.write_fresh_netlist(cell, Path("build") / kit.FRESH.name / f"{cell.name}.sp", f"fresh, {note}")
+    aged = inject.write_aged_netlist(cell, knobs, Path("build") / corner.name / f"{cell.name}.sp",
+                                     f"aged {corner.lifetime_years:g} years, {note}, card {card.name}, "
+                                     f"profile {profile.name}", requests=requests)
+    return aged, shifts, requests
 
-    note = f"written by wearout from {extracted}"
-    inject.write_fresh_netlist(cell, Path("build") / kit.FRESH.name / f"{name}.sp", f"fresh, {note}")
-    inject.write_aged_netlist(cell, knobs, Path("build") / corner.name / f"{name}.sp",
-                              f"aged {corner.lifetime_years:g} years, {note}, card {card.name}, "
-                              f"profile {profile.name}", requests=requests)
 
-    # each aged device alone, against its own geometry at zero shift
-    specs = {device: geometries[device].spec(*knobs[device]) for device in requests}
-    measured = measured_shifts(specs, measure(with_bases(specs.values()), header, pool, corner.vdd))
-    injection = pd.DataFrame([
+def injection_table(requests, specs, measured):
+    return pd.DataFrame([
         {"device": device, "requested_dvth": requests[device][0], "requested_loss": requests[device][1],
-         "dvth": knobs[device][0], "dmu": knobs[device][1],
+         "dvth": specs[device].dvth, "dmu": specs[device].dmu,
          "measured_dvth": measured[device][0], "measured_loss": measured[device][1]}
         for device in requests])
-
-    reports = Path("build/reports")
-    reports.mkdir(parents=True, exist_ok=True)
-    result.total.merge(injection, on="device").to_csv(reports / f"ageing_{short}.csv", index=False)
-    (reports / f"ageing_{short}.md").write_text(ageing_report(name, result, shifts, injection, card, profile,
-                                                              run_label(command)))
-    return injection
 
 
 def check_lifetime(profile, corner):
@@ -81,12 +72,35 @@ def job(arguments):
     profile = load_profile(arguments.profile)
     corner = kit.AGED
     check_lifetime(profile, corner)
+    header = kit.header(corner)
     pool = Pool("build", workers=arguments.workers)
-    inject.write_device_models()
-    calibrations, _ = calibrate(CALIBRATED, card, kit.header(corner), pool, corner.vdd, profile.lifetime_s)
     command = "wearout job " + " ".join(arguments.cells)
-    for short in arguments.cells:
-        injection = age_cell(short, card, profile, pool, calibrations, command)
+    cells = [extracted_cell(short) for short in arguments.cells]
+
+    # calibration
+    inject.write_device_models()
+    calibrations, _ = calibrate(CALIBRATED, card, header, pool, corner.vdd, profile.lifetime_s)
+    print(pool.take_usage().summary("calibration"))
+
+    # classification, every cell in one pool run
+    results = stress.classify_cells([(cell, [profile], None) for cell in cells], header, card, corner.vdd, pool)
+    print(pool.take_usage().summary("classification"))
+
+    # aged netlists, read back for the check of their devices
+    written = [write_netlists(cell, runs[0], card, profile, calibrations) for cell, runs in zip(cells, results)]
+    specs = [bench.aged_specs(read_cell(aged, cell.name)) for cell, (aged, _, _) in zip(cells, written)]
+    extracted = measure(with_bases([spec for cell_specs in specs for spec in cell_specs.values()]), header, pool,
+                        corner.vdd)
+    print(pool.take_usage().summary("injection check"))
+
+    # reports
+    reports = Path("build/reports")
+    reports.mkdir(parents=True, exist_ok=True)
+    for short, cell, runs, (_, shifts, requests), cell_specs in zip(arguments.cells, cells, results, written, specs):
+        injection = injection_table(requests, cell_specs, measured_shifts(cell_specs, extracted))
+        runs[0].total.merge(injection, on="device").to_csv(reports / f"ageing_{short}.csv", index=False)
+        (reports / f"ageing_{short}.md").write_text(ageing_report(cell.name, runs[0], shifts, injection, card,
+                                                                  profile, run_label(command)))
         print(f"{short}: aged netlist written, largest dVth {injection['requested_dvth'].max() * 1e3:.2f} mV, "
               f"largest mobility loss {injection['requested_loss'].max() * 100:.2f} %")
     return 0
@@ -103,17 +117,16 @@ def seeds(arguments):
     corner = kit.AGED
     header = kit.header(corner)
     pool = Pool("build", workers=arguments.workers)
+    profiles = [replace(base, seed=seed) for seed in arguments.seeds]
+    cells = [extracted_cell(short) for short in arguments.cells]
+    results = stress.classify_cells([(cell, profiles, None) for cell in cells], header, card, corner.vdd, pool)
+    print(pool.take_usage().summary("classification"))
     rows = []
-    for short in arguments.cells:
-        name = kit.cell_name(short)
-        cell = read_cell(Path("build/extracted") / f"{name}.spice")
-        profiles = [replace(base, seed=seed) for seed in arguments.seeds]
-        for seed, result in zip(arguments.seeds, stress.classify_many(cell, profiles, header, card, corner.vdd,
-                                                                      pool)):
+    for short, runs in zip(arguments.cells, results):
+        for seed, result in zip(arguments.seeds, runs):
             for row in stress.shifts(result.total, card, corner.vdd).itertuples(index=False):
                 rows.append({"cell": short, "seed": seed, "device": row.device, "dvth": row.dvth,
                              "mobility_loss": row.mobility_loss})
-        print(f"{short}: classified under seeds {', '.join(str(seed) for seed in arguments.seeds)}")
     command = "wearout seeds " + " ".join(arguments.cells)
     text, spread = seed_report(pd.DataFrame(rows), base, card, run_label(command))
     SEED_STUDY.parent.mkdir(parents=True, exist_ok=True)

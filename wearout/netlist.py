@@ -239,13 +239,21 @@ def _logical_lines(block):
     return [(body[indices[0]], words) for indices, words in spans]
 
 
-def _number(text, what, line):
+def spice_value(text, what):
+    """A number with at most one scale suffix, read as ngspice reads it."""
     match = _NUMBER.match(text)
     if not match:
-        raise NetlistError(f"{line.where}: cannot read {what} value {text!r}, expected a number "
+        raise NetlistError(f"cannot read {what} value {text!r}, expected a number "
                            f"with at most one scale suffix ({' '.join(SCALES)})")
     scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
     return float(match.group(1)) * scale
+
+
+def _number(text, what, line):
+    try:
+        return spice_value(text, what)
+    except NetlistError as error:
+        raise NetlistError(f"{line.where}: {error}") from None
 
 
 def _microns(text, what, line):

@@ -4,6 +4,8 @@
 # -----------------------------------------------------------------------------
 import json
 import os
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -28,7 +30,7 @@ def _load(path, deck):
     if any(name.lower() not in printed for name in deck.measures) or (deck.raw and not vectors):
         return None
     return Result(measures={name: printed[name.lower()] for name in deck.measures}, vectors=vectors,
-                  printed=printed)
+                  printed=printed, cached=True)
 
 
 def _store(path, result):
@@ -58,6 +60,29 @@ def _job(deck, cache_dir, runs_dir):
         return error
 
 
+# -- Usage ---------------------------------------------------------------------
+
+@dataclass
+class Usage:
+    """ngspice CPU time against the pool's wall time, over one or more runs."""
+    workers: int
+    runs: int = 0
+    cached: int = 0
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
+
+    @property
+    def cpu_use(self):
+        """Busy share of the workers: 1 means every worker ran ngspice all the time."""
+        if not self.wall_seconds > 0:
+            raise ValueError("no wall time was spent, so the CPU use is undefined")
+        return self.cpu_seconds / (self.wall_seconds * self.workers)
+
+    def summary(self, label):
+        return (f"{label}: {self.runs} runs ({self.cached} from the cache), {self.cpu_seconds:.1f} s of "
+                f"ngspice CPU in {self.wall_seconds:.1f} s on {self.workers} workers, CPU use {self.cpu_use:.2f}")
+
+
 # -- Pool ----------------------------------------------------------------------
 
 class Pool:
@@ -74,9 +99,16 @@ class Pool:
         self.runs_dir.mkdir(parents=True, exist_ok=True)
         if self.cache_dir is not None:
             self.cache_dir.mkdir(parents=True, exist_ok=True)
+        self.usage = Usage(self.workers)
+
+    def take_usage(self):
+        """Usage since the last call, which starts a new count."""
+        usage, self.usage = self.usage, Usage(self.workers)
+        return usage
 
     def run(self, decks):
         decks = list(decks)
+        start = time.monotonic()
         workers = min(self.workers, max(1, len(decks)))
         jobs = (delayed(_job)(deck, self.cache_dir, self.runs_dir) for deck in decks)
         results, failures = [], []
@@ -88,6 +120,10 @@ class Pool:
             results.append(outcome)
         if failures:
             raise SpiceError(f"{len(failures)} run(s) failed: " + " | ".join(failures))
+        self.usage.runs += len(results)
+        self.usage.cached += sum(result.cached for result in results)
+        self.usage.cpu_seconds += sum(result.cpu_seconds for result in results)
+        self.usage.wall_seconds += time.monotonic() - start
         return results
 
     def run_one(self, deck):

@@ -5,6 +5,7 @@
 import hashlib
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -43,6 +44,8 @@ class Result:
     measures: dict = field(default_factory=dict)
     vectors: dict = field(default_factory=dict)
     printed: dict = field(default_factory=dict)     # every finite value, by lower-case name
+    cpu_seconds: float = 0.0                        # ngspice's own, none for a cached run
+    cached: bool = False
 
 
 # -- Templates -----------------------------------------------------------------
@@ -179,9 +182,12 @@ def run_deck(deck, run_dir):
     raw_path.unlink(missing_ok=True)
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     process = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, env=env,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                              errors="replace")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     output = process.stdout
     (run_dir / "deck.log").write_text(output)
 
@@ -194,7 +200,8 @@ def run_deck(deck, run_dir):
         raise SpiceError(f"{deck.name}: ngspice stopped before {END_MARK}")
 
     values = parse_values(output)
-    result = Result(printed={name: value for name, value in values.items() if np.isfinite(value)})
+    result = Result(printed={name: value for name, value in values.items() if np.isfinite(value)},
+                    cpu_seconds=cpu_seconds)
     for name in deck.measures:
         key = name.lower()
         if key not in values:

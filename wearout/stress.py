@@ -12,7 +12,7 @@ from wearout import card as ageing
 from wearout import kit
 from wearout.extract import DeviceSpec, measure
 from wearout.liberty import cell_pins
-from wearout.netlist import stages as find_stages
+from wearout.netlist import spice_value, stages as find_stages
 from wearout.profile import stimulus as make_stimulus
 from wearout.spice import Deck, render
 
@@ -117,7 +117,9 @@ def classify_deck(cell, stim, header, name):
 # -- Threshold voltages --------------------------------------------------------
 
 def device_spec(device):
-    knobs = {key: float(device.params[key]) for key in ("dvth", "dmu") if key in device.params}
+    """The lone-device spec of a netlist device, with its shift knobs where it has them."""
+    params = {key.lower(): value for key, value in device.params.items()}
+    knobs = {key: spice_value(params[key], f"{device.name} {key}") for key in ("dvth", "dmu") if key in params}
     return DeviceSpec(device.model, device.w, device.l, **knobs)
 
 
@@ -126,13 +128,13 @@ def device_spec(device):
 VSB_GRID = (0.0, 0.4, 0.8, 1.2)
 
 
-def threshold_voltages(cell, header, pool, vmax):
-    """VTH of every device against its source-bulk bias, as (bias grid, VTH)."""
-    specs = {device.name: device_spec(device) for device in cell.devices}
-    biased = {name: [replace(spec, vsb=vsb) for vsb in VSB_GRID] for name, spec in specs.items()}
-    extracted = measure([spec for row in biased.values() for spec in row], header, pool, vmax)
-    return {name: (np.array(VSB_GRID), np.array([extracted[spec].vth for spec in row]))
-            for name, row in biased.items()}
+def threshold_voltages(cells, header, pool, vmax):
+    """VTH of every device of every cell against its source-bulk bias, as (bias grid, VTH), from one deck."""
+    biased = [{device.name: [replace(device_spec(device), vsb=vsb) for vsb in VSB_GRID] for device in cell.devices}
+              for cell in cells]
+    extracted = measure([spec for rows in biased for row in rows.values() for spec in row], header, pool, vmax)
+    return [{name: (np.array(VSB_GRID), np.array([extracted[spec].vth for spec in row])) for name, row in rows.items()}
+            for rows in biased]
 
 
 # -- Classification ------------------------------------------------------------
@@ -253,23 +255,39 @@ def _with_fractions(table):
     return table
 
 
-def classify_many(cell, profiles, header, card, vdd_ref, pool, pins=None):
-    """Classify one cell under several profiles, all transients in one pool run."""
+def _plan(cell, profiles, pins, vdd_ref):
     pins = pins if pins is not None else cell_pins(cell.name)
     inputs = [pin for pin, info in pins.items() if info.direction == "input"]
     outputs = [pin for pin, info in pins.items() if info.direction == "output"]
     missing = [pin for pin in inputs + outputs if pin not in cell.ports]
     if missing:
         raise ClassifyError(f"{cell.name}: pins {', '.join(missing)} are not ports of the netlist")
-
     stages = find_stages(cell)
     stage_of = {device: stage.index for stage in stages for device in stage.devices}
     stimuli = [make_stimulus(profile, inputs, outputs, vdd_ref) for profile in profiles]
-    vth = threshold_voltages(cell, header, pool, vmax=max([vdd_ref] + [stim.supply for stim in stimuli]))
+    return stages, stage_of, stimuli
+
+
+def classify_cells(jobs, header, card, vdd_ref, pool):
+    """Classify several cells, each under its own profiles, with one VTH deck and one pool run of transients.
+
+    jobs holds (cell, profiles, pins) with pins None for the shipped Liberty's.
+    """
+    plans = [_plan(cell, profiles, pins, vdd_ref) for cell, profiles, pins in jobs]
+    vmax = max([vdd_ref] + [stim.supply for _, _, stimuli in plans for stim in stimuli])
+    vth = threshold_voltages([cell for cell, _, _ in jobs], header, pool, vmax)
     decks = [classify_deck(cell, stim, header, f"classify {cell.name} {profile.name}")
+             for (cell, profiles, _), (_, _, stimuli) in zip(jobs, plans)
              for profile, stim in zip(profiles, stimuli)]
-    return [_classify_run(cell, stages, stage_of, stim, result.vectors, vth, card, vdd_ref)
-            for stim, result in zip(stimuli, pool.run(decks))]
+    runs = iter(pool.run(decks))
+    return [[_classify_run(cell, stages, stage_of, stim, next(runs).vectors, cell_vth, card, vdd_ref)
+             for stim in stimuli]
+            for (cell, _, _), (stages, stage_of, stimuli), cell_vth in zip(jobs, plans, vth)]
+
+
+def classify_many(cell, profiles, header, card, vdd_ref, pool, pins=None):
+    """Classify one cell under several profiles, all transients in one pool run."""
+    return classify_cells([(cell, profiles, pins)], header, card, vdd_ref, pool)[0]
 
 
 def classify(cell, profile, header, card, vdd_ref, pool, pins=None):

@@ -44,6 +44,8 @@ The stress voltage is the profile's supply (`supply_v`), or the corner supply wh
 
 The kit ships no ageing model, so `models/ageing/sky130_default.toml` holds C, m and n for each mechanism, device type and quantity, the defect-centric reference and the classifier thresholds. Each value cites its source or states why it is assumed. The default activity profile (`models/activity/default.toml`) has every input at signal probability 0.5 and 50 MHz, with 0.1 ns edges, over a lifetime of 10 years. The generated subcircuits `wo_nfet_01v8` and `wo_pfet_01v8_hvt` (in `build/models/ageing_devices.spice`) are the kit devices with `dvth` added to `delvto` and `mulu0 = 1 - dmu`. At zero shift they reproduce the kit devices exactly.
 
+The netlist reader takes numbers with the scale suffixes of ngspice (t, g, meg, k, mil, m, u, n, p, f, a), and refuses any other letters after them, because ngspice would skip them silently (47.68fF reads as 4.768e-14). Inline comments end a line where ngspice ends it (`;` and `//` anywhere, `$` after a blank), and the aged writer puts the knobs ahead of them. A device with `nf`, `m` or `mult` other than 1 is refused, because VTH and the calibration assume one device of the drawn size. The job measures each aged device from the knobs read back from the written netlist.
+
 A requested shift is defined as the DC method measures it: the change of VTH at peak transconductance and the relative loss of peak transconductance, in a sweep of the device alone at 50 mV drain bias. The two knobs interact and do not map one to one (a `dvth` of 37 mV moves the extracted VTH of the 1/0.15 pfet by only 32 mV), so each device type and geometry has a 2 by 2 linear calibration, fitted from three sweeps at the card's largest shift. The aged netlist records every device's request as a comment line beside its knobs.
 
 | Geometry (um) | Cells |
@@ -52,6 +54,10 @@ A requested shift is defined as the DC method measures it: the change of VTH at 
 | nfet 0.42/0.15 | fa_1, clkinv_8 |
 | pfet 1/0.15 | all seven |
 | pfet 0.42/0.15 | fa_1 |
+
+### 1.4 Job pool
+
+Simulations run through a joblib pool with one ngspice process per worker, each held to one thread by a `.spiceinit` in its own run folder. A run is cached under the SHA-256 of its deck text and of every file that the deck includes. The cache keeps every value that ngspice printed, and a failed run is never stored. Every deck of a step goes to one pool run, so that the workers stay busy, and the job prints each step's ngspice CPU time over its wall time times the workers.
 
 ## 2. Set-up
 
@@ -77,7 +83,7 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 | Fault | Caught by |
 |---|---|
 | OFF-state time booked as HCI | spec row `case_a_nfet_off` |
-| n and m exchanged in the time mapping | `tests/test_card.py::test_hand_value_and_direct_check` |
+| n and m exchanged in the time mapping | spec row `partial_1v62_nfet_off_vth`, and `tests/test_card.py::test_hand_value_and_direct_check` |
 
 ## 4. Continuous integration
 
