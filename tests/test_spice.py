@@ -336,3 +336,19 @@ def test_usage_figures():
                                                 "in 50.0 s on 2 workers, CPU use 0.90")
     with pytest.raises(ValueError, match="no wall time"):
         Usage(workers=2).cpu_use
+
+
+@pytest.mark.parametrize("costs", [[1.0, 2.0, 3.0], [3.0, 2.0, 1.0], [2.0, 3.0, 1.0]])
+def test_costliest_first_keeps_the_order(tmp_path, costs):
+    decks = []
+    for value in ("1k", "2k", "4k"):
+        folder = tmp_path / value
+        folder.mkdir()
+        decks.append(divider(write_resistor(folder, value)))
+    results = Pool(tmp_path / "pool", workers=2).run(decks, costs=costs)
+    assert [result.measures["current"] for result in results] == pytest.approx([1e-3, 5e-4, 2.5e-4])
+
+
+def test_costs_must_match_decks(tmp_path):
+    with pytest.raises(ValueError, match="2 costs for 1 decks"):
+        Pool(tmp_path / "pool").run([divider(write_resistor(tmp_path, "1k"))], costs=[1.0, 2.0])

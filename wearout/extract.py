@@ -113,10 +113,14 @@ def sweep_deck(specs, header, vmax, vds=VDS_LINEAR, step=SWEEP_STEP, name="vth_s
     return Deck(name, text, raw=True)
 
 
-def measure(specs, header, pool, vmax, vds=VDS_LINEAR):
-    """Extract every device of specs from one sweep deck."""
-    specs = list(dict.fromkeys(specs))
-    result = pool.run_one(sweep_deck(specs, header, vmax, vds))
+def sweep_results(specs, result, vds=VDS_LINEAR):
+    """Extraction of every spec from the run of sweep_deck(specs)."""
     vgs = result.vectors["v(v-sweep)"] if "v(v-sweep)" in result.vectors else result.vectors["v-sweep"]
     return {spec: extract(vgs, result.vectors[f"i(vdrain{index})"], spec.w, spec.l, vds, spec.label)
             for index, spec in enumerate(specs)}
+
+
+def measure(specs, header, pool, vmax, vds=VDS_LINEAR):
+    """Extract every device of specs from one sweep deck."""
+    specs = list(dict.fromkeys(specs))
+    return sweep_results(specs, pool.run_one(sweep_deck(specs, header, vmax, vds)), vds)

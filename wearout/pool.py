@@ -106,8 +106,19 @@ class Pool:
         usage, self.usage = self.usage, Usage(self.workers)
         return usage
 
-    def run(self, decks):
+    def run(self, decks, costs=None):
+        """Results in the order of decks; with costs, the costliest decks are started first."""
         decks = list(decks)
+        if costs is not None:
+            costs = list(costs)
+            if len(costs) != len(decks):
+                raise ValueError(f"{len(costs)} costs for {len(decks)} decks")
+            order = sorted(range(len(decks)), key=lambda index: -costs[index])
+            results = self.run([decks[index] for index in order])
+            placed = [None] * len(decks)
+            for index, result in zip(order, results):
+                placed[index] = result
+            return placed
         start = time.monotonic()
         workers = min(self.workers, max(1, len(decks)))
         jobs = (delayed(_job)(deck, self.cache_dir, self.runs_dir) for deck in decks)

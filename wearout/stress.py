@@ -10,7 +10,7 @@ import pandas as pd
 
 from wearout import card as ageing
 from wearout import kit
-from wearout.extract import DeviceSpec, measure
+from wearout.extract import DeviceSpec, sweep_deck, sweep_results
 from wearout.liberty import cell_pins
 from wearout.netlist import spice_value, stages as find_stages
 from wearout.profile import stimulus as make_stimulus
@@ -128,11 +128,12 @@ def device_spec(device):
 VSB_GRID = (0.0, 0.4, 0.8, 1.2)
 
 
-def threshold_voltages(cells, header, pool, vmax):
-    """VTH of every device of every cell against its source-bulk bias, as (bias grid, VTH), from one deck."""
-    biased = [{device.name: [replace(device_spec(device), vsb=vsb) for vsb in VSB_GRID] for device in cell.devices}
-              for cell in cells]
-    extracted = measure([spec for rows in biased for row in rows.values() for spec in row], header, pool, vmax)
+def _biased_specs(cells):
+    return [{device.name: [replace(device_spec(device), vsb=vsb) for vsb in VSB_GRID] for device in cell.devices}
+            for cell in cells]
+
+
+def _threshold_table(biased, extracted):
     return [{name: (np.array(VSB_GRID), np.array([extracted[spec].vth for spec in row])) for name, row in rows.items()}
             for rows in biased]
 
@@ -268,20 +269,29 @@ def _plan(cell, profiles, pins, vdd_ref):
     return stages, stage_of, stimuli
 
 
+def _cost(cell, stim):
+    return len(cell.devices) * stim.stop / max_step(stim)
+
+
 def classify_cells(jobs, header, card, vdd_ref, pool):
-    """Classify several cells, each under its own profiles, with one VTH deck and one pool run of transients.
+    """Classify several cells, each under its own profiles, in one pool run.
 
     jobs holds (cell, profiles, pins) with pins None for the shipped Liberty's.
+    The transients need no VTH, so the VTH sweep runs beside them, and the
+    longest transients go first to keep every worker busy to the end.
     """
     plans = [_plan(cell, profiles, pins, vdd_ref) for cell, profiles, pins in jobs]
     vmax = max([vdd_ref] + [stim.supply for _, _, stimuli in plans for stim in stimuli])
-    vth = threshold_voltages([cell for cell, _, _ in jobs], header, pool, vmax)
-    decks = [classify_deck(cell, stim, header, f"classify {cell.name} {profile.name}")
-             for (cell, profiles, _), (_, _, stimuli) in zip(jobs, plans)
-             for profile, stim in zip(profiles, stimuli)]
-    runs = iter(pool.run(decks))
-    return [[_classify_run(cell, stages, stage_of, stim, next(runs).vectors, cell_vth, card, vdd_ref)
-             for stim in stimuli]
+    biased = _biased_specs([cell for cell, _, _ in jobs])
+    specs = list(dict.fromkeys(spec for rows in biased for row in rows.values() for spec in row))
+    runs = [(cell, stim, classify_deck(cell, stim, header, f"classify {cell.name} {profile.name}"))
+            for (cell, profiles, _), (_, _, stimuli) in zip(jobs, plans)
+            for profile, stim in zip(profiles, stimuli)]
+    outcomes = pool.run([deck for _, _, deck in runs] + [sweep_deck(specs, header, vmax)],
+                        costs=[_cost(cell, stim) for cell, stim, _ in runs] + [0.0])
+    vth = _threshold_table(biased, sweep_results(specs, outcomes[-1]))
+    vectors = iter(outcome.vectors for outcome in outcomes[:-1])
+    return [[_classify_run(cell, stages, stage_of, stim, next(vectors), cell_vth, card, vdd_ref) for stim in stimuli]
             for (cell, _, _), (stages, stage_of, stimuli), cell_vth in zip(jobs, plans, vth)]
 
 
