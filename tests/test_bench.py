@@ -8,19 +8,19 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from wearout.bench import (
-    BenchError,
+from wearout.bench.classifier import (
+    PARTIAL_STATES,
     _drive_share,
-    classifier_bench,
     edge_figures,
     output_stage,
     overshoot_figures,
-    PARTIAL_STATES,
     partial_figures,
     rail_devices,
     s0v1_figures,
     stack_devices,
 )
+from wearout.bench.classifier import run as run_classifier
+from wearout.bench.common import BenchError
 from wearout.card import AGEING_STATES, QUANTITIES, TEN_YEARS, equivalent_time, load_card
 from wearout.netlist import read_cell
 from wearout.stress import STATES, Classification
@@ -245,22 +245,22 @@ def signoff_environment(monkeypatch, tmp_path):
 def test_bench_names_unset_variable(signoff_environment, name):
     signoff_environment.delenv(name)
     with pytest.raises(BenchError, match=f"{name} is not set"):
-        classifier_bench()
+        run_classifier()
 
 
 def test_bench_empty_variable(signoff_environment):
     signoff_environment.setenv("SIGNOFF_DIR", "")
     with pytest.raises(BenchError, match="SIGNOFF_DIR is not set"):
-        classifier_bench()
+        run_classifier()
 
 
 def test_bench_cell_without_cases(signoff_environment, tmp_path):
     with pytest.raises(BenchError, match="no classifier cases for sky130_fd_sc_hd__clkinv_8"):
-        classifier_bench()
+        run_classifier()
     assert not (tmp_path / "bench").exists()
 
 
 def test_bench_garbled_supply(signoff_environment):
     signoff_environment.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(BenchError, match="SIGNOFF_VDD"):
-        classifier_bench()
+        run_classifier()

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from wearout import kit
-from wearout.bench import BenchError, aged_figures, aged_specs
+from wearout.bench.common import BenchError
+from wearout.bench.injector import aged_figures, aged_specs
 from wearout.calibrate import (
     CALIBRATED,
     CalibrationError,

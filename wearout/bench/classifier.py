@@ -1,25 +1,19 @@
 # -----------------------------------------------------------------------------
-# bench.py
+# classifier.py
 # Classifier cases run as signoff benches
 # -----------------------------------------------------------------------------
-import os
 from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
-
 from wearout import card as ageing
 from wearout import kit
-from wearout.calibrate import (HAND_DVTH, CalibrationError, calibrate, dc_check, error_ratios, geometry_of,
-                               measured_shift, measured_shifts, worst, zero_shift_error)
-from wearout.inject import read_requests
+from wearout.bench.common import DEFAULT_CARD, BenchError, decide, signoff_inputs
 from wearout.netlist import read_cell, stages
 from wearout.pool import Pool
 from wearout.profile import load_profile
-from wearout.stress import classify_many, device_spec
+from wearout.stress import classify_many
 
 CASES = Path("tests/cases/classifier")
-DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
 
 # S0V1 of the Inverter stress study, section II, booked by hand: (phase, device type) -> state
 S0V1_PHASES = {"low": 300.0, "inversion": 30.0, "high": 300.0}
@@ -28,10 +22,6 @@ S0V1_EXPECTED = {
     ("inversion", "nfet"): "hci", ("inversion", "pfet"): "hci",
     ("high", "nfet"): "bti", ("high", "pfet"): "off",
 }
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def _row(table, device_type=None, device=None):
@@ -241,121 +231,13 @@ CELL_CASES = {
 }
 
 
-# -- Injector DC check --------------------------------------------------------
-
-def aged_specs(cell):
-    """The wo_ devices of an aged netlist with their knobs."""
-    specs = {}
-    for device in cell.devices:
-        if device.model in kit.AGED_DEVICES.values():
-            try:
-                if not {"dvth", "dmu"} <= {key.lower() for key in device.params}:
-                    raise KeyError
-                specs[device.name] = device_spec(device)
-            except (KeyError, ValueError):
-                raise BenchError(f"{cell.name}: aged device {device.name} lacks readable dvth and dmu") from None
-    return specs
-
-
-def aged_figures(cell, requests, specs, extracted):
-    if sorted(requests) != sorted(specs):
-        raise BenchError(f"{cell.name}: requests name {sorted(requests)}, aged devices are {sorted(specs)}")
-    fresh = [device.name for device in cell.devices if device.name not in specs]
-    if fresh:
-        raise BenchError(f"{cell.name}: devices {', '.join(fresh)} are not aged beside aged ones")
-    measured = measured_shifts(specs, extracted)
-    ratios = [error_ratios(requests[name], measured[name]) for name in specs]
-    return {"dc_aged_dvth_worst": max(ratio[0] for ratio in ratios),
-            "dc_aged_mu_worst": max(ratio[1] for ratio in ratios)}
-
-
-def injector_cases(cell, netlist, header, card, vdd, pool):
-    lifetime = kit.AGED.lifetime_years * 365.25 * 86400
-    geometries = sorted({geometry_of(device) for device in cell.devices}, key=lambda item: item.label)
-    nfets = [geometry for geometry in geometries if geometry.type == "nfet"]
-    hand = nfets[0].spec(dvth=HAND_DVTH) if nfets else None
-    requests = read_requests(netlist)
-    specs = aged_specs(cell)
-    if bool(requests) != bool(specs):
-        raise BenchError(f"{cell.name}: aged devices and request lines must come together")
-
-    extra = list(specs.values()) + ([hand] if hand else [])
-    calibrations, extracted = calibrate(geometries, card, header, pool, vdd, lifetime, extra)
-    rows = dc_check(calibrations, card, header, pool, vdd, lifetime)
-
-    def check():
-        figures = {}
-        for device_type in sorted({geometry.type for geometry in geometries}):
-            figures[f"dc_{device_type}_dvth_worst"] = worst(rows, "dvth_ratio", device_type)
-            figures[f"dc_{device_type}_mu_worst"] = worst(rows, "mobility_ratio", device_type)
-        return figures
-
-    def hand_check():
-        if hand is None:
-            raise BenchError(f"{cell.name} holds no nfet for the hand check")
-        return {"dc_hand_nfet_dvth_mv": measured_shift(extracted[nfets[0].spec()], extracted[hand])[0] * 1e3}
-
-    groups = [
-        ("calibration check", check),
-        ("zero shift", lambda: {"dc_zero_worst_rel": zero_shift_error(geometries, header, pool, vdd)}),
-        ("hand check", hand_check),
-    ]
-    if specs:
-        groups.append(("aged devices", lambda: aged_figures(cell, requests, specs, extracted)))
-    return groups
-
-
 # -- Entry ---------------------------------------------------------------------
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; this command runs under signoff")
-    return value
-
-
-def decide(groups):
-    """Figures of every group that can be decided, and why the others cannot."""
-    figures, notes = {}, []
-    for label, compute in groups:
-        try:
-            values = compute()
-        except (BenchError, CalibrationError) as error:
-            notes.append(f"{label} left out: {error}")
-            continue
-        for name, value in values.items():
-            if np.isfinite(value):
-                figures[name] = value
-            else:
-                notes.append(f"{name} left out: it is {value}")
-    return figures, notes
-
-
-def _signoff_inputs():
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
-    header = f".include {Path(_environment('SIGNOFF_HEADER')).resolve()}\n"
-    try:
-        vdd = float(_environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    return netlist, header, vdd, Path(_environment("SIGNOFF_DIR"))
-
-
-def classifier_bench():
+def run():
     """Runs the cell's cases; a figure left out leaves its spec row without a value, which fails."""
-    netlist, header, vdd, workdir = _signoff_inputs()
+    netlist, header, vdd, workdir = signoff_inputs()
     cell = read_cell(netlist)
     if cell.name not in CELL_CASES:
         raise BenchError(f"no classifier cases for {cell.name}")
     card = ageing.load_card(DEFAULT_CARD)
     return decide(CELL_CASES[cell.name](cell, header, card, vdd, Pool(workdir)))
-
-
-def injector_bench():
-    netlist, header, vdd, workdir = _signoff_inputs()
-    cell = read_cell(netlist)
-    card = ageing.load_card(DEFAULT_CARD)
-    return decide(injector_cases(cell, netlist, header, card, vdd, Pool(workdir)))
-
-
-BENCHES = {"classifier": classifier_bench, "injector": injector_bench}

@@ -101,7 +101,8 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, spice, pool, liberty, bench, report, cli |
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, spice, pool, liberty, report, cli |
+| `wearout/bench/` | signoff benches, one module each: classifier, injector |
 | `decks/` | SPICE deck templates |
 | `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
 | `signoff/` | signoff configuration, locked limits, pending list |
