@@ -87,15 +87,25 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 9726e4b with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-19, and are printed by `.ci/run` at each run.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 2862682 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-19, and are printed by `.ci/run` at each run.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 31 |
-| tests | 50 |
-| extraction and main job (five cells) | 114 |
-| signoff run, faults included | 34 |
-| total | 229 |
+| virtual environment and packages | 40 |
+| tests | 90 |
+| extraction and main job (five cells) | 95 |
+| signoff run, faults included | 94 |
+| total | 319 |
+
+The main job's CPU use is its ngspice CPU time over its wall time times the workers, and the job prints it for each step. The table below compares the job on two cores (`taskset -c 0,1`, cache emptied) before and after every deck of a step went to one pool run. Before, the job printed no figure per step, so the whole job is given from `/usr/bin/time`, which counts the Python processes too.
+
+| Job | Wall time (s) | CPU use |
+|---|---|---|
+| commit 549aa31, cells one after the other (whole job) | 183.9 | 0.50 |
+| commit 2862682, calibration (one deck) | 7.9 | 0.49 |
+| commit 2862682, classification (five transients and the VTH sweep) | 67.9 | 0.93 |
+| commit 2862682, injection check (one deck) | 6.8 | 0.49 |
+| commit 2862682, whole job | 92.7 | 0.85 |
 
 ## 5. Repository layout
 
