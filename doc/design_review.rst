@@ -46,15 +46,23 @@ cover it, and its part stands on ``signoff/pending``.
      - high
      - Time mapping checked against a hand value at VN not equal to V; the
        classifier path checked against direct evaluation at 1.62 V.
-     - Fault ``swapped_exponents`` (caught by
-       ``tests/test_card.py::test_hand_value_and_direct_check``); spec rows
-       ``partial_*``. The bench's direct-shift check is pending (step 3).
+     - Faults ``swapped_exponents`` (caught by
+       ``tests/test_card.py::test_hand_value_and_direct_check``),
+       ``swapped_exponents_spec`` (spec row ``partial_1v62_nfet_off_vth``)
+       and ``swapped_exponents_bench`` (spec row ``direct_vinv``, mapped
+       against directly evaluated shifts at every stressed point of the
+       inverter bench, 0.1 mV).
    * - R4
      - The VINV shift changes sign between 2.2 and 2.8 V, so one power law
        cannot fit it.
      - high
-     - Two-term fit of each device's shift beside the single-term fit.
-     - Pending, step 3 (inverter bench).
+     - Four power laws, threshold and mobility of each device, fitted,
+       extrapolated and simulated beside the single-term fit, which is
+       reported as a miss with its data where the data change sign.
+     - Spec rows ``extrapolation_device`` (met) and ``extrapolation_single``
+       (listed on ``signoff/pending``: with the default card the VINV shift
+       of the stressed points is positive at 9 and negative at 31 of 40
+       points); ``reports/inverter_bench.md``.
    * - R5
      - LVF agreement at 50 samples fails by chance in 27 to 45% of builds.
      - high
@@ -421,3 +429,46 @@ number on the first netlist that carries it.
      - The test asserts the specific refusal. A run with the message of
        ``extract`` changed failed it.
      - ``tests/test_extract.py::test_zero_current_below_crossing``.
+
+6. Inverter bench
+-----------------
+
+The review of the changed plan gave two cases for the inverter bench. Both are
+covered by what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - One S0V1 sequence at 2.8 V asks the nfet for a mobility loss of 1.26,
+       so ``mulu0`` goes negative, and the direct-shift row cannot notice,
+       because both paths inject the same value.
+     - high
+     - Stress voltages chosen from the card: from 2.0 V up to the highest
+       10 mV step at which no device asks for more than 20% mobility loss
+       after ten iterations (2.4 V with the default card). The DC check
+       covers mobility loss up to that cap, and the injector refuses a
+       request beyond the checked range, naming the device and the mechanism
+       that gives most of it.
+     - ``tests/test_study.py``;
+       ``tests/test_calibrate.py::test_refuse_just_past_the_checked_range``,
+       ``test_refusal_names_the_largest_part_in_either_order``,
+       ``test_checked_range_takes_the_larger_request``; spec rows
+       ``injector*_nfet_mu`` and ``injector*_pfet_mu`` up to 20%.
+   * - P2
+     - A per-device method that fits only the threshold shifts leaves out
+       the unequal mobility losses, by a square-law estimate about +2.2 mV
+       of VINV after ten years at 1.8 V, more than the 1 mV bound.
+     - medium
+     - Four power laws, threshold and mobility of each device. The bench
+       also simulates the direct thresholds with mobility left out. That run
+       lands 0.93 mV below the direct run, so mobility moves VINV by less
+       than the estimate but by nearly the whole bound.
+     - Spec row ``extrapolation_device``; ``reports/inverter_bench.md``,
+       section 4.

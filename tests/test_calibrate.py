@@ -18,11 +18,13 @@ from wearout.calibrate import (
     Geometry,
     calibrate,
     check_requests,
+    checked_range,
     error_ratios,
     fit,
     geometry_of,
     largest_request,
     measured_shift,
+    refuse_unchecked,
     worst,
 )
 from wearout.card import AGEING_STATES, largest_shift, load_card, shift
@@ -204,9 +206,43 @@ def test_largest_request_is_the_card_targets(card, device_type):
     assert requested == pytest.approx(TARGETS[device_type], rel=2.5e-6)
 
 
+def test_checked_range_takes_the_larger_request(card):
+    # dVth from the card (3 + 20 + 8 mV and 30 + 5 + 2 mV), mobility loss to the bench's cap of 20%
+    assert checked_range(card, "nfet", VDD, TEN_YEARS) == pytest.approx((0.031, 0.20), rel=2e-4)
+    assert checked_range(card, "pfet", VDD, TEN_YEARS) == pytest.approx((0.037, 0.20), rel=2e-4)
+
+    # a lifetime long enough for the card to ask more than the bench
+    hundred_years = 10 * TEN_YEARS
+    dvth, loss = checked_range(card, "nfet", VDD, hundred_years)
+    assert (dvth, loss) == pytest.approx(largest_request(card, "nfet", VDD, hundred_years), rel=1e-12)
+    assert loss > 0.20
+
+
+PARTS = {"bti": (0.003, 0.004), "hci": (0.010, 0.150), "off": (0.020, 0.040)}
+
+
+@pytest.mark.parametrize("quantity, index", [("dVth", 0), ("mobility loss", 1)])
+def test_refuse_just_past_the_checked_range(quantity, index):
+    total = [sum(part[column] for part in PARTS.values()) for column in (0, 1)]
+    refuse_unchecked("X0", "nfet", PARTS, tuple(total))
+    limits = list(total)
+    limits[index] = total[index] / (1 + 1e-6)
+    mechanism = "OFF" if index == 0 else "HCI"
+    with pytest.raises(CalibrationError, match=f"device X0: requested {quantity} .* {mechanism} gives"):
+        refuse_unchecked("X0", "nfet", PARTS, tuple(limits))
+
+
+def test_refusal_names_the_largest_part_in_either_order():
+    limits = (1.0, 0.1)
+    for parts, mechanism in (({"bti": (0.0, 0.09), "hci": (0.0, 0.02), "off": (0.0, 0.0)}, "NBTI"),
+                             ({"bti": (0.0, 0.02), "hci": (0.0, 0.09), "off": (0.0, 0.0)}, "HCI")):
+        with pytest.raises(CalibrationError, match=f"{mechanism} gives 0.09 of it"):
+            refuse_unchecked("X1", "pfet", parts, limits)
+
+
 @pytest.mark.parametrize("device_type", ["nfet", "pfet"])
 def test_check_requests(card, device_type):
-    largest = largest_request(card, device_type, VDD, TEN_YEARS)
+    largest = checked_range(card, device_type, VDD, TEN_YEARS)
     requests = check_requests(card, device_type, VDD, TEN_YEARS)
     assert len(requests) == len(set(requests)) == 4
     assert all(dvth > 0 and loss > 0 for dvth, loss in requests)

@@ -207,7 +207,7 @@ def test_pin_errors(name, inputs, message):
 # -- Sequence ------------------------------------------------------------------
 
 def test_s0v1_segments():
-    profile = load_profile(CLASSIFIER_CASES / "s0v1.toml")
+    profile = load_profile(ROOT / "models" / "activity" / "s0v1.toml")
     stim = stimulus(profile, ["A"], ["Y"], VDD)
     assert [(segment.name, segment.seconds) for segment in stim.segments] == [
         ("low", 300.0), ("inversion", 30.0), ("high", 300.0)]

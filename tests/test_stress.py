@@ -294,7 +294,7 @@ def test_shifts_per_type(card, devices):
 # -- Deck ----------------------------------------------------------------------
 
 def test_classify_deck(inverter):
-    stim = stimulus(load_profile(CLASSIFIER_CASES / "s0v1.toml"), ["A"], ["Y"], VDD)
+    stim = stimulus(load_profile(ROOT / "models" / "activity" / "s0v1.toml"), ["A"], ["Y"], VDD)
     text = classify_deck(inverter, stim, "* models\n", "classify inv_1 s0v1").text
     lines = text.splitlines()
 
@@ -319,6 +319,6 @@ def test_classify_deck(inverter):
 
 def test_classify_many_refuses_unknown_pin(card, inverter):
     pins = {"A": Pin("A", "input", None), "Y": Pin("Y", "output", "!A"), "Q": Pin("Q", "output", "A")}
-    profile = load_profile(CLASSIFIER_CASES / "s0v1.toml")
+    profile = load_profile(ROOT / "models" / "activity" / "s0v1.toml")
     with pytest.raises(ClassifyError, match="pins Q are not ports of the netlist"):
         classify_many(inverter, [profile], "* models\n", card, VDD, pool=None, pins=pins)

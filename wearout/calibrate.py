@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from wearout import card as ageing
-from wearout import kit
+from wearout import kit, study
 from wearout.extract import VDS_LINEAR, DeviceSpec, measure, sweep_deck
 
 DVTH_FLOOR = 1e-3
@@ -120,13 +120,42 @@ def largest_request(card, device_type, vdd, lifetime):
             ageing.largest_shift(card, device_type, "mu", vdd, lifetime))
 
 
+def checked_range(card, device_type, vdd, lifetime):
+    """Largest dVth and mobility loss that the DC check covers.
+
+    dVth reaches the larger of the card's over the lifetime and the inverter
+    bench's after its last S0V1 iteration at its highest stress voltage. The
+    mobility loss reaches the bench's cap, which its stress voltages are chosen
+    to stay within, so that the booked request, a little above the hand value,
+    is covered too.
+    """
+    card_dvth, card_loss = largest_request(card, device_type, vdd, lifetime)
+    bench_dvth = study.sequence_request(card, device_type, max(study.stress_voltages(card)), study.ITERATIONS)[0]
+    return max(card_dvth, bench_dvth), max(card_loss, study.LOSS_CAP)
+
+
+def refuse_unchecked(device, device_type, parts, limits):
+    """Refuse a request beyond the DC-checked range, naming the mechanism that gives most of it.
+
+    parts holds (dVth, mobility loss) per ageing state, limits the checked range of the device type.
+    """
+    for index, quantity in enumerate(("dVth", "mobility loss")):
+        total = sum(part[index] for part in parts.values())
+        if total > limits[index]:
+            state = max(parts, key=lambda key: parts[key][index])
+            mechanism = ageing.MECHANISM_OF_STATE[state][device_type]
+            raise CalibrationError(f"device {device}: requested {quantity} {total:.6g} lies beyond the "
+                                   f"{limits[index]:.6g} that the DC check covers; {mechanism} gives "
+                                   f"{parts[state][index]:.6g} of it")
+
+
 def calibration_specs(geometry, steps):
     return [geometry.spec(), geometry.spec(dvth=steps[0]), geometry.spec(dmu=steps[1])]
 
 
 def calibrate(geometries, card, header, pool, vdd, lifetime, extra=()):
     """Fit every geometry from one deck; extra specs ride along and are returned too."""
-    steps = {geometry: largest_request(card, geometry.type, vdd, lifetime) for geometry in geometries}
+    steps = {geometry: checked_range(card, geometry.type, vdd, lifetime) for geometry in geometries}
     specs = [spec for geometry in geometries for spec in calibration_specs(geometry, steps[geometry])]
     extracted = measure(specs + list(extra), header, pool, vdd)
     calibrations = {}
@@ -148,8 +177,8 @@ def error_ratios(requested, measured):
 
 
 def check_requests(card, device_type, vdd, lifetime):
-    """Combined requests up to the card's largest shift."""
-    dvth, loss = largest_request(card, device_type, vdd, lifetime)
+    """Combined requests up to the checked range."""
+    dvth, loss = checked_range(card, device_type, vdd, lifetime)
     return [(dvth * a, loss * b) for a in (1 / 3, 1.0) for b in (1 / 3, 1.0)]
 
 

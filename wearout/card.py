@@ -312,20 +312,22 @@ def direct_shift(law: PowerLaw, v, t):
     return law.C * v**law.m * t**law.n
 
 
-def device_shift(card, device, eq_times, v_ref) -> tuple[float, float]:
+def device_shift_parts(card, device, eq_times, v_ref) -> dict:
+    """(dVth, mobility loss) of each ageing state from its equivalent times at the reference."""
     if device not in DEVICES:
         raise CardError(f"unknown device type {device!r}, expected nfet or pfet")
     for key in eq_times:
         if not (isinstance(key, tuple) and len(key) == 2
                 and key[0] in AGEING_STATES and key[1] in QUANTITIES):
             raise CardError(f"unknown equivalent time key {key!r}, expected (state, quantity)")
+    return {state: tuple(float(shift(card.law(state, device, quantity), v_ref, eq_times.get((state, quantity), 0.0)))
+                         for quantity in QUANTITIES)
+            for state in AGEING_STATES}
 
-    total = {quantity: 0.0 for quantity in QUANTITIES}
-    for state in AGEING_STATES:
-        for quantity in QUANTITIES:
-            seconds = eq_times.get((state, quantity), 0.0)
-            total[quantity] += float(shift(card.law(state, device, quantity), v_ref, seconds))
-    return total["vth"], total["mu"]
+
+def device_shift(card, device, eq_times, v_ref) -> tuple[float, float]:
+    parts = device_shift_parts(card, device, eq_times, v_ref)
+    return sum(part[0] for part in parts.values()), sum(part[1] for part in parts.values())
 
 
 def largest_shift(card, device, quantity, v_ref, lifetime):

@@ -10,8 +10,9 @@ from pathlib import Path
 import pandas as pd
 
 from wearout import bench, inject, kit, stress
-from wearout.calibrate import CALIBRATED, CalibrationError, calibrate, geometry_of, measured_shifts, with_bases
-from wearout.card import CardError, load_card
+from wearout.calibrate import (CALIBRATED, CalibrationError, calibrate, checked_range, geometry_of, measured_shifts,
+                               refuse_unchecked, with_bases)
+from wearout.card import AGEING_STATES, CardError, load_card
 from wearout.extract import ExtractError, measure
 from wearout.inject import InjectError
 from wearout.kit import KitError
@@ -19,14 +20,17 @@ from wearout.liberty import LibertyError
 from wearout.netlist import NetlistError, read_cell
 from wearout.pool import Pool
 from wearout.profile import ProfileError, load_profile
-from wearout.report import ageing_report, run_label, seed_report
+from wearout.inverter import InverterError, run_study
+from wearout.recovery import recovery_rows
+from wearout.report import ageing_report, inverter_report, run_label, seed_report
 from wearout.spice import SpiceError
+from wearout.study import StudyError
 
 DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
 DEFAULT_PROFILE = Path("models/activity/default.toml")
 JOB_CELLS = ("inv_1", "fa_1", "a21oi_1", "mux2i_1", "nand3b_4")
-FAILURES = (bench.BenchError, CalibrationError, CardError, ExtractError, InjectError, KitError, LibertyError,
-            NetlistError, ProfileError, SpiceError, stress.ClassifyError)
+FAILURES = (bench.BenchError, CalibrationError, CardError, ExtractError, InjectError, InverterError, KitError,
+            LibertyError, NetlistError, ProfileError, SpiceError, StudyError, stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
@@ -43,6 +47,11 @@ def write_netlists(cell, result, card, profile, calibrations):
     corner = kit.AGED
     shifts = stress.shifts(result.total, card, corner.vdd)
     requests = {row.device: (row.dvth, row.mobility_loss) for row in shifts.itertuples()}
+    for device in cell.devices:
+        row = shifts[shifts["device"] == device.name].iloc[0]
+        parts = {state: (row[f"{state}_dvth"], row[f"{state}_loss"]) for state in AGEING_STATES}
+        refuse_unchecked(device.name, device.type, parts, checked_range(card, device.type, corner.vdd,
+                                                                         profile.lifetime_s))
     knobs = {device.name: calibrations[geometry_of(device)].knobs(*requests[device.name]) for device in cell.devices}
     note = f"written by wearout from {cell.source}"
     inject.write_fresh_netlist(cell, Path("build") / kit.FRESH.name / f"{cell.name}.sp", f"fresh, {note}")
@@ -96,6 +105,14 @@ def job(arguments):
     # reports
     reports = Path("build/reports")
     reports.mkdir(parents=True, exist_ok=True)
+    if "inv_1" in arguments.cells:
+        fresh = read_cell(Path("build") / kit.FRESH.name / f"{kit.cell_name('inv_1')}.sp")
+        result = run_study(fresh, kit.header(kit.FRESH), card, kit.FRESH.vdd, pool)
+        figures, notes = bench.decide(bench.inverter.groups(fresh, result, kit.FRESH.vdd))
+        (reports / "inverter_bench.md").write_text(inverter_report(result, figures, notes + result.notes,
+                                                                   recovery_rows(), kit.FRESH.vdd,
+                                                                   run_label(command)))
+        print(pool.take_usage().summary("inverter bench"))
     for short, cell, runs, (_, shifts, requests), cell_specs in zip(arguments.cells, cells, results, written, specs):
         injection = injection_table(requests, cell_specs, measured_shifts(cell_specs, extracted))
         runs[0].total.merge(injection, on="device").to_csv(reports / f"ageing_{short}.csv", index=False)

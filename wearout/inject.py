@@ -254,3 +254,17 @@ def read_requests(path):
 def write_fresh_netlist(cell, out, note):
     text = [_title(cell, note), *cell.lines]
     return _write_atomic(out, "\n".join(text) + "\n")
+
+
+def unaged_cell(cell, out):
+    """The cell with every wo_ device back on its kit model and its knobs dropped, written to out and read."""
+    kit_model = {aged: fresh for fresh, aged in kit.AGED_DEVICES.items()}
+    lines = list(cell.lines)
+    for device in cell.devices:
+        for index in _device_span(cell, device.name):
+            words, comment = split_comment(lines[index])
+            kept = [kit_model.get(word, word) for word in words.split()
+                    if word.split("=")[0].lower() not in ("dvth", "dmu")]
+            lines[index] = " ".join(kept) + (f" {comment.lstrip()}" if comment else "")
+    _write_atomic(out, "\n".join([f"* {cell.name}, knobs dropped by wearout from {cell.source}", *lines]) + "\n")
+    return read_cell(out, cell.name)

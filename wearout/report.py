@@ -5,7 +5,11 @@
 import datetime
 import subprocess
 
+import numpy as np
+
+from wearout.card import TEN_YEARS
 from wearout.stress import STATES
+from wearout.study import S0V1_SECONDS
 
 
 def run_label(command):
@@ -130,3 +134,140 @@ def seed_report(table, profile, card, run):
         rows.append([cell, device] + [f"{values[seed] * 1e3:.3f}" for seed in seeds] + [f"{row['dvth_pct']:.3f}"])
     lines += [_table(["Cell", "Device"] + [f"Seed {seed}" for seed in seeds] + ["Spread (%)"], rows), ""]
     return "\n".join(lines), spread
+
+
+# -- Histograms ----------------------------------------------------------------
+
+def histogram(values, unit, bins=10, width=40):
+    """A text histogram of the values, one line per bin with its count."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("a histogram needs finite values")
+    low, high = float(values.min()), float(values.max())
+    if high == low:
+        return [f"    {low:12.4g} {unit:>4} | {'#' * width} {values.size}"]
+    counts, edges = np.histogram(values, bins=bins, range=(low, high))
+    peak = counts.max()
+    return [f"    {edges[index]:12.4g} to {edges[index + 1]:<12.4g} {unit:>4} | "
+            f"{'#' * round(width * count / peak):<{width}} {count}"
+            for index, count in enumerate(counts)]
+
+
+# -- Inverter bench ------------------------------------------------------------
+
+def _fit_row(label, fit):
+    if isinstance(fit, Exception):
+        return [label, "not fitted", "", "", str(fit)]
+    return [label, f"{fit.A:.4g} ± {fit.A_error:.2g}", f"{fit.m:.4g} ± {fit.m_error:.2g}",
+            f"{fit.n:.4g} ± {fit.n_error:.2g}", f"{fit.points} points"]
+
+
+def inverter_report(result, figures, notes, recovery, vdd, run):
+    def shift(label, quantity="vinv"):
+        return getattr(result.points[label], quantity) - getattr(result.fresh, quantity)
+
+    direct = shift("ten years")
+    lines = [
+        "# Inverter bench of sky130_fd_sc_hd__inv_1",
+        "",
+        f"Run: {run}.",
+        f"The extracted inv_1 at {vdd:g} V. Fresh VINV {result.fresh.vinv * 1e3:.3f} mV and IDC "
+        f"{result.fresh.idc * 1e6:.4f} uA from the DC sweep, {result.self_bias.vinv * 1e3:.3f} mV and "
+        f"{result.self_bias.idc * 1e6:.4f} uA from the self-biased inverter.",
+        "",
+        "## 1. Bench figures",
+        "",
+        "The figures below are those that the bench prints for signoff, which holds them to the spec rows of "
+        "`signoff/wearout_ci.toml`. A figure that could not be decided is listed under the table with its reason.",
+        "",
+        _table(["Figure", "Value"], [[name, f"{value:.6g}"] for name, value in figures.items()]),
+        "",
+    ]
+    lines += [f"- Not decided: {note}" for note in notes] + ([""] if notes else [])
+
+    # stress data
+    lines += ["## 2. Stressed points", "",
+              f"S0V1 iterations of {S0V1_SECONDS:g} s at each stress voltage, shifts through the time "
+              "mapping and VINV measured at the corner supply. The table gives the VINV shift in mV.", ""]
+    rows = []
+    for voltage in result.voltages:
+        rows.append([f"{voltage:.4f}"] + [f"{shift(f'mapped {voltage:.4f} {count}') * 1e3:.4f}"
+                                          for count in result.iterations])
+    lines += [_table(["VSTRESS (V)"] + [f"N = {count}" for count in result.iterations], rows), ""]
+
+    # fits
+    lines += ["## 3. Power-law fits", "",
+              "Each fit is value = A V^m t^n over the 40 stressed points, with t the stress time in seconds and "
+              "lmfit's standard errors. dIDC is relative to the fresh IDC.", ""]
+    names = {"vinv": "dVINV (V)", "idc": "dIDC / IDC"}
+    lines += [_table(["Quantity", "A", "m", "n", "Note"],
+                     [_fit_row(names.get(label, label), fit) for label, fit in result.fits.items()]), ""]
+
+    # extrapolation
+    rows = [["direct run, card through the time mapping", f"{direct * 1e3:.4f}", ""]]
+    single = result.fits["vinv"]
+    if isinstance(single, Exception):
+        rows.append(["single power law of dVINV", "not fitted", str(single)])
+    else:
+        predicted = single.predict(vdd, TEN_YEARS)
+        rows.append(["single power law of dVINV", f"{predicted * 1e3:.4f}", f"{(predicted - direct) * 1e3:+.4f}"])
+    for label in ("ten years, per-device laws", "ten years, thresholds alone"):
+        if label in result.points:
+            rows.append([label.replace("ten years, ", "").replace("laws", "laws, simulated")
+                         .replace("thresholds alone", "direct thresholds, mobility left out, simulated"),
+                         f"{shift(label) * 1e3:.4f}", f"{(shift(label) - direct) * 1e3:+.4f}"])
+    lines += ["## 4. Extrapolation to ten years at the corner supply", "",
+              "The direct run applies ten years of S0V1 at the corner supply through the card, which no fit saw. "
+              "The table gives the VINV shift and its difference from the direct run, in mV.", "",
+              _table(["Method", "dVINV (mV)", "Difference (mV)"], rows), ""]
+    sentence = f"The direct run moves IDC by {shift('ten years', 'idc') / result.fresh.idc * 100:.2f}%."
+    if not isinstance(result.fits["idc"], Exception):
+        sentence += (f" The single power law of dIDC extrapolates to "
+                     f"{result.fits['idc'].predict(vdd, TEN_YEARS) * 100:.2f}%.")
+    lines += [sentence, ""]
+
+    # recovery
+    lines += ["## 5. Exponent recovery", "",
+              "Synthetic stress data from known C, m and n with 3% Gaussian relative fluctuation and fixed seeds, "
+              "four voltages from 2.0 to 2.4 V and ten times, fitted and compared with the known values.", ""]
+    rows = [[row["set"], row["grid"], str(row["seed"]), f"{row['fit'].A:.4e}", f"{row['errors']['C'] * 100:+.1f}",
+             f"{row['fit'].m:.3f}", f"{row['errors']['m'] * 100:+.2f}", f"{row['fit'].n:.4f}",
+             f"{row['errors']['n'] * 100:+.2f}", "met" if row["met"] else "missed"]
+            for row in recovery]
+    lines += [_table(["Set", "Grid", "Seed", "C", "C error (%)", "m", "m error (%)", "n", "n error (%)",
+                      "Bounds"], rows), ""]
+
+    # histograms
+    pairs = [(label, label.replace("mapped", "direct", 1)) for label in result.points if label.startswith("mapped ")]
+    lines += ["## 6. Histograms of every error", "",
+              "Mapped against directly evaluated shifts, VINV difference at each stressed point:", "", "```",
+              *histogram([(result.points[a].vinv - result.points[b].vinv) * 1e6 for a, b in pairs], "uV"), "```", ""]
+    for label, fit in result.fits.items():
+        if isinstance(fit, Exception):
+            continue
+        data = _fit_data(result, label)
+        if data is None:
+            continue
+        voltage, time, value = data
+        residual = (fit.predict(voltage, time) / value - 1.0) * 100
+        lines += [f"Relative residuals of the {label} fit:", "", "```", *histogram(residual, "%"), "```", ""]
+    errors = [row["errors"][key] * 100 for row in recovery for key in ("C", "m", "n")]
+    lines += ["Recovery errors of C, m and n:", "", "```", *histogram(errors, "%"), "```", ""]
+    return "\n".join(lines)
+
+
+def _fit_data(result, label):
+    """The stressed points behind one fit, as arrays of voltage, time and value."""
+    voltage, time, value = [], [], []
+    for stress in result.voltages:
+        for count in result.iterations:
+            point = f"mapped {stress:.4f} {count}"
+            if label in ("vinv", "idc"):
+                change = getattr(result.points[point], label) - getattr(result.fresh, label)
+                value.append(change / result.fresh.idc if label == "idc" else change)
+            else:
+                device, quantity = label.split()
+                value.append(result.requests[point][device][0 if quantity == "vth" else 1])
+            voltage.append(stress)
+            time.append(count * S0V1_SECONDS)
+    return np.array(voltage), np.array(time), np.array(value)

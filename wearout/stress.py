@@ -344,11 +344,15 @@ def _total(tables):
 # -- Shifts --------------------------------------------------------------------
 
 def shifts(table, card, vdd_ref):
-    """Per-device dVth and mobility loss from the equivalent times."""
+    """Per-device dVth and mobility loss from the equivalent times, with the part of each ageing state."""
     rows = []
     for row in table.itertuples(index=False):
         times = {(state, quantity): getattr(row, f"{state}_{quantity}_eq_s")
                  for state in ageing.AGEING_STATES for quantity in ageing.QUANTITIES}
-        dvth, loss = ageing.device_shift(card, row.type, times, vdd_ref)
-        rows.append({"device": row.device, "dvth": dvth, "mobility_loss": loss})
+        parts = ageing.device_shift_parts(card, row.type, times, vdd_ref)
+        entry = {"device": row.device, "dvth": sum(part[0] for part in parts.values()),
+                 "mobility_loss": sum(part[1] for part in parts.values())}
+        for state, (dvth, loss) in parts.items():
+            entry[f"{state}_dvth"], entry[f"{state}_loss"] = dvth, loss
+        rows.append(entry)
     return pd.DataFrame(rows)

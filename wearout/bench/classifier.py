@@ -12,17 +12,9 @@ from wearout.netlist import read_cell, stages
 from wearout.pool import Pool
 from wearout.profile import load_profile
 from wearout.stress import classify_many
+from wearout.study import S0V1_PHASES, S0V1_PROFILE, S0V1_STATES
 
 CASES = Path("tests/cases/classifier")
-
-# S0V1 of the Inverter stress study, section II, booked by hand: (phase, device type) -> state
-S0V1_PHASES = {"low": 300.0, "inversion": 30.0, "high": 300.0}
-S0V1_EXPECTED = {
-    ("low", "nfet"): "off", ("low", "pfet"): "bti",
-    ("inversion", "nfet"): "hci", ("inversion", "pfet"): "hci",
-    ("high", "nfet"): "bti", ("high", "pfet"): "off",
-}
-
 
 def _row(table, device_type=None, device=None):
     rows = table[table["type"] == device_type] if device is None else table[table["device"] == device]
@@ -43,7 +35,7 @@ def _drive_share(row, what):
 def s0v1_figures(result):
     figures = {}
     case_of = {"low": "a", "inversion": "b", "high": "c"}
-    for (phase, device_type), state in S0V1_EXPECTED.items():
+    for (phase, device_type), state in S0V1_STATES.items():
         row = _row(result.segments[phase], device_type)
         figures[f"case_{case_of[phase]}_{device_type}_{state}_share"] = row[f"{state}_fraction"]
 
@@ -52,7 +44,7 @@ def s0v1_figures(result):
     for device_type in ("nfet", "pfet"):
         row = _row(total, device_type)
         for phase, seconds in S0V1_PHASES.items():
-            state = S0V1_EXPECTED[(phase, device_type)]
+            state = S0V1_STATES[(phase, device_type)]
             figures[f"s0v1_{device_type}_{state}_ratio"] = row[f"{state}_s"] / seconds
             if state != "hci":
                 figures[f"s0v1_{device_type}_{state}_eq_ratio"] = row[f"{state}_vth_eq_s"] / seconds
@@ -119,8 +111,8 @@ def step_figures(coarse, fine):
 
 
 def inv1_cases(cell, header, card, vdd, pool):
-    names = ("s0v1", "fast_edge", "slow_edge", "overshoot", "partial_1v62", "partial_1v98")
-    profiles = {name: load_profile(CASES / f"{name}.toml") for name in names}
+    names = ("fast_edge", "slow_edge", "overshoot", "partial_1v62", "partial_1v98")
+    profiles = {"s0v1": load_profile(S0V1_PROFILE), **{name: load_profile(CASES / f"{name}.toml") for name in names}}
     profiles["slow_edge_half_step"] = replace(profiles["slow_edge"], step_s=profiles["slow_edge"].step_s / 2)
     results = dict(zip(profiles, classify_many(cell, list(profiles.values()), header, card, vdd, pool)))
     return [

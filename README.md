@@ -12,7 +12,7 @@ The flow is made of the steps below. Each step reads what the step before it wro
 | Classify | cell netlist, activity profile | seconds per device in BTI, HCI, drive, OFF and idle | built |
 | Age | durations, ageing model card | dVth and mobility loss per device | built |
 | Inject | cell netlist, shifts, calibration | aged netlist with `wo_` devices | built |
-| Bench | inverter netlists | VINV, peak current, power-law fit | not built |
+| Bench | inverter netlist | VINV, peak current, power-law fits | built |
 | Characterise | fresh and aged netlists | NLDM tables, Liberty | not built |
 | Vary | aged netlists, defect statistics | LVF sigma tables | not built |
 
@@ -55,13 +55,21 @@ A requested shift is defined as the DC method measures it: the change of VTH at 
 | pfet 1/0.15 | all seven |
 | pfet 0.42/0.15 | fa_1 |
 
-### 1.4 Job pool
+### 1.4 Inverter bench
+
+The bench measures VINV, the input voltage at which VOUT equals VIN, and IDC, the supply current there, which the Inverter stress study, section III, calls the peak current. Both come from a DC sweep of the extracted inv_1, and again from the self-biased inverter (a 1 Mohm resistor from output to input), which must agree within 1 mV and 1%. Every variant of the inverter is a renamed copy of the cell with its own knobs, and all of them share one swept input in one deck.
+
+The power-law study follows the Inverter stress study, section III.C. The S0V1 sequence (300 s low, 30 s self-biased, 300 s high) is applied at four stress voltages for 1 to 10 iterations. The voltages run from 2.0 V up to the highest 10 mV step at which no device asks for more than 20% mobility loss after ten iterations, which is 2.4 V with the default card. The DC check of the injector covers mobility loss up to that cap, and a request beyond the checked range is refused with the device and the mechanism that gives most of it. Durations come from the classifier at the stress supply, shifts from the card through the time mapping, and VINV and IDC are measured at 1.8 V. Each stressed point is simulated a second time with shifts evaluated directly as C V^m T^n at the stress voltage. The two VINV must agree within 0.1 mV.
+
+The VINV shift is fitted as A V^m t^n with lmfit and extrapolated to 1.8 V and ten years, against a direct run of ten years of S0V1 at 1.8 V that no fit sees (10% of the direct shift or 1 mV). Threshold and mobility of each device are also fitted on their own, extrapolated and simulated. With the default card the VINV shift of the stressed points changes sign inside the stress range, so the single law is reported as a miss with its data (finding R4), while the per-device laws land 0.10 mV from the direct run of -1.97 mV (`reports/inverter_bench.md`). Two single-knob runs check the separation of section III.A of the same study: a threshold shift of one device must move VINV within 25% of the hand estimate (gm_n dVth_n - gm_p dVth_p) / (gm_n + gm_p), and an equal mobility loss of both devices must cut IDC at least five times more, in relative terms, than it moves VINV. Exponent recovery fits synthetic stress data from three known laws with 3% relative fluctuation and must return m and n within 5% and C within 20%.
+
+### 1.5 Job pool
 
 Simulations run through a joblib pool with one ngspice process per worker, each held to one thread by a `.spiceinit` in its own run folder. A run is cached under the SHA-256 of its deck text and of every file that the deck includes. The cache keeps every value that ngspice printed, and a failed run is never stored. Every deck of a step goes to one pool run, so that the workers stay busy, and the job prints each step's ngspice CPU time over its wall time times the workers.
 
 ## 2. Set-up
 
-The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1 and nand3b_4, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/` and writes a short report per cell to `build/reports/`. The second passes the tests.
+The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1 and nand3b_4, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, and writes a short report per cell and the bench report to `build/reports/`. The second passes the tests.
 
     make job
     make test
@@ -76,14 +84,14 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 
 ## 3. Sign-off
 
-`signoff` is the project's sign-off. `signoff run signoff/wearout_ci.toml` judges what CI has just built, with the locked limits of `signoff/wearout_ci.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Until Liberty is written, the configuration sets `no_liberty` and its `[[spec]]` rows hold the classifier cases (`wearout bench classifier`) and the injector DC check (`wearout bench injector`) at both corners. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
+`signoff` is the project's sign-off. `signoff run signoff/wearout_ci.toml` judges what CI has just built, with the locked limits of `signoff/wearout_ci.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Until Liberty is written, the configuration sets `no_liberty` and its `[[spec]]` rows hold the classifier cases (`wearout bench classifier`), the injector DC check (`wearout bench injector`) and the inverter bench (`wearout bench inverter`) at both corners. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
 
 The planted faults below are patches under `tests/faults/` that signoff applies to a copy of the project.
 
 | Fault | Caught by |
 |---|---|
 | OFF-state time booked as HCI | spec row `case_a_nfet_off` |
-| n and m exchanged in the time mapping | spec row `partial_1v62_nfet_off_vth`, and `tests/test_card.py::test_hand_value_and_direct_check` |
+| n and m exchanged in the time mapping | spec rows `partial_1v62_nfet_off_vth` and `direct_vinv`, and `tests/test_card.py::test_hand_value_and_direct_check` |
 
 ## 4. Continuous integration
 
@@ -111,8 +119,8 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, spice, pool, liberty, report, cli |
-| `wearout/bench/` | signoff benches, one module each: classifier, injector |
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, report, cli |
+| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter |
 | `decks/` | SPICE deck templates |
 | `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
 | `signoff/` | signoff configuration, locked limits, pending list |
