@@ -95,15 +95,15 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 2862682 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-19, and are printed by `.ci/run` at each run.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit ee4a3cd with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run. The signoff verdict of that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 40 |
-| tests | 90 |
-| extraction and main job (five cells) | 95 |
-| signoff run, faults included | 94 |
-| total | 319 |
+| virtual environment and packages | 37 |
+| tests | 81 |
+| extraction and main job (five cells and the inverter bench) | 133 |
+| signoff run, faults included | 173 |
+| total | 424 |
 
 The main job's CPU use is its ngspice CPU time over its wall time times the workers, and the job prints it for each step. The table below compares the job on two cores (`taskset -c 0,1`, cache emptied) before and after every deck of a step went to one pool run. Before, the job printed no figure per step, so the whole job is given from `/usr/bin/time`, which counts the Python processes too.
 
@@ -114,6 +114,7 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 | commit 2862682, classification (five transients and the VTH sweep) | 67.9 | 0.93 |
 | commit 2862682, injection check (one deck) | 6.8 | 0.49 |
 | commit 2862682, whole job | 92.7 | 0.85 |
+| commit ee4a3cd, inverter bench (nine decks, 87 variants in one sweep) | 44.4 | 0.83 |
 
 ## 5. Repository layout
 
