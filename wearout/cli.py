@@ -105,7 +105,7 @@ def job(arguments):
     # reports
     reports = Path("build/reports")
     reports.mkdir(parents=True, exist_ok=True)
-    if "inv_1" in arguments.cells:
+    if kit.cell_name("inv_1") in (cell.name for cell in cells):
         fresh = read_cell(Path("build") / kit.FRESH.name / f"{kit.cell_name('inv_1')}.sp")
         result = run_study(fresh, kit.header(kit.FRESH), card, kit.FRESH.vdd, pool)
         figures, notes = bench.decide(bench.inverter.groups(fresh, result, kit.FRESH.vdd))

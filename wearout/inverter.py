@@ -154,7 +154,12 @@ class Study:
     requests:   dict = field(default_factory=dict)    # label -> device -> (dVth, mobility loss)
     points:     dict = field(default_factory=dict)    # label -> Operating
     fits:       dict = field(default_factory=dict)    # label -> PowerLawFit or FitError
+    fit_data:   dict = field(default_factory=dict)    # label -> (voltage, time, value) arrays
     notes:      list = field(default_factory=list)
+
+    def shift(self, label, quantity="vinv"):
+        """Change of VINV or IDC of one variant from the fresh inverter."""
+        return getattr(self.points[label], quantity) - getattr(self.fresh, quantity)
 
 
 def _devices_by_type(cell):
@@ -239,6 +244,7 @@ def run_study(cell, header, card, vdd, pool):
             data = [result.requests[f"mapped {voltage:.4f} {count}"][name][index]
                     for voltage in voltages for count in iterations]
             label = f"{name} {quantity}"
+            result.fit_data[label] = (stress_v, stress_t, np.array(data))
             try:
                 law = fit_power_law(stress_v, stress_t, data, label)
             except FitError as error:
@@ -274,10 +280,10 @@ def run_study(cell, header, card, vdd, pool):
 
     # single power law of the VINV and IDC shifts
     for quantity in ("vinv", "idc"):
-        data = [getattr(result.points[f"mapped {voltage:.4f} {count}"], quantity) - getattr(result.fresh, quantity)
-                for voltage in voltages for count in iterations]
+        data = [result.shift(f"mapped {voltage:.4f} {count}", quantity) for voltage in voltages for count in iterations]
         if quantity == "idc":
             data = [value / result.fresh.idc for value in data]
+        result.fit_data[quantity] = (stress_v, stress_t, np.array(data))
         try:
             result.fits[quantity] = fit_power_law(stress_v, stress_t, data, f"d{quantity.upper()}")
         except FitError as error:
@@ -290,10 +296,6 @@ def zero_knobs(cell):
 
 
 # -- Figures -------------------------------------------------------------------
-
-def _shift_of(result, label, quantity="vinv"):
-    return getattr(result.points[label], quantity) - getattr(result.fresh, quantity)
-
 
 def hand_vinv_shift(gm, requests, cell):
     """dVINV = (gm_n dVth_n - gm_p dVth_p) / (gm_n + gm_p), transconductances at VINV."""

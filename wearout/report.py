@@ -163,10 +163,7 @@ def _fit_row(label, fit):
 
 
 def inverter_report(result, figures, notes, recovery, vdd, run):
-    def shift(label, quantity="vinv"):
-        return getattr(result.points[label], quantity) - getattr(result.fresh, quantity)
-
-    direct = shift("ten years")
+    direct = result.shift("ten years")
     lines = [
         "# Inverter bench of sky130_fd_sc_hd__inv_1",
         "",
@@ -191,7 +188,7 @@ def inverter_report(result, figures, notes, recovery, vdd, run):
               "mapping and VINV measured at the corner supply. The table gives the VINV shift in mV.", ""]
     rows = []
     for voltage in result.voltages:
-        rows.append([f"{voltage:.4f}"] + [f"{shift(f'mapped {voltage:.4f} {count}') * 1e3:.4f}"
+        rows.append([f"{voltage:.4f}"] + [f"{result.shift(f'mapped {voltage:.4f} {count}') * 1e3:.4f}"
                                           for count in result.iterations])
     lines += [_table(["VSTRESS (V)"] + [f"N = {count}" for count in result.iterations], rows), ""]
 
@@ -215,12 +212,12 @@ def inverter_report(result, figures, notes, recovery, vdd, run):
         if label in result.points:
             rows.append([label.replace("ten years, ", "").replace("laws", "laws, simulated")
                          .replace("thresholds alone", "direct thresholds, mobility left out, simulated"),
-                         f"{shift(label) * 1e3:.4f}", f"{(shift(label) - direct) * 1e3:+.4f}"])
+                         f"{result.shift(label) * 1e3:.4f}", f"{(result.shift(label) - direct) * 1e3:+.4f}"])
     lines += ["## 4. Extrapolation to ten years at the corner supply", "",
               "The direct run applies ten years of S0V1 at the corner supply through the card, which no fit saw. "
               "The table gives the VINV shift and its difference from the direct run, in mV.", "",
               _table(["Method", "dVINV (mV)", "Difference (mV)"], rows), ""]
-    sentence = f"The direct run moves IDC by {shift('ten years', 'idc') / result.fresh.idc * 100:.2f}%."
+    sentence = f"The direct run moves IDC by {result.shift('ten years', 'idc') / result.fresh.idc * 100:.2f}%."
     if not isinstance(result.fits["idc"], Exception):
         sentence += (f" The single power law of dIDC extrapolates to "
                      f"{result.fits['idc'].predict(vdd, TEN_YEARS) * 100:.2f}%.")
@@ -245,29 +242,9 @@ def inverter_report(result, figures, notes, recovery, vdd, run):
     for label, fit in result.fits.items():
         if isinstance(fit, Exception):
             continue
-        data = _fit_data(result, label)
-        if data is None:
-            continue
-        voltage, time, value = data
+        voltage, time, value = result.fit_data[label]
         residual = (fit.predict(voltage, time) / value - 1.0) * 100
         lines += [f"Relative residuals of the {label} fit:", "", "```", *histogram(residual, "%"), "```", ""]
     errors = [row["errors"][key] * 100 for row in recovery for key in ("C", "m", "n")]
     lines += ["Recovery errors of C, m and n:", "", "```", *histogram(errors, "%"), "```", ""]
     return "\n".join(lines)
-
-
-def _fit_data(result, label):
-    """The stressed points behind one fit, as arrays of voltage, time and value."""
-    voltage, time, value = [], [], []
-    for stress in result.voltages:
-        for count in result.iterations:
-            point = f"mapped {stress:.4f} {count}"
-            if label in ("vinv", "idc"):
-                change = getattr(result.points[point], label) - getattr(result.fresh, label)
-                value.append(change / result.fresh.idc if label == "idc" else change)
-            else:
-                device, quantity = label.split()
-                value.append(result.requests[point][device][0 if quantity == "vth" else 1])
-            voltage.append(stress)
-            time.append(count * S0V1_SECONDS)
-    return np.array(voltage), np.array(time), np.array(value)

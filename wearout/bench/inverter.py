@@ -12,10 +12,6 @@ from wearout.netlist import read_cell
 from wearout.pool import Pool
 
 
-def _shift(result, label, quantity="vinv"):
-    return getattr(result.points[label], quantity) - getattr(result.fresh, quantity)
-
-
 def second_method(result):
     return {"vinv_methods_mv": abs(result.fresh.vinv - result.self_bias.vinv) * 1e3,
             "idc_methods_pct": abs(result.fresh.idc - result.self_bias.idc) / result.self_bias.idc * 100}
@@ -28,10 +24,10 @@ def single_knobs(cell, result):
         hand = hand_vinv_shift(result.gm, result.requests[label], cell)
         if hand == 0:
             raise BenchError(f"the hand estimate of {label} is zero")
-        figures[f"knob_{device_type}_ratio"] = _shift(result, label) / hand
+        figures[f"knob_{device_type}_ratio"] = result.shift(label) / hand
 
-    vinv = abs(_shift(result, "mobility alone")) / result.fresh.vinv
-    idc = abs(_shift(result, "mobility alone", "idc")) / result.fresh.idc
+    vinv = abs(result.shift("mobility alone")) / result.fresh.vinv
+    idc = abs(result.shift("mobility alone", "idc")) / result.fresh.idc
     if vinv == 0:
         raise BenchError("an equal mobility loss left VINV exactly where it was, so no ratio can be taken")
     figures["mobility_separation"] = idc / vinv
@@ -51,14 +47,14 @@ def single_law(result, vdd):
     if isinstance(fit, FitError):
         raise BenchError(f"single power law of dVINV not fitted: {fit}")
     return {"extrapolation_single_ratio": extrapolation_ratio(fit.predict(vdd, ageing.TEN_YEARS),
-                                                              _shift(result, "ten years"))}
+                                                              result.shift("ten years"))}
 
 
 def device_laws(result):
     label = "ten years, per-device laws"
     if label not in result.points:
         raise BenchError("; ".join(result.notes) or "the per-device laws were not simulated")
-    return {"extrapolation_device_ratio": extrapolation_ratio(_shift(result, label), _shift(result, "ten years"))}
+    return {"extrapolation_device_ratio": extrapolation_ratio(result.shift(label), result.shift("ten years"))}
 
 
 def groups(cell, result, vdd):
