@@ -17,6 +17,7 @@ from wearout.extract import ExtractError, measure
 from wearout.inject import InjectError
 from wearout.kit import KitError
 from wearout.liberty import LibertyError
+from wearout.mapping import MappingError, check_mapping, map_design
 from wearout.netlist import NetlistError, read_cell
 from wearout.pool import Pool
 from wearout.profile import ProfileError, load_profile
@@ -28,9 +29,12 @@ from wearout.study import StudyError
 
 DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
 DEFAULT_PROFILE = Path("models/activity/default.toml")
+DEFAULT_DESIGN = Path("designs/mapping.v")
+DEFAULT_TOP = "mapping_small"
 JOB_CELLS = ("inv_1", "fa_1", "a21oi_1", "mux2i_1", "nand3b_4")
+MAPPING_DIR = Path("build/mapping")
 FAILURES = (bench.BenchError, CalibrationError, CardError, ExtractError, InjectError, InverterError, KitError,
-            LibertyError, NetlistError, ProfileError, SpiceError, StudyError, stress.ClassifyError)
+            LibertyError, MappingError, NetlistError, ProfileError, SpiceError, StudyError, stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
@@ -183,6 +187,30 @@ def run_bench(arguments):
     return 0
 
 
+# -- Library mapping -----------------------------------------------------------
+
+def map_libraries(arguments):
+    stems = [Path(liberty).stem for liberty in arguments.liberties]
+    shared = sorted({stem for stem in stems if stems.count(stem) > 1})
+    if shared:
+        raise MappingError(f"libraries share the file stem {', '.join(shared)}, so their folders under "
+                           f"{MAPPING_DIR} would collide")
+    failed = 0
+    for liberty, stem in zip(arguments.liberties, stems):
+        try:
+            result = map_design(liberty, arguments.design, arguments.top, MAPPING_DIR / stem)
+            counts = check_mapping(result, result.library_cells)
+        except MappingError as error:
+            print(f"{stem}: failed, {error}")
+            failed += 1
+            continue
+        listed = ", ".join(f"{counts[cell]} {cell}" for cell in sorted(counts))
+        print(f"{stem}: {sum(counts.values())} cells, {listed}")
+    if failed:
+        print(f"wearout: {failed} of {len(stems)} libraries failed to map {arguments.top}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 # -- Entry ---------------------------------------------------------------------
 
 def parser():
@@ -218,6 +246,12 @@ def parser():
     benches = commands.add_parser("bench", help="a signoff bench; reads the SIGNOFF_ variables")
     benches.add_argument("name", choices=sorted(bench.BENCHES))
     benches.set_defaults(handler=run_bench)
+
+    mapping = commands.add_parser("map", help="map a design with Yosys and abc onto each Liberty")
+    mapping.add_argument("liberties", nargs="+", metavar="LIB")
+    mapping.add_argument("--design", default=DEFAULT_DESIGN)
+    mapping.add_argument("--top", default=DEFAULT_TOP)
+    mapping.set_defaults(handler=map_libraries)
     return top
 
 

@@ -67,6 +67,23 @@ The VINV shift is fitted as A V^m t^n with lmfit and extrapolated to 1.8 V and t
 
 Simulations run through a joblib pool with one ngspice process per worker, each held to one thread by a `.spiceinit` in its own run folder. A run is cached under the SHA-256 of its deck text and of every file that the deck includes. The cache keeps every value that ngspice printed, and a failed run is never stored. Every deck of a step goes to one pool run, so that the workers stay busy, and the job prints each step's ngspice CPU time over its wall time times the workers.
 
+### 1.6 Library mapping
+
+Every Liberty that the project writes must be usable by synthesis. `wearout map LIB [LIB ...]` maps `designs/mapping.v` onto each library with Yosys (`synth`, then `abc -liberty`) and counts the cells of the mapped module. The design (`mapping_small`) contains a 4-bit adder, a 2:1 mux and an and-or-invert gate, and comes to 56 cells on inverters and 2-input NANDs. Each library is mapped in its own folder `build/mapping/<file stem>/`, which holds the Yosys script, the log and the JSON netlist. The command prints one line of cell counts per library and exits with 1 if any library fails.
+
+A library fails when any of the conditions below holds.
+
+| Condition | Example |
+|---|---|
+| Yosys exits non-zero, or its or ABC's output has an `ERROR:` or `cannot` line | `ABC failed with status B` |
+| the mapped module holds no cell | outputs wired straight to inputs |
+| a cell of the mapped module is not a cell group of the library | `$_AND_`, `$_DFF_P_` left by Yosys |
+| the Liberty, the design, the netlist or `yosys` is missing or unreadable | a Liberty with no cell group |
+
+ABC of Yosys 0.69 refuses a library of fewer than three cell classes (`Library with only 2 cell classes cannot be used`), and it mapped no library without a buffer. With inv_1, a21oi_1 and nand3b_4 alone, and again with nand2_1 added, it stops with status B. Once buf_1 is added as well, the design maps.
+
+The script switches off the merged SCL cache of Yosys (`libcache -scl -disable`). Yosys 0.69 reused the cached SCL of a Liberty rewritten in place with the same size and modification time, and mapped with the functions of the old file.
+
 ## 2. Set-up
 
 The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1 and nand3b_4, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, and writes a short report per cell and the bench report to `build/reports/`. The second passes the tests.
@@ -81,6 +98,7 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 | ngspice 45 | every simulation, in batch mode |
 | sky130A kit at `$PDK_ROOT` | combined device models, cell layouts and the shipped Liberty |
 | `signoff` | extraction and the project's sign-off |
+| Yosys 0.69 | mapping of a small design onto each written Liberty |
 
 ## 3. Sign-off
 
@@ -120,9 +138,10 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, report, cli |
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, mapping, report, cli |
 | `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter |
 | `decks/` | SPICE deck templates |
+| `designs/` | Verilog designs for the mapping check |
 | `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest suites; `tests/cases/` self-written inputs; `tests/fixtures/` files from elsewhere; `tests/faults/` planted faults |
