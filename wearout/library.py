@@ -1,0 +1,162 @@
+# -----------------------------------------------------------------------------
+# library.py
+# Characterised cells and corners into Liberty
+# -----------------------------------------------------------------------------
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from wearout import kit
+from wearout.liberty import TABLE_KINDS, LibertyError, read_cell, read_header
+from wearout.logic import when
+from wearout.nldm import Grid, arc_deck, arc_tables, cell_arcs, group_states, pin_capacitance
+from wearout.writer import WrittenCell, WrittenGroup, liberty_text
+
+GRID_DIR = Path("models/grids")
+LIBERTY_DIR = Path("build/liberty")
+
+
+def library_name(corner):
+    return f"wearout_hd__{corner.name}"
+
+
+def liberty_path(corner, directory=LIBERTY_DIR):
+    return Path(directory) / f"{library_name(corner)}.lib"
+
+
+# -- Grids ---------------------------------------------------------------------
+
+def shipped_grids(cell):
+    """The shipped index grid of every timing group, by (output, related pin)."""
+    grids = {}
+    for group in cell.timing:
+        indices = {(table.index_1, table.index_2) for table in group.tables.values()}
+        if len(indices) != 1:
+            raise LibertyError(f"cell {cell.name} {group.related_pin}->{group.pin}: its tables differ in index")
+        grid = Grid(*indices.pop())
+        if grids.setdefault((group.pin, group.related_pin), grid) != grid:
+            raise LibertyError(f"cell {cell.name} {group.related_pin}->{group.pin}: two groups differ in index")
+    return grids
+
+
+def grid_file(cell_name, directory=GRID_DIR):
+    return Path(directory) / f"{cell_name}.toml"
+
+
+def committed_grids(cell, directory=GRID_DIR):
+    """Refined grids of the cell's study; every shipped point must be kept."""
+    path = grid_file(cell.name, directory)
+    if not path.is_file():
+        raise LibertyError(f"{path} not found; run the grid study of {cell.name} (wearout grids)")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    shipped = shipped_grids(cell)
+    grids = {}
+    for entry in data.get("group", []):
+        key = (entry["pin"], entry["related_pin"])
+        if key not in shipped:
+            raise LibertyError(f"{path}: {key[1]}->{key[0]} is no timing group of {cell.name}")
+        grid = Grid(tuple(float(value) for value in entry["index_1"]), tuple(float(value) for value in entry["index_2"]))
+        for axis, (ours, kits) in enumerate(((grid.slews, shipped[key].slews), (grid.loads, shipped[key].loads)), 1):
+            if list(ours) != sorted(set(ours)):
+                raise LibertyError(f"{path}: {key[1]}->{key[0]} index_{axis} is not strictly rising")
+            lost = [value for value in kits if not any(abs(value - mine) <= 1e-9 * value for mine in ours)]
+            if lost:
+                raise LibertyError(f"{path}: {key[1]}->{key[0]} index_{axis} drops the shipped points {lost}")
+        grids[key] = grid
+    missing = sorted(set(shipped) - set(grids))
+    if missing:
+        raise LibertyError(f"{path} has no grid for {', '.join(f'{r}->{p}' for p, r in missing)}")
+    return grids
+
+
+# -- Characterisation ----------------------------------------------------------
+
+@dataclass
+class CellRun:
+    cell: object
+    corner: object
+    arcs: list
+    decks: list
+    capacitance_of: dict       # input pin -> index of the arc whose deck measures it
+
+
+def plan_cell(cell, corner, netlist, grids, header):
+    arcs = cell_arcs(cell, grids)
+    capacitance_of = {}
+    for index, arc in enumerate(arcs):
+        capacitance_of.setdefault(arc.related, index)
+    decks = []
+    for index, arc in enumerate(arcs):
+        point = None
+        if capacitance_of[arc.related] == index:
+            middle = len(arc.grid.slews) // 2
+            point = (arc.grid.slews[middle], arc.grid.loads[0])
+        decks.append(arc_deck(arc, header, corner, netlist, capacitance_point=point))
+    missing = [pin for pin in cell.inputs if pin not in capacitance_of]
+    if missing:
+        raise LibertyError(f"cell {cell.name}: inputs {missing} have no timing arc, so no capacitance is measured")
+    return CellRun(cell, corner, arcs, decks, capacitance_of)
+
+
+def slowest(tables):
+    """Entry by entry the largest of several states' tables."""
+    return np.maximum.reduce([np.asarray(table, dtype=float) for table in tables])
+
+
+def written_cell(run, header, results):
+    """Default and conditioned timing groups of one cell from its decks' results."""
+    cell, corner = run.cell, run.corner
+    by_arc = {}
+    for arc, result in zip(run.arcs, results):
+        by_arc[(arc.output, arc.related, arc.state.levels, arc.state.sense)] = arc_tables(arc, header, corner, result)
+    capacitance = {pin: pin_capacitance(header, corner, results[index])
+                   for pin, index in run.capacitance_of.items()}
+    groups = []
+    for group in cell.timing:
+        states = group_states(cell, group)
+        tables = [by_arc[(group.pin, group.related_pin, state.levels, state.sense)] for state in states]
+        grid = next(arc.grid for arc in run.arcs
+                    if (arc.output, arc.related) == (group.pin, group.related_pin))
+        groups.append(WrittenGroup(group.pin, group.related_pin, group.timing_sense, group.timing_type, group.when,
+                                   grid.slews, grid.loads,
+                                   {kind: slowest([table[kind] for table in tables]) for kind in TABLE_KINDS}))
+        if len(states) > 1 and group.when is None:
+            for state, table in zip(states, tables):
+                groups.append(WrittenGroup(group.pin, group.related_pin, group.timing_sense, group.timing_type,
+                                           when(state), grid.slews, grid.loads, dict(table)))
+    return WrittenCell(cell, capacitance, tuple(groups))
+
+
+def deck_cost(deck, arc):
+    return len(arc.grid.slews) * len(arc.grid.loads)
+
+
+def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None):
+    """Written cells per corner; every deck of every cell and corner goes to one pool run."""
+    header = read_header() if header is None else header
+    runs = []
+    for corner in corners:
+        for name in cell_names:
+            cell = read_cell(name)
+            runs.append(plan_cell(cell, corner, netlist_of(corner, name), grids_of(cell), header))
+    decks = [deck for run in runs for deck in run.decks]
+    costs = [deck_cost(deck, arc) for run in runs for deck, arc in zip(run.decks, run.arcs)]
+    results = pool.run(decks, costs)
+    written, position = {}, 0
+    for run in runs:
+        count = len(run.decks)
+        written.setdefault(run.corner.name, []).append(written_cell(run, header, results[position:position + count]))
+        position += count
+    return header, written
+
+
+def write_library(header, corner, cells, note, directory=LIBERTY_DIR):
+    path = liberty_path(corner, directory)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty_text(header, corner, library_name(corner), cells, note))
+    return path

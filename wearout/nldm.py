@@ -1,0 +1,232 @@
+# -----------------------------------------------------------------------------
+# nldm.py
+# Delay, slew and pin capacitance by transient
+# -----------------------------------------------------------------------------
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from wearout import kit
+from wearout.liberty import TABLE_KINDS, LibertyError
+from wearout.logic import side_states, when
+from wearout.netlist import read_cell as read_netlist
+from wearout.spice import Deck, render
+
+# Step cap: a fraction of the faster of the output's two limits, the input ramp
+# near the switching point (about 5% of its swing) and an RC of 2 kohm into the
+# load. A cap of a twentieth of the ramp alone put 150 ps of error on inv_1's
+# slowest, lightest point, whose output switches well inside the input ramp.
+STEP_FRACTION = 25
+RAMP_SHARE = 0.05
+STEP_RESISTANCE = 2e3
+SELF_LOAD = 1e-15
+
+# Settling window after each edge, from a pull resistance no cell here exceeds;
+# a measured edge that does not end well inside it is an error.
+SETTLE_RESISTANCE = 100e3
+SETTLE_SELF_LOAD = 5e-15
+SETTLE_FLOOR = 50e-12
+SETTLE_SHARE = 0.8
+
+# Ramp corners at every quarter of the swing, so that the simulator restarts
+# small steps across the edge.
+RAMP_SEGMENTS = 4
+
+EDGE_KINDS = {
+    ("positive_unate", "rise"): ("cell_rise", "rise_transition"),
+    ("positive_unate", "fall"): ("cell_fall", "fall_transition"),
+    ("negative_unate", "rise"): ("cell_fall", "fall_transition"),
+    ("negative_unate", "fall"): ("cell_rise", "rise_transition"),
+}
+
+
+class ArcError(RuntimeError):
+    pass
+
+
+# -- Arcs and states -----------------------------------------------------------
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple
+    loads: tuple
+
+    def points(self):
+        return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One output, related pin and side state of a cell, on one grid."""
+    cell: str
+    output: str
+    related: str
+    state: object
+    grid: Grid
+
+    @property
+    def label(self):
+        levels = " ".join(f"{pin}={level}" for pin, level in self.state.levels) or "no side pins"
+        return f"{self.cell} {self.related}->{self.output} ({levels}, {self.state.sense})"
+
+
+def group_states(cell, group):
+    """Sensitising side states of a timing group, from its output's function."""
+    function = cell.pin(group.pin).function
+    if function is None:
+        raise LibertyError(f"cell {cell.name} pin {group.pin} has timing but no function")
+    states = side_states(function, group.related_pin, group.timing_sense, cell.inputs)
+    if group.when is not None:
+        from wearout.logic import when_allows
+        states = [state for state in states if when_allows(group.when, state)]
+        if not states:
+            raise LibertyError(f"cell {cell.name} {group.related_pin}->{group.pin}: no side state meets "
+                               f"when {group.when}")
+    return states
+
+
+def cell_arcs(cell, grids):
+    """Every distinct arc of a cell's timing groups; grids map (output, related pin) to a Grid."""
+    arcs = {}
+    for group in cell.timing:
+        if group.timing_type != "combinational":
+            raise LibertyError(f"cell {cell.name}: timing_type {group.timing_type} is not characterised")
+        grid = grids[(group.pin, group.related_pin)]
+        for state in group_states(cell, group):
+            arc = Arc(cell.name, group.pin, group.related_pin, state, grid)
+            arcs[(group.pin, group.related_pin, state.levels, state.sense)] = arc
+    return list(arcs.values())
+
+
+# -- Deck ----------------------------------------------------------------------
+
+def _seconds(value):
+    return f"{value:.9g}"
+
+
+def _ramp(start, swing, low, high):
+    return [(start + swing * step / RAMP_SEGMENTS, low + (high - low) * step / RAMP_SEGMENTS)
+            for step in range(RAMP_SEGMENTS + 1)]
+
+
+@dataclass(frozen=True)
+class PointTiming:
+    start: float
+    swing_rise: float
+    swing_fall: float
+    hold: float
+    stop: float
+    step: float
+
+
+def point_timing(header, slew, load):
+    """Edge times of one grid point in seconds; the input rises at start and falls after hold."""
+    swing_rise = header.swing_time(slew, "rise") * header.time_scale
+    swing_fall = header.swing_time(slew, "fall") * header.time_scale
+    capacitance = load * header.capacitance_scale
+    swing = max(swing_rise, swing_fall)
+    start = max(10e-12, 0.1 * swing)
+    hold = swing + SETTLE_RESISTANCE * (capacitance + SETTLE_SELF_LOAD) + SETTLE_FLOOR
+    stop = start + swing_rise + hold + swing_fall + hold
+    step = max(RAMP_SHARE * min(swing_rise, swing_fall), STEP_RESISTANCE * (capacitance + SELF_LOAD)) / STEP_FRACTION
+    return PointTiming(start, swing_rise, swing_fall, hold, stop, step)
+
+
+def _measures(arc, header, vdd, name, edge):
+    """meas lines of one input edge: delay and slew of the output edge it causes."""
+    kinds = EDGE_KINDS[(arc.state.sense, edge)]
+    out_edge = "rise" if kinds[0] == "cell_rise" else "fall"
+    threshold_in = header.thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd
+    threshold_out = header.thresholds[f"output_threshold_pct_{out_edge}"] / 100 * vdd
+    lower = header.thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100 * vdd
+    upper = header.thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100 * vdd
+    first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
+    related, output = arc.related.lower(), arc.output.lower()
+    return [
+        f"meas tran {kinds[0]}_{name} trig v({related}) val={threshold_in:.6g} {edge}=1 "
+        f"targ v({output}) val={threshold_out:.6g} {out_edge}=1",
+        f"meas tran {kinds[1]}_{name} trig v({output}) val={first:.6g} {out_edge}=1 "
+        f"targ v({output}) val={second:.6g} {out_edge}=1",
+    ]
+
+
+def arc_deck(arc, header, corner, netlist, capacitance_point=None):
+    """One deck holding every grid point of an arc, and the related pin's charge when asked."""
+    netlist = Path(netlist).resolve()
+    ports = read_netlist(netlist, arc.cell).ports
+    vdd = corner.vdd
+    connections = []
+    for port in ports:
+        if port in ("VPWR", "VPB"):
+            connections.append("VPWR")
+        elif port in ("VGND", "VNB"):
+            connections.append("VGND")
+        else:
+            connections.append(port)
+    side = "\n".join(f"vside_{pin} {pin} 0 {vdd * level:g}" for pin, level in arc.state.levels) or "* none"
+    lines, measures = [], []
+    points = [(f"{i}_{j}", arc.grid.slews[i], arc.grid.loads[j]) for i, j in arc.grid.points()]
+    if capacitance_point is not None:
+        points.append(("charge",) + tuple(capacitance_point))
+    for name, slew, load in points:
+        timing = point_timing(header, slew, load)
+        fall_start = timing.start + timing.swing_rise + timing.hold
+        wave = [(0.0, 0.0)] + _ramp(timing.start, timing.swing_rise, 0.0, vdd) + \
+            _ramp(fall_start, timing.swing_fall, vdd, 0.0)
+        lines += [f"alter cload = {load * header.capacitance_scale:.9g}",
+                  "alter @vin[pwl] = [ " + " ".join(f"{_seconds(t)} {v:.9g}" for t, v in wave) + " ]",
+                  f"tran {_seconds(timing.step)} {_seconds(timing.stop)} 0 {_seconds(timing.step)}"]
+        if name == "charge":
+            lines += [f"meas tran charge_rise integ i(vin) from={_seconds(timing.start)} to={_seconds(fall_start)}",
+                      f"meas tran charge_fall integ i(vin) from={_seconds(fall_start)} to={_seconds(timing.stop)}"]
+            measures += ["charge_rise", "charge_fall"]
+        else:
+            for edge in ("rise", "fall"):
+                block = _measures(arc, header, vdd, name, edge)
+                lines += block
+                measures += [line.split()[2] for line in block]
+        lines.append("destroy all")
+    text = render("arc.sp", models=kit.header(corner), netlist=netlist,
+                  connections=" ".join(connections), cell=arc.cell, related=arc.related, side=side,
+                  output=arc.output, vdd=f"{vdd:g}", points="\n".join(lines))
+    label = arc.label.replace(" ", "_")
+    return Deck(f"arc {corner.name} {arc.label}", text, measures=tuple(measures))
+
+
+# -- Results -------------------------------------------------------------------
+
+def arc_tables(arc, header, corner, result):
+    """Tables of one arc in library units, by Liberty kind; the settling window is checked."""
+    shape = (len(arc.grid.slews), len(arc.grid.loads))
+    tables = {}
+    for edge in ("rise", "fall"):
+        for kind in EDGE_KINDS[(arc.state.sense, edge)]:
+            tables[kind] = np.empty(shape)
+    for i, j in arc.grid.points():
+        timing = point_timing(header, arc.grid.slews[i], arc.grid.loads[j])
+        for edge in ("rise", "fall"):
+            delay_kind, slew_kind = EDGE_KINDS[(arc.state.sense, edge)]
+            delay = result.measures[f"{delay_kind}_{i}_{j}"]
+            slew = result.measures[f"{slew_kind}_{i}_{j}"]
+            if not slew > 0:
+                raise ArcError(f"{corner.name} {arc.label} point {i},{j}: {slew_kind} {slew:g} s is not positive")
+            span = (header.thresholds[f"slew_upper_threshold_pct_{delay_kind[5:]}"]
+                    - header.thresholds[f"slew_lower_threshold_pct_{delay_kind[5:]}"]) / 100.0
+            if delay + slew / span > SETTLE_SHARE * timing.hold:
+                raise ArcError(f"{corner.name} {arc.label} point {i},{j}: the output edge ends "
+                               f"{(delay + slew / span) * 1e12:.0f} ps after the input, past the settling window "
+                               f"of {timing.hold * 1e12:.0f} ps")
+            tables[delay_kind][i, j] = delay / header.time_scale
+            tables[slew_kind][i, j] = slew / header.slew_derate / header.time_scale
+    return tables
+
+
+def pin_capacitance(header, corner, result):
+    """Rise and fall capacitance of the driven pin, as charge over swing, in library units."""
+    rise = -result.measures["charge_rise"] / corner.vdd / header.capacitance_scale
+    fall = result.measures["charge_fall"] / corner.vdd / header.capacitance_scale
+    for name, value in (("rise", rise), ("fall", fall)):
+        if not value > 0:
+            raise ArcError(f"{corner.name}: {name} charge gives a capacitance of {value:g}, not positive")
+    return rise, fall
