@@ -42,7 +42,7 @@ from wearout.pool import Pool
 
 EXTRACTED = Path(__file__).resolve().parent / "fixtures" / "extracted"
 DEFAULT_CARD = Path(__file__).resolve().parents[1] / "models" / "ageing" / "sky130_default.toml"
-CELLS = ("inv_1", "a21oi_1", "mux2i_1", "xnor2_1", "fa_1", "nand3b_4", "clkinv_8")
+CELLS = ("inv_1", "a21oi_1", "mux2i_1", "xnor2_1", "fa_1", "nand3b_4", "clkinv_8", "nand2_1", "nor2_1", "buf_1")
 NOTE = "aged by wearout from tests, card sky130_default; generated, do not edit"
 
 VDD       = 1.8             # V

@@ -40,8 +40,8 @@ class Geometry:
 
 
 # Every device geometry of inv_1, a21oi_1, mux2i_1, xnor2_1, fa_1, nand3b_4 and clkinv_8
-CALIBRATED = (Geometry("nfet", 0.65, 0.15), Geometry("nfet", 0.42, 0.15),
-              Geometry("pfet", 1.0, 0.15), Geometry("pfet", 0.42, 0.15))
+CALIBRATED = (Geometry("nfet", 0.65, 0.15), Geometry("nfet", 0.42, 0.15), Geometry("nfet", 0.52, 0.15),
+              Geometry("pfet", 1.0, 0.15), Geometry("pfet", 0.42, 0.15), Geometry("pfet", 0.79, 0.15))
 
 
 def aged_model(device_type):

@@ -50,10 +50,12 @@ A requested shift is defined as the DC method measures it: the change of VTH at 
 
 | Geometry (um) | Cells |
 |---|---|
-| nfet 0.65/0.15 | inv_1, a21oi_1, mux2i_1, xnor2_1, fa_1, nand3b_4 |
+| nfet 0.65/0.15 | inv_1, a21oi_1, mux2i_1, xnor2_1, fa_1, nand3b_4, nand2_1, nor2_1 |
 | nfet 0.42/0.15 | fa_1, clkinv_8 |
-| pfet 1/0.15 | all seven |
+| nfet 0.52/0.15 | buf_1 |
+| pfet 1/0.15 | all but buf_1 |
 | pfet 0.42/0.15 | fa_1 |
+| pfet 0.79/0.15 | buf_1 |
 
 ### 1.4 Inverter bench
 
