@@ -6,8 +6,10 @@ PYTHON311 ?= python3.11
 PYTHON    := build/venv/bin/python
 VENV      := build/venv/.installed
 SIGNOFF   ?= signoff
+CI_CELLS  := inv_1 a21oi_1 nand3b_4 nand2_1 buf_1
+LIBERTY   := build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib
 
-.PHONY: job test extract models signoff signoff-ci clean
+.PHONY: job test extract models mapping signoff-ci clean
 
 # -- Environment ---------------------------------------------------------------
 
@@ -21,20 +23,26 @@ $(VENV): pyproject.toml
 
 extract:
 	$(SIGNOFF) extract signoff/wearout_ci.toml
+	$(SIGNOFF) extract signoff/wearout_classifier.toml
 
 models: $(VENV)
 	$(PYTHON) -m wearout models
 
 job: $(VENV) extract
 	$(PYTHON) -m wearout job
+	$(PYTHON) -m wearout library $(CI_CELLS)
 
 # -- Checks --------------------------------------------------------------------
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
-signoff-ci: job
+mapping:
+	$(PYTHON) -m wearout map $(LIBERTY)
+
+signoff-ci: job mapping
 	$(SIGNOFF) run signoff/wearout_ci.toml
+	$(SIGNOFF) run signoff/wearout_classifier.toml
 
 clean:
 	rm -rf build

@@ -74,13 +74,16 @@ cover it, and its part stands on ``signoff/pending``.
        undefined.
      - medium
      - Only sensitising side states, from the Boolean difference.
-     - Pending, step 4 (library).
+     - ``tests/test_logic.py`` (the state lists of the ten cells from their
+       shipped functions, 38 states over the 25 groups of the seven request
+       cells); the ``logic`` and ``arcs`` checks of ``signoff run
+       signoff/wearout_ci.toml`` on every state of the CI library.
    * - R7
      - The CI run does not fit in 60 minutes on two cores.
      - high
      - Fixed CI sample, committed grids, batched Monte Carlo.
-     - CI time table in ``README.md``, measured on two cores for what is
-       built now. The three-cell library sample is pending (step 4).
+     - CI time table in ``README.md``, measured on two cores with the
+       five-cell library sample at both corners on its committed grids.
    * - R8
      - ``dvth`` and ``dmu`` interact, so single-knob checks hide a 28%
        over-shift.
@@ -145,7 +148,10 @@ what is built, with the shortest simulation where the part exists.
        optimistic (a21oi_1, B1 falling, 2R against 1.5R).
      - high
      - A when-conditioned group per side state beside the default group.
-     - Pending, step 4 (``plan:nldm:conditioned_groups``).
+     - ``tests/test_library.py`` (default group against its states in both
+       orders, one conditioned group per state); the ``arcs`` check of
+       ``signoff run signoff/wearout_ci.toml`` on the conditioned groups of
+       a21oi_1 B1 (three states).
    * - S4
      - LVF sigma on a 3 by 3 grid is never checked between points; linear
        interpolation can be 28% high.

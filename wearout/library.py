@@ -137,7 +137,7 @@ def deck_cost(deck, arc):
 
 
 def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None):
-    """Written cells per corner; every deck of every cell and corner goes to one pool run."""
+    """Written cells per corner and the count of transients; every deck goes to one pool run."""
     header = read_header() if header is None else header
     runs = []
     for corner in corners:
@@ -147,12 +147,13 @@ def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None):
     decks = [deck for run in runs for deck in run.decks]
     costs = [deck_cost(deck, arc) for run in runs for deck, arc in zip(run.decks, run.arcs)]
     results = pool.run(decks, costs)
+    transients = sum(deck.text.count("\ntran ") for deck in decks)
     written, position = {}, 0
     for run in runs:
         count = len(run.decks)
         written.setdefault(run.corner.name, []).append(written_cell(run, header, results[position:position + count]))
         position += count
-    return header, written
+    return header, written, transients
 
 
 def write_library(header, corner, cells, note, directory=LIBERTY_DIR):

@@ -69,7 +69,27 @@ The VINV shift is fitted as A V^m t^n with lmfit and extrapolated to 1.8 V and t
 
 Simulations run through a joblib pool with one ngspice process per worker, each held to one thread by a `.spiceinit` in its own run folder. A run is cached under the SHA-256 of its deck text and of every file that the deck includes. The cache keeps every value that ngspice printed, and a failed run is never stored. Every deck of a step goes to one pool run, so that the workers stay busy, and the job prints each step's ngspice CPU time over its wall time times the workers.
 
-### 1.6 Library mapping
+### 1.6 Library step
+
+The library step writes one Liberty file per corner, `wearout_hd__tt_025C_1v80` (fresh) and `wearout_hd__tt_025C_1v80_10y` (aged ten years under the default profile), from the fresh and aged netlists of section 1.3. Both corners are characterised by the same code. The header is read from the kit's shipped tt_025C_1v80 Liberty with liberty-parser: units, the eight delay and slew thresholds, `slew_derate_from_library`, operating conditions, voltage maps and the normalised driver waveform, which must be the straight ramp over the slew thresholds. Each cell's area, footprint, pins, pg_pins, functions and timing groups (related_pin, timing_sense, timing_type, `when`) are carried over. No table value is taken from the kit.
+
+The side states of a timing group are the levels of the other inputs at which an edge of the related pin moves the output with the group's sense, found from the output's function by the Boolean difference. A state that does not switch the output is never simulated. The default group of each shipped group holds, entry by entry, the slowest of its states in each of cell_rise, cell_fall, rise_transition and fall_transition. A group with two or more states is also written once per state, with that state's `when` and its own tables, so that a hold path sees the fast state. a21oi_1 B1 to Y, for example, has the states A1 A2 = 00, 01 and 10.
+
+Each side state of each corner is one deck (`decks/arc.sp`), which loads the device models once and runs one transient per grid point. The related pin rises and then falls on the library's ramp, whose full swing lasts the slew times the derate over the share of the swing between the slew thresholds (slew / 0.6 here). Delay is taken between the input and output thresholds, and slew between the slew thresholds, divided by the derate. The deck of a pin's first state also measures the pin's rise and fall capacitance as the charge drawn from the driver over the swing, at the middle slew of the grid and its lightest load. The settings below control the accuracy and cost of each transient.
+
+| Setting | Value | Reason |
+|---|---|---|
+| step cap | the larger of 5% of the input swing time and 2 kohm times (load + 1 fF), over 25 | the output of a slow, lightly loaded point switches inside the input ramp; a cap of a twentieth of the ramp alone gave 150 ps of error on inv_1 |
+| ramp corners | every quarter of the swing | the simulator restarts small steps across the edge |
+| settling window | swing + 100 kohm times (load + 5 fF) + 50 ps | an output edge that does not end within 80% of it is an error |
+
+Against a reference run with steps below 0.25 ps on inv_1's 7 by 7 grid, these settings gave errors below 0.11 ps. A measurement that fails, an output that does not settle, or a non-positive slew is an error that names the corner, cell, arc, side state and grid point. Nothing is written for it, and a failed run is never cached.
+
+The index grids start from the shipped 7 by 7 grid of each group. `wearout grids CELL` refines them once per cell and writes `models/grids/CELL.toml`, which the build reads. Each round simulates every state of both corners on the grid with every interval's midpoint added, on both axes, and looks each midpoint up bilinearly from the grid's own points. Every interval where a lookup misses the direct run by more than 5% or 2 ps, whichever is larger, gains its midpoint, and the next round checks the new grid until none misses. The shipped points are kept, so the kit comparison sees the same points. The study's misses before and after are in `reports/grid_study.md`.
+
+`wearout library CELL ...` characterises the cells at both corners, with every deck of every cell and corner in one pool run, and writes `build/liberty/wearout_hd__CORNER.lib`. The first line of each file names its generator and run. `liberty/` holds a small sample of inv_1 at both corners.
+
+### 1.7 Library mapping
 
 Every Liberty that the project writes must be usable by synthesis. `wearout map LIB [LIB ...]` maps `designs/mapping.v` onto each library with Yosys (`synth`, then `abc -liberty`) and counts the cells of the mapped module. The design (`mapping_small`) contains a 4-bit adder, a 2:1 mux and an and-or-invert gate, and comes to 56 cells on inverters and 2-input NANDs. Each library is mapped in its own folder `build/mapping/<file stem>/`, which holds the Yosys script, the log and the JSON netlist. The command prints one line of cell counts per library and exits with 1 if any library fails.
 
