@@ -164,13 +164,17 @@ def _driver_waveform(library, thresholds, derate):
     rows = [_number_list(row, "driver waveform values") for row in _attribute(group, "values", "driver waveform")]
     if len(rows) != len(slews) or any(len(row) != len(levels) for row in rows):
         raise LibertyError("driver waveform values do not match its indices")
-    span = (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100.0
-    for slew, row in zip(slews, rows):
-        for level, time in zip(levels, row):
-            expected = level * slew * derate / span
-            if abs(time - expected) > 1e-6 * max(1.0, slew):
-                raise LibertyError(f"driver waveform at slew {slew} reaches {level} at {time}, not at {expected:.9g} "
-                                   f"of a straight ramp over the slew thresholds")
+
+    # The one waveform drives both edges, so it must fit the fall thresholds as well.
+    for edge in ("rise", "fall"):
+        upper, lower = thresholds[f"slew_upper_threshold_pct_{edge}"], thresholds[f"slew_lower_threshold_pct_{edge}"]
+        span = (upper - lower) / 100.0
+        for slew, row in zip(slews, rows):
+            for level, time in zip(levels, row):
+                expected = level * slew * derate / span
+                if abs(time - expected) > 1e-6 * max(1.0, slew):
+                    raise LibertyError(f"driver waveform at slew {slew} reaches {level} at {time}, not at "
+                                       f"{expected:.9g} of a straight ramp over the {edge} slew thresholds")
     name = _unquote(group.get("driver_waveform_name") or "")
     return (_unquote(group.args[0]), slews, levels, tuple(rows), name)
 

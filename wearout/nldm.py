@@ -207,8 +207,11 @@ def arc_tables(arc, header, corner, result):
         timing = point_timing(header, arc.grid.slews[i], arc.grid.loads[j])
         for edge in ("rise", "fall"):
             delay_kind, slew_kind = EDGE_KINDS[(arc.state.sense, edge)]
-            delay = result.measures[f"{delay_kind}_{i}_{j}"]
-            slew = result.measures[f"{slew_kind}_{i}_{j}"]
+            names = (f"{delay_kind}_{i}_{j}", f"{slew_kind}_{i}_{j}")
+            missing = [name for name in names if name not in result.measures]
+            if missing:
+                raise ArcError(f"{corner.name} {arc.label} point {i},{j}: no measure {', '.join(missing)}")
+            delay, slew = (result.measures[name] for name in names)
             if not slew > 0:
                 raise ArcError(f"{corner.name} {arc.label} point {i},{j}: {slew_kind} {slew:g} s is not positive")
             span = (header.thresholds[f"slew_upper_threshold_pct_{delay_kind[5:]}"]

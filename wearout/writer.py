@@ -30,8 +30,12 @@ class WrittenCell:
     groups: tuple
 
 
+# Ten significant digits, as in the shipped Liberty, so that a seven-digit
+# shipped index point is written as it was simulated.
 def _number(value):
-    text = f"{value:.6g}"
+    if not np.isfinite(value):
+        raise LibertyError(f"{value} is not a finite number")
+    text = f"{value:.10g}"
     return text if any(mark in text for mark in ".e") else text + ".0"
 
 
@@ -154,6 +158,8 @@ def _cell(out, written):
             if pin.name not in written.capacitance:
                 raise LibertyError(f"cell {cell.name} input {pin.name} has no measured capacitance")
             rise, fall = written.capacitance[pin.name]
+            if not (np.isfinite(rise) and np.isfinite(fall)):
+                raise LibertyError(f"cell {cell.name} input {pin.name}: capacitance {rise:g}, {fall:g} is not finite")
             out.attribute("capacitance", _number((rise + fall) / 2))
             out.attribute("rise_capacitance", _number(rise))
             out.attribute("fall_capacitance", _number(fall))
