@@ -190,7 +190,6 @@ def arc_deck(arc, header, corner, netlist, capacitance_point=None):
     text = render("arc.sp", models=kit.header(corner), netlist=netlist,
                   connections=" ".join(connections), cell=arc.cell, related=arc.related, side=side,
                   output=arc.output, vdd=f"{vdd:g}", points="\n".join(lines))
-    label = arc.label.replace(" ", "_")
     return Deck(f"arc {corner.name} {arc.label}", text, measures=tuple(measures))
 
 
