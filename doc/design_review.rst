@@ -164,7 +164,7 @@ what is built, with the shortest simulation where the part exists.
        ``partial_nfet_off_mu`` and ``partial_pfet_bti_mu``.
 
 3. Review of the crowbar change
-------------------------------
+-------------------------------
 
 Case S1 moved the crowbar from the cell to its stages, and the rail currents
 were replaced by channel currents, because the rail currents carried about
@@ -472,3 +472,45 @@ covered by what was built.
        than the estimate but by nearly the whole bound.
      - Spec row ``extrapolation_device``; ``reports/inverter_bench.md``,
        section 4.
+
+7. Library step
+---------------
+
+The written Liberty is checked against a second simulation of inv_1 whose
+shifts are worked out by hand from the card and the default profile, outside
+the classifier (bench ``aged_arc``). At probability 0.5 each device spends five
+of the ten years in BTI at abs(VGS) = 1.8 V and five in OFF-state stress at
+abs(VDS) = 1.8 V, so each part is its ten-year value times 0.5^n, and the parts
+add. The case below is covered by a planted fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - PBTI and NBTI applied to the wrong device type. By hand the pfet
+       gets 2.61 mV of PBTI (3 mV x 0.5^0.2) and 1.48 mV of OFF-state stress
+       (2 mV x 0.5^0.437), 4.09 mV in all, in place of 26.12 mV of NBTI
+       (30 mV x 0.5^0.2) and 1.48 mV, 27.59 mV in all. The nfet gets 26.12 mV
+       of NBTI and 5.91 mV of OFF-state stress (8 mV x 0.5^0.437), 32.03 mV in
+       all, in place of 2.61 mV and 5.91 mV, 8.52 mV in all. With equal
+       transconductance the switching threshold rises by about 23.5 mV. At
+       the 1.5 ns slew the ramp takes 2.5 ns over 1.8 V (1.39 ps/mV), so the
+       rise entry at the lightest load should move by about -33 ps and the
+       fall entry by about +33 ps.
+     - high
+     - The rise and fall delay of the written Liberty at the slowest slew and
+       lightest load must lie within 5% or 2 ps of the hand-aged simulation.
+       In a scratch copy with the patch applied, ``wearout job inv_1`` and
+       ``wearout library inv_1 --shipped-grids`` rerun, ``wearout bench
+       aged_arc`` at the aged corner read a rise entry of 284.2 ps against
+       319.9 ps without the patch, a fall entry of +18.0 ps against -16.8 ps,
+       and a figure of 17.4 against 0.033.
+     - Spec row ``aged_arc`` and fault ``wrong_bti_device``
+       (``tests/faults/wrong_bti_device.patch``); ``tests/test_aged_arc.py``;
+       ``tests/test_faults.py`` (every fault patch applies to a clean copy).

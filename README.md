@@ -104,12 +104,15 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 
 `signoff` is the project's sign-off. `signoff run signoff/wearout_ci.toml` judges what CI has just built, with the locked limits of `signoff/wearout_ci.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Until Liberty is written, the configuration sets `no_liberty` and its `[[spec]]` rows hold the classifier cases (`wearout bench classifier`), the injector DC check (`wearout bench injector`) and the inverter bench (`wearout bench inverter`) at both corners. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
 
+The aged arc check (`wearout bench aged_arc`) ages inv_1 by hand, apart from the classifier. Under the default profile each device spends half of the corner's lifetime in BTI and half in OFF-state stress, both at the supply, and the parts of the two mechanisms add. The shifts are put on a copy of the fresh netlist through the calibrated knobs, and the rise and fall delay at the slowest slew and lightest load of the shipped grid are simulated and compared with the entries of the corner's written Liberty (`build/liberty/wearout_hd__<corner>.lib`). Its figure is the larger error of the two edges over 5% of the simulated delay or 2 ps. At the fresh corner the shifts are zero, so the fresh Liberty is compared with the fresh netlist. A missing Liberty, cell or entry, or a failed simulation, ends the bench with an error and no figure.
+
 The planted faults below are patches under `tests/faults/` that signoff applies to a copy of the project.
 
 | Fault | Caught by |
 |---|---|
 | OFF-state time booked as HCI | spec row `case_a_nfet_off` |
 | n and m exchanged in the time mapping | spec rows `partial_1v62_nfet_off_vth` and `direct_vinv`, and `tests/test_card.py::test_hand_value_and_direct_check` |
+| PBTI and NBTI applied to the wrong device type | spec row `aged_arc` |
 
 ## 4. Continuous integration
 
@@ -139,7 +142,7 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 | Path | Contents |
 |---|---|
 | `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, mapping, report, cli |
-| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter |
+| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc |
 | `decks/` | SPICE deck templates |
 | `designs/` | Verilog designs for the mapping check |
 | `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
