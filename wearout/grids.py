@@ -93,11 +93,27 @@ def grid_misses(grid, fine_tables, time_scale, label, misses=None):
                                     f"{values[i, j] * time_scale * 1e12:.2f} ps")
                 if ratio > 1:
                     misses.missed += 1
-                    if i % 2:
-                        misses.slew_intervals.add(i // 2)
-                    if j % 2:
-                        misses.load_intervals.add(j // 2)
+                    misses.slew_intervals.update(_intervals(fine, values, i, j, time_scale)[0])
+                    misses.load_intervals.update(_intervals(fine, values, i, j, time_scale)[1])
     return misses
+
+
+def _intervals(fine, values, i, j, time_scale):
+    """Slew and load intervals to split for a missed point of the doubled grid.
+
+    A point between grid points on both axes is looked up once more along each
+    axis alone, from the direct runs beside it, and only the axis whose lookup
+    still misses is split; a bend along slew alone would otherwise split the
+    load interval too."""
+    if not (i % 2 and j % 2):
+        return ({i // 2} if i % 2 else set()), ({j // 2} if j % 2 else set())
+    along_slew = (values[i - 1, j] + values[i + 1, j]) / 2
+    along_load = (values[i, j - 1] + values[i, j + 1]) / 2
+    slew = miss(along_slew * time_scale / 1e-9, values[i, j] * time_scale / 1e-9) > 1
+    load = miss(along_load * time_scale / 1e-9, values[i, j] * time_scale / 1e-9) > 1
+    if not (slew or load):
+        slew = load = True
+    return ({i // 2} if slew else set()), ({j // 2} if load else set())
 
 
 def refined(grid, misses):
