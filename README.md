@@ -124,7 +124,14 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 
 ## 3. Sign-off
 
-`signoff` is the project's sign-off. `signoff run signoff/wearout_ci.toml` judges what CI has just built, with the locked limits of `signoff/wearout_ci.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Until Liberty is written, the configuration sets `no_liberty` and its `[[spec]]` rows hold the classifier cases (`wearout bench classifier`), the injector DC check (`wearout bench injector`) and the inverter bench (`wearout bench inverter`) at both corners. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
+`signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. CI runs two configurations whole, each with the locked limits of `signoff/wearout_ci.limits.toml`.
+
+| Configuration | Cells | What it judges |
+|---|---|---|
+| `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check and the inverter bench on inv_1, the aged arc check, and the planted faults |
+| `signoff/wearout_classifier.toml` | fa_1, mux2i_1 | the classifier cases and the injector DC check of the two cells that are not characterised yet; signoff judges every cell of a configuration at every corner, so without Liberty they take a configuration with `no_liberty` |
+
+The aged corner is not compared with the kit's tables, and its configuration says why (`unlike_kit`). The project writes no check of its own for anything that signoff judges. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
 
 The aged arc check (`wearout bench aged_arc`) ages inv_1 by hand, apart from the classifier. Under the default profile each device spends half of the corner's lifetime in BTI and half in OFF-state stress, both at the supply, and the parts of the two mechanisms add. The shifts are put on a copy of the fresh netlist through the calibrated knobs, and the rise and fall delay at the slowest slew and lightest load of the shipped grid are simulated and compared with the entries of the corner's written Liberty (`build/liberty/wearout_hd__<corner>.lib`). Its figure is the larger error of the two edges over 5% of the simulated delay or 2 ps. At the fresh corner the shifts are zero, so the fresh Liberty is compared with the fresh netlist. A missing Liberty, cell or entry, or a failed simulation, ends the bench with an error and no figure.
 
