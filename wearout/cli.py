@@ -26,7 +26,8 @@ from wearout.pool import Pool
 from wearout.profile import ProfileError, load_profile
 from wearout.inverter import InverterError, run_study
 from wearout.recovery import recovery_rows
-from wearout.report import ageing_report, inverter_report, run_label, seed_report
+from wearout.report import (ReportError, ageing_report, inverter_report, kit_median_report, library_run,
+                            read_reference, read_signoff, run_label, seed_report)
 from wearout.spice import SpiceError
 from wearout.study import StudyError
 
@@ -37,7 +38,8 @@ DEFAULT_TOP = "mapping_small"
 JOB_CELLS = ("inv_1", "fa_1", "a21oi_1", "mux2i_1", "nand3b_4")
 MAPPING_DIR = Path("build/mapping")
 FAILURES = (ArcError, LogicError, bench.BenchError, CalibrationError, CardError, ExtractError, InjectError, InverterError, KitError,
-            LibertyError, MappingError, NetlistError, ProfileError, SpiceError, StudyError, stress.ClassifyError)
+            LibertyError, MappingError, NetlistError, ProfileError, ReportError, SpiceError, StudyError,
+            stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
@@ -148,6 +150,33 @@ def library(arguments):
         path = write_library(header, corner, written[corner.name], note, arguments.out)
         groups = sum(len(cell.groups) for cell in written[corner.name])
         print(f"{corner.name}: {len(written[corner.name])} cells, {groups} timing groups, wrote {path}")
+    return 0
+
+
+# -- Kit median study ----------------------------------------------------------
+
+KIT_MEDIAN_CELLS = "inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8"
+KIT_MEDIAN_SIGNOFF = Path("build/signoff/wearout_kit_median")
+KIT_MEDIAN_LIBRARY = Path("build/study/kit_median") / "wearout_hd__tt_025C_1v80.lib"
+KIT_MEDIAN_REPORT = Path("build/reports/kit_median.md")
+KIT_MEDIAN_STEPS = (
+    ("Extraction", "`signoff extract signoff/wearout_kit_median.toml`"),
+    ("Netlists", f"`wearout job {KIT_MEDIAN_CELLS} --workers 3`"),
+)
+
+
+def kit_median(arguments):
+    corner = kit.FRESH.name
+    signed = read_signoff(arguments.signoff, corner)
+    entries, constraints = read_reference(Path(arguments.signoff) / "models" / f"reference.{corner}.csv")
+    library_label = library_run(arguments.lib, signed["inputs"])
+    text = kit_median_report(entries, constraints, signed, library_label, KIT_MEDIAN_STEPS,
+                             run_label("wearout kit-median"))
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(text)
+    verdict = "holds" if signed["median"] <= signed["bound"] else "does not hold"
+    print(f"{corner}: pooled median {signed['median']:.2f}% against {signed['bound']:g}%, the rule {verdict}; "
+          f"wrote {arguments.out}")
     return 0
 
 
@@ -263,6 +292,12 @@ def parser():
     build.add_argument("--out", type=Path, default=LIBERTY_DIR)
     build.add_argument("--workers", type=int)
     build.set_defaults(handler=library)
+
+    median = commands.add_parser("kit-median", help="report the kit median study from signoff's reference check")
+    median.add_argument("--signoff", type=Path, default=KIT_MEDIAN_SIGNOFF, help="signoff's out folder of the study")
+    median.add_argument("--lib", type=Path, default=KIT_MEDIAN_LIBRARY)
+    median.add_argument("--out", type=Path, default=KIT_MEDIAN_REPORT)
+    median.set_defaults(handler=kit_median)
 
     generate = commands.add_parser("models", help="write the wo_ device subcircuits")
     generate.set_defaults(handler=models)

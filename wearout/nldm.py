@@ -22,11 +22,13 @@ RAMP_SHARE = 0.05
 STEP_RESISTANCE = 2e3
 SELF_LOAD = 1e-15
 
-# Settling window after each edge, from a pull resistance no cell here exceeds;
-# a measured edge that does not end well inside it is an error.
+# Settling window after each edge, from a pull resistance no cell here exceeds
+# and a floor for the inner stages of multi-stage cells, whose delay the load
+# does not set (fa_1's SUM ends about 630 ps after its input at the lightest
+# shipped point). A measured edge that does not end well inside it is an error.
 SETTLE_RESISTANCE = 100e3
 SETTLE_SELF_LOAD = 5e-15
-SETTLE_FLOOR = 50e-12
+SETTLE_FLOOR = 500e-12
 SETTLE_SHARE = 0.8
 
 # Ramp corners at every quarter of the swing, so that the simulator restarts
@@ -215,8 +217,8 @@ def arc_tables(arc, header, corner, result):
                     - header.thresholds[f"slew_lower_threshold_pct_{delay_kind[5:]}"]) / 100.0
             if delay + slew / span > SETTLE_SHARE * timing.hold:
                 raise ArcError(f"{corner.name} {arc.label} point {i},{j}: the output edge ends "
-                               f"{(delay + slew / span) * 1e12:.0f} ps after the input, past the settling window "
-                               f"of {timing.hold * 1e12:.0f} ps")
+                               f"{(delay + slew / span) * 1e12:.0f} ps after the input, past "
+                               f"{SETTLE_SHARE:.0%} of the settling window of {timing.hold * 1e12:.0f} ps")
             tables[delay_kind][i, j] = delay / header.time_scale
             tables[slew_kind][i, j] = slew / header.slew_derate / header.time_scale
     return tables

@@ -2,8 +2,15 @@
 # report.py
 # Short run reports in Markdown
 # -----------------------------------------------------------------------------
+import csv
 import datetime
+import hashlib
+import json
+import math
+import re
 import subprocess
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -247,4 +254,248 @@ def inverter_report(result, figures, notes, recovery, vdd, run):
         lines += [f"Relative residuals of the {label} fit:", "", "```", *histogram(residual, "%"), "```", ""]
     errors = [row["errors"][key] * 100 for row in recovery for key in ("C", "m", "n")]
     lines += ["Recovery errors of C, m and n:", "", "```", *histogram(errors, "%"), "```", ""]
+    return "\n".join(lines)
+
+
+# -- Kit median study ----------------------------------------------------------
+
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KIT_FLOOR_PS = 1e-3
+MEDIAN_AGREEMENT_PCT = 0.01
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    cell: str
+    arc: str
+    table: str
+    own_ps: float
+    kit_ps: float
+
+    @property
+    def conditioned(self):
+        return "@" in self.arc
+
+    @property
+    def error_pct(self):
+        # Same floor on the kit value as signoff, so a zero entry cannot divide by zero.
+        return 100.0 * abs(self.own_ps - self.kit_ps) / max(abs(self.kit_ps), KIT_FLOOR_PS)
+
+
+@dataclass(frozen=True)
+class Spread:
+    entries: int
+    median: float
+    worst: float
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_reference(path):
+    """Delay and slew entries of signoff's reference CSV, and the count of constraint rows left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} not found; run signoff with the reference check first")
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows:
+        raise ReportError(f"{path} is empty")
+    header = rows[0]
+    missing = [name for name in REFERENCE_COLUMNS if name not in header]
+    if missing:
+        raise ReportError(f"{path}: the header lacks {', '.join(missing)}")
+    column = {name: header.index(name) for name in REFERENCE_COLUMNS}
+    entries, constraints = [], 0
+    for number, row in enumerate(rows[1:], 2):
+        where = f"{path} line {number}"
+        if len(row) != len(header):
+            raise ReportError(f"{where}: {len(row)} fields where the header has {len(header)}")
+        values = {name: row[index].strip() for name, index in column.items()}
+        if not values["cell"] or not values["arc"]:
+            raise ReportError(f"{where}: no cell or arc")
+        if values["table"].endswith("_constraint"):
+            constraints += 1
+            continue
+        if values["table"] not in NLDM_TABLES:
+            raise ReportError(f"{where}: table {values['table']!r} is no delay, slew or constraint table")
+        entries.append(Entry(values["cell"], values["arc"], values["table"],
+                             _number(values["own_ps"], f"{where} own_ps"), _number(values["kit_ps"], f"{where} kit_ps")))
+    if not entries:
+        raise ReportError(f"{path} holds no delay or slew entry")
+    return entries, constraints
+
+
+def spread(entries):
+    errors = [entry.error_pct for entry in entries]
+    if not errors:
+        return Spread(0, math.nan, math.nan)
+    return Spread(len(errors), float(np.median(errors)), float(max(errors)))
+
+
+def split_by(entries, key):
+    """Spread of each group of entries, by the sorted value of key."""
+    groups = {}
+    for entry in entries:
+        groups.setdefault(key(entry), []).append(entry)
+    return {name: spread(groups[name]) for name in sorted(groups)}
+
+
+def read_signoff(directory, corner):
+    """The reference figure, item, bound and notes of one corner from signoff's report.json."""
+    path = Path(directory) / "report.json"
+    if not path.is_file():
+        raise ReportError(f"{path} not found; run signoff with the reference check first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    check = report.get("checks", {}).get("reference")
+    if check is None:
+        raise ReportError(f"{path}: the reference check did not run")
+    if check.get("status") not in ("pass", "fail"):
+        raise ReportError(f"{path}: the reference check ended {check.get('status')!r}, so nothing was decided")
+    name = f"kit_median_error_{corner}_extracted_pct"
+    if name not in report.get("figures", {}):
+        raise ReportError(f"{path}: no figure {name}")
+    item = next((item for item in check.get("items", []) if item.get("name") == f"{corner}/extracted"), None)
+    if item is None or item.get("status") not in ("pass", "fail"):
+        raise ReportError(f"{path}: no decided item {corner}/extracted")
+    bound = re.search(r"\(at most ([-+\d.eE]+)\)", item.get("text", ""))
+    count = re.search(r"the median of (\d+) entries", item.get("text", ""))
+    if not bound or not count:
+        raise ReportError(f"{path}: the item {corner}/extracted reads {item.get('text')!r}, without its bound "
+                          "and count")
+    return {"corner": corner, "median": float(report["figures"][name]), "figure": name, "bound": float(bound[1]),
+            "entries": int(count[1]), "status": item["status"], "verdict": report.get("verdict"),
+            "version": report.get("version"), "notes": list(check.get("notes", [])),
+            "inputs": dict(report.get("inputs", {}))}
+
+
+def library_run(path, signed):
+    """The run named in a written Liberty's header, which must be the file that signoff read."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} not found")
+    data = path.read_bytes()
+    digest = next((value for name, value in signed.items() if Path(name) == path), None)
+    if digest is None:
+        raise ReportError(f"signoff did not read {path}")
+    if hashlib.sha256(data).hexdigest() != digest:
+        raise ReportError(f"{path} has changed since signoff read it")
+    match = re.search(r"Generated by wearout library .*?, run (`[^`]+` at commit .+?)\s*\*/", data.decode())
+    if not match:
+        raise ReportError(f"{path}: no run is named in its header")
+    return match[1]
+
+
+def _percent(value):
+    return "none" if math.isnan(value) else f"{value:.2f}"
+
+
+def kit_median_report(entries, constraints, signed, library, commands, run):
+    """Datasheet of the kit median study of the fresh corner."""
+    pooled, defaults = spread(entries), spread([entry for entry in entries if not entry.conditioned])
+    if pooled.entries != signed["entries"]:
+        raise ReportError(f"the CSV holds {pooled.entries} delay and slew entries, signoff counted "
+                          f"{signed['entries']}")
+    if abs(pooled.median - signed["median"]) > MEDIAN_AGREEMENT_PCT:
+        raise ReportError(f"the CSV gives a median of {pooled.median:.4f}%, signoff {signed['median']:.4f}%")
+    cells = split_by(entries, lambda entry: entry.cell)
+    cell_defaults = split_by([entry for entry in entries if not entry.conditioned], lambda entry: entry.cell)
+    kinds = split_by(entries, lambda entry: entry.table)
+    kind_defaults = split_by([entry for entry in entries if not entry.conditioned], lambda entry: entry.table)
+    bound, holds = signed["bound"], signed["median"] <= signed["bound"]
+    corner = signed["corner"]
+    missing = sorted(name for name, cell in cells.items() if cell.median > bound)
+    lines = [
+        f"<!-- Generated by wearout kit-median (wearout/report.py), run {run}; copied from build/reports/. -->",
+        "# Kit median study of the fresh corner",
+        "",
+        "The library writes the default timing group of every arc as the slowest of its sensitising side states, "
+        "and beside it one when-conditioned copy per side state where a group has two or more. Finding R9 of "
+        "the Design review, section 1, holds that the kit's tables of multi-input cells follow one side state, "
+        "so the slowest-state rule may move the written tables away from the kit's. This study measures that "
+        "distance on the seven request cells, extracted, at the fresh corner, against the bound of "
+        f"{bound:g}% on the median error of delays and slews.",
+        "",
+        "## 1. Runs",
+        "",
+        "The study was built and judged by the runs below, in this order.",
+        "",
+        _table(["Step", "Run"], [[step, text] for step, text in commands] + [
+            ["Liberty", library],
+            ["Judgement", f"`signoff run signoff/wearout_kit_median.toml --only reference`, signoff "
+                          f"{signed['version']}, verdict {signed['verdict']}"],
+            ["Report", run]]),
+        "",
+        "Each written delay and slew entry that lies inside the range of the kit's table of the same arc is "
+        "compared with the kit's value there. A conditioned group is compared with the slowest of the kit's "
+        "groups whose condition can hold with its own, and a default group with the slowest of all the kit's "
+        "groups of its arc. The error of an entry is abs(own - kit) / kit.",
+        "",
+        "## 2. Pooled median",
+        "",
+        f"The pooled median over the corner is **{_percent(signed['median'])}%** against the bound of "
+        f"{bound:g}% ({signed['figure']}, {signed['entries']} entries, signoff item {corner}/extracted "
+        f"{signed['status']}). The table below gives the same median with the conditioned copies left out, so "
+        "that their effect can be seen.",
+        "",
+        _table(["Entries counted", "Entries", "Median (%)", "Worst (%)"], [
+            ["default and conditioned groups", str(pooled.entries), _percent(pooled.median), _percent(pooled.worst)],
+            ["default groups only", str(defaults.entries), _percent(defaults.median), _percent(defaults.worst)]]),
+        "",
+        "## 3. Median by cell",
+        "",
+        "The table below splits the entries by cell. The last two columns count the default groups only.",
+        "",
+        _table(["Cell", "Entries", "Median (%)", "Worst (%)", "Default entries", "Default median (%)"],
+               [[name, str(cell.entries), _percent(cell.median), _percent(cell.worst),
+                 str(cell_defaults.get(name, Spread(0, math.nan, math.nan)).entries),
+                 _percent(cell_defaults.get(name, Spread(0, math.nan, math.nan)).median)]
+                for name, cell in cells.items()]),
+        "",
+        "## 4. Median by table",
+        "",
+        "The table below splits the same entries by the kind of table.",
+        "",
+        _table(["Table", "Entries", "Median (%)", "Worst (%)", "Default entries", "Default median (%)"],
+               [[name, str(kind.entries), _percent(kind.median), _percent(kind.worst),
+                 str(kind_defaults.get(name, Spread(0, math.nan, math.nan)).entries),
+                 _percent(kind_defaults.get(name, Spread(0, math.nan, math.nan)).median)]
+                for name, kind in kinds.items()]),
+        "",
+        "## 5. Result",
+        "",
+    ]
+    if holds:
+        result = (f"The slowest-state rule holds at the fresh corner. With the conditioned copies counted, the "
+                  f"pooled median of {_percent(signed['median'])}% lies within the bound of {bound:g}%.")
+    else:
+        result = (f"The slowest-state rule does not hold at the fresh corner. With the conditioned copies counted, "
+                  f"the pooled median of {_percent(signed['median'])}% is over the bound of {bound:g}%.")
+    if missing:
+        result += (f" The cells whose own median is over {bound:g}% are "
+                   + ", ".join(f"{name} ({_percent(cells[name].median)}%)" for name in missing) + ".")
+    else:
+        result += f" No cell's own median is over {bound:g}%."
+    lines.append(result)
+    lines.append("")
+    if constraints:
+        lines += [f"The CSV also holds {constraints} constraint entries, which are not part of this figure.", ""]
+    if signed["notes"]:
+        lines += ["## 6. Notes of the check", "", "The reference check printed the notes below.", ""]
+        lines += [f"- {note}" for note in signed["notes"]] + [""]
     return "\n".join(lines)
