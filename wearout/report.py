@@ -488,8 +488,8 @@ def kit_median_report(entries, constraints, signed, library, commands, run):
         "",
         "## 5. Largest errors",
         "",
-        f"The {min(WORST_SHOWN, len(worst))} largest errors are listed below. The index gives the slew and load "
-        "positions of the entry in the written table.",
+        f"The {min(WORST_SHOWN, len(worst))} largest errors are listed below. The index gives the entry's slew "
+        "and load positions in the written table, counted from 0.",
         "",
         _table(["Cell", "Arc", "Table", "Index", "Own (ps)", "Kit (ps)", "Error (%)"],
                [[entry.cell, entry.arc, entry.table, entry.index, f"{entry.own_ps:g}", f"{entry.kit_ps:g}",
