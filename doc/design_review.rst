@@ -97,7 +97,7 @@ cover it, and its part stands on ``signoff/pending``.
      - high
      - Repeat the median study with the project's code before the library
        step.
-     - Pending, step 4.
+     - Section 7.
    * - R10
      - Full LVF costs 25 to 28 CPU hours, not 10.
      - medium
@@ -164,7 +164,7 @@ what is built, with the shortest simulation where the part exists.
        ``partial_nfet_off_mu`` and ``partial_pfet_bti_mu``.
 
 3. Review of the crowbar change
-------------------------------
+-------------------------------
 
 Case S1 moved the crowbar from the cell to its stages, and the rail currents
 were replaced by channel currents, because the rail currents carried about
@@ -472,3 +472,50 @@ covered by what was built.
        than the estimate but by nearly the whole bound.
      - Spec row ``extrapolation_device``; ``reports/inverter_bench.md``,
        section 4.
+
+7. Library step
+---------------
+
+The library step was run on the seven request cells at the fresh corner, on
+the kit's index grids, to repeat the median study of finding R9 before the
+slowest-state rule is relied on. Signoff's reference check compared every
+delay and slew entry of the written Liberty with the kit's tables, the
+when-conditioned copies included. The cases below came up, and each is
+covered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The slowest-state rule can push the pooled kit median past 10%, and
+       the conditioned copies add entries of their own. They raise the
+       weight of multi-state cells: fa_1 holds 36% of the default entries
+       and 54% of all 9800.
+     - high
+     - Study repeated with the project's own code. The pooled median is
+       6.76% with the conditioned copies and 6.02% without them. No cell's
+       own median passes 10% (clkinv_8 8.72%, inv_1 8.64%, fa_1 8.29%), so
+       the rule is kept.
+     - Kit median study of the fresh corner, sections 2 to 6, in
+       ``reports/``, from ``signoff run signoff/wearout_kit_median.toml
+       --only reference`` on the Liberty of ``wearout library`` at commit
+       e4005a3; ``tests/test_kit_median.py``.
+   * - L1
+     - At the lightest shipped point fa_1's A to SUM edge (B = 0, CIN = 1)
+       ended 626.5 ps after the input, past the 617 ps settling window, and
+       its A to COUT edge ended at 499 ps, past the 493 ps that the check
+       allows, so the library step stopped. The message named the window,
+       not the 80% of it that the check applies.
+     - medium
+     - Settling floor raised from 50 ps to 500 ps for the inner stages of
+       multi-stage cells, whose delay the load does not set. The worst edge
+       of the seven cells now ends at 59% of its window. The message names
+       the 80% bound.
+     - ``tests/test_nldm.py`` (window at fa_1's lightest point, an edge
+       just inside and just past 80% of the window).
