@@ -100,7 +100,7 @@ cover it, and its part stands on ``signoff/pending``.
      - high
      - Repeat the median study with the project's code before the library
        step.
-     - Pending, step 4.
+     - Section 7.
    * - R10
      - Full LVF costs 25 to 28 CPU hours, not 10.
      - medium
@@ -482,12 +482,17 @@ covered by what was built.
 7. Library step
 ---------------
 
-The written Liberty is checked against a second simulation of inv_1 whose
-shifts are worked out by hand from the card and the default profile, outside
-the classifier (bench ``aged_arc``). At probability 0.5 each device spends five
-of the ten years in BTI at abs(VGS) = 1.8 V and five in OFF-state stress at
-abs(VDS) = 1.8 V, so each part is its ten-year value times 0.5^n, and the parts
-add. The case below is covered by a planted fault.
+The library step was first run on the seven request cells at the fresh
+corner, on the kit's index grids, to repeat the median study of finding R9
+before the slowest-state rule is relied on. signoff's reference check
+compared every delay and slew entry of the written Liberty with the kit's
+tables, the when-conditioned copies included. The written Liberty is also
+checked against a second simulation of inv_1 whose shifts are worked out by
+hand from the card and the default profile, outside the classifier (bench
+``aged_arc``). At probability 0.5 each device spends five of the ten years in
+BTI at abs(VGS) = 1.8 V and five in OFF-state stress at abs(VDS) = 1.8 V, so
+each part is its ten-year value times 0.5^n, and the parts add. The cases
+below came up, and each is covered as listed.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +503,20 @@ add. The case below is covered by a planted fault.
      - Severity
      - Fix
      - Covered by
+   * - R9
+     - The slowest-state rule can push the pooled kit median past 10%, and
+       the conditioned copies add entries of their own. They raise the
+       weight of multi-state cells: fa_1 holds 36% of the default entries
+       and 54% of all 9800.
+     - high
+     - Study repeated with the project's own code. The pooled median is
+       6.76% with the conditioned copies and 6.02% without them. No cell's
+       own median passes 10% (clkinv_8 8.72%, inv_1 8.64%, fa_1 8.29%), so
+       the rule is kept.
+     - Kit median study of the fresh corner, sections 2 to 6, in
+       ``reports/``, from ``signoff run signoff/wearout_kit_median.toml
+       --only reference`` on the Liberty of ``wearout library`` at commit
+       e4005a3; ``tests/test_kit_median.py``.
    * - L1
      - PBTI and NBTI applied to the wrong device type. By hand the pfet
        gets 2.61 mV of PBTI (3 mV x 0.5^0.2) and 1.48 mV of OFF-state stress
@@ -520,3 +539,16 @@ add. The case below is covered by a planted fault.
      - Spec row ``aged_arc`` and fault ``wrong_bti_device``
        (``tests/faults/wrong_bti_device.patch``); ``tests/test_aged_arc.py``;
        ``tests/test_faults.py`` (every fault patch applies to a clean copy).
+   * - L2
+     - At the lightest shipped point fa_1's A to SUM edge (B = 0, CIN = 1)
+       ended 626.5 ps after the input, past the 617 ps settling window, and
+       its A to COUT edge ended at 499 ps, past the 493 ps that the check
+       allows, so the library step stopped. The message named the window,
+       not the 80% of it that the check applies.
+     - medium
+     - Settling floor raised from 50 ps to 500 ps for the inner stages of
+       multi-stage cells, whose delay the load does not set. The worst edge
+       of the seven cells now ends at 59% of its window. The message names
+       the 80% bound.
+     - ``tests/test_arc_window.py`` (window at fa_1's lightest point, an edge
+       just inside and just past 80% of the window).

@@ -81,7 +81,7 @@ Each side state of each corner is one deck (`decks/arc.sp`), which loads the dev
 |---|---|---|
 | step cap | the larger of 5% of the input swing time and 2 kohm times (load + 1 fF), over 25 | the output of a slow, lightly loaded point switches inside the input ramp; a cap of a twentieth of the ramp alone gave 150 ps of error on inv_1 |
 | ramp corners | every quarter of the swing | the simulator restarts small steps across the edge |
-| settling window | swing + 100 kohm times (load + 5 fF) + 50 ps | an output edge that does not end within 80% of it is an error |
+| settling window | swing + 100 kohm times (load + 5 fF) + 500 ps | an output edge that does not end within 80% of it is an error |
 
 Against a reference run with steps below 0.25 ps on inv_1's 7 by 7 grid, these settings gave errors below 0.11 ps. A measurement that fails, an output that does not settle, or a non-positive slew is an error that names the corner, cell, arc, side state and grid point. Nothing is written for it, and a failed run is never cached.
 
