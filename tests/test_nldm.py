@@ -55,7 +55,8 @@ def test_point_timing_by_hand(header_20_80):
     # 0.167 + 1.5 + 0.05 = 1.72 ns of settling with the present constants
     hold = swing + nldm.SETTLE_RESISTANCE * (10e-15 + nldm.SETTLE_SELF_LOAD) + nldm.SETTLE_FLOOR
     assert timing.hold == pytest.approx(hold, rel=1e-12)
-    assert timing.stop == pytest.approx(0.1 * swing + 2 * swing + 2 * hold, rel=1e-12)
+    assert timing.stop("rise") == pytest.approx(0.1 * swing + swing + hold, rel=1e-12)
+    assert timing.stop("fall") == pytest.approx(0.1 * swing + swing + hold, rel=1e-12)
     step = max(nldm.RAMP_SHARE * swing, nldm.STEP_RESISTANCE * (10e-15 + nldm.SELF_LOAD)) / nldm.STEP_FRACTION
     assert timing.step == pytest.approx(step, rel=1e-12)
 
@@ -82,8 +83,8 @@ def test_negative_unate_deck(header_20_80):
                     capacitance_point=(0.05, 0.001))
     lines = deck.text.splitlines()
 
-    # four grid points and the charge
-    assert sum(line.startswith("tran ") for line in lines) == 5
+    # four grid points and the charge, one transient per edge
+    assert sum(line.startswith("tran ") for line in lines) == 10
     assert sum(line.startswith("alter cload = ") for line in lines) == 5
     assert "alter cload = 1e-15" in lines and "alter cload = 1e-14" in lines
     assert "xdut A1 A2 B1 VGND VGND VPWR VPWR Y sky130_fd_sc_hd__a21oi_1" in lines
@@ -111,7 +112,7 @@ def test_positive_unate_deck(header_10_90):
     deck = arc_deck(arc, header_10_90, kit.FRESH, EXTRACTED / "sky130_fd_sc_hd__fa_1.spice")
     lines = deck.text.splitlines()
 
-    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert sum(line.startswith("tran ") for line in lines) == 2
     assert "xdut A B CIN VGND VGND VPWR VPWR COUT SUM sky130_fd_sc_hd__fa_1" in lines
     assert "vside_B B 0 1.8" in lines and "vside_CIN CIN 0 0" in lines
 
@@ -161,7 +162,7 @@ def test_settling_window(header_10_90):
     assert inside["cell_rise"][0, 0] == pytest.approx((window - 70e-12) * 1e9, rel=1e-12)
 
     message = (f"tt_025C_1v80 {INVERTER} A->Y (no side pins, negative_unate) point 0,0: the output edge ends "
-               f"{(window + 10e-12) * 1e12:.0f} ps after the input, past the settling window")
+               f"{(window + 10e-12) * 1e12:.0f} ps after the input, past 80% of the settling window")
     with pytest.raises(ArcError, match=re.escape(message)):
         tables_of(header_10_90, {**MEASURES, "cell_rise_0_0": window - 60e-12 + 10e-12})
 

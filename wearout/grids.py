@@ -15,6 +15,12 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 MAX_ROUNDS = 4
 
+# Grids are refined to four fifths of the arcs bound, because signoff checks
+# its own point between grid points with its own solver settings; a21oi_1's
+# A1 grid met the bound at 0.99 of it and signoff then found 0.92 of it at
+# another midpoint.
+TARGET = 0.8
+
 
 class GridError(RuntimeError):
     pass
@@ -91,7 +97,7 @@ def grid_misses(grid, fine_tables, time_scale, label, misses=None):
                     misses.worst = (f"{label} {kind} at slew {slew:g}, load {load:g}: table "
                                     f"{looked_up * time_scale * 1e12:.2f} ps, direct "
                                     f"{values[i, j] * time_scale * 1e12:.2f} ps")
-                if ratio > 1:
+                if ratio > TARGET:
                     misses.missed += 1
                     misses.slew_intervals.update(_intervals(fine, values, i, j, time_scale)[0])
                     misses.load_intervals.update(_intervals(fine, values, i, j, time_scale)[1])
@@ -109,8 +115,8 @@ def _intervals(fine, values, i, j, time_scale):
         return ({i // 2} if i % 2 else set()), ({j // 2} if j % 2 else set())
     along_slew = (values[i - 1, j] + values[i + 1, j]) / 2
     along_load = (values[i, j - 1] + values[i, j + 1]) / 2
-    slew = miss(along_slew * time_scale / 1e-9, values[i, j] * time_scale / 1e-9) > 1
-    load = miss(along_load * time_scale / 1e-9, values[i, j] * time_scale / 1e-9) > 1
+    slew = miss(along_slew * time_scale / 1e-9, values[i, j] * time_scale / 1e-9) > TARGET
+    load = miss(along_load * time_scale / 1e-9, values[i, j] * time_scale / 1e-9) > TARGET
     if not (slew or load):
         slew = load = True
     return ({i // 2} if slew else set()), ({j // 2} if load else set())

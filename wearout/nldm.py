@@ -118,21 +118,25 @@ class PointTiming:
     swing_rise: float
     swing_fall: float
     hold: float
-    stop: float
     step: float
+
+    def swing(self, edge):
+        return self.swing_rise if edge == "rise" else self.swing_fall
+
+    def stop(self, edge):
+        return self.start + self.swing(edge) + self.hold
 
 
 def point_timing(header, slew, load):
-    """Edge times of one grid point in seconds; the input rises at start and falls after hold."""
+    """Edge times of one grid point in seconds; each input edge starts at start from a settled state."""
     swing_rise = header.swing_time(slew, "rise") * header.time_scale
     swing_fall = header.swing_time(slew, "fall") * header.time_scale
     capacitance = load * header.capacitance_scale
     swing = max(swing_rise, swing_fall)
     start = max(10e-12, 0.1 * swing)
     hold = swing + SETTLE_RESISTANCE * (capacitance + SETTLE_SELF_LOAD) + SETTLE_FLOOR
-    stop = start + swing_rise + hold + swing_fall + hold
     step = max(RAMP_SHARE * min(swing_rise, swing_fall), STEP_RESISTANCE * (capacitance + SELF_LOAD)) / STEP_FRACTION
-    return PointTiming(start, swing_rise, swing_fall, hold, stop, step)
+    return PointTiming(start, swing_rise, swing_fall, hold, step)
 
 
 def _measures(arc, header, vdd, name, edge):
@@ -171,24 +175,25 @@ def arc_deck(arc, header, corner, netlist, capacitance_point=None):
     points = [(f"{i}_{j}", arc.grid.slews[i], arc.grid.loads[j]) for i, j in arc.grid.points()]
     if capacitance_point is not None:
         points.append(("charge",) + tuple(capacitance_point))
+    # Each edge is its own transient from the operating point, because an
+    # inner node of a stack that the previous edge left floating (a21oi_1's
+    # pfet stack under aged devices) kept its charge and moved the next delay
+    # by 2.4%.
     for name, slew, load in points:
         timing = point_timing(header, slew, load)
-        fall_start = timing.start + timing.swing_rise + timing.hold
-        wave = [(0.0, 0.0)] + _ramp(timing.start, timing.swing_rise, 0.0, vdd) + \
-            _ramp(fall_start, timing.swing_fall, vdd, 0.0)
-        lines += [f"alter cload = {load * header.capacitance_scale:.9g}",
-                  "alter @vin[pwl] = [ " + " ".join(f"{_seconds(t)} {v:.9g}" for t, v in wave) + " ]",
-                  f"tran {_seconds(timing.step)} {_seconds(timing.stop)} 0 {_seconds(timing.step)}"]
-        if name == "charge":
-            lines += [f"meas tran charge_rise integ i(vin) from={_seconds(timing.start)} to={_seconds(fall_start)}",
-                      f"meas tran charge_fall integ i(vin) from={_seconds(fall_start)} to={_seconds(timing.stop)}"]
-            measures += ["charge_rise", "charge_fall"]
-        else:
-            for edge in ("rise", "fall"):
+        lines.append(f"alter cload = {load * header.capacitance_scale:.9g}")
+        for edge, low, high in (("rise", 0.0, vdd), ("fall", vdd, 0.0)):
+            wave = [(0.0, low)] + _ramp(timing.start, timing.swing(edge), low, high)
+            lines += ["alter @vin[pwl] = [ " + " ".join(f"{_seconds(t)} {v:.9g}" for t, v in wave) + " ]",
+                      f"tran {_seconds(timing.step)} {_seconds(timing.stop(edge))} 0 {_seconds(timing.step)}"]
+            if name == "charge":
+                block = [f"meas tran charge_{edge} integ i(vin) from={_seconds(timing.start)} "
+                         f"to={_seconds(timing.stop(edge))}"]
+            else:
                 block = _measures(arc, header, vdd, name, edge)
-                lines += block
-                measures += [line.split()[2] for line in block]
-        lines.append("destroy all")
+            lines += block
+            measures += [line.split()[2] for line in block]
+            lines.append("destroy all")
     text = render("arc.sp", models=kit.header(corner), netlist=netlist,
                   connections=" ".join(connections), cell=arc.cell, related=arc.related, side=side,
                   output=arc.output, vdd=f"{vdd:g}", points="\n".join(lines))

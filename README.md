@@ -13,7 +13,7 @@ The flow is made of the steps below. Each step reads what the step before it wro
 | Age | durations, ageing model card | dVth and mobility loss per device | built |
 | Inject | cell netlist, shifts, calibration | aged netlist with `wo_` devices | built |
 | Bench | inverter netlist | VINV, peak current, power-law fits | built |
-| Characterise | fresh and aged netlists | NLDM tables, Liberty | not built |
+| Characterise | fresh and aged netlists, shipped Liberty header | NLDM tables, Liberty files | built for inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 |
 | Vary | aged netlists, defect statistics | LVF sigma tables | not built |
 
 ### 1.1 Activity window
@@ -108,7 +108,7 @@ The script switches off the merged SCL cache of Yosys (`libcache -scl -disable`)
 
 ## 2. Set-up
 
-The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1 and nand3b_4, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, and writes a short report per cell and the bench report to `build/reports/`. The second passes the tests.
+The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1, nand3b_4, nand2_1 and buf_1, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, writes a short report per cell and the bench report to `build/reports/`, and characterises inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 into the two Liberty files of `build/liberty/`. The second passes the tests.
 
     make job
     make test
