@@ -136,31 +136,42 @@ class Round:
     misses: dict
 
 
-def study_cell(name, corners, netlist_of, pool, header=None, max_rounds=MAX_ROUNDS):
-    """Rounds of refinement of one cell's grids over the given corners, until no interval misses."""
+def study_cells(names, corners, netlist_of, pool, header=None, max_rounds=MAX_ROUNDS):
+    """Rounds of refinement of every cell's grids over the given corners, until no interval misses.
+
+    Each round puts the decks of every cell still refining into one pool run."""
     header = read_header() if header is None else header
-    cell = read_cell(name)
-    grids = shipped_grids(cell)
-    rounds = []
+    cells = [read_cell(name) for name in names]
+    grids = {cell.name: shipped_grids(cell) for cell in cells}
+    rounds = {cell.name: [] for cell in cells}
+    open_cells = list(cells)
     for _ in range(max_rounds):
-        fine = {key: Grid(doubled(grid.slews), doubled(grid.loads)) for key, grid in grids.items()}
         runs = []
-        for corner in corners:
-            for arc in cell_arcs(cell, fine):
-                runs.append((corner, arc, arc_deck(arc, header, corner, netlist_of(corner, name))))
-        results = pool.run([deck for _, _, deck in runs],
-                           [len(arc.grid.slews) * len(arc.grid.loads) for _, arc, _ in runs])
-        misses = {key: Misses() for key in grids}
-        for (corner, arc, _), result in zip(runs, results):
+        for cell in open_cells:
+            fine = {key: Grid(doubled(grid.slews), doubled(grid.loads)) for key, grid in grids[cell.name].items()}
+            for corner in corners:
+                for arc in cell_arcs(cell, fine):
+                    runs.append((cell, corner, arc, arc_deck(arc, header, corner, netlist_of(corner, cell.name))))
+        results = pool.run([deck for *_, deck in runs],
+                           [len(arc.grid.slews) * len(arc.grid.loads) for _, _, arc, _ in runs])
+        misses = {cell.name: {key: Misses() for key in grids[cell.name]} for cell in open_cells}
+        for (cell, corner, arc, _), result in zip(runs, results):
             key = (arc.output, arc.related)
             tables = arc_tables(arc, header, corner, result)
             levels = " ".join(f"{pin}={level}" for pin, level in arc.state.levels)
-            grid_misses(grids[key], tables, header.time_scale, f"{corner.name} {levels}".strip(), misses[key])
-        rounds.append(Round(dict(grids), misses))
-        if not any(item.missed for item in misses.values()):
+            grid_misses(grids[cell.name][key], tables, header.time_scale, f"{corner.name} {levels}".strip(),
+                        misses[cell.name][key])
+        still = []
+        for cell in open_cells:
+            rounds[cell.name].append(Round(dict(grids[cell.name]), misses[cell.name]))
+            if any(item.missed for item in misses[cell.name].values()):
+                grids[cell.name] = {key: refined(grid, misses[cell.name][key])
+                                    for key, grid in grids[cell.name].items()}
+                still.append(cell)
+        open_cells = still
+        if not open_cells:
             break
-        grids = {key: refined(grid, misses[key]) for key, grid in grids.items()}
-    return cell, rounds
+    return [(cell, rounds[cell.name]) for cell in cells]
 
 
 def grid_text(cell, grids, note):
