@@ -288,7 +288,8 @@ def grid_report(studies, corners, run):
     lines += ["The worst midpoint of each group, first and last round:", ""]
     for cell, rounds in studies:
         for key in rounds[0].grids:
-            lines.append(f"- {rounds[0].misses[key].worst}; after: {rounds[-1].misses[key].worst}")
+            lines.append(f"- {cell.name.replace('sky130_fd_sc_hd__', '')} {key[1]} to {key[0]}: "
+                         f"{rounds[0].misses[key].worst}; after: {rounds[-1].misses[key].worst}")
     unmet = [(cell.name, key, rounds[-1].misses[key]) for cell, rounds in studies for key in rounds[-1].grids
              if rounds[-1].misses[key].missed]
     lines += ["", "Groups that still miss after the last round: " +
