@@ -510,13 +510,14 @@ below came up, and each is covered as listed.
        and 54% of all 9800.
      - high
      - Study repeated with the project's own code. The pooled median is
-       6.76% with the conditioned copies and 6.02% without them. No cell's
-       own median passes 10% (clkinv_8 8.72%, inv_1 8.64%, fa_1 8.29%), so
-       the rule is kept.
+       6.92% with the conditioned copies and 6.35% without them. No cell's
+       own median passes 10% (clkinv_8 8.72%, inv_1 8.64%, fa_1 8.37%), so
+       the rule is kept. A first run, whose decks took the falling edge
+       straight after the rising one, gave 6.76% and 6.02%.
      - Kit median study of the fresh corner, sections 2 to 6, in
        ``reports/``, from ``signoff run signoff/wearout_kit_median.toml
        --only reference`` on the Liberty of ``wearout library`` at commit
-       e4005a3; ``tests/test_kit_median.py``.
+       d3dcc7c; ``tests/test_kit_median.py``.
    * - L1
      - PBTI and NBTI applied to the wrong device type. By hand the pfet
        gets 2.61 mV of PBTI (3 mV x 0.5^0.2) and 1.48 mV of OFF-state stress
