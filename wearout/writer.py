@@ -73,6 +73,15 @@ class _Text:
 
 # -- Header --------------------------------------------------------------------
 
+def _template(out, name, second, rows, columns):
+    out.open(f'lu_table_template ("{name}")')
+    out.attribute("variable_1", '"input_net_transition"')
+    out.attribute("variable_2", f'"{second}"')
+    out.line(f'index_1 ({_list(range(1, rows + 1))});')
+    out.line(f'index_2 ({_list(range(1, columns + 1))});')
+    out.close()
+
+
 def _header(out, header, corner, templates):
     out.line('technology ("cmos");')
     out.attribute("delay_model", _quote(header.attributes["delay_model"]))
@@ -99,19 +108,9 @@ def _header(out, header, corner, templates):
             raise LibertyError(f"voltage map {name} at {level} V is neither ground nor the supply")
         out.line(f'voltage_map ("{name}", {_number(scaled)});')
     for rows, columns in sorted(templates):
-        out.open(f'lu_table_template ("{template_name(rows, columns)}")')
-        out.attribute("variable_1", '"input_net_transition"')
-        out.attribute("variable_2", '"total_output_net_capacitance"')
-        out.line(f'index_1 ({_list(range(1, rows + 1))});')
-        out.line(f'index_2 ({_list(range(1, columns + 1))});')
-        out.close()
+        _template(out, template_name(rows, columns), "total_output_net_capacitance", rows, columns)
     name, slews, levels, rows, waveform = header.driver_waveform
-    out.open(f'lu_table_template ("{name}")')
-    out.attribute("variable_1", '"input_net_transition"')
-    out.attribute("variable_2", '"normalized_voltage"')
-    out.line(f'index_1 ({_list(range(1, len(slews) + 1))});')
-    out.line(f'index_2 ({_list(range(1, len(levels) + 1))});')
-    out.close()
+    _template(out, name, "normalized_voltage", len(slews), len(levels))
     out.open(f'normalized_driver_waveform ("{name}")')
     out.line(f'index_1 ({_list(slews)});')
     out.line(f'index_2 ({_list(levels)});')
