@@ -87,7 +87,7 @@ Against a reference run with steps below 0.25 ps on inv_1's 7 by 7 grid, these s
 
 The index grids start from the shipped 7 by 7 grid of each group. `wearout grids CELL` refines them once per cell and writes `models/grids/CELL.toml`, which the build reads. Each round simulates every state of both corners on the grid with every interval's midpoint added, on both axes, and looks each midpoint up bilinearly from the grid's own points. Every interval where a lookup misses the direct run by more than 5% or 2 ps, whichever is larger, gains its midpoint, and the next round checks the new grid until none misses. The shipped points are kept, so the kit comparison sees the same points. The study's misses before and after are in `reports/grid_study.md`.
 
-`wearout library CELL ...` characterises the cells at both corners, with every deck of every cell and corner in one pool run, and writes `build/liberty/wearout_hd__CORNER.lib`. The first line of each file names its generator and run. `liberty/` holds a small sample of inv_1 at both corners.
+`wearout library CELL ...` characterises the cells at both corners, with every deck of every cell and corner in one pool run, and writes `build/liberty/wearout_hd__CORNER.lib`. The first line of each file names its generator and run. `liberty/` holds a sample of inv_1 at both corners, which signoff holds to the one just built (`[[rebuilt]]`, 1% or 0.5 ps). A cell whose model misses a bound of signoff's arcs check is taken out of the library (`CI_CELLS` in the `Makefile` and the cells of the configuration) and stands on `signoff/pending` as `wearout_ci:liberty:CELL/CORNER/present` with its measured error. No cell of the CI sample misses now.
 
 ### 1.7 Library mapping
 
