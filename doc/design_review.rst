@@ -83,7 +83,9 @@ cover it, and its part stands on ``signoff/pending``.
      - high
      - Fixed CI sample, committed grids, batched Monte Carlo.
      - CI time table in ``README.md``, measured on two cores with the
-       five-cell library sample at both corners on its committed grids.
+       five-cell library sample at both corners on its committed grids:
+       1119 s in all, of which the library takes 492 s (clean clone of
+       commit d3dcc7c).
    * - R8
      - ``dvth`` and ``dmu`` interact, so single-knob checks hide a 28%
        over-shift.

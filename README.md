@@ -145,15 +145,18 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first) and `signoff run signoff/wearout_ci.toml`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit ee4a3cd with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run. The signoff verdict of that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first and ends with the library of the CI sample), `make mapping`, and `signoff run` on both configurations, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit d3dcc7c with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run. The verdict of `signoff/wearout_ci.toml` in that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`; `signoff/wearout_classifier.toml` gives SIGNOFF PASS.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 37 |
-| tests | 81 |
-| extraction and main job (five cells and the inverter bench) | 133 |
-| signoff run, faults included | 173 |
-| total | 424 |
+| virtual environment and packages | 46 |
+| tests (595) | 114 |
+| extraction and main job (seven cells and the inverter bench) | 168 |
+| library of the CI sample, both corners (4 632 transients, 967.5 s of ngspice CPU on two workers, CPU use 0.98) | 492 |
+| mapping of `designs/mapping.v` with both Liberty files | 3 |
+| signoff run of `signoff/wearout_ci.toml`, five faults included | 277 |
+| signoff run of `signoff/wearout_classifier.toml` | 19 |
+| total | 1119 |
 
 The main job's CPU use is its ngspice CPU time over its wall time times the workers, and the job prints it for each step. The table below compares the job on two cores (`taskset -c 0,1`, cache emptied) before and after every deck of a step went to one pool run. Before, the job printed no figure per step, so the whole job is given from `/usr/bin/time`, which counts the Python processes too.
 
