@@ -7,9 +7,10 @@ PYTHON    := build/venv/bin/python
 VENV      := build/venv/.installed
 SIGNOFF   ?= signoff
 CI_CELLS  := inv_1 a21oi_1 nand3b_4 nand2_1 buf_1
+CELLS     := inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8 nand2_1 nor2_1 buf_1
 LIBERTY   := build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib
 
-.PHONY: job test extract models mapping signoff-ci clean
+.PHONY: job library test extract models mapping signoff-ci clean
 
 # -- Environment ---------------------------------------------------------------
 
@@ -31,6 +32,15 @@ models: $(VENV)
 job: $(VENV) extract
 	$(PYTHON) -m wearout job
 	$(PYTHON) -m wearout library $(CI_CELLS)
+
+# Ten cells at both corners, signed off whole, then reported
+library: $(VENV)
+	$(SIGNOFF) extract signoff/wearout.toml
+	$(PYTHON) -m wearout job $(CELLS)
+	$(PYTHON) -m wearout library $(CELLS) --out build/library
+	$(PYTHON) -m wearout map build/library/wearout_hd__tt_025C_1v80.lib build/library/wearout_hd__tt_025C_1v80_10y.lib
+	$(SIGNOFF) run signoff/wearout.toml
+	$(PYTHON) -m wearout library-report
 
 # -- Checks --------------------------------------------------------------------
 

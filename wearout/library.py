@@ -129,7 +129,7 @@ def written_cell(run, header, results):
             for state, table in zip(states, tables):
                 groups.append(WrittenGroup(group.pin, group.related_pin, group.timing_sense, group.timing_type,
                                            when(state), grid.slews, grid.loads, dict(table)))
-    return WrittenCell(cell, capacitance, tuple(groups))
+    return WrittenCell(cell, capacitance, tuple(groups), tuple(arc.label for arc in run.arcs))
 
 
 def deck_cost(deck, arc):

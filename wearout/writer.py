@@ -28,6 +28,7 @@ class WrittenCell:
     cell: object                # liberty.Cell, read from the shipped Liberty
     capacitance: dict           # input pin -> (rise, fall)
     groups: tuple
+    states: tuple = ()          # labels of the side states simulated
 
 
 # Ten significant digits, as in the shipped Liberty, so that a seven-digit

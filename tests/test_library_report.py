@@ -1,0 +1,92 @@
+# -----------------------------------------------------------------------------
+# test_library_report.py
+# Fresh-to-aged changes and the library report
+# -----------------------------------------------------------------------------
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wearout import kit
+from wearout.liberty import Cell, CellPin, read_header
+from wearout.library import library_name
+from wearout.report import ReportError, aging_changes, library_report
+from wearout.writer import WrittenCell, WrittenGroup, liberty_text
+
+HEADER = Path(__file__).resolve().parent / "cases" / "liberty" / "header_20_80.lib"
+RAILS = {"related_power_pin": "VPWR", "related_ground_pin": "VGND"}
+PG_PINS = (("VGND", {"pg_type": "primary_ground", "voltage_name": "VGND"}),
+           ("VPWR", {"pg_type": "primary_power", "voltage_name": "VPWR"}))
+SLEWS = (0.01, 0.1)
+LOADS = (0.001, 0.01)
+
+# fresh delays in ns; the first entry lies within 10 ps of zero
+FRESH = np.array([[0.005, 0.040], [0.100, 0.200]])
+
+
+def inverter(scale, conditioned=None):
+    cell = Cell("nokit_inv_1", 3.75, {}, PG_PINS, (CellPin("A", "input", None, RAILS),
+                                                  CellPin("Y", "output", "(!A)", RAILS)), ())
+    tables = {kind: FRESH * scale for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    groups = [WrittenGroup("Y", "A", "negative_unate", "combinational", None, SLEWS, LOADS, tables)]
+    if conditioned is not None:
+        groups.append(replace(groups[0], when="A", tables={kind: FRESH * conditioned for kind in tables}))
+    return WrittenCell(cell, {"A": (0.002, 0.002)}, tuple(groups))
+
+
+def write(folder, corner, cell):
+    path = Path(folder) / f"{library_name(corner)}.lib"
+    path.write_text(liberty_text(read_header(HEADER), corner, library_name(corner), [cell], "test library"))
+    return path
+
+
+def test_changes_by_hand(tmp_path):
+    fresh = write(tmp_path, kit.FRESH, inverter(1.0))
+    aged = write(tmp_path, kit.AGED, inverter(1.10, conditioned=3.0))
+    changes = aging_changes(fresh, aged)
+    rise = changes[("nokit_inv_1", "cell_rise")]
+
+    # 10% on every entry: 0.5, 4, 10 and 20 ps; the 5 ps entry has no percentage
+    assert rise["ps"] == pytest.approx([0.5, 4.0, 10.0, 20.0])
+    assert rise["pct"] == pytest.approx([10.0, 10.0, 10.0])
+
+
+def test_percent_floor_just_past(tmp_path):
+    # 10.1 ps keeps its percentage, 9.9 ps does not
+    fresh_cell = inverter(1.0)
+    edge = {kind: np.array([[0.0101, 0.0099], [0.100, 0.200]]) for kind in fresh_cell.groups[0].tables}
+    fresh = write(tmp_path, kit.FRESH, replace(fresh_cell, groups=(replace(fresh_cell.groups[0], tables=edge),)))
+    doubled = {kind: 2 * value for kind, value in edge.items()}
+    aged = write(tmp_path, kit.AGED, replace(fresh_cell, groups=(replace(fresh_cell.groups[0], tables=doubled),)))
+    assert len(aging_changes(fresh, aged)[("nokit_inv_1", "cell_fall")]["pct"]) == 3
+
+
+def test_corners_that_differ_are_refused(tmp_path):
+    fresh = write(tmp_path, kit.FRESH, inverter(1.0))
+    other = replace(inverter(1.0), cell=replace(inverter(1.0).cell, name="nokit_inv_2"))
+    aged = write(tmp_path, kit.AGED, other)
+    with pytest.raises(ReportError, match="differ in their cells or arcs"):
+        aging_changes(fresh, aged)
+
+
+def test_report_needs_the_signoff_figure(tmp_path):
+    write(tmp_path, kit.FRESH, inverter(1.0))
+    write(tmp_path, kit.AGED, inverter(1.1))
+    summary = {"run": "test", "corners": [kit.FRESH.name, kit.AGED.name], "transients": 8, "workers": 2,
+               "cpu_seconds": 10.0, "wall_seconds": 10.0,
+               "cells": {"nokit_inv_1": {"groups": 1, "conditioned": 0, "states": 1, "grids": {"A to Y": [2, 2]}}}}
+    signoff = tmp_path / "signoff"
+    with pytest.raises(ReportError, match="not found"):
+        library_report(summary, tmp_path, signoff, "test")
+    signoff.mkdir()
+    (signoff / "report.json").write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {}}))
+    with pytest.raises(ReportError, match="no figure kit_median_error_tt_025C_1v80_extracted_pct"):
+        library_report(summary, tmp_path, signoff, "test")
+    (signoff / "report.json").write_text(json.dumps(
+        {"verdict": "SIGNOFF PASS", "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 6.5}}))
+    text = library_report(summary, tmp_path, signoff, "test")
+    assert "median error of 6.50%" in text
+    assert "| this build | 8 | 10 | 10 | 2 | 0.50 |" in text
+    assert "| nokit_inv_1 | cell_rise | 4 | +7.00 | +20.00 | +10.00 | +10.00 |" in text
