@@ -29,6 +29,7 @@ from wearout.inverter import InverterError, run_study
 from wearout.recovery import recovery_rows
 from wearout.report import (ReportError, ageing_report, grid_report, inverter_report, kit_median_report,
                             library_run, read_reference, read_signoff, run_label, seed_report)
+from wearout.sdf import SdfError, check_sdf
 from wearout.spice import SpiceError
 from wearout.study import StudyError
 
@@ -39,9 +40,10 @@ DEFAULT_TOP = "mapping_small"
 SAMPLE_CELL = "inv_1"
 JOB_CELLS = ("inv_1", "fa_1", "a21oi_1", "mux2i_1", "nand3b_4", "nand2_1", "buf_1")
 MAPPING_DIR = Path("build/mapping")
+SDF_DIR = Path("build/sdf")
 FAILURES = (ArcError, GridError, LogicError, bench.BenchError, CalibrationError, CardError, ExtractError,
             InjectError, InverterError, KitError, LibertyError, MappingError, NetlistError, ProfileError, ReportError,
-            SpiceError, StudyError, stress.ClassifyError)
+            SdfError, SpiceError, StudyError, stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
@@ -291,6 +293,42 @@ def map_libraries(arguments):
     return 1 if failed else 0
 
 
+# -- SDF -----------------------------------------------------------------------
+
+def sdf_line(stem, sdf, result):
+    rise, fall = (next(item for item in result.comparisons if item.side == "max" and item.edge == edge)
+                  for edge in ("rise", "fall"))
+    error = max(item.error for item in result.comparisons)
+    line = (f"{stem}: {result.instance} {result.arc.related_pin}->{result.arc.pin} max rise "
+            f"{rise.sdf * 1e12:.3f} ps, fall {fall.sdf * 1e12:.3f} ps, within {error * 1e12:.4f} ps of the table, "
+            f"{result.read_back.annotated} of {result.read_back.annotated} arcs annotated on read-back, wrote {sdf}")
+    for (instance, input, output), count in sorted(result.repeated.items()):
+        line += f", {instance} {input}->{output} written {count} times without COND"
+    return line
+
+
+def sdf_libraries(arguments):
+    stems = [Path(liberty).stem for liberty in arguments.liberties]
+    shared = sorted({stem for stem in stems if stems.count(stem) > 1})
+    if shared:
+        raise SdfError(f"libraries share the file stem {', '.join(shared)}, so their SDF under {SDF_DIR} would "
+                       f"collide")
+    failed = 0
+    for liberty, stem in zip(arguments.liberties, stems):
+        sdf = SDF_DIR / f"{stem}.sdf"
+        try:
+            result = check_sdf(liberty, arguments.design, arguments.top, sdf, SDF_DIR / stem, arguments.slew,
+                               arguments.load, arguments.spef, instance=arguments.instance)
+        except (GridError, LibertyError, SdfError) as error:
+            print(f"{stem}: failed, {error}")
+            failed += 1
+            continue
+        print(sdf_line(stem, sdf, result))
+    if failed:
+        print(f"wearout: {failed} of {len(stems)} libraries failed the SDF check of {arguments.top}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 # -- Entry ---------------------------------------------------------------------
 
 def parser():
@@ -353,6 +391,16 @@ def parser():
     mapping.add_argument("--design", default=DEFAULT_DESIGN)
     mapping.add_argument("--top", default=DEFAULT_TOP)
     mapping.set_defaults(handler=map_libraries)
+
+    delays = commands.add_parser("sdf", help="write the SDF of a design on each Liberty with OpenSTA and check it")
+    delays.add_argument("liberties", nargs="+", metavar="LIB")
+    delays.add_argument("--design", required=True)
+    delays.add_argument("--top", required=True)
+    delays.add_argument("--spef")
+    delays.add_argument("--slew", type=float, required=True, help="input transition of every input, in ns")
+    delays.add_argument("--load", type=float, required=True, help="load on every output, in pF")
+    delays.add_argument("--instance", help="inv_1 instance to check, the first by name if not given")
+    delays.set_defaults(handler=sdf_libraries)
     return top
 
 

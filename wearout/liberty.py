@@ -34,12 +34,11 @@ def _text(path):
     return path.read_text()
 
 
-def cell_group(cell, corner="tt_025C_1v80"):
-    """The text of one cell group, cut out so that the 13 MB library is not parsed whole."""
-    text = _text(shipped_liberty(corner))
+def cut_cell(text, cell, where):
+    """The text of one cell group of a Liberty text, so that a large library is not parsed whole."""
     match = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text)
     if not match:
-        raise LibertyError(f"cell {cell} not found in the shipped {corner} Liberty")
+        raise LibertyError(f"cell {cell} not found in {where}")
     depth, position = 1, match.end()
     while depth and position < len(text):
         brace = re.compile(r"[{}]").search(text, position)
@@ -48,8 +47,12 @@ def cell_group(cell, corner="tt_025C_1v80"):
         depth += 1 if brace.group() == "{" else -1
         position = brace.end()
     if depth:
-        raise LibertyError(f"cell {cell} is not closed in the shipped {corner} Liberty")
+        raise LibertyError(f"cell {cell} is not closed in {where}")
     return text[match.start():position]
+
+
+def cell_group(cell, corner="tt_025C_1v80"):
+    return cut_cell(_text(shipped_liberty(corner)), cell, f"the shipped {corner} Liberty")
 
 
 def _unquote(value):

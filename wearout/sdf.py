@@ -1,0 +1,573 @@
+# -----------------------------------------------------------------------------
+# sdf.py
+# SDF written by OpenSTA, read back and checked
+# -----------------------------------------------------------------------------
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from wearout import kit
+from wearout.grids import bilinear
+from wearout.liberty import LibertyError, capacitance_unit_scale, cut_cell, unit_scale
+
+STA         = "sta"
+TIMEOUT_S   = 300
+SCRIPT      = Path(__file__).resolve().parents[1] / "sta" / "sdf.tcl"
+WRITE_FILE  = "write.tcl"
+READ_FILE   = "read.tcl"
+WRITE_LOG   = "write.log"
+READ_LOG    = "read.log"
+END_MARK    = "wearout sdf: end"
+INVERTER    = kit.cell_name("inv_1")
+
+BOUND_PCT   = 0.5
+BOUND_PS    = 0.1
+SWAP_FACTOR = 10.0
+
+SIDES = ("min", "max")
+EDGES = ("rise", "fall")
+TABLE_OF_EDGE = {"rise": "cell_rise", "fall": "cell_fall"}
+AXES = ("input_net_transition", "total_output_net_capacitance")
+
+_PROBLEM_LINE = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+_NAME = re.compile(r"[A-Za-z_][\w$]*")
+_INSTANCE = re.compile(r"[A-Za-z_][\w$/.\[\]]*")
+_UNQUOTABLE = re.compile(r"[{}\\\n\r]")
+_TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+class SdfError(RuntimeError):
+    pass
+
+
+# -- SDF reader ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class IoPath:
+    input: str
+    output: str
+    cond: str | None
+    rise: tuple                 # (min, typ, max) in seconds, None where empty
+    fall: tuple
+
+
+@dataclass(frozen=True)
+class SdfCell:
+    celltype: str
+    instance: str
+    iopaths: tuple
+
+
+@dataclass(frozen=True)
+class SdfFile:
+    path: Path
+    design: str
+    timescale: float
+    cells: tuple
+
+    def iopath(self, instance, input, output):
+        """The one unconditioned IOPATH of a pin pair of an instance."""
+        cells = [cell for cell in self.cells if cell.instance == instance]
+        if len(cells) != 1:
+            raise SdfError(f"{self.path}: {len(cells)} CELL entries of instance {instance}, expected one")
+        found = [path for path in cells[0].iopaths
+                 if path.input == input and path.output == output and path.cond is None]
+        if len(found) != 1:
+            raise SdfError(f"{self.path}: {len(found)} IOPATH {input} {output} entries of {instance}, expected one")
+        return found[0]
+
+    def repeated(self):
+        """Pin pairs of an instance written more than once without COND, with their count."""
+        counts = {}
+        for cell in self.cells:
+            for path in cell.iopaths:
+                if path.cond is None:
+                    key = (cell.instance, path.input, path.output)
+                    counts[key] = counts.get(key, 0) + 1
+        return {key: count for key, count in counts.items() if count > 1}
+
+
+_TOKEN = re.compile(r'\s+|//[^\n]*|/\*.*?\*/|(\()|(\))|("(?:[^"\\]|\\.)*")|((?:[^\s()"\\]|\\.)+)', re.S)
+
+
+def _tree(text, path):
+    """Nested lists of the parenthesised SDF text."""
+    stack, position = [[]], 0
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if match is None:
+            line = text.count("\n", 0, position) + 1
+            raise SdfError(f"{path} line {line}: unreadable text {text[position:position + 20]!r}")
+        opening, closing, quoted, atom = match.groups()
+        if opening:
+            stack.append([])
+        elif closing:
+            if len(stack) == 1:
+                raise SdfError(f"{path} line {text.count(chr(10), 0, position) + 1}: unmatched ')'")
+            done = stack.pop()
+            stack[-1].append(done)
+        elif quoted or atom:
+            stack[-1].append(quoted or atom)
+        position = match.end()
+    if len(stack) != 1:
+        raise SdfError(f"{path}: {len(stack) - 1} groups are not closed, the file is cut off")
+    if len(stack[0]) != 1 or not isinstance(stack[0][0], list) or stack[0][0][:1] != ["DELAYFILE"]:
+        raise SdfError(f"{path}: not one DELAYFILE group")
+    return stack[0][0]
+
+
+def _timescale(items, path):
+    """Seconds per SDF time unit; an SDF without TIMESCALE counts in ns."""
+    if not items:
+        return 1e-9
+    text = "".join(items)
+    match = re.fullmatch(r"(1|10|100)(?:\.0*)?(s|ms|us|ns|ps|fs)", text)
+    if not match:
+        raise SdfError(f"{path}: TIMESCALE {text} is not 1, 10 or 100 of s, ms, us, ns, ps or fs")
+    return int(match.group(1)) * _TIME_UNITS[match.group(2)]
+
+
+def _triple(item, scale, where):
+    """One rvalue, single or min:typ:max, in seconds."""
+    if not isinstance(item, list) or any(isinstance(part, list) for part in item):
+        raise SdfError(f"{where}: {item!r} is not a delay value")
+    text = "".join(item)
+    parts = text.split(":") if text else ["", "", ""]
+    if len(parts) == 1:
+        parts = parts * 3
+    if len(parts) != 3:
+        raise SdfError(f"{where}: {text!r} is neither a single value nor min:typ:max")
+    try:
+        return tuple(float(part) * scale if part else None for part in parts)
+    except ValueError:
+        raise SdfError(f"{where}: {text!r} is not a number") from None
+
+
+def _port(item):
+    return " ".join(item) if isinstance(item, list) else item
+
+
+def _iopath(item, cond, scale, where):
+    if len(item) < 4:
+        raise SdfError(f"{where}: IOPATH {item[1:]!r} has no delay value")
+    values = [_triple(value, scale, where) for value in item[3:]]
+    rise = values[0]
+    fall = values[1] if len(values) > 1 else values[0]
+    return IoPath(_port(item[1]), _port(item[2]), cond, rise, fall)
+
+
+def _delays(items, scale, where):
+    paths = []
+    for group in items:
+        if not isinstance(group, list) or not group:
+            raise SdfError(f"{where}: {group!r} is not a DELAY entry")
+        if group[0] != "ABSOLUTE":
+            raise SdfError(f"{where}: {group[0]} delays are not read, only ABSOLUTE")
+        for entry in group[1:]:
+            if not isinstance(entry, list) or not entry:
+                raise SdfError(f"{where}: {entry!r} is not a delay entry")
+            if entry[0] == "IOPATH":
+                paths.append(_iopath(entry, None, scale, where))
+            elif entry[0] == "COND":
+                inner = entry[-1]
+                if not (isinstance(inner, list) and inner[:1] == ["IOPATH"]):
+                    raise SdfError(f"{where}: COND without an IOPATH")
+                paths.append(_iopath(inner, " ".join(str(part) for part in entry[1:-1]), scale, where))
+            elif entry[0] != "INTERCONNECT":
+                raise SdfError(f"{where}: {entry[0]} entries are not read")
+    return paths
+
+
+def read_sdf(path):
+    """Cells and IOPATH entries of an SDF file, with delays in seconds."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SdfError(f"SDF {path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SdfError(f"SDF {path} cannot be read: {error}") from None
+    if not text.strip():
+        raise SdfError(f"SDF {path} is empty")
+    tree = _tree(text, path)
+    heads = {item[0]: item[1:] for item in tree[1:] if isinstance(item, list) and item and item[0] != "CELL"}
+    scale = _timescale(heads.get("TIMESCALE"), path)
+    design = heads.get("DESIGN", [""])[0].strip('"') if heads.get("DESIGN") else ""
+    cells = []
+    for item in tree[1:]:
+        if not (isinstance(item, list) and item[:1] == ["CELL"]):
+            continue
+        fields = {entry[0]: entry[1:] for entry in item[1:] if isinstance(entry, list) and entry}
+        if "CELLTYPE" not in fields or "INSTANCE" not in fields:
+            raise SdfError(f"{path}: a CELL has no CELLTYPE or INSTANCE")
+        celltype = fields["CELLTYPE"][0].strip('"') if fields["CELLTYPE"] else ""
+        instance = "".join(fields["INSTANCE"])
+        where = f"{path} instance {instance or design}"
+        paths = []
+        for entry in item[1:]:
+            if isinstance(entry, list) and entry[:1] == ["DELAY"]:
+                paths += _delays(entry[1:], scale, where)
+        cells.append(SdfCell(celltype, instance, tuple(paths)))
+    if not cells:
+        raise SdfError(f"{path} holds no CELL")
+    return SdfFile(path, design, scale, tuple(cells))
+
+
+# -- Liberty tables ------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Table:
+    index_1: tuple
+    index_2: tuple
+    values: tuple
+
+
+@dataclass(frozen=True)
+class LibertyArc:
+    liberty: Path
+    cell: str
+    related_pin: str
+    pin: str
+    time_scale: float           # seconds per Liberty time unit
+    capacitance_scale: float    # farads per Liberty capacitance unit
+    tables: dict                # cell_rise and cell_fall
+
+    def table_value(self, edge, slew, load):
+        """Delay in seconds of one output edge, with slew and load in the Liberty's units."""
+        table = self.tables[TABLE_OF_EDGE[edge]]
+        return bilinear(table.index_1, table.index_2, table.values, slew, load) * self.time_scale
+
+
+def _numbers(values, where):
+    try:
+        return tuple(float(value) for value in ",".join(str(part).strip('" ') for part in values).split(","))
+    except ValueError:
+        raise LibertyError(f"{where}: {values!r} is not a list of numbers") from None
+
+
+def _table(group, templates, where):
+    name = str(group.args[0]).strip('"') if group.args else ""
+    template = templates.get(name)
+    if template is None:
+        raise LibertyError(f"{where}: template {name!r} not found")
+    variables = tuple(str(template.get(f"variable_{axis}") or "").strip('"') for axis in (1, 2))
+    if variables != AXES:
+        raise LibertyError(f"{where}: template {name} has variables {variables}, not {AXES}")
+    indices = []
+    for axis in ("index_1", "index_2"):
+        source = group.get(axis) or template.get(axis)
+        if source is None:
+            raise LibertyError(f"{where}: no {axis} in the table or its template {name}")
+        indices.append(_numbers([source[0]], f"{where} {axis}"))
+    rows = group.get("values")
+    if rows is None:
+        raise LibertyError(f"{where}: no values")
+    values = tuple(_numbers([row], f"{where} values") for row in rows)
+    if len(values) != len(indices[0]) or any(len(row) != len(indices[1]) for row in values):
+        raise LibertyError(f"{where}: values are not {len(indices[0])} by {len(indices[1])}")
+    return Table(indices[0], indices[1], values)
+
+
+def liberty_arc(liberty, cell=INVERTER):
+    """cell_rise and cell_fall of a cell's one unconditioned timing group in a Liberty file."""
+    liberty = Path(liberty)
+    try:
+        text = liberty.read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"Liberty {liberty} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"Liberty {liberty} cannot be read: {error}") from None
+    group_text = cut_cell(text, cell, str(liberty))
+    header = text[:re.search(r"\bcell\s*\(", text).start()]
+    try:
+        library = parse_liberty(header + group_text + "\n}\n")
+    except Exception as error:
+        raise LibertyError(f"{liberty}: cell {cell} does not parse: {error}") from None
+
+    # units
+    time_unit = library.get("time_unit")
+    capacitance = library.get("capacitive_load_unit")
+    if time_unit is None or capacitance is None:
+        raise LibertyError(f"{liberty} has no time_unit or capacitive_load_unit")
+    time_scale = unit_scale(str(time_unit).strip('"'), "s")
+    capacitance_scale = capacitance_unit_scale(float(capacitance[0]), str(capacitance[1]).strip('"'))
+
+    # the one timing group without when
+    templates = {str(group.args[0]).strip('"'): group for group in library.get_groups("lu_table_template")}
+    arcs = []
+    for pin in library.get_groups("cell")[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if timing.get("when") is None and timing.get("related_pin") is not None:
+                arcs.append((str(timing.get("related_pin")).strip('"'), str(pin.args[0]).strip('"'), timing))
+    if len(arcs) != 1:
+        raise LibertyError(f"{liberty}: cell {cell} has {len(arcs)} timing groups without when, expected one")
+    related, pin, timing = arcs[0]
+    tables = {}
+    for kind in TABLE_OF_EDGE.values():
+        found = timing.get_groups(kind)
+        if len(found) != 1:
+            raise LibertyError(f"{liberty}: cell {cell} {related}->{pin} has {len(found)} {kind} tables")
+        tables[kind] = _table(found[0], templates, f"{liberty} {cell} {related}->{pin} {kind}")
+    return LibertyArc(liberty, cell, related, pin, time_scale, capacitance_scale, tables)
+
+
+# -- OpenSTA sessions ----------------------------------------------------------
+
+@dataclass(frozen=True)
+class Lookup:
+    side: str
+    edge: str                   # output edge
+    slew: float                 # Liberty units, as OpenSTA looked the table up
+    load: float
+    delay: float
+
+
+@dataclass(frozen=True)
+class Written:
+    sdf: Path
+    log: Path
+    instance: str
+    lookups: dict               # (side, edge) -> Lookup
+
+
+@dataclass(frozen=True)
+class ReadBack:
+    log: Path
+    annotated: int
+    not_annotated: int
+
+
+def _quoted(path):
+    text = str(path)
+    if _UNQUOTABLE.search(text):
+        raise SdfError(f"path {text!r} cannot be quoted in a Tcl script")
+    return "{" + text + "}"
+
+
+def _number(value, name, positive):
+    value = float(value)
+    if not math.isfinite(value) or value < 0 or (positive and value == 0):
+        raise SdfError(f"{name} {value!r} is not a {'positive' if positive else 'non-negative'} number")
+    return f"{value:.12g}"
+
+
+def _run(script, log, work_dir, what):
+    """One sta session; its log must have no warning or error and must reach the end mark."""
+    sta = shutil.which(STA)
+    if sta is None:
+        raise SdfError(f"{STA} not found on PATH")
+    if not SCRIPT.is_file():
+        raise SdfError(f"Tcl script {SCRIPT} not found")
+    try:
+        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=work_dir,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                             text=True, errors="replace", timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SdfError(f"{what}: sta did not finish within {TIMEOUT_S} s") from None
+    except OSError as error:
+        raise SdfError(f"{sta} cannot be run: {error}") from None
+    log.write_text(run.stdout)
+    problems = [line.strip() for line in run.stdout.splitlines() if _PROBLEM_LINE.search(line)]
+    if run.returncode or problems:
+        reasons = "; ".join(problems[:5]) or "no warning or error line"
+        raise SdfError(f"{what}: sta exit status {run.returncode}, {reasons} (log {log})")
+    if END_MARK not in run.stdout.splitlines():
+        raise SdfError(f"{what}: sta log {log} has no end mark")
+    return run.stdout
+
+
+def _section(text, start, log):
+    lines = text.splitlines()
+    if start not in lines:
+        raise SdfError(f"sta log {log} has no section {start!r}")
+    body = lines[lines.index(start) + 1:]
+    end = next((index for index, line in enumerate(body) if line.startswith("wearout ")), len(body))
+    return body[:end]
+
+
+_ARC_LINE = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
+_VALUE = re.compile(r"^[\s|-]*(\w[\w ]*?) = (-?[\d.]+(?:e[-+]?\d+)?)$")
+
+
+def dcalc_lookups(lines, side, related, pin, log):
+    """Slew, load and delay of each output edge from one report_dcalc of an arc."""
+    found, edge, values = {}, None, {}
+
+    def close():
+        if edge is None:
+            return
+        missing = [name for name in AXES + ("Delay",) if name not in values]
+        if missing:
+            raise SdfError(f"sta log {log}: report_dcalc {side} of {related}->{pin} {edge} has no "
+                           f"{', '.join(missing)}")
+        if edge in found:
+            raise SdfError(f"sta log {log}: report_dcalc {side} shows more than one {edge} arc of {related}->{pin}")
+        found[edge] = Lookup(side, edge, values[AXES[0]], values[AXES[1]], values["Delay"])
+
+    for line in lines:
+        arc = _ARC_LINE.match(line.strip())
+        if arc:
+            close()
+            if (arc.group(1), arc.group(3)) != (related, pin):
+                raise SdfError(f"sta log {log}: report_dcalc shows {line.strip()}, not {related}->{pin}")
+            edge, values = ("rise" if arc.group(4) == "^" else "fall"), {}
+            continue
+        value = _VALUE.match(line)
+        if edge is not None and value and value.group(1) not in values:
+            values[value.group(1)] = float(value.group(2))
+    close()
+    if set(found) != set(EDGES):
+        raise SdfError(f"sta log {log}: report_dcalc {side} of {related}->{pin} shows {sorted(found)}, "
+                       f"not both edges")
+    return found
+
+
+def write_sdf(liberty, design, top, sdf, work_dir, slew, load, spef=None, cell=INVERTER, instance=None, arc=None):
+    """Writes the SDF of a design with OpenSTA and reports the lookups of one instance of cell.
+
+    slew is the input transition in ns and load the output load in pF."""
+    liberty, design, sdf, work_dir = (Path(path).resolve() for path in (liberty, design, sdf, work_dir))
+    arc = liberty_arc(liberty, cell) if arc is None else arc
+    for path, what in ((design, "design"), (Path(spef).resolve() if spef else None, "SPEF")):
+        if path is not None and not path.is_file():
+            raise SdfError(f"{what} {path} not found")
+    if not _NAME.fullmatch(top):
+        raise SdfError(f"top module name {top!r} is not a plain Verilog name")
+    if instance is not None and not _INSTANCE.fullmatch(instance):
+        raise SdfError(f"instance name {instance!r} is not a plain hierarchical name")
+    arguments = [_quoted(liberty), _quoted(design), top, _quoted(Path(spef).resolve()) if spef else "{}",
+                 _number(slew, "slew", True), _number(load, "load", False), _quoted(sdf), cell, arc.related_pin, arc.pin,
+                 instance or "{}"]
+
+    # script, with the SDF of an earlier run removed
+    work_dir.mkdir(parents=True, exist_ok=True)
+    sdf.parent.mkdir(parents=True, exist_ok=True)
+    sdf.unlink(missing_ok=True)
+    script, log = work_dir / WRITE_FILE, work_dir / WRITE_LOG
+    script.write_text(f"source {_quoted(SCRIPT)}\nwearout_sdf_write {' '.join(arguments)}\n")
+
+    text = _run(script, log, work_dir, f"{liberty.name}: SDF write")
+    if not sdf.is_file() or sdf.stat().st_size == 0:
+        raise SdfError(f"{liberty.name}: sta wrote {'an empty' if sdf.is_file() else 'no'} SDF {sdf}")
+    names = [line.split(": ", 1)[1] for line in text.splitlines() if line.startswith("wearout instance: ")]
+    if len(names) != 1:
+        raise SdfError(f"sta log {log} names {len(names)} chosen instances, expected one")
+    lookups = {}
+    for side in SIDES:
+        for edge, lookup in dcalc_lookups(_section(text, f"wearout dcalc: {side}", log), side, arc.related_pin,
+                                          arc.pin, log).items():
+            lookups[(side, edge)] = lookup
+    return Written(sdf, log, names[0], lookups)
+
+
+_TOTAL_LINE = re.compile(r"^\s*(\d+)\s+(\d+)\s+(\d+)\s*$")
+
+
+def read_back(liberty, design, top, sdf, work_dir):
+    """Reads the Liberty, the design and an SDF into a fresh sta session; every arc must be annotated."""
+    liberty, design, sdf, work_dir = (Path(path).resolve() for path in (liberty, design, sdf, work_dir))
+    for path, what in ((liberty, "Liberty"), (design, "design"), (sdf, "SDF")):
+        if not path.is_file():
+            raise SdfError(f"{what} {path} not found")
+    if sdf.stat().st_size == 0:
+        raise SdfError(f"SDF {sdf} is empty")
+    if not _NAME.fullmatch(top):
+        raise SdfError(f"top module name {top!r} is not a plain Verilog name")
+    work_dir.mkdir(parents=True, exist_ok=True)
+    script, log = work_dir / READ_FILE, work_dir / READ_LOG
+    script.write_text(f"source {_quoted(SCRIPT)}\n"
+                      f"wearout_sdf_read {_quoted(liberty)} {_quoted(design)} {top} {_quoted(sdf)}\n")
+
+    text = _run(script, log, work_dir, f"{sdf.name}: SDF read-back")
+    totals = [_TOTAL_LINE.match(line) for line in _section(text, "wearout annotation:", log)]
+    totals = [match for match in totals if match]
+    if len(totals) != 1:
+        raise SdfError(f"sta log {log}: report_annotated_delay has {len(totals)} total lines, expected one")
+    total, annotated, missing = (int(value) for value in totals[0].groups())
+    if total != annotated + missing or total == 0:
+        raise SdfError(f"sta log {log}: report_annotated_delay totals {total}, {annotated}, {missing} do not add up")
+    if missing:
+        raise SdfError(f"{sdf.name}: {missing} of {total} arcs are not annotated (log {log})")
+    return ReadBack(log, annotated, missing)
+
+
+# -- IOPATH against the table --------------------------------------------------
+
+@dataclass(frozen=True)
+class Comparison:
+    side: str
+    edge: str
+    sdf: float                  # seconds
+    table: float
+    allowed: float
+
+    @property
+    def error(self):
+        return abs(self.sdf - self.table)
+
+
+def allowance(table):
+    return max(BOUND_PCT / 100 * abs(table), BOUND_PS * 1e-12)
+
+
+def compare_iopath(arc, lookups, iopath, instance=""):
+    """Each edge and side of an IOPATH against the Liberty table at OpenSTA's slew and load."""
+    label = f"{instance} {arc.related_pin}->{arc.pin}".strip()
+    comparisons = []
+    for side, position in (("min", 0), ("max", 2)):
+        tables = {}
+        for edge in EDGES:
+            value = getattr(iopath, edge)[position]
+            if value is None:
+                raise SdfError(f"{label}: the SDF has no {side} {edge} delay")
+            lookup = lookups.get((side, edge))
+            if lookup is None:
+                raise SdfError(f"{label}: no {side} {edge} lookup of OpenSTA")
+            tables[edge] = arc.table_value(edge, lookup.slew, lookup.load)
+            comparisons.append(Comparison(side, edge, value, tables[edge], allowance(tables[edge])))
+
+        # A swapped rise and fall shows only where the two differ well beyond the bound.
+        apart = abs(tables["rise"] - tables["fall"])
+        needed = SWAP_FACTOR * max(allowance(value) for value in tables.values())
+        if apart <= needed:
+            raise SdfError(f"{label}: {side} rise and fall tables differ by {apart * 1e12:.3f} ps, not more than "
+                           f"{needed * 1e12:.3f} ps, so a swap could not be seen at this slew and load")
+
+    missed = [item for item in comparisons if item.error > item.allowed]
+    if missed:
+        listed = "; ".join(f"{item.side} {item.edge} SDF {item.sdf * 1e12:.4f} ps, table {item.table * 1e12:.4f} ps"
+                           for item in missed)
+        raise SdfError(f"{label}: IOPATH misses the Liberty table by more than {BOUND_PCT:g}% or {BOUND_PS:g} ps: "
+                       f"{listed}")
+    return comparisons
+
+
+# -- Whole check ---------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SdfCheck:
+    liberty: Path
+    sdf: Path
+    instance: str
+    arc: LibertyArc
+    lookups: dict
+    comparisons: tuple
+    read_back: ReadBack
+    repeated: dict
+
+
+def check_sdf(liberty, design, top, sdf, work_dir, slew, load, spef=None, cell=INVERTER, instance=None):
+    """SDF of a design on one Liberty: written, read back, and one IOPATH held to the Liberty table."""
+    arc = liberty_arc(liberty, cell)
+    written = write_sdf(liberty, design, top, sdf, work_dir, slew, load, spef, cell, instance, arc)
+    back = read_back(liberty, design, top, written.sdf, work_dir)
+    parsed = read_sdf(written.sdf)
+    iopath = parsed.iopath(written.instance, arc.related_pin, arc.pin)
+    comparisons = compare_iopath(arc, written.lookups, iopath, written.instance)
+    return SdfCheck(Path(liberty), written.sdf, written.instance, arc, written.lookups, tuple(comparisons), back,
+                    parsed.repeated())
