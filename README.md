@@ -106,6 +106,35 @@ ABC of Yosys 0.69 refuses a library of fewer than three cell classes (`Library w
 
 The script switches off the merged SCL cache of Yosys (`libcache -scl -disable`). Yosys 0.69 reused the cached SCL of a Liberty rewritten in place with the same size and modification time, and mapped with the functions of the old file.
 
+### 1.8 SDF
+
+`wearout sdf LIB [LIB ...] --design D --top T [--spef S] --slew X --load Y` checks the delays that OpenSTA 3.1 (`sta`) derives from each written Liberty for a gate-level design. A first sta session reads the Liberty, the design and the SPEF where one is given, sets the input transition of every input (ns) and the load of every output (pF), and writes the SDF to `build/sdf/<file stem>.sdf` with six decimals. A second, fresh session reads the Liberty, the design and that SDF back and reports the annotated arcs. The Tcl of both sessions is `sta/sdf.tcl`, and their scripts and logs are kept in `build/sdf/<file stem>/`.
+
+One instance of inv_1 (the first by name, or `--instance`) is then checked by hand. Its IOPATH is read from the SDF by the project's own reader, and report_dcalc of the write session gives the input slew and the load at which sta looked the arc up, on the min and the max side. Where a SPEF is read, that load is the effective capacitance. The cell_rise and cell_fall tables of the written Liberty are read with liberty-parser and interpolated with the project's bilinear lookup. Every min and max value of the IOPATH must agree with the table within 0.5% or 0.1 ps, whichever is larger. The rise and fall tables must also differ by more than ten times that allowance at the point, because otherwise a swapped rise and fall would pass, and such a point is refused.
+
+The units of the check are set as in the table below.
+
+| Quantity | Unit |
+|---|---|
+| `--slew`, `--load` | ns and pF, set as the session's command units, because sta otherwise takes the units of the first Liberty read |
+| SDF values | the file's TIMESCALE, which sta takes from the Liberty's time unit; 1 ns where the file has none |
+| slew and load of report_dcalc | the Liberty's time and capacitance units, whatever the command units |
+
+A library fails when any of the conditions below holds. The command prints one line per library and exits with 1 if any library fails.
+
+| Condition | Example |
+|---|---|
+| sta exits non-zero, or a line of either log holds Warning or Error | `Warning 195: ... instance u4 not found.` |
+| a log has no end mark `wearout sdf: end` | a session stopped by a Tcl error |
+| the SDF is missing, empty or cut off | an SDF cut off inside a CELL |
+| an arc of the design is not annotated on read-back | a CELL left out |
+| the IOPATH misses the table, or the point cannot show a swap | rise and fall swapped |
+| `sta`, the Liberty, the design or the SPEF is missing | |
+
+At commit 37b0890, `wearout sdf build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib --design tests/cases/verilog/sdf_small.v --top sdf_small --spef tests/cases/spef/sdf_small.spef --slew 0.1 --load 0.005` on the CI library gave for u_inv a rise of 205.824 ps and a fall of 113.520 ps fresh, and 222.084 ps and 119.446 ps aged, each within 0.0004 ps of the table, with 27 of 27 arcs annotated at both corners.
+
+The when-conditioned timing groups of section 1.6 carry no `sdf_cond`, so sta writes them as IOPATH entries without COND, and a reader applies the last entry of a pin pair to every state. In the run above, a21oi_1 B1 to Y is written four times, and on read-back the fast state `!A1&!A2` is annotated with a rise of 333.7 ps (min) where its own entry holds 235.2 ps. The command names every pin pair written more than once on its line.
+
 ## 2. Set-up
 
 The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1, nand3b_4, nand2_1 and buf_1, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, writes a short report per cell and the bench report to `build/reports/`, and characterises inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 into the two Liberty files of `build/liberty/`. The second passes the tests.
@@ -121,6 +150,7 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 | sky130A kit at `$PDK_ROOT` | combined device models, cell layouts and the shipped Liberty |
 | `signoff` | extraction and the project's sign-off |
 | Yosys 0.69 | mapping of a small design onto each written Liberty |
+| OpenSTA 3.1 (`sta`) | SDF of a design on each written Liberty, written and read back |
 
 ## 3. Sign-off
 
@@ -173,10 +203,11 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, mapping, report, cli |
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, mapping, sdf, report, cli |
 | `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc |
 | `decks/` | SPICE deck templates |
 | `designs/` | Verilog designs for the mapping check |
+| `sta/` | OpenSTA Tcl of the SDF check |
 | `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest suites; `tests/cases/` self-written inputs; `tests/fixtures/` files from elsewhere; `tests/faults/` planted faults |
