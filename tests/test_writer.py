@@ -14,7 +14,7 @@ from liberty.parser import parse_liberty
 
 from wearout import kit
 from wearout.liberty import Cell, CellPin, LibertyError, read_header
-from wearout.writer import WrittenCell, WrittenGroup, liberty_text
+from wearout.writer import WrittenCell, WrittenGroup, liberty_text, sdf_condition
 
 HEADER = Path(__file__).resolve().parent / "cases" / "liberty" / "header_20_80.lib"
 LIBRARY = "wearout_test_written"
@@ -224,3 +224,23 @@ def test_sta_reads_clean(header, tmp_path):
     assert run.returncode == 0, run.stdout
     assert complaints == []
     assert "cells 2" in run.stdout.splitlines()
+
+
+# -- SDF conditions --------------------------------------------------------------
+
+def test_sdf_condition_of_each_level():
+    assert sdf_condition("!A1&A2") == "A1 == 1'b0 && A2 == 1'b1"
+    assert sdf_condition("A1 & !S") == "A1 == 1'b1 && S == 1'b0"
+
+
+@pytest.mark.parametrize("when", ["A|B", "!(A&B)", "!!A", "A&", ""])
+def test_sdf_condition_refuses_other_forms(when):
+    with pytest.raises(LibertyError, match="not a conjunction of pin levels"):
+        sdf_condition(when)
+
+
+def test_conditioned_group_carries_its_sdf_cond(header):
+    library = parse_liberty(written(header, [multiplexer()]))
+    groups = library.get_groups("cell")[0].get_groups("pin")[3].get_groups("timing")
+    assert [str(group.get("sdf_cond")).strip('"') if group.get("sdf_cond") else None for group in groups] == \
+        [None, "A1 == 1'b1 && S == 1'b0"]

@@ -2,6 +2,7 @@
 # writer.py
 # Liberty text of one characterised corner
 # -----------------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -46,6 +47,21 @@ def _list(values):
 
 def _quote(text):
     return f'"{text}"'
+
+
+def sdf_condition(when):
+    """The SDF COND of a when that is a conjunction of pin levels (A1&!A2 gives A1 == 1'b1 && A2 == 1'b0).
+
+    Without it OpenSTA writes every conditioned copy of an arc as the same
+    IOPATH, and a reader keeps the last one for every state."""
+    terms = []
+    for literal in when.split("&"):
+        literal = literal.strip()
+        name = literal.lstrip("!").strip()
+        if not re.fullmatch(r"[A-Za-z_]\w*", name) or literal.count("!") > 1:
+            raise LibertyError(f"when {when!r} is not a conjunction of pin levels")
+        terms.append(f"{name} == 1'b{0 if literal.startswith('!') else 1}")
+    return " && ".join(terms)
 
 
 def template_name(rows, columns):
@@ -177,6 +193,7 @@ def _cell(out, written):
             out.attribute("timing_type", _quote(group.timing_type))
             if group.when is not None:
                 out.attribute("when", _quote(group.when))
+                out.attribute("sdf_cond", _quote(sdf_condition(group.when)))
             for kind in TABLE_KINDS:
                 _table(out, kind, group)
             out.close()
