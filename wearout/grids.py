@@ -9,7 +9,7 @@ import numpy as np
 
 from wearout.liberty import TABLE_KINDS, LibertyError, read_cell, read_header
 from wearout.library import GRID_DIR, grid_file, shipped_grids
-from wearout.nldm import Grid, arc_deck, arc_tables, cell_arcs
+from wearout.nldm import Grid, arc_deck, cell_arcs, point_values
 
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
@@ -145,19 +145,33 @@ def study_cells(names, corners, netlist_of, pool, header=None, max_rounds=MAX_RO
     grids = {cell.name: shipped_grids(cell) for cell in cells}
     rounds = {cell.name: [] for cell in cells}
     open_cells = list(cells)
+
+    # Each round simulates only the points of its doubled grids that no
+    # earlier round ran, because the unsplit intervals keep their midpoints.
+    known = {}
     for _ in range(max_rounds):
-        runs = []
+        runs, checks = [], []
         for cell in open_cells:
             fine = {key: Grid(doubled(grid.slews), doubled(grid.loads)) for key, grid in grids[cell.name].items()}
             for corner in corners:
                 for arc in cell_arcs(cell, fine):
-                    runs.append((cell, corner, arc, arc_deck(arc, header, corner, netlist_of(corner, cell.name))))
-        results = pool.run([deck for *_, deck in runs],
-                           [len(arc.grid.slews) * len(arc.grid.loads) for _, _, arc, _ in runs])
+                    store = known.setdefault((cell.name, corner.name, arc.output, arc.related, arc.state), {})
+                    needed = {(i, j) for i, j in arc.grid.points()
+                              if (arc.grid.slews[i], arc.grid.loads[j]) not in store}
+                    checks.append((cell, corner, arc, store))
+                    if needed:
+                        deck = arc_deck(arc, header, corner, netlist_of(corner, cell.name),
+                                        only=None if len(needed) == len(arc.grid.points()) else needed)
+                        runs.append((corner, arc, store, sorted(needed), deck))
+        results = pool.run([run[-1] for run in runs], [len(run[3]) for run in runs])
+        for (corner, arc, store, needed, _), result in zip(runs, results):
+            for (i, j), values in point_values(arc, header, corner, result, needed).items():
+                store[(arc.grid.slews[i], arc.grid.loads[j])] = values
         misses = {cell.name: {key: Misses() for key in grids[cell.name]} for cell in open_cells}
-        for (cell, corner, arc, _), result in zip(runs, results):
+        for cell, corner, arc, store in checks:
             key = (arc.output, arc.related)
-            tables = arc_tables(arc, header, corner, result)
+            tables = {kind: np.array([[store[(slew, load)][kind] for load in arc.grid.loads]
+                                      for slew in arc.grid.slews]) for kind in TABLE_KINDS}
             levels = " ".join(f"{pin}={level}" for pin, level in arc.state.levels)
             grid_misses(grids[cell.name][key], tables, header.time_scale, f"{corner.name} {levels}".strip(),
                         misses[cell.name][key])

@@ -157,8 +157,9 @@ def _measures(arc, header, vdd, name, edge):
     ]
 
 
-def arc_deck(arc, header, corner, netlist, capacitance_point=None):
-    """One deck holding every grid point of an arc, and the related pin's charge when asked."""
+def arc_deck(arc, header, corner, netlist, capacitance_point=None, only=None):
+    """One deck holding every grid point of an arc (or the (i, j) points in only), and the related pin's
+    charge when asked."""
     netlist = Path(netlist).resolve()
     ports = read_netlist(netlist, arc.cell).ports
     vdd = corner.vdd
@@ -172,7 +173,8 @@ def arc_deck(arc, header, corner, netlist, capacitance_point=None):
             connections.append(port)
     side = "\n".join(f"vside_{pin} {pin} 0 {vdd * level:g}" for pin, level in arc.state.levels) or "* none"
     lines, measures = [], []
-    points = [(f"{i}_{j}", arc.grid.slews[i], arc.grid.loads[j]) for i, j in arc.grid.points()]
+    points = [(f"{i}_{j}", arc.grid.slews[i], arc.grid.loads[j]) for i, j in arc.grid.points()
+              if only is None or (i, j) in only]
     if capacitance_point is not None:
         points.append(("charge",) + tuple(capacitance_point))
     # Each edge is its own transient from the operating point, because an
@@ -205,12 +207,19 @@ def arc_deck(arc, header, corner, netlist, capacitance_point=None):
 def arc_tables(arc, header, corner, result):
     """Tables of one arc in library units, by Liberty kind; the settling window is checked."""
     shape = (len(arc.grid.slews), len(arc.grid.loads))
-    tables = {}
-    for edge in ("rise", "fall"):
-        for kind in EDGE_KINDS[(arc.state.sense, edge)]:
-            tables[kind] = np.empty(shape)
-    for i, j in arc.grid.points():
+    tables = {kind: np.empty(shape) for edge in ("rise", "fall") for kind in EDGE_KINDS[(arc.state.sense, edge)]}
+    for (i, j), values in point_values(arc, header, corner, result, arc.grid.points()).items():
+        for kind, value in values.items():
+            tables[kind][i, j] = value
+    return tables
+
+
+def point_values(arc, header, corner, result, points):
+    """Delay and slew of the given (i, j) points of an arc in library units, by Liberty kind."""
+    values = {}
+    for i, j in points:
         timing = point_timing(header, arc.grid.slews[i], arc.grid.loads[j])
+        values[(i, j)] = {}
         for edge in ("rise", "fall"):
             delay_kind, slew_kind = EDGE_KINDS[(arc.state.sense, edge)]
             names = (f"{delay_kind}_{i}_{j}", f"{slew_kind}_{i}_{j}")
@@ -226,9 +235,9 @@ def arc_tables(arc, header, corner, result):
                 raise ArcError(f"{corner.name} {arc.label} point {i},{j}: the output edge ends "
                                f"{(delay + slew / span) * 1e12:.0f} ps after the input, past "
                                f"{SETTLE_SHARE:.0%} of the settling window of {timing.hold * 1e12:.0f} ps")
-            tables[delay_kind][i, j] = delay / header.time_scale
-            tables[slew_kind][i, j] = slew / header.slew_derate / header.time_scale
-    return tables
+            values[(i, j)][delay_kind] = delay / header.time_scale
+            values[(i, j)][slew_kind] = slew / header.slew_derate / header.time_scale
+    return values
 
 
 def pin_capacitance(header, corner, result):
