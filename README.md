@@ -142,6 +142,8 @@ The two commands below set up a fresh machine. The first runs the main job, whic
     make job
     make test
 
+The main job of the library is `make library`. It extracts the ten cells, classifies and ages them, characterises them at both corners on their committed grids into `build/library/`, maps `designs/mapping.v` with both files, runs `signoff run signoff/wearout.toml` whole, and writes `build/reports/library.md`, whose committed copy is `reports/library.md`. CI runs the five-cell sample instead (section 4).
+
 Both create a Python 3.11 virtual environment in `build/venv` with the packages of `pyproject.toml`. Every package named in the request (numpy, scipy, pandas, lmfit, liberty-parser, joblib, pytest) is served from PyPI, so no substitute is used. The tools below must be on the machine.
 
 | Tool | Use |
