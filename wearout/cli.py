@@ -13,6 +13,7 @@ from wearout import bench, inject, kit, stress
 from wearout.calibrate import (CALIBRATED, CalibrationError, calibrate, checked_range, geometry_of, measured_shifts,
                                refuse_unchecked, with_bases)
 from wearout.card import AGEING_STATES, CardError, load_card
+from wearout.design import DesignError
 from wearout.extract import ExtractError, measure
 from wearout.grids import GridError, study_cells, write_grids
 from wearout.inject import InjectError
@@ -21,6 +22,7 @@ from wearout.liberty import LibertyError
 from wearout.library import LIBERTY_DIR, characterise, committed_grids, shipped_grids, write_library
 from wearout.logic import LogicError
 from wearout.nldm import ArcError
+from wearout.paths import PathError
 from wearout.mapping import MappingError, check_mapping, map_design
 from wearout.netlist import NetlistError, read_cell
 from wearout.pool import Pool
@@ -30,6 +32,7 @@ from wearout.recovery import recovery_rows
 from wearout.report import (ReportError, ageing_report, grid_report, inverter_report, kit_median_report,
                             library_run, read_reference, read_signoff, run_label, seed_report)
 from wearout.spice import SpiceError
+from wearout.sta import StaError
 from wearout.study import StudyError
 
 DEFAULT_CARD = Path("models/ageing/sky130_default.toml")
@@ -39,9 +42,9 @@ DEFAULT_TOP = "mapping_small"
 SAMPLE_CELL = "inv_1"
 JOB_CELLS = ("inv_1", "fa_1", "a21oi_1", "mux2i_1", "nand3b_4", "nand2_1", "buf_1")
 MAPPING_DIR = Path("build/mapping")
-FAILURES = (ArcError, GridError, LogicError, bench.BenchError, CalibrationError, CardError, ExtractError,
-            InjectError, InverterError, KitError, LibertyError, MappingError, NetlistError, ProfileError, ReportError,
-            SpiceError, StudyError, stress.ClassifyError)
+FAILURES = (ArcError, GridError, LogicError, bench.BenchError, CalibrationError, CardError, DesignError, ExtractError,
+            InjectError, InverterError, KitError, LibertyError, MappingError, NetlistError, PathError, ProfileError,
+            ReportError, SpiceError, StaError, StudyError, stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
@@ -259,7 +262,10 @@ def classify(arguments):
 
 
 def run_bench(arguments):
-    figures, notes = bench.BENCHES[arguments.name]()
+    if arguments.paths is not None and arguments.name != "paths":
+        raise bench.BenchError(f"--paths is an option of the paths bench, not of {arguments.name}")
+    options = {} if arguments.paths is None else {"path_set": arguments.paths}
+    figures, notes = bench.BENCHES[arguments.name](**options)
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
     for note in notes:
@@ -346,6 +352,7 @@ def parser():
 
     benches = commands.add_parser("bench", help="a signoff bench; reads the SIGNOFF_ variables")
     benches.add_argument("name", choices=sorted(bench.BENCHES))
+    benches.add_argument("--paths", type=Path, help="path set of the paths bench (default designs/paths_ci.toml)")
     benches.set_defaults(handler=run_bench)
 
     mapping = commands.add_parser("map", help="map a design with Yosys and abc onto each Liberty")
