@@ -14,6 +14,7 @@ The flow is made of the steps below. Each step reads what the step before it wro
 | Inject | cell netlist, shifts, calibration | aged netlist with `wo_` devices | built |
 | Bench | inverter netlist | VINV, peak current, power-law fits | built |
 | Characterise | fresh and aged netlists, shipped Liberty header | NLDM tables, Liberty files | built for inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 |
+| Time paths | gate-level design, written Liberty, netlists | path delays of OpenSTA against ngspice | built for the CI sample |
 | Vary | aged netlists, defect statistics | LVF sigma tables | not built |
 
 ### 1.1 Activity window
@@ -106,6 +107,65 @@ ABC of Yosys 0.69 refuses a library of fewer than three cell classes (`Library w
 
 The script switches off the merged SCL cache of Yosys (`libcache -scl -disable`). Yosys 0.69 reused the cached SCL of a Liberty rewritten in place with the same size and modification time, and mapped with the functions of the old file.
 
+### 1.8 Timed paths and SPEF
+
+Every written corner is also checked on whole paths. `designs/paths_ci.v` (module `paths_ci`) is a self-written gate-level design of the CI sample's cells: a 4-bit ripple-carry adder, whose carry passes an a21oi_1 and an inv_1 per bit, and a four-stage mux chain of nand2_1 and nand3b_4. 29 of its 90 nets drive two or more inputs. `designs/paths.v` (module `paths`) does the same on the ten-cell library with a chain of fa_1 COUT and a chain of mux2i_1. Each design has a path set (`designs/paths_ci.toml`, `designs/paths.toml`) that names its paths and gives the Liberty and netlists of each corner, the input slew and the output load. The paths of the CI design are listed below.
+
+| Path | Start | End | Stages | Cells on the path |
+|---|---|---|---|---|
+| carry | cin | cout | 9 | a21oi_1 (A1) and inv_1 per bit, buf_1 |
+| generate | a0 | cout | 11 | nand2_1, inv_1, a21oi_1 (B1, side state `!A1&A2`), then the carry chain of bits 1 to 3 |
+| mux_chain | din | mout | 10 | buf_1, eight nand2_1, buf_1 |
+| mux_data | d2 | mout | 7 | nand3b_4 (B), five nand2_1, buf_1 |
+
+A path is sensitised before it is timed. The primary inputs in the input cone of the end, other than the start, are tried in binary count order, and every other input is held low. The first case is taken in which the end toggles with the start, every stage back from the end has exactly one toggling input, and the path passes every pin that the path set lists under `through`. Every side input on the path is then constant, so the edge reaches the end along exactly one path. A path that no case sensitises is refused with the inputs that were tried.
+
+Each net carries one lumped wire capacitance of 0.5 fF plus 0.8 fF for every fan-out pin (each cell input and output port that the net drives). `wearout/spef.py` writes it as SPEF, one `*D_NET` per net with its `*CONN` section, the capacitance on one inner node, and a 0 ohm `*RES` from every pin of the net to that node. Without the resistors OpenSTA 3.1 left the load pins out of the network, reported them as partially unannotated and dropped their pin capacitance. Units are declared as 1 NS, 1 FF and 1 OHM, and no name map is used.
+
+`sta/paths.tcl` times the paths in OpenSTA from a setup file that the bench writes. It reads the corner's written Liberty, the design and the SPEF, requires `report_parasitic_annotation` to find no unannotated driver, and sets the constraints below. It then reports the max and the min path from each edge of the start to the end, and both must pass exactly the pins of the sensitised path. A `Warning` or `Error` line anywhere in its log fails the run.
+
+| Constraint | Value |
+|---|---|
+| `set_input_transition` | 0.1 ns on every input, between grid points of every cell |
+| `set_load -pin_load` | 5 fF on every output |
+| `set_case_analysis` | the sensitising level on every input but the start |
+| `set_disable_timing` | the arcs from the side inputs of every stage of the path |
+
+With every side input held, the `when` condition of each conditioned group is constant. OpenSTA 3.1 disables every group whose condition is false and, where one condition is true, the default group of the same pins, so each stage takes its delay from the side state that ngspice sees. `sta_cond_default_arcs_enabled` is therefore left at its default of 1. In the generate path of the fresh corner, `report_dcalc` gives 110.57 ps for a21oi_1 B1 falling with A1 low and A2 high, at 42.18 ps of input slew into 3.72 fF. A bilinear lookup by hand gives 110.53 ps from the `!A1&A2` group and 133.19 ps from the default group. `tests/test_paths.py` repeats the check on a made-up library whose three side states differ by a quarter each.
+
+OpenSTA 3.1 takes the slew of a driver pin as the largest (max paths) or smallest (min paths) over every arc into it, including arcs from inputs that case analysis holds and groups whose condition is false. The arcs from side inputs are therefore disabled. Without that, the max path of carry falling came to 1044.8 ps and that of generate falling to 1195.6 ps on the fresh corner, against 1017.0 ps and 1161.4 ps in ngspice, and the min path of carry rising fell to 850.0 ps. The groups of the path's own arc cannot be disabled one by one, so a stage on a conditioned arc passes the slowest group's slew on to the next stage in the max path. The bench takes the max path as the STA delay and prints the min path beside it (`_sta_min_ps`).
+
+`decks/path.sp` simulates the whole design in ngspice for each path. Every cell is instantiated from `build/<corner>/<cell>.sp`, the netlist that its Liberty was characterised on, and the bench's own cell from the netlist that signoff hands over (the same file). Models come from the same lines as the arc decks, and the wire capacitance and output loads are those of the SPEF and the constraints. The start is driven by the library's ramp of 0.1 ns (a full swing of 166.7 ps), the other inputs are held at their case levels, and each edge is a transient of its own from the operating point. Delay is taken from the start's 50% crossing to the end's. The settings below control each transient.
+
+| Setting | Value | Reason |
+|---|---|---|
+| step cap | 2 ps | against steps of 0.25 ps no path delay moved by more than 0.04 ps |
+| settling window | swing + 500 ps + the larger of 200 ps per stage and twice the STA delay | the carry chain of fa_1 takes about 300 ps per stage |
+| settled end | the end edge ends within 80% of the window, and the end lies within 10% of its rail at its close | an edge cut off by the window would give a wrong delay |
+
+`wearout bench paths` runs both tools at the corner that signoff names and prints, per path and start edge, `paths_<path>_<edge>_sta_ps`, `_sta_min_ps` and `_spice_ps`. Its figure `paths_error_ratio` is the worst |STA - ngspice| over 10% of the ngspice delay, over every path and edge, and the spec row `paths` of `signoff/wearout_ci.toml` holds it to at most 1. `--paths designs/paths.toml` selects the ten-cell design, whose row in `signoff/wearout.toml` waits for the library in `build/library/`. A missing tool, file or report line, an unsensitised path, a path that OpenSTA times through other pins, or a failed or unsettled simulation ends the bench with an error and no figure.
+
+The table below gives the delays of `signoff run signoff/wearout_ci.toml` at commit 86f73f4, on the CI library written at commit 9bbed11. The worst path is mux_data rising at both corners, with `paths_error_ratio` 0.328 (fresh) and 0.330 (aged). Both mux paths come out about 3.2% fast in OpenSTA, and the adder paths lie within 1.5%. The whole run took 429 s on two cores (`taskset -c 0,1`), and the bench alone (`signoff sim signoff/wearout_ci.toml paths --corner CORNER`) took 55 s at the fresh corner and 50 s at the aged one.
+
+| Corner | Path | Start edge | OpenSTA max (ps) | OpenSTA min (ps) | ngspice (ps) | Error (%) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | carry | rise | 904.0 | 904.0 | 908.7 | -0.52 |
+| tt_025C_1v80 | carry | fall | 1022.7 | 1022.7 | 1017.0 | +0.56 |
+| tt_025C_1v80 | generate | rise | 1049.5 | 1047.4 | 1052.3 | -0.26 |
+| tt_025C_1v80 | generate | fall | 1178.0 | 1157.9 | 1161.4 | +1.43 |
+| tt_025C_1v80 | mux_chain | rise | 739.9 | 739.9 | 764.7 | -3.24 |
+| tt_025C_1v80 | mux_chain | fall | 732.0 | 732.0 | 755.7 | -3.14 |
+| tt_025C_1v80 | mux_data | rise | 522.1 | 522.1 | 539.8 | -3.28 |
+| tt_025C_1v80 | mux_data | fall | 498.1 | 498.1 | 514.4 | -3.16 |
+| tt_025C_1v80_10y | carry | rise | 952.8 | 952.8 | 959.2 | -0.66 |
+| tt_025C_1v80_10y | carry | fall | 1089.4 | 1089.4 | 1083.5 | +0.55 |
+| tt_025C_1v80_10y | generate | rise | 1106.8 | 1104.5 | 1112.1 | -0.48 |
+| tt_025C_1v80_10y | generate | fall | 1255.4 | 1234.0 | 1238.3 | +1.39 |
+| tt_025C_1v80_10y | mux_chain | rise | 784.1 | 784.1 | 810.3 | -3.23 |
+| tt_025C_1v80_10y | mux_chain | fall | 773.2 | 773.2 | 798.3 | -3.15 |
+| tt_025C_1v80_10y | mux_data | rise | 551.6 | 551.6 | 570.4 | -3.30 |
+| tt_025C_1v80_10y | mux_data | fall | 524.1 | 524.1 | 541.5 | -3.22 |
+
 ## 2. Set-up
 
 The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1, nand3b_4, nand2_1 and buf_1, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, writes a short report per cell and the bench report to `build/reports/`, and characterises inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 into the two Liberty files of `build/liberty/`. The second passes the tests.
@@ -121,6 +181,7 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 | sky130A kit at `$PDK_ROOT` | combined device models, cell layouts and the shipped Liberty |
 | `signoff` | extraction and the project's sign-off |
 | Yosys 0.69 | mapping of a small design onto each written Liberty |
+| OpenSTA 3.1 (`sta`) | timed paths of `designs/paths_ci.v` on each written Liberty |
 
 ## 3. Sign-off
 
@@ -128,7 +189,7 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 
 | Configuration | Cells | What it judges |
 |---|---|---|
-| `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check and the inverter bench on inv_1, the aged arc check, and the planted faults |
+| `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check and the inverter bench on inv_1, the aged arc check, the timed paths of `designs/paths_ci.v`, and the planted faults |
 | `signoff/wearout_classifier.toml` | fa_1, mux2i_1 | the classifier cases and the injector DC check of the two cells that are not characterised yet; signoff judges every cell of a configuration at every corner, so without Liberty they take a configuration with `no_liberty` |
 
 The aged corner is not compared with the kit's tables, and its configuration says why (`unlike_kit`). The project writes no check of its own for anything that signoff judges. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
@@ -173,10 +234,11 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, mapping, report, cli |
-| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc |
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, liberty, mapping, design, spef, sta, paths, report, cli |
+| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, paths |
 | `decks/` | SPICE deck templates |
-| `designs/` | Verilog designs for the mapping check |
+| `designs/` | Verilog designs for the mapping check, and the gate-level designs and path sets of the timed paths |
+| `sta/` | OpenSTA Tcl of the timed paths |
 | `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest suites; `tests/cases/` self-written inputs; `tests/fixtures/` files from elsewhere; `tests/faults/` planted faults |
