@@ -10,7 +10,7 @@ CI_CELLS  := inv_1 a21oi_1 nand3b_4 nand2_1 buf_1
 CELLS     := inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8 nand2_1 nor2_1 buf_1
 LIBERTY   := build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib
 
-.PHONY: job library test extract models mapping signoff-ci clean
+.PHONY: job library test extract models mapping sdf signoff-ci clean
 
 # -- Environment ---------------------------------------------------------------
 
@@ -39,6 +39,9 @@ library: $(VENV)
 	$(PYTHON) -m wearout job $(CELLS)
 	$(PYTHON) -m wearout library $(CELLS) --out build/library
 	$(PYTHON) -m wearout map build/library/wearout_hd__tt_025C_1v80.lib build/library/wearout_hd__tt_025C_1v80_10y.lib
+	$(PYTHON) -m wearout spef designs/paths.toml
+	$(PYTHON) -m wearout sdf build/library/wearout_hd__tt_025C_1v80.lib build/library/wearout_hd__tt_025C_1v80_10y.lib \
+		--design designs/paths.v --top paths --spef build/spef/paths.spef --slew 0.1 --load 0.005
 	$(SIGNOFF) run signoff/wearout.toml
 	$(PYTHON) -m wearout library-report
 
@@ -50,7 +53,12 @@ test: $(VENV)
 mapping:
 	$(PYTHON) -m wearout map $(LIBERTY)
 
-signoff-ci: job mapping
+sdf:
+	$(PYTHON) -m wearout spef designs/paths_ci.toml
+	$(PYTHON) -m wearout sdf $(LIBERTY) --design designs/paths_ci.v --top paths_ci --spef build/spef/paths_ci.spef \
+		--slew 0.1 --load 0.005
+
+signoff-ci: job mapping sdf
 	$(SIGNOFF) run signoff/wearout_ci.toml
 	$(SIGNOFF) run signoff/wearout_classifier.toml
 

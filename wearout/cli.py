@@ -14,7 +14,7 @@ from wearout import bench, inject, kit, stress
 from wearout.calibrate import (CALIBRATED, CalibrationError, calibrate, checked_range, geometry_of, measured_shifts,
                                refuse_unchecked, with_bases)
 from wearout.card import AGEING_STATES, CardError, load_card
-from wearout.design import DesignError
+from wearout.design import DesignError, cell_logic, connect, read_design
 from wearout.extract import ExtractError, measure
 from wearout.grids import GridError, study_cells, write_grids
 from wearout.inject import InjectError
@@ -23,7 +23,8 @@ from wearout.liberty import LibertyError
 from wearout.library import LIBERTY_DIR, characterise, committed_grids, shipped_grids, write_library
 from wearout.logic import LogicError
 from wearout.nldm import ArcError
-from wearout.paths import PathError
+from wearout.paths import PathError, load_path_set
+from wearout.spef import write_spef
 from wearout.mapping import MappingError, check_mapping, map_design
 from wearout.netlist import NetlistError, read_cell
 from wearout.pool import Pool
@@ -190,6 +191,16 @@ def library_report_command(arguments):
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text)
     print(f"wrote {arguments.out}")
+    return 0
+
+
+def spef(arguments):
+    path_set = load_path_set(arguments.paths)
+    design = read_design(path_set.verilog, path_set.top)
+    connectivity = connect(design, cell_logic(design.cell_names))
+    out = arguments.out / f"{design.top}.spef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    print(f"wrote {write_spef(design, connectivity, out)}")
     return 0
 
 
@@ -394,6 +405,11 @@ def parser():
     build.add_argument("--out", type=Path, default=LIBERTY_DIR)
     build.add_argument("--workers", type=int)
     build.set_defaults(handler=library)
+
+    parasitics = commands.add_parser("spef", help="write the SPEF of a path set's design from its wire model")
+    parasitics.add_argument("paths", type=Path)
+    parasitics.add_argument("--out", type=Path, default=Path("build/spef"))
+    parasitics.set_defaults(handler=spef)
 
     summary = commands.add_parser("library-report", help="report a library build and its sign-off")
     summary.add_argument("--lib", type=Path, default=Path("build/library"))
