@@ -193,7 +193,7 @@ A library fails when any of the conditions below holds. The command prints one l
 
 At commit 37b0890, `wearout sdf build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib --design tests/cases/verilog/sdf_small.v --top sdf_small --spef tests/cases/spef/sdf_small.spef --slew 0.1 --load 0.005` on the CI library gave for u_inv a rise of 205.824 ps and a fall of 113.520 ps fresh, and 222.084 ps and 119.446 ps aged, each within 0.0004 ps of the table, with 27 of 27 arcs annotated at both corners.
 
-The when-conditioned timing groups of section 1.6 carry no `sdf_cond`, so sta writes them as IOPATH entries without COND, and a reader applies the last entry of a pin pair to every state. In the run above, a21oi_1 B1 to Y is written four times, and on read-back the fast state `!A1&!A2` is annotated with a rise of 333.7 ps (min) where its own entry holds 235.2 ps. The command names every pin pair written more than once on its line.
+Every when-conditioned timing group of section 1.6 carries an `sdf_cond` of the same levels (`A1 == 1'b0 && A2 == 1'b0`), so sta writes each state's IOPATH under its own COND. Before it did (commit 37b0890), a21oi_1 B1 to Y was written four times without COND, and on read-back the fast state `!A1&!A2` was annotated with a rise of 333.7 ps (min) where its own entry holds 235.2 ps. The command still names every pin pair that is written more than once without COND.
 
 ## 2. Set-up
 
