@@ -75,6 +75,7 @@ def test_report_needs_the_signoff_figure(tmp_path):
     write(tmp_path, kit.FRESH, inverter(1.0))
     write(tmp_path, kit.AGED, inverter(1.1))
     summary = {"run": "test", "corners": [kit.FRESH.name, kit.AGED.name], "transients": 8, "workers": 2,
+               "decks": 2, "cached": 0,
                "cpu_seconds": 10.0, "wall_seconds": 10.0,
                "cells": {"nokit_inv_1": {"groups": 1, "conditioned": 0, "states": 1, "grids": {"A to Y": [2, 2]}}}}
     signoff = tmp_path / "signoff"
@@ -88,5 +89,6 @@ def test_report_needs_the_signoff_figure(tmp_path):
         {"verdict": "SIGNOFF PASS", "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 6.5}}))
     text = library_report(summary, tmp_path, signoff, "test")
     assert "median error of 6.50%" in text
+    assert "in 2 decks" in text and "0 came from the result cache" in text
     assert "| this build | 8 | 10 | 10 | 2 | 0.50 |" in text
     assert "| nokit_inv_1 | cell_rise | 4 | +7.00 | +20.00 | +10.00 | +10.00 |" in text

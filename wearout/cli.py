@@ -182,7 +182,8 @@ def library_summary(written, transients, usage, label):
                 "grids": {f"{group.related_pin} to {group.pin}": [len(group.index_1), len(group.index_2)]
                           for group in shipped}})
     return {"run": label, "corners": sorted(written), "cells": cells, "transients": transients,
-            "workers": usage.workers, "cpu_seconds": usage.cpu_seconds, "wall_seconds": usage.wall_seconds}
+            "decks": usage.runs, "cached": usage.cached, "workers": usage.workers, "cpu_seconds": usage.cpu_seconds,
+            "wall_seconds": usage.wall_seconds}
 
 
 def library_report_command(arguments):

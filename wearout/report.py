@@ -640,7 +640,8 @@ def library_report(summary, lib_dir, signoff_dir, run):
     cpu_use = summary["cpu_seconds"] / (summary["wall_seconds"] * summary["workers"])
     lines += ["## 2. Cost", "",
               f"The build ran {summary['transients']} transients over the corners {', '.join(summary['corners'])}, "
-              "one deck per cell, corner and side state, with every deck in one pool run. The plan's first, "
+              f"in {summary['decks']} decks (one per cell, corner and side state, all in one pool run), of which "
+              f"{summary['cached']} came from the result cache and cost no simulation here. The plan's first, "
               "naive measurement is given beside it.", "",
               _table(["Run", "Transients", "ngspice CPU (s)", "Wall time (s)", "Workers", "CPU use"],
                      [["this build", str(summary["transients"]), f"{summary['cpu_seconds']:.0f}",
