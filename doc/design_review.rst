@@ -555,3 +555,34 @@ below came up, and each is covered as listed.
        the 80% bound.
      - ``tests/test_arc_window.py`` (window at fa_1's lightest point, an edge
        just inside and just past 80% of the window).
+   * - L3
+     - One transient per grid point, with the input rising and then
+       falling, left a21oi_1's inner pfet node at the charge of the
+       previous edge. The aged A1 to Y rise at 53.1 ps and 6.09 fF came
+       out 2.4% below signoff's run from the operating point (187.7 ps
+       against 192.3 ps), and the fresh one moved by the same amount.
+     - medium
+     - Each input edge is a transient of its own that starts from the
+       operating point. The same point then gave 192.14 ps against
+       signoff's 192.32 ps.
+     - ``tests/test_nldm.py`` (two transients per point); the ``arcs``
+       check of ``signoff run signoff/wearout_ci.toml``.
+   * - L4
+     - The grid study refined to the arcs bound itself, and a21oi_1's A1
+       grid met it at 0.99 of the bound. signoff then found 0.92 of the
+       bound at another midpoint of the same grid, which leaves nothing
+       for its own solver settings.
+     - medium
+     - Grids are refined until every midpoint lies within four fifths of
+       the bound. The worst signoff point of the CI sample then sat at
+       0.61 of the bound.
+     - ``tests/test_grids.py``; ``reports/grid_study.md``.
+   * - L5
+     - The when-conditioned groups carried no ``sdf_cond``, so OpenSTA
+       wrote a21oi_1 B1 to Y four times without COND, and a read-back gave
+       the fast state ``!A1&!A2`` a rise of 333.7 ps where its own entry
+       holds 235.2 ps.
+     - high
+     - Every conditioned group carries the ``sdf_cond`` of its levels.
+     - ``tests/test_writer.py``; ``wearout sdf`` in CI on
+       ``designs/paths_ci.v``.
