@@ -149,9 +149,9 @@ def test_hand_sdf_reads_back(tmp_path):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("cut_off", r"sta exit status 1, Error: \d+ .*cut_off.sdf line \d+, syntax error"),
-    ("unknown_pin", r"sta exit status 0, Warning \d+: .*instance u2 port B not found"),
-    ("unknown_instance", r"sta exit status 0, Warning \d+: .*instance u4 not found"),
+    ("cut_off", r"read.log: Error: \d+ .*cut_off.sdf line \d+, syntax error"),
+    ("unknown_pin", r"read.log: Warning \d+: .*instance u2 port B not found"),
+    ("unknown_instance", r"read.log: Warning \d+: .*instance u4 not found"),
     ("missing_cell", "1 of 8 arcs are not annotated"),
 ])
 def test_garbled_sdf_fails(tmp_path, name, message):
@@ -180,9 +180,9 @@ def stand_in(directory, body):
 @pytest.mark.parametrize("body, message", [
     ("echo 'wearout sdf: end'", "sta wrote no SDF"),
     ("touch {sdf}; echo 'wearout sdf: end'", "sta wrote an empty SDF"),
-    ("echo 'some report' > {sdf}", "log .*write.log has no end mark"),
-    ("echo 'wearout sdf: end'; exit 3", "sta exit status 3, no warning or error line"),
-    ("echo 'Warning 1: made up'; echo 'wearout sdf: end'", "sta exit status 0, Warning 1: made up"),
+    ("echo 'some report' > {sdf}", "sta stopped before wearout sdf: end, log .*write.log"),
+    ("echo 'wearout sdf: end'; exit 3", "sta exit status 3, log .*write.log"),
+    ("echo 'Warning 1: made up'; echo 'wearout sdf: end'", "write.log: Warning 1: made up"),
 ])
 def test_failed_write_session(tmp_path, monkeypatch, body, message):
     sdf = tmp_path / "out.sdf"
@@ -211,7 +211,7 @@ def test_missing_inputs_fail(tmp_path, liberty, design, spef, message):
 
 
 def test_design_without_the_cell_fails(tmp_path):
-    with pytest.raises(SdfError, match="sta exit status 1, Error: .*no instance of sky130_fd_sc_hd__inv_2"):
+    with pytest.raises(SdfError, match="write.log: Error: .*no instance of sky130_fd_sc_hd__inv_2"):
         write_sdf(LIBERTY, DESIGN, TOP, tmp_path / "out.sdf", tmp_path, 0.1, 0.005,
                   arc=replace(liberty_arc(LIBERTY), cell="sky130_fd_sc_hd__inv_2"), cell="sky130_fd_sc_hd__inv_2")
 

@@ -4,8 +4,6 @@
 # -----------------------------------------------------------------------------
 import math
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,9 +12,8 @@ from liberty.parser import parse_liberty
 from wearout import kit
 from wearout.grids import bilinear
 from wearout.liberty import LibertyError, capacitance_unit_scale, cut_cell, unit_scale
+from wearout.sta import StaError, run_session
 
-STA         = "sta"
-TIMEOUT_S   = 300
 SCRIPT      = Path(__file__).resolve().parents[1] / "sta" / "sdf.tcl"
 WRITE_FILE  = "write.tcl"
 READ_FILE   = "read.tcl"
@@ -34,7 +31,6 @@ EDGES = ("rise", "fall")
 TABLE_OF_EDGE = {"rise": "cell_rise", "fall": "cell_fall"}
 AXES = ("input_net_transition", "total_output_net_capacitance")
 
-_PROBLEM_LINE = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
 _NAME = re.compile(r"[A-Za-z_][\w$]*")
 _INSTANCE = re.compile(r"[A-Za-z_][\w$/.\[\]]*")
 _UNQUOTABLE = re.compile(r"[{}\\\n\r]")
@@ -358,27 +354,12 @@ def _number(value, name, positive):
 
 def _run(script, log, work_dir, what):
     """One sta session; its log must have no warning or error and must reach the end mark."""
-    sta = shutil.which(STA)
-    if sta is None:
-        raise SdfError(f"{STA} not found on PATH")
     if not SCRIPT.is_file():
         raise SdfError(f"Tcl script {SCRIPT} not found")
     try:
-        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=work_dir,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                             text=True, errors="replace", timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SdfError(f"{what}: sta did not finish within {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise SdfError(f"{sta} cannot be run: {error}") from None
-    log.write_text(run.stdout)
-    problems = [line.strip() for line in run.stdout.splitlines() if _PROBLEM_LINE.search(line)]
-    if run.returncode or problems:
-        reasons = "; ".join(problems[:5]) or "no warning or error line"
-        raise SdfError(f"{what}: sta exit status {run.returncode}, {reasons} (log {log})")
-    if END_MARK not in run.stdout.splitlines():
-        raise SdfError(f"{what}: sta log {log} has no end mark")
-    return run.stdout
+        return run_session(script, work_dir, log, END_MARK, what=what)
+    except StaError as error:
+        raise SdfError(str(error)) from None
 
 
 def _section(text, start, log):

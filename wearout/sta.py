@@ -17,7 +17,7 @@ END_MARK = "wearout_sta_done"
 SETUP_FILE = "paths_setup.tcl"
 LOG_FILE = "sta.log"
 
-_PROBLEM_LINE = re.compile(r"^\s*(warning|error)\b", re.IGNORECASE)
+_PROBLEM_LINE = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
 _ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 _EDGES = {"^": "rise", "v": "fall"}
 
@@ -62,36 +62,43 @@ def setup_text(liberty, verilog, top, spef, slew_ns, load_pf, paths):
 
 # -- Run -----------------------------------------------------------------------
 
-def run_sta(setup, work_dir, script=SCRIPT):
-    """Runs sta/paths.tcl on a setup text; any warning or error line, or no end mark, fails."""
-    work_dir = Path(work_dir)
+def run_session(script, work_dir, log, end_mark, env=None, what="sta"):
+    """One sta session in batch mode; a warning or error line, a non-zero exit, a time-out or a log
+    without the end mark fails."""
     executable = shutil.which(STA)
     if executable is None:
         raise StaError(f"{STA} not found on PATH")
     if not Path(script).is_file():
         raise StaError(f"STA script {script} not found")
-    work_dir.mkdir(parents=True, exist_ok=True)
-    setup_path, log = work_dir / SETUP_FILE, work_dir / LOG_FILE
-    setup_path.write_text(setup)
+    log = Path(log)
     log.unlink(missing_ok=True)
-    env = dict(os.environ, WEAROUT_PATHS_SETUP=str(setup_path.resolve()))
     try:
         run = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(Path(script).resolve())],
-                             cwd=work_dir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                             errors="replace", timeout=TIMEOUT_S)
+                             cwd=work_dir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, text=True, errors="replace", timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise StaError(f"sta did not finish within {TIMEOUT_S} s") from None
+        raise StaError(f"{what}: sta did not finish within {TIMEOUT_S} s") from None
     except OSError as error:
         raise StaError(f"{executable} cannot be run: {error}") from None
     log.write_text(run.stdout)
     problems = [line.strip() for line in run.stdout.splitlines() if _PROBLEM_LINE.search(line)]
     if problems:
-        raise StaError(f"sta log {log}: " + "; ".join(problems[:6]))
+        raise StaError(f"{what}: sta log {log}: " + "; ".join(problems[:6]))
     if run.returncode:
-        raise StaError(f"sta exit status {run.returncode}, log {log}")
-    if not any(line.strip() == END_MARK for line in run.stdout.splitlines()):
-        raise StaError(f"sta stopped before {END_MARK}, log {log}")
+        raise StaError(f"{what}: sta exit status {run.returncode}, log {log}")
+    if not any(line.strip() == end_mark for line in run.stdout.splitlines()):
+        raise StaError(f"{what}: sta stopped before {end_mark}, log {log}")
     return run.stdout
+
+
+def run_sta(setup, work_dir, script=SCRIPT):
+    """Runs sta/paths.tcl on a setup text."""
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    setup_path = work_dir / SETUP_FILE
+    setup_path.write_text(setup)
+    env = dict(os.environ, WEAROUT_PATHS_SETUP=str(setup_path.resolve()))
+    return run_session(script, work_dir, work_dir / LOG_FILE, END_MARK, env)
 
 
 # -- Report --------------------------------------------------------------------
