@@ -13,7 +13,7 @@ The flow is made of the steps below. Each step reads what the step before it wro
 | Age | durations, ageing model card | dVth and mobility loss per device | built |
 | Inject | cell netlist, shifts, calibration | aged netlist with `wo_` devices | built |
 | Bench | inverter netlist | VINV, peak current, power-law fits | built |
-| Characterise | fresh and aged netlists, shipped Liberty header | NLDM tables, Liberty files | built for inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 |
+| Characterise | fresh and aged netlists, shipped Liberty header | NLDM tables, Liberty files | built for the ten cells (`make library`); CI builds five |
 | Time paths | gate-level design, written Liberty, netlists | path delays of OpenSTA against ngspice | built for the CI sample |
 | Vary | aged netlists, defect statistics | LVF sigma tables | not built |
 
@@ -202,7 +202,7 @@ The two commands below set up a fresh machine. The first runs the main job, whic
     make job
     make test
 
-The main job of the library is `make library`. It extracts the ten cells, classifies and ages them, characterises them at both corners on their committed grids into `build/library/`, maps `designs/mapping.v` with both files, runs `signoff run signoff/wearout.toml` whole, and writes `build/reports/library.md`, whose committed copy is `reports/library.md`. CI runs the five-cell sample instead (section 4).
+The main job of the library is `make library`. It extracts the ten cells, classifies and ages them, characterises them at both corners on their committed grids into `build/library/`, maps `designs/mapping.v` with both files, runs `signoff run signoff/wearout.toml` whole, and writes `build/reports/library.md`, whose committed copy is `reports/library.md`. CI runs the five-cell sample instead (section 4). At commit 0d37968, with the result cache emptied, `taskset -c 2-7 make library` ran 13 584 transients of the ten cells in 86 decks, with 4 785 s of ngspice CPU in 828 s on six workers (CPU use 0.96), and signoff gave SIGNOFF PASS, with a kit median of 6.61% at the fresh corner. The whole command took 17 minutes. The plan's first, naive run took 34 minutes on eight processes for the 3 724 transients of the fresh corner alone.
 
 Both create a Python 3.11 virtual environment in `build/venv` with the packages of `pyproject.toml`. Every package named in the request (numpy, scipy, pandas, lmfit, liberty-parser, joblib, pytest) is served from PyPI, so no substitute is used. The tools below must be on the machine.
 
