@@ -84,8 +84,8 @@ cover it, and its part stands on ``signoff/pending``.
      - Fixed CI sample, committed grids, batched Monte Carlo.
      - CI time table in ``README.md``, measured on two cores with the
        five-cell library sample at both corners on its committed grids:
-       1119 s in all, of which the library takes 492 s (clean clone of
-       commit d3dcc7c).
+       1229 s in all, of which the library takes 449 s (clean clone of
+       commit 91f2ea7).
    * - R8
      - ``dvth`` and ``dmu`` interact, so single-knob checks hide a 28%
        over-shift.

@@ -237,18 +237,19 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first and ends with the library of the CI sample), `make mapping`, and `signoff run` on both configurations, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit d3dcc7c with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run. The verdict of `signoff/wearout_ci.toml` in that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`; `signoff/wearout_classifier.toml` gives SIGNOFF PASS.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first and ends with the library of the CI sample), `make mapping`, `make sdf`, and `signoff run` on both configurations, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 91f2ea7 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run. The verdict of `signoff/wearout_ci.toml` in that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`; `signoff/wearout_classifier.toml` gives SIGNOFF PASS.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 46 |
-| tests (595) | 114 |
-| extraction and main job (seven cells and the inverter bench) | 168 |
-| library of the CI sample, both corners (4 632 transients, 967.5 s of ngspice CPU on two workers, CPU use 0.98) | 492 |
+| virtual environment and packages | 45 |
+| tests (659) | 146 |
+| extraction and main job (seven cells and the inverter bench) | 141 |
+| library of the CI sample, both corners (4 632 transients, 876.4 s of ngspice CPU on two workers, CPU use 0.98) | 449 |
 | mapping of `designs/mapping.v` with both Liberty files | 3 |
-| signoff run of `signoff/wearout_ci.toml`, five faults included | 277 |
+| SPEF and SDF of `designs/paths_ci.v`, written and read back | 6 |
+| signoff run of `signoff/wearout_ci.toml`, timed paths and five faults included | 420 |
 | signoff run of `signoff/wearout_classifier.toml` | 19 |
-| total | 1119 |
+| total | 1229 |
 
 The main job's CPU use is its ngspice CPU time over its wall time times the workers, and the job prints it for each step. The table below compares the job on two cores (`taskset -c 0,1`, cache emptied) before and after every deck of a step went to one pool run. Before, the job printed no figure per step, so the whole job is given from `/usr/bin/time`, which counts the Python processes too.
 
