@@ -320,12 +320,18 @@ def run_bench(arguments):
 
 # -- Library mapping -----------------------------------------------------------
 
-def map_libraries(arguments):
-    stems = [Path(liberty).stem for liberty in arguments.liberties]
+def library_stems(liberties, error, folder):
+    """File stems of the libraries, which name their output under folder and so must differ."""
+    stems = [Path(liberty).stem for liberty in liberties]
     shared = sorted({stem for stem in stems if stems.count(stem) > 1})
     if shared:
-        raise MappingError(f"libraries share the file stem {', '.join(shared)}, so their folders under "
-                           f"{MAPPING_DIR} would collide")
+        raise error(f"libraries share the file stem {', '.join(shared)}, so their output under {folder} "
+                    f"would collide")
+    return stems
+
+
+def map_libraries(arguments):
+    stems = library_stems(arguments.liberties, MappingError, MAPPING_DIR)
     failed = 0
     for liberty, stem in zip(arguments.liberties, stems):
         try:
@@ -357,11 +363,7 @@ def sdf_line(stem, sdf, result):
 
 
 def sdf_libraries(arguments):
-    stems = [Path(liberty).stem for liberty in arguments.liberties]
-    shared = sorted({stem for stem in stems if stems.count(stem) > 1})
-    if shared:
-        raise SdfError(f"libraries share the file stem {', '.join(shared)}, so their SDF under {SDF_DIR} would "
-                       f"collide")
+    stems = library_stems(arguments.liberties, SdfError, SDF_DIR)
     failed = 0
     for liberty, stem in zip(arguments.liberties, stems):
         sdf = SDF_DIR / f"{stem}.sdf"
