@@ -306,3 +306,10 @@ def test_eta_and_sigma(card):
     defects, sigma = defect_mean_sigma(10e-3, value)
     assert sigma == pytest.approx(math.sqrt(2 * hand * 10e-3), rel=1e-9)
     assert defects == pytest.approx(10e-3 / hand, rel=1e-9)
+
+
+def test_eta_hand_values_of_inv_1(card):
+    # pfet 1 / 0.15 um:    3.4 mV x 4.23 / 1.2 x 2.43e-15 / 1.5e-13 = 0.194 mV
+    # nfet 0.65 / 0.15 um: 3.4 mV x 4.148 / 1.2 x 2.43e-15 / 9.75e-14 = 0.293 mV
+    assert eta(card, "pfet", 1.0, 0.15) == pytest.approx(0.194e-3, rel=3e-3)
+    assert eta(card, "nfet", 0.65, 0.15) == pytest.approx(0.293e-3, rel=3e-3)
