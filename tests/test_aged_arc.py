@@ -93,8 +93,7 @@ def test_no_edge_or_no_number_refused():
 # -- Written Liberty -----------------------------------------------------------
 
 def entry(path, cell=INV_1, kind="cell_fall", slew=1.5, load=0.0005):
-    library, time_scale, _ = read_written(path)
-    return table_entry(library, path, cell, "Y", "A", kind, slew, load) * time_scale
+    return table_entry(read_written(path, cell), cell, "Y", "A", kind, slew, load)
 
 
 def test_entry_at_slowest_lightest():
@@ -104,11 +103,11 @@ def test_entry_at_slowest_lightest():
 
 def test_missing_liberty_refused(tmp_path):
     with pytest.raises(BenchError, match="not found"):
-        read_written(tmp_path / "wearout_hd__tt_025C_1v80_10y.lib")
+        read_written(tmp_path / "wearout_hd__tt_025C_1v80_10y.lib", INV_1)
 
 
 def test_missing_cell_refused():
-    with pytest.raises(BenchError, match="sky130_fd_sc_hd__inv_2 0 times"):
+    with pytest.raises(BenchError, match="cell sky130_fd_sc_hd__inv_2 not found"):
         entry(CASES / "aged_arc_inv_1.lib", cell="sky130_fd_sc_hd__inv_2")
 
 
@@ -120,6 +119,17 @@ def test_missing_entry_refused():
 def test_garbled_table_refused():
     with pytest.raises(BenchError, match="not a list of numbers"):
         entry(CASES / "aged_arc_garbled.lib")
+
+
+@pytest.mark.parametrize("related, kind, load, message", [
+    ("A", "cell_fall", 0.1, "cell_fall index_2 holds 0.1 0 times, expected once"),
+    ("A", "ocv_sigma_cell_fall", 0.0005, "A->Y has no ocv_sigma_cell_fall table"),
+    ("B", "cell_fall", 0.0005, "B->Y has 0 default timing groups, expected one"),
+])
+def test_missing_group_or_table_refused(related, kind, load, message):
+    library = read_written(CASES / "aged_arc_inv_1.lib", INV_1)
+    with pytest.raises(BenchError, match=message):
+        table_entry(library, INV_1, "Y", related, kind, 1.5, load)
 
 
 # -- Exit status ---------------------------------------------------------------

@@ -71,6 +71,28 @@ def test_corners_that_differ_are_refused(tmp_path):
         aging_changes(fresh, aged)
 
 
+def test_missing_or_short_liberty_refused(tmp_path):
+    fresh = write(tmp_path, kit.FRESH, inverter(1.0))
+    with pytest.raises(ReportError, match="Liberty .*nokit.lib not found"):
+        aging_changes(fresh, tmp_path / "nokit.lib")
+
+    # a default group without its fall_transition table
+    aged = write(tmp_path, kit.AGED, inverter(1.1))
+    text = aged.read_text()
+    start = text.index("fall_transition (")
+    aged.write_text(text[:start] + text[text.index("}", start) + 1:])
+    with pytest.raises(ReportError, match="nokit_inv_1 A to Y .negative_unate. has no fall_transition table"):
+        aging_changes(fresh, aged)
+
+
+def test_default_group_twice_refused(tmp_path):
+    fresh = write(tmp_path, kit.FRESH, inverter(1.0))
+    cell = inverter(1.1)
+    aged = write(tmp_path, kit.AGED, replace(cell, groups=cell.groups * 2))
+    with pytest.raises(ReportError, match="nokit_inv_1 A to Y .negative_unate. has more than one default cell_rise"):
+        aging_changes(fresh, aged)
+
+
 def test_report_needs_the_signoff_figure(tmp_path):
     write(tmp_path, kit.FRESH, inverter(1.0))
     write(tmp_path, kit.AGED, inverter(1.1))

@@ -210,6 +210,22 @@ def test_missing_inputs_fail(tmp_path, liberty, design, spef, message):
         check_sdf(liberty, design, TOP, tmp_path / "out.sdf", tmp_path, 0.1, 0.005, spef=spef)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ('                cell_fall ("delay_3x3") {', '                cell_fall_copy ("delay_3x3") {',
+     "A->Y has no cell_fall table"),
+    ("            timing () {", '            timing () {\n                related_pin : "A";\n'
+     '                timing_sense : "negative_unate";\n            }\n            timing () {',
+     "has 2 timing groups without when, expected one"),
+])
+def test_liberty_without_one_default_arc_fails(tmp_path, old, new, message):
+    text = LIBERTY.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match=message):
+        liberty_arc(path)
+
+
 def test_design_without_the_cell_fails(tmp_path):
     with pytest.raises(SdfError, match="write.log: Error: .*no instance of sky130_fd_sc_hd__inv_2"):
         write_sdf(LIBERTY, DESIGN, TOP, tmp_path / "out.sdf", tmp_path, 0.1, 0.005,

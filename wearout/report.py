@@ -569,24 +569,24 @@ PERCENT_FLOOR_PS = 10.0
 
 def _default_tables(path):
     """Tables of every default timing group of a written Liberty, in ps, by (cell, arc, kind)."""
-    from liberty.parser import parse_liberty
-    from wearout.liberty import TABLE_KINDS, read_header
-    scale = read_header(Path(path)).time_scale / 1e-12
-    library = parse_liberty(Path(path).read_text())
+    from wearout.liberty import TABLE_KINDS, LibertyError, read_library
+    try:
+        library = read_library(path)
+    except LibertyError as error:
+        raise ReportError(str(error)) from None
+    scale = library.time_scale / 1e-12
     tables = {}
-    for cell in library.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if timing.get("when") is not None:
-                    continue
-                arc = f"{str(timing['related_pin']).strip(chr(34))} to {str(pin.args[0]).strip(chr(34))}"
-                sense = str(timing["timing_sense"]).strip('"')
-                for kind in TABLE_KINDS:
-                    table = timing.get_groups(kind)
-                    if len(table) != 1:
-                        raise ReportError(f"{path}: {name} {arc} has {len(table)} {kind} tables")
-                    tables[(name, f"{arc} ({sense})", kind)] = table[0].get_array("values") * scale
+    for cell in library.cells.values():
+        for group in cell.groups:
+            if group.when is not None:
+                continue
+            arc = f"{group.related_pin} to {group.pin} ({group.timing_sense})"
+            for kind in TABLE_KINDS:
+                if kind not in group.tables:
+                    raise ReportError(f"{path}: {cell.name} {arc} has no {kind} table")
+                if (cell.name, arc, kind) in tables:
+                    raise ReportError(f"{path}: {cell.name} {arc} has more than one default {kind} table")
+                tables[(cell.name, arc, kind)] = group.tables[kind].values * scale
     if not tables:
         raise ReportError(f"{path} holds no timing table")
     return tables

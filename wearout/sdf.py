@@ -7,11 +7,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from wearout import kit
 from wearout.grids import bilinear
-from wearout.liberty import LibertyError, capacitance_unit_scale, cut_cell, unit_scale
+from wearout.liberty import LibertyError, read_library
 from wearout.sta import StaError, run_session
 
 SCRIPT      = Path(__file__).resolve().parents[1] / "sta" / "sdf.tcl"
@@ -217,13 +215,6 @@ def read_sdf(path):
 # -- Liberty tables ------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Table:
-    index_1: tuple
-    index_2: tuple
-    values: tuple
-
-
-@dataclass(frozen=True)
 class LibertyArc:
     liberty: Path
     cell: str
@@ -231,7 +222,7 @@ class LibertyArc:
     pin: str
     time_scale: float           # seconds per Liberty time unit
     capacitance_scale: float    # farads per Liberty capacitance unit
-    tables: dict                # cell_rise and cell_fall
+    tables: dict                # cell_rise and cell_fall, LibraryTable
 
     def table_value(self, edge, slew, load):
         """Delay in seconds of one output edge, with slew and load in the Liberty's units."""
@@ -239,77 +230,19 @@ class LibertyArc:
         return bilinear(table.index_1, table.index_2, table.values, slew, load) * self.time_scale
 
 
-def _numbers(values, where):
-    try:
-        return tuple(float(value) for value in ",".join(str(part).strip('" ') for part in values).split(","))
-    except ValueError:
-        raise LibertyError(f"{where}: {values!r} is not a list of numbers") from None
-
-
-def _table(group, templates, where):
-    name = str(group.args[0]).strip('"') if group.args else ""
-    template = templates.get(name)
-    if template is None:
-        raise LibertyError(f"{where}: template {name!r} not found")
-    variables = tuple(str(template.get(f"variable_{axis}") or "").strip('"') for axis in (1, 2))
-    if variables != AXES:
-        raise LibertyError(f"{where}: template {name} has variables {variables}, not {AXES}")
-    indices = []
-    for axis in ("index_1", "index_2"):
-        source = group.get(axis) or template.get(axis)
-        if source is None:
-            raise LibertyError(f"{where}: no {axis} in the table or its template {name}")
-        indices.append(_numbers([source[0]], f"{where} {axis}"))
-    rows = group.get("values")
-    if rows is None:
-        raise LibertyError(f"{where}: no values")
-    values = tuple(_numbers([row], f"{where} values") for row in rows)
-    if len(values) != len(indices[0]) or any(len(row) != len(indices[1]) for row in values):
-        raise LibertyError(f"{where}: values are not {len(indices[0])} by {len(indices[1])}")
-    return Table(indices[0], indices[1], values)
-
-
 def liberty_arc(liberty, cell=INVERTER):
     """cell_rise and cell_fall of a cell's one unconditioned timing group in a Liberty file."""
-    liberty = Path(liberty)
-    try:
-        text = liberty.read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"Liberty {liberty} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"Liberty {liberty} cannot be read: {error}") from None
-    group_text = cut_cell(text, cell, str(liberty))
-    header = text[:re.search(r"\bcell\s*\(", text).start()]
-    try:
-        library = parse_liberty(header + group_text + "\n}\n")
-    except Exception as error:
-        raise LibertyError(f"{liberty}: cell {cell} does not parse: {error}") from None
-
-    # units
-    time_unit = library.get("time_unit")
-    capacitance = library.get("capacitive_load_unit")
-    if time_unit is None or capacitance is None:
-        raise LibertyError(f"{liberty} has no time_unit or capacitive_load_unit")
-    time_scale = unit_scale(str(time_unit).strip('"'), "s")
-    capacitance_scale = capacitance_unit_scale(float(capacitance[0]), str(capacitance[1]).strip('"'))
-
-    # the one timing group without when
-    templates = {str(group.args[0]).strip('"'): group for group in library.get_groups("lu_table_template")}
-    arcs = []
-    for pin in library.get_groups("cell")[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            if timing.get("when") is None and timing.get("related_pin") is not None:
-                arcs.append((str(timing.get("related_pin")).strip('"'), str(pin.args[0]).strip('"'), timing))
-    if len(arcs) != 1:
-        raise LibertyError(f"{liberty}: cell {cell} has {len(arcs)} timing groups without when, expected one")
-    related, pin, timing = arcs[0]
-    tables = {}
+    library = read_library(liberty, cells=[cell])
+    defaults = [group for group in library.cell(cell).groups if group.when is None]
+    if len(defaults) != 1:
+        raise LibertyError(f"{library.path}: cell {cell} has {len(defaults)} timing groups without when, "
+                           f"expected one")
+    group = defaults[0]
     for kind in TABLE_OF_EDGE.values():
-        found = timing.get_groups(kind)
-        if len(found) != 1:
-            raise LibertyError(f"{liberty}: cell {cell} {related}->{pin} has {len(found)} {kind} tables")
-        tables[kind] = _table(found[0], templates, f"{liberty} {cell} {related}->{pin} {kind}")
-    return LibertyArc(liberty, cell, related, pin, time_scale, capacitance_scale, tables)
+        if kind not in group.tables:
+            raise LibertyError(f"{library.path}: cell {cell} {group.related_pin}->{group.pin} has no {kind} table")
+    return LibertyArc(library.path, cell, group.related_pin, group.pin, library.time_scale,
+                      library.capacitance_scale, {kind: group.tables[kind] for kind in TABLE_OF_EDGE.values()})
 
 
 # -- OpenSTA sessions ----------------------------------------------------------

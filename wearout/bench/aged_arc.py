@@ -5,13 +5,11 @@
 import math
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from wearout import inject, kit
 from wearout.bench.common import DEFAULT_CARD, BenchError, environment, signoff_inputs
 from wearout.calibrate import calibrate, geometry_of
 from wearout.card import load_card
-from wearout.liberty import THRESHOLDS, LibertyError, read_cell as read_shipped_cell, read_header, unit_scale
+from wearout.liberty import THRESHOLDS, LibertyError, read_cell as read_shipped_cell, read_header, read_library
 from wearout.library import liberty_path, shipped_grids
 from wearout.netlist import read_cell
 from wearout.nldm import Grid, arc_deck, arc_tables, cell_arcs
@@ -56,74 +54,26 @@ def hand_shift(laws, device_type, high_share, supply, lifetime):
 
 # -- Written Liberty -----------------------------------------------------------
 
-def _unquote(value):
-    return str(value).strip().strip('"')
-
-
-def _numbers(text, where):
-    try:
-        values = [float(item) for item in _unquote(text).split(",")]
-    except ValueError:
-        raise BenchError(f"{where}: {_unquote(text)!r} is not a list of numbers") from None
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError(f"{where}: {_unquote(text)!r} holds a value that is not finite")
-    return values
-
-
-def _position(values, wanted, where):
-    found = [index for index, value in enumerate(values) if math.isclose(value, wanted, rel_tol=1e-5)]
-    if len(found) != 1:
-        raise BenchError(f"{where} holds {wanted:g} {len(found)} times, expected once")
-    return found[0]
-
-
-def read_written(path):
-    """The written library group, its time unit in seconds and its delay thresholds."""
+def read_written(path, cell):
+    """The written library with one cell read."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"written Liberty {path} not found; run wearout library first")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise BenchError(f"{path} does not parse: {error}") from None
-    try:
-        time_scale = unit_scale(_unquote(library.get("time_unit")), "s")
+        return read_library(path, cells=[cell])
     except LibertyError as error:
-        raise BenchError(f"{path}: time_unit: {error}") from None
-    thresholds = {}
-    for name in THRESHOLDS:
-        if library.get(name) is None:
-            raise BenchError(f"{path} has no {name}")
-        thresholds[name] = _numbers(library.get(name), f"{path} {name}")[0]
-    return library, time_scale, thresholds
+        raise BenchError(str(error)) from None
 
 
-def table_entry(library, path, cell, output, related, kind, slew, load):
-    """One entry of the default timing group, in the library's time unit, at a grid point."""
-    cells = [group for group in library.get_groups("cell") if _unquote(group.args[0]) == cell]
-    if len(cells) != 1:
-        raise BenchError(f"{path} holds cell {cell} {len(cells)} times, expected once")
-    pins = [group for group in cells[0].get_groups("pin") if _unquote(group.args[0]) == output]
-    if len(pins) != 1:
-        raise BenchError(f"{path}: cell {cell} holds pin {output} {len(pins)} times, expected once")
-    groups = [group for group in pins[0].get_groups("timing")
-              if _unquote(group.get("related_pin")) == related and group.get("when") is None]
-    where = f"{path}: {cell} {related}->{output}"
-    if len(groups) != 1:
-        raise BenchError(f"{where}: {len(groups)} default timing groups, expected one")
-    tables = groups[0].get_groups(kind)
-    if len(tables) != 1:
-        raise BenchError(f"{where}: {len(tables)} {kind} tables, expected one")
-    table = tables[0]
-    for name in ("index_1", "index_2", "values"):
-        if table.get(name) is None:
-            raise BenchError(f"{where} {kind} has no {name}")
-    slews = _numbers(table.get("index_1")[0], f"{where} {kind} index_1")
-    loads = _numbers(table.get("index_2")[0], f"{where} {kind} index_2")
-    rows = [_numbers(row, f"{where} {kind} values") for row in table.get("values")]
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise BenchError(f"{where} {kind}: values are not {len(slews)} by {len(loads)}")
-    return rows[_position(slews, slew, f"{where} {kind} index_1")][_position(loads, load, f"{where} {kind} index_2")]
+def table_entry(library, cell, output, related, kind, slew, load):
+    """One entry of the default timing group at a grid point, in seconds."""
+    try:
+        group = library.cell(cell).group(output, related)
+        if kind not in group.tables:
+            raise BenchError(f"{library.path}: {cell} {related}->{output} has no {kind} table")
+        return group.tables[kind].at(slew, load) * library.time_scale
+    except LibertyError as error:
+        raise BenchError(str(error)) from None
 
 
 # -- Figure --------------------------------------------------------------------
@@ -192,19 +142,19 @@ def run():
         raise BenchError(f"SIGNOFF_VDD {vdd:g} V differs from the {corner.vdd:g} V of corner {corner.name}")
 
     # written entries first, so that a missing Liberty costs no simulation
-    path = liberty_path(corner)
-    library, time_scale, thresholds = read_written(path)
     cell = read_cell(netlist)
+    path = liberty_path(corner)
+    library = read_written(path, cell.name)
     if any(device.model in kit.AGED_DEVICES.values() for device in cell.devices):
         cell = inject.unaged_cell(cell, workdir / "unaged.spice")
     shipped = read_shipped_cell(cell.name)
     header = read_header()
-    changed = [name for name in THRESHOLDS if not math.isclose(thresholds[name], header.thresholds[name])]
+    changed = [name for name in THRESHOLDS if not math.isclose(library.thresholds[name], header.thresholds[name])]
     if changed:
         raise BenchError(f"{path}: thresholds {', '.join(changed)} differ from those the arc is simulated with")
     arc = slowest_lightest(shipped)
     slew, load = arc.grid.slews[0], arc.grid.loads[0]
-    tables = {kind: table_entry(library, path, cell.name, arc.output, arc.related, kind, slew, load) * time_scale
+    tables = {kind: table_entry(library, cell.name, arc.output, arc.related, kind, slew, load)
               for kind in DELAY_KINDS}
 
     # hand shifts
