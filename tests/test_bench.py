@@ -20,9 +20,16 @@ from wearout.bench.classifier import (
     stack_devices,
 )
 from wearout.bench.classifier import run as run_classifier
-from wearout.bench.common import BenchError
+from wearout import kit
+from wearout.bench import injector
+from wearout.bench.common import BenchError, decide
+from wearout.bench.injector import drawn_cases, injector_cases, reach_figures, recorded_calibrations, with_drawn
+from wearout.calibrate import (Calibration, CalibrationError, Geometry, calibrate, drawn_reach, geometry_of,
+                               save_calibrations)
 from wearout.card import AGEING_STATES, QUANTITIES, TEN_YEARS, equivalent_time, load_card
+from wearout.inject import write_aged_netlist, write_device_models
 from wearout.netlist import read_cell
+from wearout.pool import Pool
 from wearout.stress import STATES, Classification
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -224,6 +231,128 @@ def test_output_stage():
     assert (total.pull_up, total.pull_down) == (("X23",), ("X10",))
     with pytest.raises(BenchError, match="output CIN lies in 0 stages"):
         output_stage(cell, "CIN")
+
+
+# -- Injector ------------------------------------------------------------------
+
+INV_NFET = Geometry("nfet", 0.65, 0.15)
+INV_PFET = Geometry("pfet", 1.0, 0.15)
+
+# ranges of a job whose inv_1 pfet asks 27.5 mV
+RANGES   = {"nfet": (0.031, 0.20), "pfet": (0.0471, 0.20)}
+REQUESTS = {"X0": (0.0100, 0.0440), "X1": (0.0275, 0.0280)}
+MATRICES = {INV_NFET: ((0.86, 0.03), (-0.10, 0.80)), INV_PFET: ((0.87, 0.02), (-0.08, 0.85))}
+
+
+def job_record(tmp_path, calibrations=None, card_name="sky130_default"):
+    calibrations = calibrations or {geometry: Calibration(geometry, RANGES[geometry.type], matrix)
+                                    for geometry, matrix in MATRICES.items()}
+    return save_calibrations(tmp_path / "calibration.json", calibrations, RANGES, card_name, VDD, TEN_YEARS)
+
+
+def aged_inverter(tmp_path, calibrations=None):
+    """inv_1 with knobs from the calibrations, or of the requests themselves, and its request lines."""
+    cell = read_cell(fixture("inv_1"))
+    knobs = {device.name: calibrations[geometry_of(device)].knobs(*REQUESTS[device.name]) if calibrations
+             else REQUESTS[device.name] for device in cell.devices}
+    return write_aged_netlist(cell, knobs, tmp_path / "aged_inv_1.sp", "aged by hand for the injector tests",
+                              requests=REQUESTS)
+
+
+def test_drawn_cases_by_hand(tmp_path):
+    card = load_card(CARD)
+    calibrations, _ = recorded_calibrations(job_record(tmp_path), [INV_NFET, INV_PFET], card, VDD, TEN_YEARS)
+    cases = drawn_cases(read_cell(aged_inverter(tmp_path)), REQUESTS, calibrations, card)
+    assert [case.name for case in cases] == ["X0", "X0", "X1", "X1"]
+    assert [case.calibration.geometry for case in cases] == [INV_NFET, INV_NFET, INV_PFET, INV_PFET]
+    assert [case.requested[1] for case in cases] == [0.0440, 0.0440, 0.0280, 0.0280]
+
+    # pfet: 27.5 mV and 6 sigmas of sqrt(2 x 0.194 mV x 27.5 mV) = 3.27 mV either side
+    assert cases[2].requested[0] == pytest.approx(0.0275 - 6 * 0.00327, rel=5e-3)
+    assert cases[3].requested[0] == pytest.approx(0.0275 + 6 * 0.00327, rel=5e-3)
+
+
+def test_drawn_cases_need_request_and_calibration(tmp_path):
+    card = load_card(CARD)
+    cell = read_cell(aged_inverter(tmp_path))
+    calibrations = {geometry: Calibration(geometry, RANGES[geometry.type], matrix)
+                    for geometry, matrix in MATRICES.items()}
+    with pytest.raises(BenchError, match="aged device X1 has no request line"):
+        drawn_cases(cell, {"X0": REQUESTS["X0"]}, calibrations, card)
+    with pytest.raises(BenchError, match="no recorded calibration of pfet 1/0.15 for X1"):
+        drawn_cases(cell, REQUESTS, {INV_NFET: calibrations[INV_NFET]}, card)
+
+
+def test_reach_figures(tmp_path):
+    card = load_card(CARD)
+    figures = reach_figures(read_cell(aged_inverter(tmp_path)), REQUESTS, card, RANGES)
+    assert figures["dc_aged_reach_X1_mv"] == pytest.approx(47.1, rel=5e-3)
+    assert figures["dc_aged_floor_X1_mv"] == pytest.approx(drawn_reach(card, "pfet", 1.0, 0.15, 0.0275)[0] * 1e3)
+    assert figures["dc_aged_reach_X0_mv"] > 10.0 > figures["dc_aged_floor_X0_mv"]
+    assert figures["dc_recorded_pfet_dvth_mv"] == pytest.approx(47.1, rel=1e-12)
+    assert figures["dc_recorded_nfet_loss_pct"] == pytest.approx(20.0, rel=1e-12)
+
+
+def test_drawn_rows_raise_the_aged_figures_in_either_order():
+    netlist = {"dc_aged_dvth_worst": 0.4, "dc_aged_mu_worst": 0.7}
+    rows = [{"type": "pfet", "dvth_ratio": 0.9, "mobility_ratio": 0.1},
+            {"type": "nfet", "dvth_ratio": 0.2, "mobility_ratio": 0.3}]
+    for order in (rows, rows[::-1]):
+        assert with_drawn(netlist, order) == {"dc_aged_dvth_worst": 0.9, "dc_aged_mu_worst": 0.7}
+    with pytest.raises(CalibrationError, match="to take the worst dvth_ratio"):
+        with_drawn(netlist, [])
+
+
+def test_record_of_another_job(tmp_path):
+    card = load_card(CARD)
+    with pytest.raises(BenchError, match="no calibration record was given"):
+        recorded_calibrations(None, [INV_NFET], card, VDD, TEN_YEARS)
+    only_nfet = {INV_NFET: Calibration(INV_NFET, RANGES["nfet"], MATRICES[INV_NFET])}
+    with pytest.raises(BenchError, match="no calibration of pfet 1/0.15"):
+        recorded_calibrations(job_record(tmp_path, only_nfet), [INV_NFET, INV_PFET], card, VDD, TEN_YEARS)
+    with pytest.raises(CalibrationError, match="card is other_card, expected sky130_default"):
+        recorded_calibrations(job_record(tmp_path, card_name="other_card"), [INV_NFET], card, VDD, TEN_YEARS)
+
+
+@pytest.mark.parametrize("record", ["missing", "garbled", None])
+def test_injector_fails_without_its_record(tmp_path, record):
+    netlist = aged_inverter(tmp_path)
+    path = {"missing": tmp_path / "none.json", "garbled": job_record(tmp_path), None: None}[record]
+    if record == "garbled":
+        path.write_text(path.read_text().replace('"lifetime_s"', '"lifetime"'))
+    error = BenchError if record is None else CalibrationError
+    with pytest.raises(error):
+        injector_cases(read_cell(netlist), netlist, "", load_card(CARD), VDD, None, path)
+
+
+def test_injector_run_reads_the_corner_record(signoff_environment, tmp_path):
+    netlist = aged_inverter(tmp_path)
+    missing = tmp_path / "none.json"
+    signoff_environment.setenv("SIGNOFF_NETLIST", str(netlist))
+    signoff_environment.setattr(injector, "calibration_path", lambda corner: missing)
+    signoff_environment.setenv("SIGNOFF_CORNER", "nokit_corner")
+    with pytest.raises(BenchError, match="corner nokit_corner is none of"):
+        injector.run()
+    signoff_environment.setenv("SIGNOFF_CORNER", kit.AGED.name)
+    with pytest.raises(CalibrationError, match=f"{missing}: cannot read the calibration record"):
+        injector.run()
+
+
+def test_injector_checks_the_recorded_range(tmp_path):
+    # one job calibration at the record's range, then the bench on its aged inv_1
+    card = load_card(CARD)
+    header = kit.header(kit.AGED, aged_devices=write_device_models(tmp_path / "ageing_devices.spice"))
+    pool = Pool(tmp_path / "runs", workers=2)
+    calibrations, _ = calibrate([INV_NFET, INV_PFET], card, header, pool, VDD, TEN_YEARS, ranges=RANGES)
+    record = job_record(tmp_path, calibrations)
+    netlist = aged_inverter(tmp_path, calibrations)
+
+    figures, notes = decide(injector_cases(read_cell(netlist), netlist, header, card, VDD, pool, record))
+    assert notes == []
+    for name in ("dc_nfet_dvth_worst", "dc_pfet_mu_worst", "dc_aged_dvth_worst", "dc_aged_mu_worst",
+                 "dc_aged_reach_X1_mv", "dc_recorded_pfet_dvth_mv"):
+        assert np.isfinite(figures[name]), name
+    assert figures["dc_aged_reach_X1_mv"] == pytest.approx(47.1, rel=5e-3)
 
 
 # -- Environment ---------------------------------------------------------------

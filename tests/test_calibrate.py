@@ -3,7 +3,9 @@
 # Knob calibration, DC check bounds and request lines
 # -----------------------------------------------------------------------------
 import dataclasses
+import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -14,20 +16,30 @@ from wearout.bench.common import BenchError
 from wearout.bench.injector import aged_figures, aged_specs
 from wearout.calibrate import (
     CALIBRATED,
+    LIFETIME_MATCH_S,
+    SIGMAS,
+    Calibration,
     CalibrationError,
     Geometry,
     calibrate,
+    calibration_path,
     check_requests,
     checked_range,
+    checked_ranges,
+    drawn_reach,
     error_ratios,
     fit,
     geometry_of,
     largest_request,
+    load_calibrations,
     measured_shift,
+    range_cases,
+    range_requests,
     refuse_unchecked,
+    save_calibrations,
     worst,
 )
-from wearout.card import AGEING_STATES, largest_shift, load_card, shift
+from wearout.card import AGEING_STATES, eta, largest_shift, load_card, shift
 from wearout.extract import DeviceSpec, Extraction
 from wearout.inject import (
     InjectError,
@@ -48,8 +60,9 @@ NOTE = "aged by wearout from tests, card sky130_default; generated, do not edit"
 VDD       = 1.8             # V
 TEN_YEARS = 315_576_000.0   # s
 
-NFET = Geometry("nfet", 0.65, 0.15)
-PFET = Geometry("pfet", 1.0, 0.15)
+NFET    = Geometry("nfet", 0.65, 0.15)
+PFET    = Geometry("pfet", 1.0, 0.15)
+FA_PFET = Geometry("pfet", 0.42, 0.15)
 
 # synthetic sweeps (V, V, S, V)
 NFET_BASE = Extraction(vth=0.45, vth_cc=0.42, gm_peak=1.2e-4, vgs_peak=0.90)
@@ -250,6 +263,206 @@ def test_check_requests(card, device_type):
     assert all(dvth <= largest[0] and loss <= largest[1] for dvth, loss in requests)
 
 
+def test_range_requests():
+    requests = range_requests((0.047, 0.21))
+    expected = [(0.047 / 3, 0.07), (0.047 / 3, 0.21), (0.047, 0.07), (0.047, 0.21)]
+    np.testing.assert_allclose(requests, expected, rtol=1e-12)
+
+
+def test_range_cases_need_the_type():
+    calibrations = {NFET: Calibration(NFET, STEPS, MATRIX), PFET: Calibration(PFET, STEPS, MATRIX)}
+    cases = range_cases(calibrations, {"nfet": (0.031, 0.20), "pfet": (0.047, 0.20)})
+    assert [case.name for case in cases] == [NFET.label] * 4 + [PFET.label] * 4
+    assert (0.047, 0.20) in [case.requested for case in cases]
+    with pytest.raises(CalibrationError, match="pfet 1/0.15: no checked range for pfet"):
+        range_cases(calibrations, {"nfet": (0.031, 0.20)})
+
+
+# -- Drawn reach --------------------------------------------------------------
+
+def test_drawn_reach_of_the_inverter_pfet_by_hand(card):
+    # eta = 3.4 mV x (4.23 / 1.2) x 2.43e-15 m2 / (1.0 um x 0.15 um) = 0.194 mV
+    # sigma = sqrt(2 x 0.194 mV x 27.5 mV) = 3.27 mV
+    low, high = drawn_reach(card, "pfet", 1.0, 0.15, 0.0275)
+    assert high == pytest.approx(0.0275 + 6 * 0.00327, rel=5e-3)
+    assert high == pytest.approx(0.0471, rel=5e-3)
+    assert low == pytest.approx(0.0275 - 6 * 0.00327, rel=5e-3)
+
+
+def test_drawn_reach_lower_end_stops_at_zero(card):
+    # the lower end meets 0 where the mean is 6 sigma, at mean = 72 eta
+    corner = 2 * SIGMAS**2 * eta(card, "pfet", 0.42, 0.15)
+    assert drawn_reach(card, "pfet", 0.42, 0.15, corner * (1 + 1e-6))[0] > 0
+    assert drawn_reach(card, "pfet", 0.42, 0.15, corner * (1 - 1e-6))[0] == 0.0
+    assert drawn_reach(card, "pfet", 0.42, 0.15, 0.0) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("mean", [-1e-3, math.nan, math.inf])
+def test_drawn_reach_refuses_a_mean(card, mean):
+    with pytest.raises(CalibrationError, match="pfet 1/0.15"):
+        drawn_reach(card, "pfet", 1.0, 0.15, mean)
+
+
+def mean_reaching(card, geometry, reach):
+    """Mean shift whose drawn reach is the given value, the root of m + 6 sqrt(2 eta m) = reach."""
+    spread = SIGMAS * math.sqrt(2 * eta(card, geometry.type, geometry.w, geometry.l))
+    root = (-spread + math.sqrt(spread**2 + 4 * reach)) / 2
+    return root**2
+
+
+@pytest.mark.parametrize("factor", [1 + 1e-6, 1 - 1e-6], ids=["just above", "just below"])
+def test_drawn_reach_against_the_card_range(card, factor):
+    card_range = checked_range(card, "pfet", VDD, TEN_YEARS)
+    mean = mean_reaching(card, PFET, card_range[0] * factor)
+    assert drawn_reach(card, "pfet", 1.0, 0.15, mean)[1] == pytest.approx(card_range[0] * factor, rel=1e-12)
+
+    ranges = checked_ranges(card, VDD, TEN_YEARS, [(PFET, (mean, 0.03))])
+    assert ranges["nfet"] == checked_range(card, "nfet", VDD, TEN_YEARS)
+    if factor > 1:
+        assert ranges["pfet"][0] > card_range[0]
+        assert ranges["pfet"] == pytest.approx((card_range[0] * factor, card_range[1]), rel=1e-12)
+    else:
+        assert ranges["pfet"] == card_range
+
+
+@pytest.mark.parametrize("factor", [1 + 1e-6, 1 - 1e-6], ids=["just above", "just below"])
+def test_requested_loss_against_the_card_range(card, factor):
+    card_range = checked_range(card, "nfet", VDD, TEN_YEARS)
+    ranges = checked_ranges(card, VDD, TEN_YEARS, [(NFET, (0.001, card_range[1] * factor))])
+    assert ranges["nfet"][1] == max(card_range[1], card_range[1] * factor)
+    assert ranges["nfet"][0] == card_range[0]
+    assert ranges["pfet"] == checked_range(card, "pfet", VDD, TEN_YEARS)
+
+
+def test_larger_reach_wins_in_either_order(card):
+    # The 0.42/0.15 pfet asks less but spreads more: 27.5 mV reaches 57.8 mV
+    # there, 30 mV reaches 50.4 mV on the 1.0/0.15 pfet. The loss of 25%
+    # belongs to the other device.
+    narrow = (FA_PFET, (0.0275, 0.22))
+    wide = (PFET, (0.0300, 0.25))
+    expected = (drawn_reach(card, "pfet", 0.42, 0.15, 0.0275)[1], 0.25)
+    assert expected[0] == pytest.approx(0.0578, rel=5e-3)
+    assert drawn_reach(card, "pfet", 1.0, 0.15, 0.0300)[1] == pytest.approx(0.0504, rel=5e-3)
+    for requests in ([narrow, wide], [wide, narrow]):
+        ranges = checked_ranges(card, VDD, TEN_YEARS, requests)
+        assert ranges["pfet"] == expected
+        assert ranges["nfet"] == checked_range(card, "nfet", VDD, TEN_YEARS)
+
+
+@pytest.mark.parametrize("request_, message", [
+    ((PFET, (0.0275, math.nan)), "requested mobility loss nan is not finite"),
+    ((PFET, (math.inf, 0.03)), "mean shift inf V is not finite"),
+    ((Geometry("nokit", 1.0, 0.15), (0.0275, 0.03)), "unknown device type"),
+], ids=["loss", "dvth", "type"])
+def test_checked_ranges_refuse_a_request(card, request_, message):
+    with pytest.raises(CalibrationError, match=message):
+        checked_ranges(card, VDD, TEN_YEARS, [request_])
+
+
+def test_calibrate_needs_a_range_per_type(card):
+    with pytest.raises(CalibrationError, match="no checked range given for pfet"):
+        calibrate([NFET, PFET], card, "", None, VDD, TEN_YEARS, ranges={"nfet": (0.031, 0.20)})
+
+
+# -- Calibration record -------------------------------------------------------
+
+RECORD_RANGES = {"nfet": (0.031, 0.20), "pfet": (0.0471, 0.20)}
+RECORD_MATRIX = ((0.87, 0.02), (-0.08, 0.85))
+
+
+def recorded():
+    return {NFET: Calibration(NFET, RECORD_RANGES["nfet"], MATRIX),
+            PFET: Calibration(PFET, RECORD_RANGES["pfet"], RECORD_MATRIX)}
+
+
+def saved(tmp_path):
+    return save_calibrations(tmp_path / "calibration.json", recorded(), RECORD_RANGES, "sky130_default", VDD,
+                             TEN_YEARS)
+
+
+def test_record_round_trip(tmp_path):
+    path = saved(tmp_path)
+    assert load_calibrations(path) == (recorded(), RECORD_RANGES)
+    assert load_calibrations(path, "sky130_default", VDD, TEN_YEARS) == (recorded(), RECORD_RANGES)
+    assert not list(tmp_path.glob("*.partial"))
+    assert calibration_path(kit.AGED) == Path("build") / "tt_025C_1v80_10y" / "calibration.json"
+
+
+def test_record_made_for_another_run(tmp_path):
+    path = saved(tmp_path)
+    load_calibrations(path, lifetime=TEN_YEARS + LIFETIME_MATCH_S)
+    load_calibrations(path, lifetime=TEN_YEARS - LIFETIME_MATCH_S)
+    for offset in (1.001, -1.001):
+        with pytest.raises(CalibrationError, match="lifetime_s is 315576000 s"):
+            load_calibrations(path, lifetime=TEN_YEARS + offset)
+    with pytest.raises(CalibrationError, match="card is sky130_default, expected other_card"):
+        load_calibrations(path, card_name="other_card")
+    with pytest.raises(CalibrationError, match="vdd is 1.8 V, expected 1.98 V"):
+        load_calibrations(path, vdd=1.98)
+
+
+def garble(record, key, value):
+    """Set or, for value None, delete one key of the record, keys given as a path."""
+    *parents, last = key
+    for part in parents:
+        record = record[part]
+    if value is None:
+        del record[last]
+    else:
+        record[last] = value
+
+
+GARBLED = [
+    (("ranges",), None, "lacks record.ranges"),
+    (("calibrations", 1, "matrix"), None, "lacks calibrations[1].matrix"),
+    (("seed",), 1, "unknown record.seed"),
+    (("calibrations", 0, "matrix", 1, 0), math.nan, "calibrations[0].matrix[1][0] = nan is not finite"),
+    (("ranges", "pfet", 0), math.inf, "ranges.pfet[0] = inf is not finite"),
+    (("lifetime_s",), -math.inf, "lifetime_s = -inf is not finite"),
+    (("vdd",), "1.8", "vdd = '1.8' is not a number"),
+    (("calibrations", 0, "w"), True, "calibrations[0].w = True is not a number"),
+    (("calibrations", 1, "steps"), 0.047, "calibrations[1].steps is not a list of 2 numbers"),
+    (("calibrations", 1, "steps", 1), 0.0, "calibrations[1].steps[1] = 0.0 must be above 0"),
+    (("calibrations", 0, "matrix"), [[1.0, 0.0]], "calibrations[0].matrix is not a 2 by 2 table"),
+    (("calibrations", 0, "matrix"), [[1.0, 2.0], [0.5, 1.0]],
+     "calibrations[0].matrix of nfet 0.65/0.15: calibration is singular"),
+    (("calibrations", 0, "type"), "nokit", "calibrations[0].type = 'nokit' has no entry in ranges"),
+    (("calibrations", 1), {"type": "nfet", "w": 0.65, "l": 0.15, "steps": [0.031, 0.2],
+                            "matrix": [[0.86, 0.03], [-0.10, 0.80]]}, "calibrations[1] repeats nfet 0.65/0.15"),
+    (("ranges", "nokit"), [0.03, 0.2], "ranges.nokit is no device type"),
+    (("ranges",), [0.03, 0.2], "ranges is not a table of device types"),
+    (("calibrations",), [], "calibrations is not a list of calibrations"),
+    (("card",), 7, "card = 7 is not a card name"),
+]
+
+
+@pytest.mark.parametrize("key, value, message", GARBLED, ids=[".".join(map(str, key)) for key, _, _ in GARBLED])
+def test_garbled_record(tmp_path, key, value, message):
+    path = saved(tmp_path)
+    record = json.loads(path.read_text())
+    garble(record, key, value)
+    path.write_text(json.dumps(record))
+    with pytest.raises(CalibrationError, match=re.escape(f"{path}: {message}")):
+        load_calibrations(path)
+
+
+def test_unreadable_record(tmp_path):
+    path = saved(tmp_path)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(CalibrationError, match=re.escape(f"{path}: the calibration record is not valid JSON")):
+        load_calibrations(path)
+    missing = tmp_path / "none.json"
+    with pytest.raises(CalibrationError, match=re.escape(f"{missing}: cannot read the calibration record")):
+        load_calibrations(missing)
+
+
+def test_record_refuses_non_finite_on_saving(tmp_path):
+    ranges = dict(RECORD_RANGES, pfet=(math.nan, 0.20))
+    with pytest.raises(CalibrationError, match="not finite"):
+        save_calibrations(tmp_path / "calibration.json", recorded(), ranges, "sky130_default", VDD, TEN_YEARS)
+    assert not (tmp_path / "calibration.json").exists()
+
+
 # -- Request lines ------------------------------------------------------------
 
 def aged_inverter(tmp_path, requests=None, shifts=None):
@@ -387,3 +600,11 @@ def test_hand_check_on_nfet(tmp_path, card):
     dvth, _ = measured_shift(extracted[NFET.spec()], extracted[hand])
     assert dvth == pytest.approx(0.020, abs=1e-3)
     assert 0.95 <= calibrations[NFET].matrix[0][0] <= 1.02
+
+
+def test_calibration_steps_follow_the_range(tmp_path, card):
+    models = write_device_models(tmp_path / "ageing_devices.spice")
+    header = kit.header(kit.FRESH, aged_devices=models)
+    ranges = {"pfet": (0.0471, 0.21)}
+    calibrations, _ = calibrate([PFET], card, header, Pool(tmp_path, workers=1), VDD, TEN_YEARS, ranges=ranges)
+    assert calibrations[PFET].steps == ranges["pfet"]

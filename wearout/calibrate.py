@@ -2,7 +2,11 @@
 # calibrate.py
 # Shift knob calibration and injector DC check
 # -----------------------------------------------------------------------------
+import json
+import math
+import os
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -10,11 +14,17 @@ from wearout import card as ageing
 from wearout import kit, study
 from wearout.extract import VDS_LINEAR, DeviceSpec, measure, sweep_deck
 
-DVTH_FLOOR = 1e-3
-DVTH_SHARE = 0.03
-MOBILITY_SHARE = 0.05
+DVTH_FLOOR      = 1e-3
+DVTH_SHARE      = 0.03
+MOBILITY_SHARE  = 0.05
 CONDITION_LIMIT = 1e3
-HAND_DVTH = 0.020
+HAND_DVTH       = 0.020
+
+# Each device's draws are checked out to six closed-form sigmas either side of its mean
+SIGMAS = 6
+
+# A record may miss the corner's lifetime by the second that the job lets a profile miss it
+LIFETIME_MATCH_S = 1.0
 
 
 class CalibrationError(RuntimeError):
@@ -105,14 +115,19 @@ def fit(geometry, base, threshold_run, mobility_run, steps):
     if not np.all(np.isfinite(matrix)):
         raise CalibrationError(f"{geometry.label}: calibration holds a value that is not finite")
 
+    refuse_singular(matrix, geometry.label)
+    return Calibration(geometry, (dvth_step, dmu_step), tuple(map(tuple, matrix)))
+
+
+def refuse_singular(matrix, label):
     # columns of volts and fractions compared by direction only
+    matrix = np.asarray(matrix, dtype=float)
     lengths = np.linalg.norm(matrix, axis=0)
     if not np.all(lengths > 0):
-        raise CalibrationError(f"{geometry.label}: calibration is singular, a knob moves nothing")
+        raise CalibrationError(f"{label}: calibration is singular, a knob moves nothing")
     condition = np.linalg.cond(matrix / lengths)
     if not condition < CONDITION_LIMIT:
-        raise CalibrationError(f"{geometry.label}: calibration is singular (condition {condition:.3g})")
-    return Calibration(geometry, (dvth_step, dmu_step), tuple(map(tuple, matrix)))
+        raise CalibrationError(f"{label}: calibration is singular (condition {condition:.3g})")
 
 
 def largest_request(card, device_type, vdd, lifetime):
@@ -134,6 +149,41 @@ def checked_range(card, device_type, vdd, lifetime):
     return max(card_dvth, bench_dvth), max(card_loss, study.LOSS_CAP)
 
 
+def drawn_reach(card, device_type, w_um, l_um, mean):
+    """Lowest and highest threshold shift of the defect-centric draws around a device's mean.
+
+    The ends lie SIGMAS closed-form sigmas, sqrt(2 eta mean), either side of
+    the mean, and the lower end stops at 0.
+    """
+    if not math.isfinite(mean):
+        raise CalibrationError(f"{device_type} {w_um:g}/{l_um:g}: mean shift {mean!r} V is not finite")
+    try:
+        _, sigma = ageing.defect_mean_sigma(mean, ageing.eta(card, device_type, w_um, l_um))
+    except ValueError as error:
+        raise CalibrationError(f"{device_type} {w_um:g}/{l_um:g} at a mean shift of {mean!r} V has no drawn "
+                               f"reach: {error}") from None
+    return max(0.0, mean - SIGMAS * sigma), mean + SIGMAS * sigma
+
+
+def checked_ranges(card, vdd, lifetime, requests=()):
+    """Checked range of each device type, widened to cover the job's requests.
+
+    requests holds a (geometry, (dVth, mobility loss)) pair per device. The
+    dVth range reaches every device's mean plus SIGMAS sigmas, the mobility
+    loss range every requested loss, and neither falls below checked_range.
+    """
+    ranges = {device_type: checked_range(card, device_type, vdd, lifetime) for device_type in ageing.DEVICES}
+    for geometry, (dvth, loss) in requests:
+        if geometry.type not in ranges:
+            raise CalibrationError(f"{geometry.label}: unknown device type, expected nfet or pfet")
+        if not math.isfinite(loss):
+            raise CalibrationError(f"{geometry.label}: requested mobility loss {loss!r} is not finite")
+        reach = drawn_reach(card, geometry.type, geometry.w, geometry.l, dvth)[1]
+        largest_dvth, largest_loss = ranges[geometry.type]
+        ranges[geometry.type] = (max(largest_dvth, reach), max(largest_loss, loss))
+    return ranges
+
+
 def refuse_unchecked(device, device_type, parts, limits):
     """Refuse a request beyond the DC-checked range, naming the mechanism that gives most of it.
 
@@ -153,9 +203,19 @@ def calibration_specs(geometry, steps):
     return [geometry.spec(), geometry.spec(dvth=steps[0]), geometry.spec(dmu=steps[1])]
 
 
-def calibrate(geometries, card, header, pool, vdd, lifetime, extra=()):
-    """Fit every geometry from one deck; extra specs ride along and are returned too."""
-    steps = {geometry: checked_range(card, geometry.type, vdd, lifetime) for geometry in geometries}
+def calibrate(geometries, card, header, pool, vdd, lifetime, extra=(), ranges=None):
+    """Fit every geometry from one deck; extra specs ride along and are returned too.
+
+    The knob steps are the checked range of each geometry's type, or its entry
+    in ranges where ranges is given.
+    """
+    if ranges is None:
+        steps = {geometry: checked_range(card, geometry.type, vdd, lifetime) for geometry in geometries}
+    else:
+        missing = sorted({geometry.type for geometry in geometries} - set(ranges))
+        if missing:
+            raise CalibrationError(f"no checked range given for {', '.join(missing)}")
+        steps = {geometry: tuple(ranges[geometry.type]) for geometry in geometries}
     specs = [spec for geometry in geometries for spec in calibration_specs(geometry, steps[geometry])]
     extracted = measure(specs + list(extra), header, pool, vdd)
     calibrations = {}
@@ -163,6 +223,129 @@ def calibrate(geometries, card, header, pool, vdd, lifetime, extra=()):
         base, threshold_run, mobility_run = (extracted[spec] for spec in calibration_specs(geometry, steps[geometry]))
         calibrations[geometry] = fit(geometry, base, threshold_run, mobility_run, steps[geometry])
     return calibrations, extracted
+
+
+# -- Calibration record --------------------------------------------------------
+
+RECORD_KEYS      = ("card", "vdd", "lifetime_s", "ranges", "calibrations")
+CALIBRATION_KEYS = ("type", "w", "l", "steps", "matrix")
+
+
+def calibration_path(corner):
+    return Path("build") / corner.name / "calibration.json"
+
+
+def save_calibrations(path, calibrations, ranges, card_name, vdd, lifetime):
+    """Write the calibrations and checked ranges a job used, with the card, supply and lifetime of its run."""
+    record = {
+        "card": card_name,
+        "vdd": vdd,
+        "lifetime_s": lifetime,
+        "ranges": {device_type: [float(value) for value in limits] for device_type, limits in ranges.items()},
+        "calibrations": [{"type": geometry.type, "w": geometry.w, "l": geometry.l,
+                          "steps": [float(value) for value in calibration.steps],
+                          "matrix": [[float(value) for value in row] for row in calibration.matrix]}
+                         for geometry, calibration in calibrations.items()],
+    }
+    path = Path(path)
+    try:
+        text = json.dumps(record, indent=1, allow_nan=False)
+    except ValueError:
+        raise CalibrationError(f"{path}: the calibration record holds a value that is not finite") from None
+
+    # Write a neighbour and rename it, so that a reader never finds half a record.
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text + "\n")
+    os.replace(partial, path)
+    load_calibrations(path)
+    return path
+
+
+def _record_number(value, path, key, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CalibrationError(f"{path}: {key} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise CalibrationError(f"{path}: {key} = {value!r} is not finite")
+    if positive and not value > 0:
+        raise CalibrationError(f"{path}: {key} = {value!r} must be above 0")
+    return float(value)
+
+
+def _record_numbers(value, path, key, count, positive=True):
+    if not isinstance(value, list) or len(value) != count:
+        raise CalibrationError(f"{path}: {key} is not a list of {count} numbers")
+    return tuple(_record_number(item, path, f"{key}[{index}]", positive) for index, item in enumerate(value))
+
+
+def _record_table(value, path, key, keys):
+    if not isinstance(value, dict):
+        raise CalibrationError(f"{path}: {key} is not a table")
+    missing = [name for name in keys if name not in value]
+    unknown = [name for name in value if name not in keys]
+    if missing or unknown:
+        names = ", ".join([f"lacks {key}.{name}" for name in missing] + [f"unknown {key}.{name}" for name in unknown])
+        raise CalibrationError(f"{path}: {names}")
+    return value
+
+
+def load_calibrations(path, card_name=None, vdd=None, lifetime=None):
+    """Calibrations per geometry and checked range per device type from a job's record.
+
+    Where card_name, vdd or lifetime is given, a record made for another
+    card, supply or lifetime is refused.
+    """
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except OSError as error:
+        raise CalibrationError(f"{path}: cannot read the calibration record ({error.strerror or error})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CalibrationError(f"{path}: the calibration record is not valid JSON ({error})") from None
+    _record_table(record, path, "record", RECORD_KEYS)
+
+    # what it was made for
+    if not isinstance(record["card"], str) or not record["card"].strip():
+        raise CalibrationError(f"{path}: card = {record['card']!r} is not a card name")
+    made_vdd = _record_number(record["vdd"], path, "vdd")
+    made_lifetime = _record_number(record["lifetime_s"], path, "lifetime_s")
+    if card_name is not None and record["card"] != card_name:
+        raise CalibrationError(f"{path}: card is {record['card']}, expected {card_name}")
+    if vdd is not None and not math.isclose(made_vdd, vdd, rel_tol=1e-9):
+        raise CalibrationError(f"{path}: vdd is {made_vdd:g} V, expected {vdd:g} V")
+    if lifetime is not None and not abs(made_lifetime - lifetime) <= LIFETIME_MATCH_S:
+        raise CalibrationError(f"{path}: lifetime_s is {made_lifetime:.10g} s, expected {lifetime:.10g} s")
+
+    # checked ranges
+    if not isinstance(record["ranges"], dict) or not record["ranges"]:
+        raise CalibrationError(f"{path}: ranges is not a table of device types")
+    ranges = {}
+    for device_type, limits in record["ranges"].items():
+        if device_type not in ageing.DEVICES:
+            raise CalibrationError(f"{path}: ranges.{device_type} is no device type, expected nfet or pfet")
+        ranges[device_type] = _record_numbers(limits, path, f"ranges.{device_type}", 2)
+
+    # calibrations
+    if not isinstance(record["calibrations"], list) or not record["calibrations"]:
+        raise CalibrationError(f"{path}: calibrations is not a list of calibrations")
+    calibrations = {}
+    for index, entry in enumerate(record["calibrations"]):
+        key = f"calibrations[{index}]"
+        _record_table(entry, path, key, CALIBRATION_KEYS)
+        if entry["type"] not in ranges:
+            raise CalibrationError(f"{path}: {key}.type = {entry['type']!r} has no entry in ranges")
+        geometry = Geometry(entry["type"], _record_number(entry["w"], path, f"{key}.w"),
+                            _record_number(entry["l"], path, f"{key}.l"))
+        if geometry in calibrations:
+            raise CalibrationError(f"{path}: {key} repeats {geometry.label}")
+        steps = _record_numbers(entry["steps"], path, f"{key}.steps", 2)
+        if not isinstance(entry["matrix"], list) or len(entry["matrix"]) != 2:
+            raise CalibrationError(f"{path}: {key}.matrix is not a 2 by 2 table")
+        matrix = tuple(_record_numbers(row, path, f"{key}.matrix[{row_index}]", 2, positive=False)
+                       for row_index, row in enumerate(entry["matrix"]))
+        refuse_singular(matrix, f"{path}: {key}.matrix of {geometry.label}")
+        calibrations[geometry] = Calibration(geometry, steps, matrix)
+    return calibrations, ranges
 
 
 # -- DC check ------------------------------------------------------------------
@@ -176,28 +359,51 @@ def error_ratios(requested, measured):
             abs(measured[1] - requested[1]) / (MOBILITY_SHARE * requested[1]))
 
 
-def check_requests(card, device_type, vdd, lifetime):
-    """Combined requests up to the checked range."""
-    dvth, loss = checked_range(card, device_type, vdd, lifetime)
+def range_requests(limits):
+    """Combined requests at a third and the whole of a (dVth, mobility loss) range."""
+    dvth, loss = limits
     return [(dvth * a, loss * b) for a in (1 / 3, 1.0) for b in (1 / 3, 1.0)]
 
 
-def dc_check(calibrations, card, header, pool, vdd, lifetime):
-    """Rows of requested, knob and measured shifts for every geometry and request."""
-    plan = []
+def check_requests(card, device_type, vdd, lifetime):
+    """Combined requests up to the checked range."""
+    return range_requests(checked_range(card, device_type, vdd, lifetime))
+
+
+@dataclass(frozen=True)
+class CheckCase:
+    name: str                   # geometry label, or the device a drawn end stands for
+    calibration: Calibration
+    requested: tuple            # (dVth, mobility loss)
+
+
+def range_cases(calibrations, ranges):
+    """Cases of every calibration over the range of its device type."""
+    cases = []
     for geometry, calibration in calibrations.items():
-        for requested in check_requests(card, geometry.type, vdd, lifetime):
-            knobs = calibration.knobs(*requested)
-            plan.append((geometry, requested, knobs, geometry.spec(*knobs)))
-    specs = [geometry.spec() for geometry in calibrations] + [spec for *_, spec in plan]
+        if geometry.type not in ranges:
+            raise CalibrationError(f"{geometry.label}: no checked range for {geometry.type}")
+        cases += [CheckCase(geometry.label, calibration, requested)
+                  for requested in range_requests(ranges[geometry.type])]
+    return cases
+
+
+def dc_check(cases, header, pool, vdd):
+    """Rows of requested, knob and measured shifts, every case in one deck with its geometry at zero shift."""
+    plan = []
+    for case in cases:
+        geometry = case.calibration.geometry
+        knobs = case.calibration.knobs(*case.requested)
+        plan.append((case, geometry, knobs, geometry.spec(*knobs)))
+    specs = [geometry.spec() for _, geometry, _, _ in plan] + [spec for *_, spec in plan]
     extracted = measure(specs, header, pool, vdd)
 
     rows = []
-    for geometry, requested, knobs, spec in plan:
+    for case, geometry, knobs, spec in plan:
         measured = measured_shift(extracted[geometry.spec()], extracted[spec])
-        dvth_ratio, mobility_ratio = error_ratios(requested, measured)
-        rows.append({"geometry": geometry.label, "type": geometry.type,
-                     "requested_dvth": requested[0], "requested_loss": requested[1],
+        dvth_ratio, mobility_ratio = error_ratios(case.requested, measured)
+        rows.append({"name": case.name, "geometry": geometry.label, "type": geometry.type,
+                     "requested_dvth": case.requested[0], "requested_loss": case.requested[1],
                      "dvth": knobs[0], "dmu": knobs[1],
                      "measured_dvth": measured[0], "measured_loss": measured[1],
                      "dvth_ratio": dvth_ratio, "mobility_ratio": mobility_ratio})
