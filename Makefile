@@ -31,7 +31,7 @@ models: $(VENV)
 
 job: $(VENV) extract
 	$(PYTHON) -m wearout job
-	$(PYTHON) -m wearout library $(CI_CELLS)
+	$(PYTHON) -m wearout library $(CI_CELLS) --lvf inv_1
 
 # Ten cells at both corners, signed off whole, then reported
 library: $(VENV)

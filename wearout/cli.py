@@ -10,9 +10,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from wearout import bench, inject, kit, stress
-from wearout.calibrate import (CALIBRATED, CalibrationError, calibrate, checked_range, geometry_of, measured_shifts,
-                               refuse_unchecked, with_bases)
+from wearout import bench, inject, kit, lvf, stress
+from wearout.calibrate import (CALIBRATED, CalibrationError, calibrate, calibration_path, checked_ranges, geometry_of,
+                               load_calibrations, measured_shifts, refuse_unchecked, save_calibrations, with_bases)
 from wearout.card import AGEING_STATES, CardError, load_card
 from wearout.design import DesignError, cell_logic, connect, read_design
 from wearout.extract import ExtractError, measure
@@ -20,7 +20,7 @@ from wearout.grids import GridError, study_cells, write_grids
 from wearout.inject import InjectError
 from wearout.kit import KitError
 from wearout.liberty import LibertyError
-from wearout.library import LIBERTY_DIR, characterise, committed_grids, shipped_grids, write_library
+from wearout.library import LIBERTY_DIR, LvfJob, characterise, committed_grids, shipped_grids, write_library
 from wearout.logic import LogicError
 from wearout.nldm import ArcError
 from wearout.paths import PathError, load_path_set
@@ -32,7 +32,8 @@ from wearout.profile import ProfileError, load_profile
 from wearout.inverter import InverterError, run_study
 from wearout.recovery import recovery_rows
 from wearout.report import (ReportError, ageing_report, grid_report, inverter_report, kit_median_report,
-                            library_report, library_run, read_reference, read_signoff, run_label, seed_report)
+                            library_report, library_run, lvf_report, read_reference, read_signoff, run_label,
+                            seed_report)
 from wearout.sdf import SdfError, check_sdf
 from wearout.spice import SpiceError
 from wearout.sta import StaError
@@ -44,11 +45,12 @@ DEFAULT_DESIGN = Path("designs/mapping.v")
 DEFAULT_TOP = "mapping_small"
 SAMPLE_CELL = "inv_1"
 JOB_CELLS = ("inv_1", "fa_1", "a21oi_1", "mux2i_1", "nand3b_4", "nand2_1", "buf_1")
+PENDING = Path("signoff/pending")
 MAPPING_DIR = Path("build/mapping")
 SDF_DIR = Path("build/sdf")
 FAILURES = (ArcError, GridError, LogicError, bench.BenchError, CalibrationError, CardError, DesignError, ExtractError,
             InjectError, InverterError, KitError, LibertyError, MappingError, NetlistError, PathError, ProfileError,
-            ReportError, SdfError, SpiceError, StaError, StudyError, stress.ClassifyError)
+            ReportError, SdfError, SpiceError, StaError, StudyError, lvf.LvfError, stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
@@ -60,16 +62,17 @@ def extracted_cell(short):
     return read_cell(extracted)
 
 
-def write_netlists(cell, result, card, profile, calibrations):
-    """Fresh and aged netlists of one classified cell; returns the aged path and the requests."""
+def write_netlists(cell, shifts, card, profile, calibrations, ranges):
+    """Fresh and aged netlists of one classified cell; returns the aged path, its shifts and the requests.
+
+    shifts is the cell's table of stress.shifts, ranges the checked range of each device type.
+    """
     corner = kit.AGED
-    shifts = stress.shifts(result.total, card, corner.vdd)
     requests = {row.device: (row.dvth, row.mobility_loss) for row in shifts.itertuples()}
     for device in cell.devices:
         row = shifts[shifts["device"] == device.name].iloc[0]
         parts = {state: (row[f"{state}_dvth"], row[f"{state}_loss"]) for state in AGEING_STATES}
-        refuse_unchecked(device.name, device.type, parts, checked_range(card, device.type, corner.vdd,
-                                                                         profile.lifetime_s))
+        refuse_unchecked(device.name, device.type, parts, ranges[device.type])
     knobs = {device.name: calibrations[geometry_of(device)].knobs(*requests[device.name]) for device in cell.devices}
     note = f"written by wearout from {cell.source}"
     inject.write_fresh_netlist(cell, Path("build") / kit.FRESH.name / f"{cell.name}.sp", f"fresh, {note}")
@@ -104,17 +107,28 @@ def job(arguments):
     command = "wearout job " + " ".join(arguments.cells)
     cells = [extracted_cell(short) for short in arguments.cells]
 
-    # calibration
-    inject.write_device_models()
-    calibrations, _ = calibrate(CALIBRATED, card, header, pool, corner.vdd, profile.lifetime_s)
-    print(pool.take_usage().summary("calibration"))
-
     # classification, every cell in one pool run
+    inject.write_device_models()
     results = stress.classify_cells([(cell, [profile], None) for cell in cells], header, card, corner.vdd, pool)
     print(pool.take_usage().summary("classification"))
 
+    # requests, and the checked range that reaches their draws
+    shifts = [stress.shifts(runs[0].total, card, corner.vdd) for runs in results]
+    requests = [(geometry_of(cell.device(row.device)), (row.dvth, row.mobility_loss))
+                for cell, table in zip(cells, shifts) for row in table.itertuples()]
+    ranges = checked_ranges(card, corner.vdd, profile.lifetime_s, requests)
+    for device_type, (dvth, loss) in sorted(ranges.items()):
+        print(f"{device_type}: checked range {dvth * 1e3:.2f} mV, mobility loss {loss * 100:.2f} %")
+
+    # calibration over that range
+    calibrations, _ = calibrate(CALIBRATED, card, header, pool, corner.vdd, profile.lifetime_s, ranges=ranges)
+    print(pool.take_usage().summary("calibration"))
+
     # aged netlists, read back for the check of their devices
-    written = [write_netlists(cell, runs[0], card, profile, calibrations) for cell, runs in zip(cells, results)]
+    written = [write_netlists(cell, table, card, profile, calibrations, ranges) for cell, table in zip(cells, shifts)]
+    record = save_calibrations(calibration_path(corner), calibrations, ranges, card.name, corner.vdd,
+                               profile.lifetime_s)
+    print(f"wrote {record}")
     specs = [bench.aged_specs(read_cell(aged, cell.name)) for cell, (aged, _, _) in zip(cells, written)]
     extracted = measure(with_bases([spec for cell_specs in specs for spec in cell_specs.values()]), header, pool,
                         corner.vdd)
@@ -143,14 +157,63 @@ def job(arguments):
 
 # -- Library -------------------------------------------------------------------
 
+def lvf_job(arguments, corners, label):
+    """Monte Carlo settings of the library command, with the job's calibration; None without --lvf."""
+    if not arguments.lvf:
+        return None
+    aged = [corner for corner in corners if corner.lifetime_years > 0]
+    if not aged:
+        raise lvf.LvfError("--lvf needs an aged corner among --corners")
+    missing = sorted(set(arguments.lvf) - set(arguments.cells))
+    if missing:
+        raise lvf.LvfError(f"--lvf names {', '.join(missing)}, which are not among the cells characterised")
+    card = load_card(arguments.card)
+    calibrations, ranges = load_calibrations(calibration_path(aged[0]), card_name=card.name, vdd=aged[0].vdd)
+    settings = lvf.Settings(samples=arguments.samples, seed=arguments.lvf_seed, step=arguments.step * 1e-3,
+                            points=arguments.lvf_points, batch=arguments.batch).check()
+    return LvfJob(tuple(kit.cell_name(short) for short in arguments.lvf), settings, card, calibrations, ranges,
+                  arguments.out, label)
+
+
+def pending_keys(path=PENDING):
+    try:
+        return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()
+                and not line.startswith("#")}
+    except FileNotFoundError:
+        raise lvf.LvfError(f"{path} not found") from None
+
+
+def report_lvf(written):
+    """Print each arc class of the LVF cells; a class left out must stand on the pending list."""
+    unlisted = []
+    keys = pending_keys()
+    for cell in written:
+        if cell.lvf is None:
+            continue
+        for result in cell.lvf.classes:
+            state = "written" if result.kind in cell.lvf.written else "left out"
+            print(f"{result.key}: {state}, linearity {result.linearity:.3f}, agreement {result.agreement:.3f} "
+                  f"of their bounds, median sigma ratio {result.median_ratio:.4f}")
+            if state == "left out" and f"lvf:{result.key}" not in keys:
+                unlisted.append(f"lvf:{result.key}  linearity {result.linearity:.3f} ({result.linearity_where}), "
+                                f"agreement {result.agreement:.3f} ({result.agreement_where}) of their bounds, "
+                                f"median Monte Carlo over sensitivity sigma {result.median_ratio:.4f}")
+        print(f"{cell.cell.name}: wrote {cell.lvf.record}")
+    if unlisted:
+        raise lvf.LvfError("arc classes left out of the written LVF stand on no row of signoff/pending; add:\n"
+                           + "\n".join(unlisted))
+
+
 def library(arguments):
     corners = [kit.CORNERS[name] for name in arguments.corners]
     grids = shipped_grids if arguments.shipped_grids else committed_grids
     pool = Pool("build", workers=arguments.workers)
     command = "wearout library " + " ".join(arguments.cells)
     label = run_label(command)
+    job = lvf_job(arguments, corners, label)
     header, written, transients = characterise([kit.cell_name(short) for short in arguments.cells], corners, pool,
-                                               grids, lambda corner, name: Path("build") / corner.name / f"{name}.sp")
+                                               grids, lambda corner, name: Path("build") / corner.name / f"{name}.sp",
+                                               lvf_job=job)
     usage = pool.take_usage()
     print(usage.summary(f"library, {transients} transients"))
     arguments.out.mkdir(parents=True, exist_ok=True)
@@ -158,6 +221,7 @@ def library(arguments):
                                                            indent=1))
     grid_note = "shipped index grids" if arguments.shipped_grids else "grids of models/grids"
     for corner in corners:
+        report_lvf(written[corner.name])
         note = (f"Generated by wearout library (wearout/writer.py) from the {corner.name} netlists on the "
                 f"{grid_note}, run {label}")
         path = write_library(header, corner, written[corner.name], note, arguments.out)
@@ -189,6 +253,14 @@ def library_summary(written, transients, usage, label):
 def library_report_command(arguments):
     summary = json.loads((arguments.lib / "summary.json").read_text())
     text = library_report(summary, arguments.lib, arguments.signoff, run_label("wearout library-report"))
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(text)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+def lvf_report_command(arguments):
+    text = lvf_report(arguments.lib, arguments.signoff, run_label("wearout lvf-report"))
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text)
     print(f"wrote {arguments.out}")
@@ -407,6 +479,17 @@ def parser():
     build.add_argument("--shipped-grids", action="store_true", help="the kit's 7 by 7 grids, not the committed ones")
     build.add_argument("--out", type=Path, default=LIBERTY_DIR)
     build.add_argument("--workers", type=int)
+    build.add_argument("--lvf", nargs="+", default=[], metavar="CELL",
+                       help="cells that get ocv_sigma tables at the aged corner, by Monte Carlo and sensitivity")
+    build.add_argument("--samples", type=int, default=lvf.Settings.samples,
+                       help=f"Monte Carlo samples per arc, {lvf.SAMPLES_MIN} to {lvf.SAMPLES_MAX}")
+    build.add_argument("--lvf-seed", type=int, default=lvf.Settings.seed, help="base seed of the trap draws")
+    build.add_argument("--step", type=float, default=lvf.Settings.step * 1e3,
+                       help="sensitivity step of one device, in mV")
+    build.add_argument("--lvf-points", type=int, default=lvf.Settings.points,
+                       help="LVF points per axis, taken from the NLDM grid")
+    build.add_argument("--batch", type=int, default=lvf.Settings.batch, help="cases per ngspice session")
+    build.add_argument("--card", type=Path, default=DEFAULT_CARD, help="ageing model card, for eta")
     build.set_defaults(handler=library)
 
     parasitics = commands.add_parser("spef", help="write the SPEF of a path set's design from its wire model")
@@ -419,6 +502,13 @@ def parser():
     summary.add_argument("--signoff", type=Path, default=Path("build/signoff/wearout"))
     summary.add_argument("--out", type=Path, default=Path("build/reports/library.md"))
     summary.set_defaults(handler=library_report_command)
+
+    variation = commands.add_parser("lvf-report", help="report the LVF of a library build and its sign-off")
+    variation.add_argument("--lib", type=Path, default=LIBERTY_DIR, help="folder of the written Liberty and lvf/")
+    variation.add_argument("--signoff", type=Path, default=Path("build/signoff/wearout_ci"),
+                           help="signoff's out folder of the run that judged it")
+    variation.add_argument("--out", type=Path, default=Path("build/reports/lvf.md"))
+    variation.set_defaults(handler=lvf_report_command)
 
     refine = commands.add_parser("grids", help="refine the index grids of cells where lookup misses direct runs")
     refine.add_argument("cells", nargs="+")

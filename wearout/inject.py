@@ -268,3 +268,39 @@ def unaged_cell(cell, out):
             lines[index] = " ".join(kept) + (f" {comment.lstrip()}" if comment else "")
     _write_atomic(out, "\n".join([f"* {cell.name}, knobs dropped by wearout from {cell.source}", *lines]) + "\n")
     return read_cell(out, cell.name)
+
+
+def knob_parameters(name):
+    """Names of the global parameters that carry a device's dvth and dmu in a parametrised netlist."""
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise InjectError(f"device name {name!r} cannot name a parameter")
+    return f"wo_dvth_{name.lower()}", f"wo_dmu_{name.lower()}"
+
+
+def parametrised_cell(cell, out):
+    """The aged cell with every device's knobs read from global parameters, written to out and read.
+
+    The parameters are set with .param and moved with alterparam, so that one ngspice session can run
+    several sets of knobs."""
+    lines = list(cell.lines)
+    for device in cell.devices:
+        if device.model not in kit.AGED_DEVICES.values():
+            raise InjectError(f"cell {cell.name}: device {device.name} is a {device.model}, not an aged device")
+        names = dict(zip(("dvth", "dmu"), knob_parameters(device.name)))
+        found = 0
+        for index in _device_span(cell, device.name):
+            words, comment = split_comment(lines[index])
+            kept = []
+            for word in words.split():
+                key = word.split("=")[0].lower()
+                if key in names and "=" in word:
+                    kept.append(f"{key}={{{names[key]}}}")
+                    found += 1
+                else:
+                    kept.append(word)
+            lines[index] = " ".join(kept) + (f" {comment.lstrip()}" if comment else "")
+        if found != 2:
+            raise InjectError(f"cell {cell.name}: device {device.name} carries {found} of its two knobs")
+    title = f"* {cell.name}, knobs as parameters, written by wearout from {cell.source}"
+    _write_atomic(out, "\n".join([title, *lines]) + "\n")
+    return read_cell(out, cell.name)

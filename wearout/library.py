@@ -3,12 +3,12 @@
 # Characterised cells and corners into Liberty
 # -----------------------------------------------------------------------------
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from wearout import kit
+from wearout import kit, lvf
 from wearout.liberty import TABLE_KINDS, LibertyError, read_cell, read_header
 from wearout.logic import when
 from wearout.nldm import Grid, arc_deck, arc_tables, cell_arcs, group_states, pin_capacitance
@@ -108,8 +108,46 @@ def slowest(tables):
     return np.maximum.reduce([np.asarray(table, dtype=float) for table in tables])
 
 
-def written_cell(run, header, results):
-    """Default and conditioned timing groups of one cell from its decks' results."""
+@dataclass
+class LvfJob:
+    """Cells that get LVF at an aged corner, and what their decks need."""
+    cells: tuple                # full cell names
+    settings: object            # lvf.Settings
+    card: object
+    calibrations: dict
+    ranges: dict
+    directory: Path             # run records and parametrised netlists
+    run: str
+
+
+@dataclass
+class LvfOutcome:
+    record: Path
+    classes: list               # lvf.ClassResult of every arc class
+    written: tuple              # table kinds whose sigma is written
+
+    @property
+    def left_out(self):
+        return [result for result in self.classes if result.kind not in self.written]
+
+
+def group_sigma(group, states, tables, record, written_kinds, grid):
+    """LVF tables of one group: a default group takes, entry by entry, the sigma of the state that gives its
+    NLDM entry, each table kind on its own."""
+    arcs = [record.arc(group.pin, group.related_pin, state.levels, state.sense) for state in states]
+    lvf_grid = (arcs[0].index_1, arcs[0].index_2)
+    positions = lvf.grid_positions(Grid(*lvf_grid), grid)
+    sigma = {}
+    for kind in TABLE_KINDS:
+        if kind not in written_kinds:
+            continue
+        spreads = [lvf.spread(record, arc, kind).monte_carlo for arc in arcs]
+        sigma[kind] = lvf_grid + (lvf.merged_sigma([table[kind] for table in tables], spreads, positions),)
+    return sigma
+
+
+def written_cell(run, header, results, lvf_record=None, lvf_outcome=None):
+    """Default and conditioned timing groups of one cell from its decks' results, with LVF where asked."""
     cell, corner = run.cell, run.corner
     by_arc = {}
     for arc, result in zip(run.arcs, results):
@@ -122,37 +160,71 @@ def written_cell(run, header, results):
         tables = [by_arc[(group.pin, group.related_pin, state.levels, state.sense)] for state in states]
         grid = next(arc.grid for arc in run.arcs
                     if (arc.output, arc.related) == (group.pin, group.related_pin))
+
+        def sigma(chosen, chosen_tables):
+            if lvf_record is None:
+                return {}
+            return group_sigma(group, chosen, chosen_tables, lvf_record, lvf_outcome.written, grid)
+
         groups.append(WrittenGroup(group.pin, group.related_pin, group.timing_sense, group.timing_type, group.when,
                                    grid.slews, grid.loads,
-                                   {kind: slowest([table[kind] for table in tables]) for kind in TABLE_KINDS}))
+                                   {kind: slowest([table[kind] for table in tables]) for kind in TABLE_KINDS},
+                                   sigma(states, tables)))
         if len(states) > 1 and group.when is None:
             for state, table in zip(states, tables):
                 groups.append(WrittenGroup(group.pin, group.related_pin, group.timing_sense, group.timing_type,
-                                           when(state), grid.slews, grid.loads, dict(table)))
-    return WrittenCell(cell, capacitance, tuple(groups), tuple(arc.label for arc in run.arcs))
+                                           when(state), grid.slews, grid.loads, dict(table),
+                                           sigma([state], [table])))
+    return WrittenCell(cell, capacitance, tuple(groups), tuple(arc.label for arc in run.arcs), lvf_outcome)
 
 
 def deck_cost(deck, arc):
     return len(arc.grid.slews) * len(arc.grid.loads)
 
 
-def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None):
-    """Written cells per corner and the count of transients; every deck goes to one pool run."""
+def lvf_outcome(plan, header, results, job):
+    """Record of one cell's LVF run, read back, and the arc classes that may be written."""
+    path = lvf.write_record(lvf.collect(plan, header, results, job.run), job.directory)
+    record = lvf.read_record(path)
+    classes = lvf.class_results(record)
+    return record, LvfOutcome(path, classes, tuple(result.kind for result in classes if result.passed))
+
+
+def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, lvf_job=None):
+    """Written cells per corner and the count of transients; every deck goes to one pool run.
+
+    With lvf_job, the job's cells get Monte Carlo and sensitivity decks at every aged corner."""
     header = read_header() if header is None else header
-    runs = []
+    runs, plans = [], []
     for corner in corners:
         for name in cell_names:
             cell = read_cell(name)
-            runs.append(plan_cell(cell, corner, netlist_of(corner, name), grids_of(cell), header))
+            run = plan_cell(cell, corner, netlist_of(corner, name), grids_of(cell), header)
+            runs.append(run)
+            wanted = lvf_job is not None and name in lvf_job.cells and corner.lifetime_years > 0
+            plans.append(lvf.plan_cell(name, corner, netlist_of(corner, name), run.arcs, header, lvf_job.card,
+                                       lvf_job.calibrations, lvf_job.ranges, lvf_job.settings,
+                                       lvf_job.directory) if wanted else None)
     decks = [deck for run in runs for deck in run.decks]
     costs = [deck_cost(deck, arc) for run in runs for deck, arc in zip(run.decks, run.arcs)]
+    for plan in plans:
+        if plan is not None:
+            decks += plan.decks
+            costs += lvf.deck_costs(plan)
     results = pool.run(decks, costs)
     transients = sum(deck.text.count("\ntran ") for deck in decks)
+
     written, position = {}, 0
+    nldm_results = []
     for run in runs:
-        count = len(run.decks)
-        written.setdefault(run.corner.name, []).append(written_cell(run, header, results[position:position + count]))
-        position += count
+        nldm_results.append(results[position:position + len(run.decks)])
+        position += len(run.decks)
+    for run, plan, own in zip(runs, plans, nldm_results):
+        record = outcome = None
+        if plan is not None:
+            record, outcome = lvf_outcome(plan, header, results[position:position + len(plan.decks)], lvf_job)
+            position += len(plan.decks)
+        written.setdefault(run.corner.name, []).append(written_cell(run, header, own, record, outcome))
     return header, written, transients
 
 

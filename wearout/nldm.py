@@ -139,44 +139,69 @@ def point_timing(header, slew, load):
     return PointTiming(start, swing_rise, swing_fall, hold, step)
 
 
-def _measures(arc, header, vdd, name, edge):
-    """meas lines of one input edge: delay and slew of the output edge it causes."""
+def _crossings(arc, header, vdd, edge):
+    """Threshold crossings of one input edge as (tag, node, volts, direction): the input, the output at its
+    delay threshold, and the output at the first and second slew thresholds it passes."""
     kinds = EDGE_KINDS[(arc.state.sense, edge)]
     out_edge = "rise" if kinds[0] == "cell_rise" else "fall"
-    threshold_in = header.thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd
-    threshold_out = header.thresholds[f"output_threshold_pct_{out_edge}"] / 100 * vdd
     lower = header.thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100 * vdd
     upper = header.thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100 * vdd
     first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
     related, output = arc.related.lower(), arc.output.lower()
-    return [
-        f"meas tran {kinds[0]}_{name} trig v({related}) val={threshold_in:.6g} {edge}=1 "
+    return [("in", related, header.thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd, edge),
+            ("out", output, header.thresholds[f"output_threshold_pct_{out_edge}"] / 100 * vdd, out_edge),
+            ("first", output, first, out_edge),
+            ("second", output, second, out_edge)]
+
+
+def _fine_measures(arc, header, vdd, name, edge, prefix):
+    """meas lines that time each crossing to well below a femtosecond, and the names they print.
+
+    ngspice prints a measure with seven digits, 1 fs on a 3 ns delay, which
+    is above the noise floor that a sigma of a few femtoseconds allows. Each
+    crossing is therefore found coarsely, printed as a reference, and timed
+    again from that reference, so that only a small offset is printed."""
+    lines, names = [], []
+    for tag, node, volts, direction in _crossings(arc, header, vdd, edge):
+        label = f"{prefix}x_{name}_{edge}_{tag}"
+        lines += [f"meas tran {label}_c when v({node})={volts:.6g} {direction}=1",
+                  f"echo {label}_r = $&{label}_c",
+                  f"meas tran {label}_f trig at=$&{label}_c targ v({node}) val={volts:.6g} {direction}=1"]
+        names += [f"{label}_r", f"{label}_f"]
+    return lines, names
+
+
+def _measures(arc, header, vdd, name, edge, prefix=""):
+    """meas lines of one input edge, delay and slew of the output edge it causes, and their names."""
+    delay_kind, slew_kind = EDGE_KINDS[(arc.state.sense, edge)]
+    (_, related, threshold_in, _), (_, output, threshold_out, out_edge), (_, _, first, _), (_, _, second, _) = \
+        _crossings(arc, header, vdd, edge)
+    lines = [
+        f"meas tran {prefix}{delay_kind}_{name} trig v({related}) val={threshold_in:.6g} {edge}=1 "
         f"targ v({output}) val={threshold_out:.6g} {out_edge}=1",
-        f"meas tran {kinds[1]}_{name} trig v({output}) val={first:.6g} {out_edge}=1 "
+        f"meas tran {prefix}{slew_kind}_{name} trig v({output}) val={first:.6g} {out_edge}=1 "
         f"targ v({output}) val={second:.6g} {out_edge}=1",
     ]
+    return lines, [f"{prefix}{delay_kind}_{name}", f"{prefix}{slew_kind}_{name}"]
 
 
-def arc_deck(arc, header, corner, netlist, capacitance_point=None, only=None):
-    """One deck holding every grid point of an arc (or the (i, j) points in only), and the related pin's
-    charge when asked."""
-    netlist = Path(netlist).resolve()
-    ports = read_netlist(netlist, arc.cell).ports
-    vdd = corner.vdd
-    connections = []
-    for port in ports:
-        if port in ("VPWR", "VPB"):
-            connections.append("VPWR")
-        elif port in ("VGND", "VNB"):
-            connections.append("VGND")
-        else:
-            connections.append(port)
-    side = "\n".join(f"vside_{pin} {pin} 0 {vdd * level:g}" for pin, level in arc.state.levels) or "* none"
+def connections(netlist, cell):
+    """Ports of the cell's subckt line, wells tied to their rails."""
+    rails = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+    return " ".join(rails.get(port, port) for port in read_netlist(netlist, cell).ports)
+
+
+def side_sources(arc, vdd):
+    return "\n".join(f"vside_{pin} {pin} 0 {vdd * level:g}" for pin, level in arc.state.levels) or "* none"
+
+
+def point_lines(arc, header, vdd, points, prefix="", fine=False):
+    """Control lines and measure names of the given (name, slew, load) points, each edge its own transient.
+
+    The point named charge measures the related pin's charge in place of delay and slew. With fine, every
+    crossing is timed from a printed reference near it."""
     lines, measures = [], []
-    points = [(f"{i}_{j}", arc.grid.slews[i], arc.grid.loads[j]) for i, j in arc.grid.points()
-              if only is None or (i, j) in only]
-    if capacitance_point is not None:
-        points.append(("charge",) + tuple(capacitance_point))
+
     # Each edge is its own transient from the operating point, because an
     # inner node of a stack that the previous edge left floating (a21oi_1's
     # pfet stack under aged devices) kept its charge and moved the next delay
@@ -189,16 +214,32 @@ def arc_deck(arc, header, corner, netlist, capacitance_point=None, only=None):
             lines += ["alter @vin[pwl] = [ " + " ".join(f"{_seconds(t)} {v:.9g}" for t, v in wave) + " ]",
                       f"tran {_seconds(timing.step)} {_seconds(timing.stop(edge))} 0 {_seconds(timing.step)}"]
             if name == "charge":
-                block = [f"meas tran charge_{edge} integ i(vin) from={_seconds(timing.start)} "
+                block = [f"meas tran {prefix}charge_{edge} integ i(vin) from={_seconds(timing.start)} "
                          f"to={_seconds(timing.stop(edge))}"]
+                names = [f"{prefix}charge_{edge}"]
+            elif fine:
+                block, names = _fine_measures(arc, header, vdd, name, edge, prefix)
             else:
-                block = _measures(arc, header, vdd, name, edge)
+                block, names = _measures(arc, header, vdd, name, edge, prefix)
             lines += block
-            measures += [line.split()[2] for line in block]
+            measures += names
             lines.append("destroy all")
+    return lines, measures
+
+
+def arc_deck(arc, header, corner, netlist, capacitance_point=None, only=None):
+    """One deck holding every grid point of an arc (or the (i, j) points in only), and the related pin's
+    charge when asked."""
+    netlist = Path(netlist).resolve()
+    vdd = corner.vdd
+    points = [(f"{i}_{j}", arc.grid.slews[i], arc.grid.loads[j]) for i, j in arc.grid.points()
+              if only is None or (i, j) in only]
+    if capacitance_point is not None:
+        points.append(("charge",) + tuple(capacitance_point))
+    lines, measures = point_lines(arc, header, vdd, points)
     text = render("arc.sp", models=kit.header(corner), netlist=netlist,
-                  connections=" ".join(connections), cell=arc.cell, related=arc.related, side=side,
-                  output=arc.output, vdd=f"{vdd:g}", points="\n".join(lines))
+                  connections=connections(netlist, arc.cell), cell=arc.cell, related=arc.related,
+                  side=side_sources(arc, vdd), output=arc.output, vdd=f"{vdd:g}", points="\n".join(lines))
     return Deck(f"arc {corner.name} {arc.label}", text, measures=tuple(measures))
 
 
@@ -214,25 +255,41 @@ def arc_tables(arc, header, corner, result):
     return tables
 
 
-def point_values(arc, header, corner, result, points):
+def _fine_timing(arc, result, prefix, name, edge, where):
+    """Delay and slew in seconds from the crossings of _fine_measures."""
+    times = {}
+    for tag in ("in", "out", "first", "second"):
+        label = f"{prefix}x_{name}_{edge}_{tag}"
+        missing = [part for part in (f"{label}_r", f"{label}_f") if part not in result.measures]
+        if missing:
+            raise ArcError(f"{where}: no measure {', '.join(missing)}")
+        times[tag] = result.measures[f"{label}_r"] + result.measures[f"{label}_f"]
+    return times["out"] - times["in"], times["second"] - times["first"]
+
+
+def point_values(arc, header, corner, result, points, prefix="", fine=False):
     """Delay and slew of the given (i, j) points of an arc in library units, by Liberty kind."""
     values = {}
     for i, j in points:
         timing = point_timing(header, arc.grid.slews[i], arc.grid.loads[j])
+        where = f"{corner.name} {arc.label}{' case ' + prefix.rstrip('_') if prefix else ''} point {i},{j}"
         values[(i, j)] = {}
         for edge in ("rise", "fall"):
             delay_kind, slew_kind = EDGE_KINDS[(arc.state.sense, edge)]
-            names = (f"{delay_kind}_{i}_{j}", f"{slew_kind}_{i}_{j}")
-            missing = [name for name in names if name not in result.measures]
-            if missing:
-                raise ArcError(f"{corner.name} {arc.label} point {i},{j}: no measure {', '.join(missing)}")
-            delay, slew = (result.measures[name] for name in names)
+            if fine:
+                delay, slew = _fine_timing(arc, result, prefix, f"{i}_{j}", edge, f"{where} {edge}")
+            else:
+                names = (f"{prefix}{delay_kind}_{i}_{j}", f"{prefix}{slew_kind}_{i}_{j}")
+                missing = [name for name in names if name not in result.measures]
+                if missing:
+                    raise ArcError(f"{where}: no measure {', '.join(missing)}")
+                delay, slew = (result.measures[name] for name in names)
             if not slew > 0:
-                raise ArcError(f"{corner.name} {arc.label} point {i},{j}: {slew_kind} {slew:g} s is not positive")
+                raise ArcError(f"{where}: {slew_kind} {slew:g} s is not positive")
             span = (header.thresholds[f"slew_upper_threshold_pct_{delay_kind[5:]}"]
                     - header.thresholds[f"slew_lower_threshold_pct_{delay_kind[5:]}"]) / 100.0
             if delay + slew / span > SETTLE_SHARE * timing.hold:
-                raise ArcError(f"{corner.name} {arc.label} point {i},{j}: the output edge ends "
+                raise ArcError(f"{where}: the output edge ends "
                                f"{(delay + slew / span) * 1e12:.0f} ps after the input, past "
                                f"{SETTLE_SHARE:.0%} of the settling window of {timing.hold * 1e12:.0f} ps")
             values[(i, j)][delay_kind] = delay / header.time_scale

@@ -3,11 +3,12 @@
 # Liberty text of one characterised corner
 # -----------------------------------------------------------------------------
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from wearout.liberty import TABLE_KINDS, LibertyError
+from wearout.lvf import SIGMA_KINDS, SIGMA_TYPE
 
 INDENT = "    "
 
@@ -22,6 +23,7 @@ class WrittenGroup:
     index_1: tuple
     index_2: tuple
     tables: dict
+    sigma: dict = field(default_factory=dict)   # NLDM kind -> (index_1, index_2, sigma) on the LVF grid
 
 
 @dataclass(frozen=True)
@@ -30,6 +32,7 @@ class WrittenCell:
     capacitance: dict           # input pin -> (rise, fall)
     groups: tuple
     states: tuple = ()          # labels of the side states simulated
+    lvf: object = None          # library.LvfOutcome where the cell has LVF
 
 
 # Ten significant digits, as in the shipped Liberty, so that a seven-digit
@@ -139,18 +142,30 @@ def _header(out, header, corner, templates):
 
 # -- Cells ---------------------------------------------------------------------
 
-def _table(out, kind, group):
-    values = np.asarray(group.tables[kind], dtype=float)
-    if values.shape != (len(group.index_1), len(group.index_2)):
-        raise LibertyError(f"{kind} of {group.related_pin}->{group.pin} is {values.shape}, "
-                           f"not {len(group.index_1)} by {len(group.index_2)}")
+def _values(out, kind, index_1, index_2, values, where, sigma_type=None):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise LibertyError(f"{kind} of {where} is {values.shape}, not {len(index_1)} by {len(index_2)}")
     if not np.all(np.isfinite(values)):
-        raise LibertyError(f"{kind} of {group.related_pin}->{group.pin} holds a value that is not finite")
+        raise LibertyError(f"{kind} of {where} holds a value that is not finite")
     out.open(f'{kind} ("{template_name(*values.shape)}")')
-    out.line(f'index_1 ({_list(group.index_1)});')
-    out.line(f'index_2 ({_list(group.index_2)});')
+    if sigma_type is not None:
+        out.attribute("sigma_type", _quote(sigma_type))
+    out.line(f'index_1 ({_list(index_1)});')
+    out.line(f'index_2 ({_list(index_2)});')
     out.line("values (" + ", \\\n".join(_list(row) for row in values) + ");")
     out.close()
+
+
+def _table(out, kind, group):
+    _values(out, kind, group.index_1, group.index_2, group.tables[kind], f"{group.related_pin}->{group.pin}")
+
+
+def _sigma(out, kind, group):
+    index_1, index_2, values = group.sigma[kind]
+    if np.any(np.asarray(values, dtype=float) < 0):
+        raise LibertyError(f"{SIGMA_KINDS[kind]} of {group.related_pin}->{group.pin} holds a negative sigma")
+    _values(out, SIGMA_KINDS[kind], index_1, index_2, values, f"{group.related_pin}->{group.pin}", SIGMA_TYPE)
 
 
 def _cell(out, written):
@@ -196,6 +211,12 @@ def _cell(out, written):
                 out.attribute("sdf_cond", _quote(sdf_condition(group.when)))
             for kind in TABLE_KINDS:
                 _table(out, kind, group)
+            unknown = sorted(set(group.sigma) - set(TABLE_KINDS))
+            if unknown:
+                raise LibertyError(f"{group.related_pin}->{group.pin}: no LVF table kind for {unknown}")
+            for kind in TABLE_KINDS:
+                if kind in group.sigma:
+                    _sigma(out, kind, group)
             out.close()
         out.close()
     out.close()
@@ -206,6 +227,8 @@ def liberty_text(header, corner, library_name, cells, note):
     if not cells:
         raise LibertyError(f"library {library_name} has no cells")
     templates = {(len(group.index_1), len(group.index_2)) for cell in cells for group in cell.groups}
+    templates |= {(len(index_1), len(index_2)) for cell in cells for group in cell.groups
+                  for index_1, index_2, _ in group.sigma.values()}
     out = _Text()
     out.line(f"/* {note} */")
     out.open(f'library ("{library_name}")')

@@ -1,0 +1,302 @@
+# -----------------------------------------------------------------------------
+# lvf.py
+# Written ocv_sigma tables against their own run
+# -----------------------------------------------------------------------------
+import json
+import math
+
+import numpy as np
+
+from wearout import kit
+from wearout.bench.common import BenchError, environment, signoff_inputs
+from wearout.calibrate import CalibrationError, calibration_path, load_calibrations
+from wearout.inject import parametrised_cell
+from wearout.liberty import LVF_KINDS, TABLE_KINDS, LibertyError, read_header, read_library
+from wearout.library import LIBERTY_DIR, liberty_path
+from wearout.logic import SideState
+from wearout.lvf import (SIGMA_KINDS, Case, LvfError, case_values, class_results, lvf_deck, read_record,
+                         record_path, sensitivity_cases)
+from wearout.netlist import read_cell
+from wearout.nldm import Arc, Grid
+from wearout.pool import Pool
+
+ENTRIES_FILE = "lvf_entries.json"
+WRITTEN_SHARE = 1e-3
+MEAN_SHARE = 0.02
+MEAN_FLOOR_S = 1e-12
+NOISE_SHARE = 0.1
+HAND_SHARE = 0.10
+
+# The noise floor run moves every device by 0.1 uV, which moves a delay by
+# well under a femtosecond, and takes that first-order part out.
+TINY_SHIFT = 1e-7
+
+# eta worked out from the card's values (eta_ref 3.4 mV at 1.2 nm and 27 nm x
+# 90 nm, Hot-carrier ageing of nano-devices, sections II and III.E, scaled by
+# oxide thickness over gate area), apart from the card module
+HAND_ETA = {
+    ("pfet", 1.0, 0.15): 3.4e-3 * 4.23 / 1.2 * 2.43e-15 / 1.5e-13,
+    ("nfet", 0.65, 0.15): 3.4e-3 * 4.148 / 1.2 * 2.43e-15 / 9.75e-14,
+}
+HAND_STEP = 2e-3
+HAND_KINDS = ("cell_rise", "cell_fall")
+
+
+# -- Written tables ------------------------------------------------------------
+
+def written_classes(cell):
+    """NLDM kinds whose ocv_sigma table is written; a kind written in some groups only is refused."""
+    kinds = []
+    for kind in TABLE_KINDS:
+        present = [SIGMA_KINDS[kind] in group.tables for group in cell.groups]
+        if any(present) and not all(present):
+            raise BenchError(f"{cell.name}: {SIGMA_KINDS[kind]} is written in {sum(present)} of "
+                             f"{len(present)} timing groups")
+        if all(present):
+            kinds.append(kind)
+    return kinds
+
+
+def same_arc(record_arc, group):
+    return ((record_arc.output, record_arc.related, record_arc.sense)
+            == (group.pin, group.related_pin, group.timing_sense))
+
+
+def record_arcs(record, group):
+    """The record's side states of a timing group: those its when allows, every one for a default group."""
+    arcs = [arc for arc in record.arcs if same_arc(arc, group)]
+    if group.when is not None:
+        arcs = [arc for arc in arcs if arc.when == group.when]
+    if not arcs:
+        raise BenchError(f"{record.path}: no arc of {group.related_pin}->{group.pin} ({group.timing_sense})"
+                         f"{'' if group.when is None else ' when ' + group.when}")
+    return arcs
+
+
+def state_group(cell, arc, states):
+    """The group whose NLDM tables are those of one state: its conditioned copy, or the default group alone."""
+    when = None if len(states) == 1 else arc.when
+    found = [group for group in cell.groups if same_arc(arc, group) and group.when == when]
+    if len(found) != 1:
+        raise BenchError(f"{cell.name}: {len(found)} timing groups {arc.related}->{arc.output} ({arc.sense})"
+                         f"{'' if when is None else ' when ' + when}, expected one")
+    return found[0]
+
+
+def sigma_of(arc, kind):
+    return np.std(arc.samples[kind], axis=0, ddof=1)
+
+
+def written_errors(cell, record, kinds):
+    """Relative error of every written ocv_sigma entry against the run's own sigma.
+
+    A default group's entry must be the sigma of a state whose conditioned NLDM entry equals the default
+    group's NLDM entry there."""
+    errors = []
+    for group in cell.groups:
+        states = record_arcs(record, group)
+        everyone = [arc for arc in record.arcs if same_arc(arc, group)]
+        for kind in kinds:
+            table = group.tables[SIGMA_KINDS[kind]]
+            if table.index_1 != states[0].index_1 or table.index_2 != states[0].index_2:
+                raise BenchError(f"{cell.name} {group.related_pin}->{group.pin} {table.kind}: written on "
+                                 f"{table.index_1} by {table.index_2}, run on {states[0].index_1} by "
+                                 f"{states[0].index_2}")
+            sigmas = {id(arc): sigma_of(arc, kind) for arc in states}
+            for i, slew in enumerate(table.index_1):
+                for j, load in enumerate(table.index_2):
+                    candidates = states
+                    if group.when is None and len(everyone) > 1:
+                        entry = group.tables[kind].at(slew, load)
+                        candidates = [arc for arc in everyone
+                                      if state_group(cell, arc, everyone).tables[kind].at(slew, load) == entry]
+                        if not candidates:
+                            raise BenchError(f"{cell.name} {group.related_pin}->{group.pin} {kind} at {slew:g}, "
+                                             f"{load:g}: no state's conditioned entry equals the default entry")
+                    errors.append(min(abs(table.values[i, j] - sigmas[id(arc)][i, j]) / sigmas[id(arc)][i, j]
+                                      for arc in candidates))
+    return errors
+
+
+def written_ratio(cell, record, kinds):
+    """Worst written entry's error over 0.1% of the run's own sigma."""
+    return max(written_errors(cell, record, kinds)) / WRITTEN_SHARE
+
+
+def mean_errors(library, cell, record, kinds):
+    """Monte Carlo mean less the aged NLDM entry of its state, and its allowance of 2% or 1 ps, per entry."""
+    errors = []
+    for arc in record.arcs:
+        everyone = [other for other in record.arcs
+                    if (other.output, other.related, other.sense) == (arc.output, arc.related, arc.sense)]
+        group = state_group(cell, arc, everyone)
+        for kind in kinds:
+            mean = arc.samples[kind].mean(axis=0)
+            for i, slew in enumerate(arc.index_1):
+                for j, load in enumerate(arc.index_2):
+                    entry = group.tables[kind].at(slew, load)
+                    errors.append((mean[i, j] - entry, max(MEAN_SHARE * abs(entry),
+                                                           MEAN_FLOOR_S / library.time_scale)))
+    return errors
+
+
+def mean_ratio(library, cell, record, kinds):
+    """Worst Monte Carlo mean against the aged NLDM entry of its state, over 2% or 1 ps."""
+    return max(abs(error) / allowed for error, allowed in mean_errors(library, cell, record, kinds))
+
+
+def smallest_sigma(cell, kinds):
+    values = [group.tables[SIGMA_KINDS[kind]].values for group in cell.groups for kind in kinds]
+    smallest = min(float(np.min(table)) for table in values)
+    if not smallest > 0:
+        raise BenchError(f"{cell.name}: a written sigma is {smallest:g}, so no noise floor can lie below a tenth of it")
+    return smallest
+
+
+# -- Runs of the bench ---------------------------------------------------------
+
+def arc_of(record, arc_record, grid):
+    state = SideState(arc_record.levels, arc_record.sense)
+    return Arc(record.cell, arc_record.output, arc_record.related, state, grid)
+
+
+def noise_floor(record, header, corner, netlist, devices, calibrations, ranges, pool):
+    """Change of every entry when every device moves by TINY_SHIFT, less its first-order part, in the
+    library's time unit."""
+    residuals = []
+    decks, arcs = [], []
+    for arc_record in record.arcs:
+        arc = arc_of(record, arc_record, Grid(arc_record.index_1, arc_record.index_2))
+        case = Case("tiny", tuple(device.mean + TINY_SHIFT for device in devices))
+        decks.append(lvf_deck(arc, header, corner, netlist, devices, [case], calibrations, ranges, "noise floor"))
+        arcs.append((arc, arc_record))
+    for (arc, arc_record), result in zip(arcs, pool.run(decks)):
+        values = case_values(arc, header, corner, result, "tiny")
+        for kind in arc_record.samples:
+            slopes = sum((arc_record.plus[kind][device.name] - arc_record.minus[kind][device.name])
+                         / (2 * record.settings.step) for device in devices)
+            for (i, j), measured in values.items():
+                residuals.append(measured[kind] - arc_record.nominal[kind][i, j] - slopes[i, j] * TINY_SHIFT)
+    if not residuals:
+        raise BenchError(f"{record.path}: the noise floor run measured no entry")
+    return residuals
+
+
+def hand_point(record, header, corner, netlist, devices, calibrations, ranges, pool):
+    """Sigma at the first interior LVF entry of the first arc from hand eta and two runs per device."""
+    arc_record = record.arcs[0]
+    if len(arc_record.index_1) < 3 or len(arc_record.index_2) < 3:
+        raise BenchError(f"{record.path}: the LVF grid has no interior point for the hand check")
+    i, j = 1, 1
+    arc = arc_of(record, arc_record, Grid((arc_record.index_1[i],), (arc_record.index_2[j],)))
+    cases = [case for case in sensitivity_cases(devices, HAND_STEP) if case.label != "nominal"]
+    result = pool.run_one(lvf_deck(arc, header, corner, netlist, devices, cases, calibrations, ranges, "hand"))
+    values = {case.label: case_values(arc, header, corner, result, case.label)[(0, 0)] for case in cases}
+    figures = {}
+    for kind in HAND_KINDS:
+        if kind not in arc_record.samples:
+            continue
+        total = 0.0
+        for device in devices:
+            key = (device.type, device.w, device.l)
+            if key not in HAND_ETA:
+                raise BenchError(f"device {device.name} ({device.type} {device.w:g}/{device.l:g}) has no hand eta")
+            slope = ((values[f"plus_{device.name.lower()}"][kind] - values[f"minus_{device.name.lower()}"][kind])
+                     / (2 * HAND_STEP))
+            total += (slope * math.sqrt(2 * HAND_ETA[key] * device.mean)) ** 2
+        hand = math.sqrt(total)
+        slopes = {device.name: (arc_record.plus[kind][device.name] - arc_record.minus[kind][device.name])[i, j]
+                  / (2 * record.settings.step) for device in devices}
+        sensitivity = math.sqrt(sum((slopes[device.name] * device.sigma) ** 2 for device in devices))
+        scale = record.time_scale / 1e-15
+        figures[f"lvf_hand_{kind}_fs"] = hand * scale
+        figures[f"lvf_hand_sensitivity_{kind}_fs"] = sensitivity * scale
+        figures[f"lvf_hand_monte_carlo_{kind}_fs"] = float(sigma_of(arc_record, kind)[i, j]) * scale
+        figures[f"lvf_hand_{kind}_ratio"] = abs(hand - sensitivity) / (HAND_SHARE * sensitivity)
+    if not figures:
+        raise BenchError(f"{record.path}: the first arc has no delay table for the hand check")
+    figures["lvf_hand_ratio"] = max(value for name, value in figures.items() if name.endswith("_ratio"))
+    figures["lvf_hand_slew_ns"] = arc_record.index_1[i]
+    figures["lvf_hand_load_pf"] = arc_record.index_2[j]
+    return figures
+
+
+# -- Bench ---------------------------------------------------------------------
+
+def fresh_figures(cell_name, corner):
+    library = read_library(liberty_path(corner), cells=[cell_name])
+    count = sum(kind in group.tables for group in library.cell(cell_name).groups for kind in LVF_KINDS)
+    return {"lvf_fresh_tables": count}
+
+
+def aged_figures(cell_name, corner, netlist, workdir):
+    record = read_record(record_path(LIBERTY_DIR, cell_name))
+    if (record.cell, record.corner) != (cell_name, corner.name):
+        raise BenchError(f"{record.path} holds {record.cell} at {record.corner}, not {cell_name} at {corner.name}")
+    library = read_library(liberty_path(corner), cells=[cell_name])
+    cell = library.cell(cell_name)
+    kinds = written_classes(cell)
+    if not kinds:
+        raise BenchError(f"{library.path}: {cell_name} carries no ocv_sigma table at the aged corner")
+    if not math.isclose(record.time_scale, library.time_scale):
+        raise BenchError(f"{record.path} counts time in {record.time_scale:g} s, the Liberty in "
+                         f"{library.time_scale:g} s")
+
+    figures = {"lvf_samples": record.settings.samples, "lvf_classes_written": len(kinds)}
+    classes = [result for result in class_results(record) if result.kind in kinds]
+    for result in classes:
+        figures[f"lvf_linearity_{result.kind}_ratio"] = result.linearity
+        figures[f"lvf_agreement_{result.kind}_ratio"] = result.agreement
+        figures[f"lvf_median_{result.kind}"] = result.median_ratio
+    figures["lvf_linearity_ratio"] = max(result.linearity for result in classes)
+    figures["lvf_agreement_ratio"] = max(result.agreement for result in classes)
+    figures["lvf_median_error"] = max(result.median_error for result in classes)
+    figures["lvf_written_ratio"] = written_ratio(cell, record, kinds)
+    figures["lvf_mc_mean_ratio"] = mean_ratio(library, cell, record, kinds)
+
+    # runs of the bench's own, on the netlist signoff hands over
+    header = read_header()
+    calibrations, ranges = load_calibrations(calibration_path(corner))
+    aged = read_cell(netlist)
+    if aged.name != cell_name:
+        raise BenchError(f"{netlist} holds {aged.name}, not {cell_name}")
+    parametrised = workdir / f"{cell_name}.param.sp"
+    parametrised_cell(aged, parametrised)
+    by_name = {device.name: device for device in record.devices}
+    devices = tuple(by_name[device.name] for device in aged.devices)
+    pool = Pool(workdir)
+    residuals = noise_floor(record, header, corner, parametrised, devices, calibrations, ranges, pool)
+    floor = max(abs(value) for value in residuals)
+    smallest = smallest_sigma(cell, kinds)
+    figures["lvf_noise_floor_fs"] = floor * record.time_scale / 1e-15
+    figures["lvf_smallest_sigma_fs"] = smallest * record.time_scale / 1e-15
+    figures["lvf_noise_floor_ratio"] = floor / (NOISE_SHARE * smallest)
+    figures.update(hand_point(record, header, corner, parametrised, devices, calibrations, ranges, pool))
+
+    # kept for the LVF report
+    (workdir / ENTRIES_FILE).write_text(json.dumps({
+        "record": str(record.path), "figures": figures,
+        "noise_residuals_fs": [value * record.time_scale / 1e-15 for value in residuals]}, indent=1))
+    return figures
+
+
+def run():
+    netlist, _, vdd, workdir = signoff_inputs()
+    corner_name = environment("SIGNOFF_CORNER")
+    if corner_name not in kit.CORNERS:
+        raise BenchError(f"corner {corner_name} is none of {', '.join(kit.CORNERS)}")
+    corner = kit.CORNERS[corner_name]
+    if not math.isclose(vdd, corner.vdd, rel_tol=1e-6):
+        raise BenchError(f"SIGNOFF_VDD {vdd:g} V differs from the {corner.vdd:g} V of corner {corner.name}")
+    cell_name = read_cell(netlist).name
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        if corner.lifetime_years == 0:
+            figures = fresh_figures(cell_name, corner)
+        else:
+            figures = aged_figures(cell_name, corner, netlist, workdir)
+    except (LibertyError, LvfError, CalibrationError) as error:
+        raise BenchError(str(error)) from None
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise BenchError("a figure of the LVF bench is not finite")
+    return figures, []

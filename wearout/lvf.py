@@ -1,0 +1,531 @@
+# -----------------------------------------------------------------------------
+# lvf.py
+# Monte Carlo and sensitivity sigma of aged arcs
+# -----------------------------------------------------------------------------
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from wearout import card as ageing
+from wearout import kit
+from wearout.calibrate import geometry_of
+from wearout.inject import knob_parameters, parametrised_cell, read_requests
+from wearout.liberty import LVF_KINDS, TABLE_KINDS
+from wearout.logic import when
+from wearout.netlist import read_cell
+from wearout.nldm import EDGE_KINDS, Arc, Grid, connections, point_lines, point_values, side_sources
+from wearout.sampler import draw_run
+from wearout.spice import Deck, render
+
+SIGMA_KINDS = dict(zip(TABLE_KINDS, LVF_KINDS))
+SIGMA_TYPE = "early_and_late"
+RECORD_FORMAT = 1
+
+SAMPLES_MIN = 50
+SAMPLES_MAX = 200
+POINTS_MIN = 4
+
+# Bounds of the rows, in seconds where absolute
+LINEARITY_SHARE = 0.15
+LINEARITY_FLOOR_S = 3e-15
+AGREEMENT_SHARE = 0.15
+AGREEMENT_FLOOR_S = 0.5e-12
+MEDIAN_SHARE = 0.15
+
+
+class LvfError(RuntimeError):
+    pass
+
+
+# -- Settings ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Settings:
+    samples: int = 200          # Monte Carlo samples per arc
+    seed: int = 1               # base seed of the draws
+    step: float = 3e-3          # V, sensitivity step of one device
+    points: int = 4             # LVF points per axis
+    batch: int = 25             # cases per ngspice session
+
+    def check(self):
+        for name in ("samples", "seed", "points", "batch"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise LvfError(f"LVF setting {name} = {value!r} is not a whole number")
+        if not SAMPLES_MIN <= self.samples <= SAMPLES_MAX:
+            raise LvfError(f"{self.samples} samples lie outside {SAMPLES_MIN} to {SAMPLES_MAX}")
+        if self.seed < 0:
+            raise LvfError(f"base seed {self.seed} is negative")
+        if not (math.isfinite(self.step) and 0 < self.step <= 0.01):
+            raise LvfError(f"sensitivity step {self.step!r} V must lie above 0 and at most 10 mV")
+        if self.points < POINTS_MIN:
+            raise LvfError(f"{self.points} LVF points per axis, at least {POINTS_MIN} are needed")
+        if self.batch < 1:
+            raise LvfError(f"batch of {self.batch} cases per session")
+        return self
+
+
+# -- Devices -------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    w: float
+    l: float
+    mean: float                 # requested dVth, V
+    loss: float                 # requested mobility loss, kept at its mean
+    eta: float                  # V per trap
+
+    @property
+    def sigma(self):
+        return math.sqrt(2.0 * self.eta * self.mean)
+
+
+def aged_devices(netlist, card):
+    """Every aged device of a netlist with its requested shift and its eta from the card."""
+    cell = read_cell(netlist)
+    requests = read_requests(netlist)
+    devices = []
+    for device in cell.devices:
+        if device.model not in kit.AGED_DEVICES.values():
+            raise LvfError(f"{netlist}: device {device.name} is a {device.model}, not an aged device")
+        if device.name not in requests:
+            raise LvfError(f"{netlist}: no request line for device {device.name}")
+        mean, loss = requests[device.name]
+        if not mean >= 0:
+            raise LvfError(f"{netlist}: device {device.name} requests dVth {mean:g}, below zero")
+        devices.append(Device(device.name, device.type, device.w, device.l, mean, loss,
+                              ageing.eta(card, device.type, device.w, device.l)))
+    if not devices:
+        raise LvfError(f"{netlist} holds no device")
+    return cell, tuple(devices)
+
+
+# -- Grid ----------------------------------------------------------------------
+
+def subset(values, count):
+    """Points of one axis: both ends, the last interval and evenly spread indices between."""
+    values = tuple(values)
+    if len(values) <= count:
+        return values
+    inner = np.rint(np.linspace(0, len(values) - 2, count - 1)).astype(int)
+    return tuple(values[index] for index in sorted(set(inner) | {len(values) - 1}))
+
+
+def lvf_grid(grid, count):
+    return Grid(subset(grid.slews, count), subset(grid.loads, count))
+
+
+def grid_positions(lvf, grid):
+    """Indices of the LVF points in the NLDM grid, by axis."""
+    positions = []
+    for ours, theirs, axis in ((lvf.slews, grid.slews, 1), (lvf.loads, grid.loads, 2)):
+        found = []
+        for value in ours:
+            hits = [index for index, other in enumerate(theirs) if math.isclose(value, other, rel_tol=1e-9)]
+            if len(hits) != 1:
+                raise LvfError(f"LVF index_{axis} point {value:g} lies {len(hits)} times on the NLDM grid")
+            found.append(hits[0])
+        positions.append(found)
+    return positions
+
+
+# -- Cases ---------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Case:
+    label: str
+    shifts: tuple               # dVth per device, V, in device order
+
+
+def sample_cases(draws):
+    return [Case(f"s{index:03d}", tuple(float(value) for value in row)) for index, row in enumerate(draws)]
+
+
+def sensitivity_cases(devices, step):
+    means = tuple(device.mean for device in devices)
+    cases = [Case("nominal", means)]
+    for index, device in enumerate(devices):
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            shifted = list(means)
+            shifted[index] += sign * step
+            if shifted[index] < 0:
+                raise LvfError(f"device {device.name}: a step of {step * 1e3:g} mV below its mean of "
+                               f"{device.mean * 1e3:g} mV is a negative shift")
+            cases.append(Case(f"{label}_{device.name.lower()}", tuple(shifted)))
+    return cases
+
+
+def knob_values(devices, case, calibrations, ranges):
+    """Parameter values of one case through the job's calibration; a shift outside the checked range is refused."""
+    values = []
+    for device, shift in zip(devices, case.shifts):
+        if device.type not in ranges:
+            raise LvfError(f"the calibration record gives no checked range for the {device.type}")
+        limit = ranges[device.type][0]
+        if not 0 <= shift <= limit:
+            raise LvfError(f"case {case.label}: device {device.name} draws {shift * 1e3:.3f} mV, outside the "
+                           f"0 to {limit * 1e3:.3f} mV that the DC check covers")
+        geometry = geometry_of(device)
+        if geometry not in calibrations:
+            raise LvfError(f"the calibration record holds no {geometry.label}, the geometry of {device.name}")
+        dvth, dmu = calibrations[geometry].knobs(shift, device.loss)
+        names = knob_parameters(device.name)
+        values += [(names[0], dvth), (names[1], dmu)]
+    return values
+
+
+# -- Deck ----------------------------------------------------------------------
+
+def lvf_deck(arc, header, corner, netlist, devices, cases, calibrations, ranges, name):
+    """One ngspice session of several cases, each with every LVF point of the arc and both edges."""
+    netlist = Path(netlist).resolve()
+    vdd = corner.vdd
+    points = [(f"{i}_{j}", arc.grid.slews[i], arc.grid.loads[j]) for i, j in arc.grid.points()]
+    blocks, measures = [], []
+    for case in cases:
+        knobs = knob_values(devices, case, calibrations, ranges)
+        lines, names = point_lines(arc, header, vdd, points, prefix=f"{case.label}_", fine=True)
+        blocks += [f"alterparam {param}={value:.12g}" for param, value in knobs] + ["reset"] + lines
+        measures += names
+    first = knob_values(devices, cases[0], calibrations, ranges)
+    text = render("lvf.sp", models=kit.header(corner), netlist=netlist,
+                  parameters="\n".join(f".param {param}={value:.12g}" for param, value in first),
+                  connections=connections(netlist, arc.cell), cell=arc.cell, related=arc.related,
+                  side=side_sources(arc, vdd), output=arc.output, vdd=f"{vdd:g}", cases="\n".join(blocks))
+    return Deck(f"lvf {corner.name} {arc.label} {name}", text, measures=tuple(measures))
+
+
+def case_values(arc, header, corner, result, label, points=None):
+    """Delay and slew of one case at the given (i, j) points, every point by default, by Liberty kind."""
+    points = arc.grid.points() if points is None else points
+    return point_values(arc, header, corner, result, points, prefix=f"{label}_", fine=True)
+
+
+def batches(cases, size):
+    return [cases[start:start + size] for start in range(0, len(cases), size)]
+
+
+# -- Plan ----------------------------------------------------------------------
+
+@dataclass
+class CellPlan:
+    cell: str
+    corner: object
+    devices: tuple
+    draws: np.ndarray           # samples by devices, V
+    arcs: list                  # Arc on its LVF grid
+    decks: list
+    deck_arcs: list             # index into arcs of each deck
+    deck_cases: list            # the cases of each deck
+    settings: Settings
+
+
+def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations, ranges, settings, work_dir):
+    """Monte Carlo and sensitivity decks of one cell's arcs on their LVF grids."""
+    settings.check()
+    cell, devices = aged_devices(aged_netlist, card)
+    if cell.name != cell_name:
+        raise LvfError(f"{aged_netlist} holds {cell.name}, not {cell_name}")
+    netlist = Path(work_dir) / f"{cell_name}.param.sp"
+    parametrised_cell(cell, netlist)
+    try:
+        draws = draw_run([(device.mean, device.eta) for device in devices], settings.seed, cell_name,
+                         settings.samples)
+    except ValueError as error:
+        raise LvfError(f"{cell_name}: {error}") from None
+    cases = sample_cases(draws) + sensitivity_cases(devices, settings.step)
+    lvf_arcs = [Arc(arc.cell, arc.output, arc.related, arc.state, lvf_grid(arc.grid, settings.points))
+                for arc in arcs]
+    plan = CellPlan(cell_name, corner, devices, draws, lvf_arcs, [], [], [], settings)
+    for index, arc in enumerate(lvf_arcs):
+        for number, group in enumerate(batches(cases, settings.batch)):
+            plan.decks.append(lvf_deck(arc, header, corner, netlist, devices, group, calibrations, ranges,
+                                       f"cases {number * settings.batch + 1} to "
+                                       f"{number * settings.batch + len(group)}"))
+            plan.deck_arcs.append(index)
+            plan.deck_cases.append(group)
+    return plan
+
+
+def deck_costs(plan):
+    return [len(cases) * len(plan.arcs[index].grid.slews) * len(plan.arcs[index].grid.loads)
+            for index, cases in zip(plan.deck_arcs, plan.deck_cases)]
+
+
+# -- Record --------------------------------------------------------------------
+
+def _table(values, arc):
+    shape = (len(arc.grid.slews), len(arc.grid.loads))
+    table = np.full(shape, np.nan)
+    for (i, j), value in values.items():
+        table[i, j] = value
+    return table
+
+
+def collect(plan, header, results, run):
+    """The run record of one cell: settings, devices, draws and every case's tables on the LVF grids."""
+    if len(results) != len(plan.decks):
+        raise LvfError(f"{plan.cell}: {len(results)} results for {len(plan.decks)} decks")
+    found = [{} for _ in plan.arcs]
+    for index, cases, result in zip(plan.deck_arcs, plan.deck_cases, results):
+        arc = plan.arcs[index]
+        for case in cases:
+            found[index][case.label] = case_values(arc, header, plan.corner, result, case.label)
+    samples = [case.label for case in sample_cases(plan.draws)]
+    arcs = []
+    for arc, cases in zip(plan.arcs, found):
+        kinds = [kind for edge in ("rise", "fall") for kind in EDGE_KINDS[(arc.state.sense, edge)]]
+
+        def table(label, kind):
+            return _table({point: values[kind] for point, values in cases[label].items()}, arc).tolist()
+
+        tables = {}
+        for kind in kinds:
+            tables[kind] = {
+                "samples": [table(label, kind) for label in samples],
+                "nominal": table("nominal", kind),
+                "plus": {device.name: table(f"plus_{device.name.lower()}", kind) for device in plan.devices},
+                "minus": {device.name: table(f"minus_{device.name.lower()}", kind) for device in plan.devices},
+            }
+        arcs.append({"output": arc.output, "related": arc.related,
+                     "levels": [[pin, level] for pin, level in arc.state.levels], "sense": arc.state.sense,
+                     "when": when(arc.state) if arc.state.levels else None,
+                     "index_1": list(arc.grid.slews), "index_2": list(arc.grid.loads), "tables": tables})
+    cost = {"sessions": len(plan.decks), "cached": sum(result.cached for result in results),
+            "transients": sum(deck.text.count("\ntran ") for deck in plan.decks),
+            "cpu_seconds": sum(result.cpu_seconds for result in results)}
+    return {"format": RECORD_FORMAT, "cell": plan.cell, "corner": plan.corner.name, "run": run,
+            "time_unit_s": header.time_scale, "settings": asdict(plan.settings), "cost": cost,
+            "devices": [dict(asdict(device), sigma=device.sigma) for device in plan.devices],
+            "draws": plan.draws.tolist(), "arcs": arcs}
+
+
+def record_path(directory, cell):
+    return Path(directory) / "lvf" / f"{cell}.json"
+
+
+def write_record(record, directory):
+    path = record_path(directory, record["cell"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record))
+    return path
+
+
+# -- Reading a record ----------------------------------------------------------
+
+@dataclass(frozen=True)
+class ArcRecord:
+    output: str
+    related: str
+    levels: tuple
+    sense: str
+    when: str | None
+    index_1: tuple
+    index_2: tuple
+    samples: dict               # kind -> (samples, i, j)
+    nominal: dict               # kind -> (i, j)
+    plus: dict                  # kind -> device -> (i, j)
+    minus: dict
+
+
+@dataclass(frozen=True)
+class Record:
+    path: Path
+    cell: str
+    corner: str
+    run: str
+    time_scale: float
+    settings: Settings
+    devices: tuple
+    draws: np.ndarray
+    arcs: tuple
+    cost: dict                  # sessions, cached, transients and cpu_seconds of the LVF decks
+
+    def arc(self, output, related, levels, sense):
+        found = [arc for arc in self.arcs
+                 if (arc.output, arc.related, arc.levels, arc.sense) == (output, related, levels, sense)]
+        if len(found) != 1:
+            raise LvfError(f"{self.path}: {len(found)} arcs {related}->{output} ({sense}) at {levels}, "
+                           f"expected one")
+        return found[0]
+
+
+def _array(value, shape, where):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise LvfError(f"{where} is not an array of numbers") from None
+    if array.shape != shape:
+        raise LvfError(f"{where} is {array.shape}, not {shape}")
+    if not np.all(np.isfinite(array)):
+        raise LvfError(f"{where} holds a value that is not finite")
+    return array
+
+
+def read_record(path):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LvfError(f"LVF record {path} not found; run wearout library with --lvf first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LvfError(f"LVF record {path} cannot be read: {error}") from None
+    try:
+        if data["format"] != RECORD_FORMAT:
+            raise LvfError(f"{path}: record format {data['format']!r}, expected {RECORD_FORMAT}")
+        settings = Settings(**data["settings"]).check()
+        devices = tuple(Device(**{key: entry[key] for key in ("name", "type", "w", "l", "mean", "loss", "eta")})
+                        for entry in data["devices"])
+        draws = _array(data["draws"], (settings.samples, len(devices)), f"{path} draws")
+        arcs = []
+        for number, entry in enumerate(data["arcs"]):
+            shape = (len(entry["index_1"]), len(entry["index_2"]))
+            where = f"{path} arc {number + 1}"
+            samples, nominal, plus, minus = {}, {}, {}, {}
+            for kind, tables in entry["tables"].items():
+                if kind not in SIGMA_KINDS:
+                    raise LvfError(f"{where}: unknown table kind {kind!r}")
+                samples[kind] = _array(tables["samples"], (settings.samples,) + shape, f"{where} {kind} samples")
+                nominal[kind] = _array(tables["nominal"], shape, f"{where} {kind} nominal")
+                for sign, store in (("plus", plus), ("minus", minus)):
+                    if sorted(tables[sign]) != sorted(device.name for device in devices):
+                        raise LvfError(f"{where} {kind} {sign}: devices {sorted(tables[sign])} differ from the "
+                                       f"record's")
+                    store[kind] = {name: _array(value, shape, f"{where} {kind} {sign} {name}")
+                                   for name, value in tables[sign].items()}
+            if len(samples) != 4:
+                raise LvfError(f"{where} holds {len(samples)} table kinds, expected four")
+            arcs.append(ArcRecord(entry["output"], entry["related"],
+                                  tuple((pin, int(level)) for pin, level in entry["levels"]), entry["sense"],
+                                  entry["when"], tuple(float(value) for value in entry["index_1"]),
+                                  tuple(float(value) for value in entry["index_2"]), samples, nominal, plus, minus))
+        time_scale = float(data["time_unit_s"])
+        if not (math.isfinite(time_scale) and time_scale > 0):
+            raise LvfError(f"{path}: time unit {time_scale!r} s is not positive")
+        cost = {key: float(data["cost"][key]) for key in ("sessions", "cached", "transients", "cpu_seconds")}
+        return Record(path, data["cell"], data["corner"], data["run"], time_scale, settings, devices, draws,
+                      tuple(arcs), cost)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise LvfError(f"{path}: garbled record ({type(error).__name__}: {error})") from None
+
+
+# -- Statistics ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Spread:
+    """Sigma and mean of one table kind of one arc, on its LVF grid, in the library's time unit."""
+    monte_carlo: np.ndarray
+    mean: np.ndarray
+    first_order: np.ndarray
+    sensitivity: np.ndarray
+    nominal: np.ndarray
+    slopes: dict                # device -> time unit per volt
+
+
+def spread(record, arc, kind):
+    samples = arc.samples[kind]
+    if samples.shape[0] < 2:
+        raise LvfError(f"{record.path}: {samples.shape[0]} samples give no sigma")
+    step = record.settings.step
+    slopes = {device.name: (arc.plus[kind][device.name] - arc.minus[kind][device.name]) / (2 * step)
+              for device in record.devices}
+
+    # first-order estimate of every sample from its own draws
+    deviation = record.draws - np.array([device.mean for device in record.devices])
+    estimate = arc.nominal[kind] + sum(slopes[device.name][None, :, :] * deviation[:, index, None, None]
+                                       for index, device in enumerate(record.devices))
+    sensitivity = np.sqrt(sum((slopes[device.name] * device.sigma) ** 2 for device in record.devices))
+    return Spread(samples.std(axis=0, ddof=1), samples.mean(axis=0), estimate.std(axis=0, ddof=1), sensitivity,
+                  arc.nominal[kind], slopes)
+
+
+def error_ratio(value, reference, share, floor):
+    """Error over its allowance, the larger of share of the reference and floor."""
+    value, reference = np.asarray(value, dtype=float), np.asarray(reference, dtype=float)
+    if not (np.all(np.isfinite(value)) and np.all(np.isfinite(reference))):
+        raise LvfError("a sigma to compare is not finite")
+    return np.abs(value - reference) / np.maximum(share * np.abs(reference), floor)
+
+
+@dataclass(frozen=True)
+class ClassResult:
+    cell: str
+    kind: str
+    entries: int
+    linearity: float            # worst entry, over its allowance
+    agreement: float            # worst entry, over its allowance
+    median_ratio: float         # Monte Carlo over sensitivity, median over the class's entries
+    linearity_where: str
+    agreement_where: str
+
+    @property
+    def median_error(self):
+        return abs(self.median_ratio - 1.0) / MEDIAN_SHARE
+
+    @property
+    def passed(self):
+        return self.linearity <= 1 and self.agreement <= 1 and self.median_error <= 1
+
+    @property
+    def key(self):
+        return f"{self.cell.replace(kit.LIBRARY + '__', '')}/{self.kind}"
+
+
+def _worst(ratios, arcs):
+    """Largest ratio over arcs' tables and where it lies."""
+    best, where = -1.0, ""
+    for arc, table in zip(arcs, ratios):
+        index = np.unravel_index(int(np.argmax(table)), table.shape)
+        if table[index] > best:
+            best = float(table[index])
+            levels = " ".join(f"{pin}={level}" for pin, level in arc.levels) or "no side pins"
+            where = (f"{arc.related}->{arc.output} ({levels}) slew {arc.index_1[index[0]]:g}, "
+                     f"load {arc.index_2[index[1]]:g}")
+    return best, where
+
+
+def class_results(record):
+    """Linearity and agreement of every arc class (table kind) of the record's cell."""
+    results = []
+    for kind in SIGMA_KINDS:
+        arcs = [arc for arc in record.arcs if kind in arc.samples]
+        if not arcs:
+            continue
+        spreads = [spread(record, arc, kind) for arc in arcs]
+        linear = [error_ratio(item.monte_carlo, item.first_order, LINEARITY_SHARE,
+                              LINEARITY_FLOOR_S / record.time_scale) for item in spreads]
+        agree = [error_ratio(item.monte_carlo, item.sensitivity, AGREEMENT_SHARE,
+                             AGREEMENT_FLOOR_S / record.time_scale) for item in spreads]
+        ratios = np.concatenate([(item.monte_carlo / item.sensitivity).ravel() for item in spreads])
+        if not (np.all(np.isfinite(ratios)) and all(np.all(item.sensitivity > 0) for item in spreads)):
+            raise LvfError(f"{record.path}: {kind} has a sensitivity sigma of zero, so its ratio is undefined")
+        linearity, linearity_where = _worst(linear, arcs)
+        agreement, agreement_where = _worst(agree, arcs)
+        results.append(ClassResult(record.cell, kind, int(ratios.size), linearity, agreement,
+                                   float(np.median(ratios)), linearity_where, agreement_where))
+    return results
+
+
+# -- Written tables ------------------------------------------------------------
+
+def merged_sigma(nldm_tables, sigmas, positions):
+    """Sigma of a default group: at each LVF entry that of the state whose NLDM entry is largest.
+
+    nldm_tables and sigmas hold one table per state, the NLDM ones on the NLDM grid, the sigmas on the LVF
+    grid, and positions the NLDM indices of the LVF points by axis."""
+    if len(nldm_tables) != len(sigmas) or not sigmas:
+        raise LvfError(f"{len(nldm_tables)} NLDM tables for {len(sigmas)} sigma tables")
+    rows, columns = positions
+    shape = (len(rows), len(columns))
+    for table in sigmas:
+        if np.shape(table) != shape:
+            raise LvfError(f"sigma table is {np.shape(table)}, not {shape}")
+    at_points = np.array([np.asarray(table, dtype=float)[np.ix_(rows, columns)] for table in nldm_tables])
+    chosen = np.argmax(at_points, axis=0)
+    stacked = np.array([np.asarray(table, dtype=float) for table in sigmas])
+    return np.take_along_axis(stacked, chosen[None, :, :], axis=0)[0]
