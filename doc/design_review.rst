@@ -68,7 +68,7 @@ cover it, and its part stands on ``signoff/pending``.
      - high
      - Linearity against the first-order estimate on the same draws;
        closed-form agreement only at 200 samples.
-     - Pending, step 5 (LVF).
+     - Section 8.
    * - R6
      - Side states that do not switch the output make a measurement
        undefined.
@@ -107,12 +107,14 @@ cover it, and its part stands on ``signoff/pending``.
      - Full LVF costs 25 to 28 CPU hours, not 10.
      - medium
      - Budget restated, samples batched per ngspice session.
-     - Pending, step 5.
+     - Samples are batched (section 8); the full-library cost waits for
+       the LVF of the ten cells (``plan:lvf:cells`` and
+       ``plan:ci:main_library_run`` on ``signoff/pending``).
    * - R11
      - Per-entry seed agreement fails 5 to 32% of correct runs.
      - medium
      - One pooled figure per arc class at four combined standard errors.
-     - Pending, step 5.
+     - Section 8.
 
 2. Cases of the second review
 -----------------------------
@@ -144,7 +146,7 @@ what is built, with the shortest simulation where the part exists.
      - high
      - Linearity bound of a few femtoseconds; median sigma ratio per arc
        class to 15% with no absolute allowance.
-     - Pending, step 5 (``plan:lvf:linearity``, ``plan:lvf:agreement``).
+     - Section 8.
    * - S3
      - A group that keeps only the slowest side state makes hold analysis
        optimistic (a21oi_1, B1 falling, 2R against 1.5R).
@@ -160,7 +162,7 @@ what is built, with the shortest simulation where the part exists.
      - medium
      - Interpolated sigma against a direct sensitivity run at interval
        midpoints on both axes, the last interval included.
-     - Pending, step 5 (``plan:lvf:between_points``).
+     - Section 8.
    * - S5
      - One equivalent time per mechanism: 300 s at 2.5 V maps to 1.3e8 s
        for VTH but 3.5e9 s for mobility, so mobility loss came out 3.7%
@@ -586,3 +588,156 @@ below came up, and each is covered as listed.
      - Every conditioned group carries the ``sdf_cond`` of its levels.
      - ``tests/test_writer.py``; ``wearout sdf`` in CI on
        ``designs/paths_ci.v``.
+
+8. LVF step
+-----------
+
+The LVF step was built on inv_1 at the aged corner, with the findings of the
+design review on LVF and the checked range applied. Each is listed below with
+the test or run that covers it. The CI figures are those of the lvf bench in
+``signoff run signoff/wearout_ci.toml`` (``reports/lvf.md``). Three cases came
+up while it was built, listed as M1 to M3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - At 50 samples a sigma has a standard error near 10%, so a 15%
+       comparison with the closed form fails 27 to 45% of correct builds,
+       and the variance fault's catcher would fail on a clean copy.
+     - high
+     - Monte Carlo is held to the first-order estimate on its own draws
+       (15% or 3 fs per entry), the closed-form comparison runs only at 200
+       samples, and the variance fault is caught by reading the written
+       entry back against the run's own sigma.
+     - Spec rows ``lvf_linearity``, ``lvf_agreement``,
+       ``lvf_agreement_median``, ``lvf_samples`` (at least 200) and
+       ``lvf_written``; fault ``sigma_as_variance``;
+       ``tests/test_lvf.py``, ``tests/test_lvf_bench.py``.
+   * - R11
+     - Per-entry seed agreement at three combined standard errors fails 5
+       to 32% of correct runs.
+     - medium
+     - One pooled figure per arc class at four combined standard errors.
+     - Not built: ``plan:lvf:seed`` on ``signoff/pending``. The standard
+       error of a sample sigma from the samples' own fourth moment, which
+       the pooled figure needs, is ``sampler.sigma_standard_error``
+       (``tests/test_sampler.py``).
+   * - S2
+     - An allowance of 0.5 ps passes a sigma of 0.4 ps against 0.2 ps, or a
+       sigma of zero.
+     - high
+     - The same-draw row allows 3 fs, and each arc class holds its median
+       Monte Carlo over sensitivity ratio within 15% with no allowance. A
+       sensitivity sigma of zero is refused, because its ratio is
+       undefined.
+     - Spec rows ``lvf_linearity`` and ``lvf_agreement_median``;
+       ``tests/test_lvf.py`` (allowances just inside and just past, a zero
+       sigma).
+   * - S4
+     - LVF sigma on a coarse grid is never checked between points; linear
+       interpolation can be 28% high.
+     - medium
+     - The LVF grid is a subset of the committed NLDM grid that keeps both
+       ends and the last interval of each axis (4 by 4 for inv_1). The
+       between-points row that grows it is not built.
+     - ``tests/test_lvf.py`` (the subset of an 11 and a 12 point axis);
+       ``plan:lvf:between_points`` on ``signoff/pending``.
+   * - P4
+     - The seed row kept a 0.5 ps allowance, so a second run that ignores
+       the base seed, shares 199 of 200 draws or gives a sigma of zero or
+       0.6 ps would pass.
+     - medium
+     - Four combined standard errors plus 3 fs, no 0.5 ps allowance, and
+       the two runs' draws must differ and be uncorrelated.
+     - Not built: ``plan:lvf:seed``. The draws of base seeds 1 and 2 share
+       no row of 200 at any offset, and another cell or index gives
+       another row (``tests/test_sampler.py``).
+   * - P5
+     - Two seeds of Monte Carlo on two cells and the NLDM of three cells
+       take 44 minutes on two cores before the benches and faults.
+     - medium
+     - CI runs Monte Carlo on inv_1 alone, with one seed, 200 samples, the
+       same-draw row and the read-back; the seed and between-points rows
+       go to the main job.
+     - The lvf bench of ``signoff/wearout_ci.toml`` on inv_1; the CI time
+       table in ``README.md``, section 4, with the LVF run as its own row.
+   * - V1
+     - The aged inv_1 pfet (mean 27.5 mV, sigma 3.27 mV) draws beyond the
+       card's 37 mV in 0.34% of draws, so about one run in two at 200
+       samples meets a shift that is refused or injected outside the
+       calibration.
+     - high
+     - The job widens the checked range of each type to every device's
+       mean plus six closed-form sigmas, calibrates there and records the
+       calibration. The LVF decks refuse a draw outside the recorded range.
+       inv_1's pfet reaches 47.17 mV, and fa_1's 0.42/0.15 pfet X2 sets the
+       pfet range of the seven-cell job at 55.91 mV.
+     - Spec rows ``injector_nfet_dvth``, ``injector_pfet_dvth``,
+       ``injector_aged_dvth`` and their mobility rows (the recorded range
+       at one third and whole, both drawn ends of every aged device), the
+       same rows of ``injector_buf1`` and of ``injector_fa1`` in
+       ``signoff/wearout_classifier.toml``; ``tests/test_calibrate.py``
+       (47.1 mV by hand, a reach just above and just below the card's
+       range); ``tests/test_lvf.py`` (a draw just past the range).
+   * - V2
+     - A wrong eta (doubled by a misread oxide thickness) raises every sigma
+       by 1.41 and passes every row that compares like with like.
+     - high
+     - The hand-point row takes eta from the card's values worked out by
+       hand, 0.194 mV for the 1/0.15 pfet and 0.293 mV for the 0.65/0.15
+       nfet, and the slopes of the bench's own two runs of each device at
+       2 mV, and holds the sigma to the sensitivity sigma within 10%.
+     - Spec row ``lvf_hand``; ``tests/test_card.py`` (the card module's eta
+       held to both values within 0.3%); ``tests/test_lvf_bench.py``.
+   * - V4
+     - The median ratio, held within 15% with no allowance, is 2.99
+       standard errors of a 200-sample sigma, a 0.28% chance of a false
+       miss per independent class.
+     - medium
+     - No change: 15% is the specification's bound. A class that misses is
+       left out of the written file, and the library command refuses to
+       write it unless ``signoff/pending`` holds ``lvf:CELL/KIND`` for it.
+     - Spec row ``lvf_agreement_median``; ``tests/test_cli.py`` (a left-out
+       class without its row).
+   * - M1
+     - ngspice prints a measure with seven significant digits, 1 fs on
+       inv_1's 3.4 ns heaviest delay. A first run of the noise-floor row,
+       on 50 samples, gave a residual of 0.69 fs against a tenth of the
+       smallest sigma, 0.64 fs (fall_transition at 0.2 ns and 6.5 fF), and
+       ``reltol=1e-4`` left it at 0.88 fs, because the residual was the
+       printed rounding.
+     - high
+     - Every crossing of an LVF deck is found coarsely, printed as a
+       reference, and timed again from it, so only a small offset is
+       printed. The same rerun then gave 0.003 fs.
+     - Spec row ``lvf_noise_floor``; ``tests/test_nldm.py`` (fine timing
+       worked out by hand for both output edges).
+   * - M2
+     - The sensitivity steps each device by 3 mV both ways, and refuses a
+       device whose mean shift lies below the step, because the lower run
+       would ask for a negative shift outside the checked range. fa_1's
+       smallest nfet mean is 2.3 mV.
+     - medium
+     - None yet; inv_1's smallest mean is 8.47 mV.
+     - ``tests/test_lvf.py`` (a mean below the step refused);
+       ``plan:lvf:small_mean`` on ``signoff/pending``.
+   * - M3
+     - The job's calibration record is rewritten by every job, while the
+       netlists of cells outside that job keep knobs from the earlier
+       calibration, so the LVF nominal could differ from the NLDM entries
+       it stands beside. The widened range also reaches buf_1's 0.52/0.15
+       nfet and 0.79/0.15 pfet, which no injector row held.
+     - medium
+     - The LVF plan refuses a cell whose netlist knobs differ from the
+       record's knobs for its requests by more than 1e-4. An injector bench
+       on buf_1 holds its geometries at the recorded range.
+     - ``tests/test_lvf.py`` (knobs of another calibration refused); spec
+       rows ``injector_buf1_*`` of ``signoff/wearout_ci.toml``.
+

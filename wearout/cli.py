@@ -198,7 +198,10 @@ def report_lvf(written):
                 unlisted.append(f"lvf:{result.key}  linearity {result.linearity:.3f} ({result.linearity_where}), "
                                 f"agreement {result.agreement:.3f} ({result.agreement_where}) of their bounds, "
                                 f"median Monte Carlo over sensitivity sigma {result.median_ratio:.4f}")
-        print(f"{cell.cell.name}: wrote {cell.lvf.record}")
+        cost = cell.lvf.cost
+        print(f"{cell.cell.name}: LVF in {cost['sessions']:.0f} sessions ({cost['cached']:.0f} from the cache), "
+              f"{cost['transients']:.0f} transients, {cost['cpu_seconds']:.1f} s of ngspice CPU; the LVF pool run "
+              f"took {cost['run_wall_seconds']:.1f} s on {cost['run_workers']:.0f} workers; wrote {cell.lvf.record}")
     if unlisted:
         raise lvf.LvfError("arc classes left out of the written LVF stand on no row of signoff/pending; add:\n"
                            + "\n".join(unlisted))

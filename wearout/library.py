@@ -2,6 +2,7 @@
 # library.py
 # Characterised cells and corners into Liberty
 # -----------------------------------------------------------------------------
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -125,6 +126,7 @@ class LvfOutcome:
     record: Path
     classes: list               # lvf.ClassResult of every arc class
     written: tuple              # table kinds whose sigma is written
+    cost: dict = field(default_factory=dict)
 
     @property
     def left_out(self):
@@ -182,18 +184,20 @@ def deck_cost(deck, arc):
     return len(arc.grid.slews) * len(arc.grid.loads)
 
 
-def lvf_outcome(plan, header, results, job):
+def lvf_outcome(plan, header, results, job, usage):
     """Record of one cell's LVF run, read back, and the arc classes that may be written."""
-    path = lvf.write_record(lvf.collect(plan, header, results, job.run), job.directory)
+    path = lvf.write_record(lvf.collect(plan, header, results, job.run, usage), job.directory)
     record = lvf.read_record(path)
     classes = lvf.class_results(record)
-    return record, LvfOutcome(path, classes, tuple(result.kind for result in classes if result.passed))
+    return record, LvfOutcome(path, classes, tuple(result.kind for result in classes if result.passed),
+                              dict(record.cost))
 
 
 def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, lvf_job=None):
-    """Written cells per corner and the count of transients; every deck goes to one pool run.
+    """Written cells per corner and the count of transients; every NLDM deck goes to one pool run.
 
-    With lvf_job, the job's cells get Monte Carlo and sensitivity decks at every aged corner."""
+    With lvf_job, the job's cells get Monte Carlo and sensitivity decks at every aged corner, all in a
+    second pool run."""
     header = read_header() if header is None else header
     runs, plans = [], []
     for corner in corners:
@@ -207,23 +211,26 @@ def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, l
                                        lvf_job.directory) if wanted else None)
     decks = [deck for run in runs for deck in run.decks]
     costs = [deck_cost(deck, arc) for run in runs for deck, arc in zip(run.decks, run.arcs)]
-    for plan in plans:
-        if plan is not None:
-            decks += plan.decks
-            costs += lvf.deck_costs(plan)
     results = pool.run(decks, costs)
-    transients = sum(deck.text.count("\ntran ") for deck in decks)
 
-    written, position = {}, 0
-    nldm_results = []
-    for run in runs:
-        nldm_results.append(results[position:position + len(run.decks)])
+    # LVF in a pool run of its own, so that its cost is measured apart
+    lvf_decks = [deck for plan in plans if plan is not None for deck in plan.decks]
+    lvf_results, usage = [], None
+    if lvf_decks:
+        start = time.monotonic()
+        lvf_results = pool.run(lvf_decks, [cost for plan in plans if plan is not None for cost in lvf.deck_costs(plan)])
+        usage = {"wall_seconds": time.monotonic() - start, "workers": min(pool.workers, len(lvf_decks))}
+    transients = sum(deck.text.count("\ntran ") for deck in decks + lvf_decks)
+
+    written, position, lvf_position = {}, 0, 0
+    for run, plan in zip(runs, plans):
+        own = results[position:position + len(run.decks)]
         position += len(run.decks)
-    for run, plan, own in zip(runs, plans, nldm_results):
         record = outcome = None
         if plan is not None:
-            record, outcome = lvf_outcome(plan, header, results[position:position + len(plan.decks)], lvf_job)
-            position += len(plan.decks)
+            record, outcome = lvf_outcome(plan, header, lvf_results[lvf_position:lvf_position + len(plan.decks)],
+                                          lvf_job, usage)
+            lvf_position += len(plan.decks)
         written.setdefault(run.corner.name, []).append(written_cell(run, header, own, record, outcome))
     return header, written, transients
 

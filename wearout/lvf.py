@@ -15,7 +15,7 @@ from wearout.calibrate import geometry_of
 from wearout.inject import knob_parameters, parametrised_cell, read_requests
 from wearout.liberty import LVF_KINDS, TABLE_KINDS
 from wearout.logic import when
-from wearout.netlist import read_cell
+from wearout.netlist import read_cell, spice_value
 from wearout.nldm import EDGE_KINDS, Arc, Grid, connections, point_lines, point_values, side_sources
 from wearout.sampler import draw_run
 from wearout.spice import Deck, render
@@ -160,6 +160,25 @@ def sensitivity_cases(devices, step):
     return cases
 
 
+# The aged netlist keeps its knobs to six digits, and its requests too.
+KNOB_MATCH = 1e-4
+
+
+def check_knobs(cell, devices, calibrations, ranges):
+    """The nominal case must give the knobs that the aged netlist carries, so that its NLDM entries and the
+    Monte Carlo share one calibration."""
+    nominal = dict(knob_values(devices, Case("nominal", tuple(device.mean for device in devices)), calibrations,
+                               ranges))
+    for device in cell.devices:
+        params = {key.lower(): value for key, value in device.params.items()}
+        for key, name in zip(("dvth", "dmu"), knob_parameters(device.name)):
+            written = spice_value(params.get(key, "nan"), f"{device.name} {key}")
+            if not math.isclose(written, nominal[name], rel_tol=KNOB_MATCH, abs_tol=1e-9):
+                raise LvfError(f"{cell.name}: device {device.name} carries {key}={written:g}, while the job's "
+                               f"calibration record gives {nominal[name]:g} for its request; the record belongs "
+                               f"to another job, so run wearout job on this cell again")
+
+
 def knob_values(devices, case, calibrations, ranges):
     """Parameter values of one case through the job's calibration; a shift outside the checked range is refused."""
     values = []
@@ -231,6 +250,7 @@ def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations,
     cell, devices = aged_devices(aged_netlist, card)
     if cell.name != cell_name:
         raise LvfError(f"{aged_netlist} holds {cell.name}, not {cell_name}")
+    check_knobs(cell, devices, calibrations, ranges)
     netlist = Path(work_dir) / f"{cell_name}.param.sp"
     parametrised_cell(cell, netlist)
     try:
@@ -267,8 +287,10 @@ def _table(values, arc):
     return table
 
 
-def collect(plan, header, results, run):
-    """The run record of one cell: settings, devices, draws and every case's tables on the LVF grids."""
+def collect(plan, header, results, run, usage=None):
+    """The run record of one cell: settings, devices, draws and every case's tables on the LVF grids.
+
+    usage holds the wall time and workers of the pool run that the cell's decks shared with others."""
     if len(results) != len(plan.decks):
         raise LvfError(f"{plan.cell}: {len(results)} results for {len(plan.decks)} decks")
     found = [{} for _ in plan.arcs]
@@ -298,7 +320,9 @@ def collect(plan, header, results, run):
                      "index_1": list(arc.grid.slews), "index_2": list(arc.grid.loads), "tables": tables})
     cost = {"sessions": len(plan.decks), "cached": sum(result.cached for result in results),
             "transients": sum(deck.text.count("\ntran ") for deck in plan.decks),
-            "cpu_seconds": sum(result.cpu_seconds for result in results)}
+            "cpu_seconds": sum(result.cpu_seconds for result in results),
+            "run_wall_seconds": (usage or {}).get("wall_seconds", math.nan),
+            "run_workers": (usage or {}).get("workers", math.nan)}
     return {"format": RECORD_FORMAT, "cell": plan.cell, "corner": plan.corner.name, "run": run,
             "time_unit_s": header.time_scale, "settings": asdict(plan.settings), "cost": cost,
             "devices": [dict(asdict(device), sigma=device.sigma) for device in plan.devices],
@@ -407,7 +431,8 @@ def read_record(path):
         time_scale = float(data["time_unit_s"])
         if not (math.isfinite(time_scale) and time_scale > 0):
             raise LvfError(f"{path}: time unit {time_scale!r} s is not positive")
-        cost = {key: float(data["cost"][key]) for key in ("sessions", "cached", "transients", "cpu_seconds")}
+        cost = {key: float(data["cost"][key]) for key in ("sessions", "cached", "transients", "cpu_seconds",
+                                                           "run_wall_seconds", "run_workers")}
         return Record(path, data["cell"], data["corner"], data["run"], time_scale, settings, devices, draws,
                       tuple(arcs), cost)
     except (KeyError, TypeError, AttributeError) as error:

@@ -740,7 +740,7 @@ def lvf_report(lib_dir, signoff_dir, run):
                       ["LVF points per axis", str(settings.points)],
                       ["cases per ngspice session", str(settings.batch)]]), ""]
 
-    class_rows, device_rows, cost_rows = [], [], []
+    class_rows, device_rows, cost_rows, walls = [], [], [], set()
     linearity_errors, agreement_errors, ratios, written_errors, mean_errors = [], [], [], [], []
     for record in records:
         short = record.cell.replace("sky130_fd_sc_hd__", "")
@@ -772,9 +772,13 @@ def lvf_report(lib_dir, signoff_dir, run):
             ratios += list(monte_carlo / sensitivity)
         written_errors += [100 * error for error in bench.written_errors(cell, record, written)]
         mean_errors += [error * fs / 1e3 for error, _ in bench.mean_errors(library, cell, record, written)]
-        cost_rows.append([short, str(settings.samples), f"{record.cost['sessions']:.0f}",
-                          f"{record.cost['transients']:.0f}", f"{record.cost['cached']:.0f}",
-                          f"{record.cost['cpu_seconds']:.0f}"])
+        cost = record.cost
+        cases = settings.samples + 1 + 2 * len(record.devices)
+        points = sum(len(arc.index_1) * len(arc.index_2) for arc in record.arcs)
+        cost_rows.append([short, str(settings.samples), f"{cost['sessions']:.0f}", f"{cost['transients']:.0f}",
+                          f"{cost['cached']:.0f}", f"{cost['cpu_seconds']:.0f}",
+                          f"{cost['cpu_seconds'] / (cases * points):.3f}"])
+        walls.add((cost["run_wall_seconds"], cost["run_workers"]))
 
     lines += ["## 2. Devices", "",
               "The table gives each aged device's mean request, its eta from the card, the closed-form sigma and "
@@ -805,14 +809,19 @@ def lvf_report(lib_dir, signoff_dir, run):
               f"taken out, no entry moved by more than {figures['lvf_noise_floor_fs']:.4f} fs, against a tenth "
               f"of the smallest written sigma, {figures['lvf_smallest_sigma_fs'] / 10:.3f} fs "
               f"(ratio {figures['lvf_noise_floor_ratio']:.4f}).", ""]
-    cpu_use = summary["cpu_seconds"] / (summary["wall_seconds"] * summary["workers"])
+    if len(walls) != 1:
+        raise ReportError(f"the records name {len(walls)} LVF pool runs, expected the one of a library build")
+    wall, workers = walls.pop()
+    lvf_cpu = sum(record.cost["cpu_seconds"] for record in records)
     lines += ["## 6. Cost", "",
-              f"The LVF decks ran in the pool run of the whole library build, beside its NLDM decks. That run "
-              f"took {summary['wall_seconds']:.0f} s on {summary['workers']} workers for "
-              f"{summary['cpu_seconds']:.0f} s of ngspice CPU (CPU use {cpu_use:.2f}). The LVF part of it is "
-              "given below, where a session is one ngspice run of several cases.", "",
-              _table(["Cell", "Samples", "Sessions", "Transients", "From the cache", "ngspice CPU (s)"], cost_rows),
-              ""]
+              f"The LVF decks ran in a pool run of their own, after the NLDM decks of the library build. It took "
+              f"{wall:.0f} s on {workers:.0f} workers for {lvf_cpu:.0f} s of ngspice CPU (CPU use "
+              f"{lvf_cpu / (wall * workers):.2f}). The whole build, NLDM and LVF, ran {summary['transients']} "
+              f"transients in {summary['cpu_seconds']:.0f} s of ngspice CPU. A session is one ngspice run of "
+              "several cases, each of which runs both edges of every LVF point, and a case is a sample, the "
+              "nominal or one device moved by the step. A session from the cache cost no simulation here.", "",
+              _table(["Cell", "Samples", "Sessions", "Transients", "From the cache", "ngspice CPU (s)",
+                      "CPU per case and point (s)"], cost_rows), ""]
     lines += ["## 7. Histograms", ""]
     for title, values, unit in (("Monte Carlo against first-order sigma, every entry", linearity_errors, "%"),
                                 ("Monte Carlo against sensitivity sigma, every entry", agreement_errors, "%"),

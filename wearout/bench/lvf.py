@@ -46,6 +46,8 @@ HAND_KINDS = ("cell_rise", "cell_fall")
 
 def written_classes(cell):
     """NLDM kinds whose ocv_sigma table is written; a kind written in some groups only is refused."""
+    if not cell.groups:
+        raise BenchError(f"{cell.name} has no timing group")
     kinds = []
     for kind in TABLE_KINDS:
         present = [SIGMA_KINDS[kind] in group.tables for group in cell.groups]

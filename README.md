@@ -15,7 +15,7 @@ The flow is made of the steps below. Each step reads what the step before it wro
 | Bench | inverter netlist | VINV, peak current, power-law fits | built |
 | Characterise | fresh and aged netlists, shipped Liberty header | NLDM tables, Liberty files | built for the ten cells (`make library`); CI builds five |
 | Time paths | gate-level design, written Liberty, netlists | path delays of OpenSTA against ngspice | built for the CI sample |
-| Vary | aged netlists, defect statistics | LVF sigma tables | not built |
+| Vary | aged netlists, defect statistics, calibration record | LVF sigma tables of the aged corner | built for inv_1; the other nine cells not yet |
 
 ### 1.1 Activity window
 
@@ -47,7 +47,9 @@ The kit ships no ageing model, so `models/ageing/sky130_default.toml` holds C, m
 
 The netlist reader takes numbers with the scale suffixes of ngspice (t, g, meg, k, mil, m, u, n, p, f, a), and refuses any other letters after them, because ngspice would skip them silently (47.68fF reads as 4.768e-14). Inline comments end a line where ngspice ends it (`;` and `//` anywhere, `$` after a blank), and the aged writer puts the knobs ahead of them. A device with `nf`, `m` or `mult` other than 1 is refused, because VTH and the calibration assume one device of the drawn size. The job measures each aged device from the knobs read back from the written netlist.
 
-A requested shift is defined as the DC method measures it: the change of VTH at peak transconductance and the relative loss of peak transconductance, in a sweep of the device alone at 50 mV drain bias. The two knobs interact and do not map one to one (a `dvth` of 37 mV moves the extracted VTH of the 1/0.15 pfet by only 32 mV), so each device type and geometry has a 2 by 2 linear calibration, fitted from three sweeps at the card's largest shift. The aged netlist records every device's request as a comment line beside its knobs.
+A requested shift is defined as the DC method measures it: the change of VTH at peak transconductance and the relative loss of peak transconductance, in a sweep of the device alone at 50 mV drain bias. The two knobs interact and do not map one to one (a `dvth` of 37 mV moves the extracted VTH of the 1/0.15 pfet by only 32 mV), so each device type and geometry has a 2 by 2 linear calibration, fitted from three sweeps at the checked range of its type. The aged netlist records every device's request as a comment line beside its knobs.
+
+The checked range of a device type is the largest of the card's shift over the lifetime, the inverter bench's largest request, and the drawn reach of every device of the job, which is its mean request plus six closed-form sigmas of the defect-centric law (section 1.10). The job therefore classifies first, widens the range, and calibrates at it. With the seven cells of `make job` the pfet range is 55.91 mV, set by the drawn reach of fa_1's 0.42/0.15 pfet X2, and the nfet range stays at the card's 31.00 mV. The aged inv_1 pfet (mean 27.55 mV, sigma 3.27 mV) reaches 47.17 mV, where the card alone gave 37 mV. The job writes its calibrations and ranges to `build/tt_025C_1v80_10y/calibration.json`, and every later step that sets knobs (the LVF decks, the injector bench) reads that record. The injector bench checks the record at one third and the whole of the range and at both drawn ends of every aged device of its cell.
 
 | Geometry (um) | Cells |
 |---|---|
@@ -220,7 +222,7 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 
 | Configuration | Cells | What it judges |
 |---|---|---|
-| `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check and the inverter bench on inv_1, the aged arc check, the timed paths of `designs/paths_ci.v`, and the planted faults |
+| `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check on inv_1 and buf_1, the inverter bench on inv_1, the aged arc check, the LVF rows of inv_1 (section 1.10), the timed paths of `designs/paths_ci.v`, and the planted faults |
 | `signoff/wearout_classifier.toml` | fa_1, mux2i_1 | the classifier cases and the injector DC check of the two cells that are not characterised yet; signoff judges every cell of a configuration at every corner, so without Liberty they take a configuration with `no_liberty` |
 
 The aged corner is not compared with the kit's tables, and its configuration says why (`unlike_kit`). The project writes no check of its own for anything that signoff judges. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
@@ -234,6 +236,7 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 | OFF-state time booked as HCI | spec row `case_a_nfet_off` |
 | n and m exchanged in the time mapping | spec rows `partial_1v62_nfet_off_vth` and `direct_vinv`, and `tests/test_card.py::test_hand_value_and_direct_check` |
 | PBTI and NBTI applied to the wrong device type | spec row `aged_arc` |
+| sigma written as variance | spec row `lvf_written` |
 
 ## 4. Continuous integration
 
