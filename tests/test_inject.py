@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 import dataclasses
 import math
+import re
 from pathlib import Path
 from string import Template
 
@@ -19,6 +20,8 @@ from wearout.inject import (
     InjectError,
     aged_lines,
     check_knobs,
+    knob_parameters,
+    parametrised_cell,
     write_aged_netlist,
     write_device_models,
     write_fresh_netlist,
@@ -329,6 +332,85 @@ def test_check_knobs_needs_every_shift(tmp_path):
         check_knobs(out, cell, {"X0": COMMENTED_SHIFTS["X0"]})
     with pytest.raises(InjectError, match="X0 is a wo_nfet_01v8, not a fresh kit device"):
         check_knobs(out, read_cell(out), COMMENTED_SHIFTS)
+
+
+# -- Knobs as parameters -------------------------------------------------------
+
+def test_parametrised_cell_names_every_knob(tmp_path):
+    cell = read_cell(fixture("fa_1"))
+    shifts = {device.name: (0.0011 * (index + 1), 0.002 * index) for index, device in enumerate(cell.devices)}
+    aged = read_cell(write_aged_netlist(cell, shifts, tmp_path / "aged.spice", NOTE))
+    out = tmp_path / "fa_1.param.spice"
+    parametrised = parametrised_cell(aged, out)
+
+    written = out.read_text().splitlines()
+    assert written[0] == f"* sky130_fd_sc_hd__fa_1, knobs as parameters, written by wearout from {aged.source}"
+    assert len(written) == len(aged.lines) + 1
+    for before, after in zip(aged.lines, written[1:]):
+        name = before.split()[0]
+        if name not in shifts:
+            assert after == before
+            continue
+        dvth, dmu = shifts[name]
+        knobs = f" dvth={dvth:.6g} dmu={dmu:.6g}"
+        assert before.endswith(knobs)
+        assert after == before.replace(knobs, f" dvth={{wo_dvth_{name.lower()}}} dmu={{wo_dmu_{name.lower()}}}")
+
+    assert [device.model for device in parametrised.devices] == [device.model for device in aged.devices]
+    assert parametrised.device("X12").params["dvth"] == "{wo_dvth_x12}"
+    assert parametrised.device("X12").params["dmu"] == "{wo_dmu_x12}"
+
+
+def test_parametrised_cell_keeps_comments(tmp_path):
+    aged = write_aged_netlist(read_cell(CASES / "commented_inv.spice"), COMMENTED_SHIFTS, tmp_path / "aged.spice",
+                              NOTE)
+    parametrised_cell(read_cell(aged), tmp_path / "param.spice")
+    assert (tmp_path / "param.spice").read_text().splitlines()[1:] == [
+        ".subckt commented_inv A VGND VNB VPB VPWR Y",
+        "X0 Y A VGND VNB wo_nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15 dvth={wo_dvth_x0} "
+        "dmu={wo_dmu_x0} $ pull-down",
+        "X1 Y A VPWR VPB wo_pfet_01v8_hvt ad=0.26 pd=2.52 ; pull-up",
+        "* sizes on a continuation line",
+        "+ as=0.26 ps=2.52 w=1 l=0.15 dvth={wo_dvth_x1} dmu={wo_dmu_x1} $ as drawn",
+        "+ $ nothing more",
+        "Cw0 A VGND 4.768e-17 ; input to ground",
+        "Cw1 A Y 4.76e-17",
+        ".ends commented_inv",
+    ]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" dmu=0.05 $ as drawn", " $ as drawn", "device X1 carries 1 of its two knobs"),
+    (" dvth=0.03 dmu=0.05 $ pull-down", " $ pull-down", "device X0 carries 0 of its two knobs"),
+], ids=["one knob", "no knob"])
+def test_parametrised_cell_refuses_missing_knobs(tmp_path, old, new, message):
+    text = write_aged_netlist(read_cell(CASES / "commented_inv.spice"), COMMENTED_SHIFTS, tmp_path / "aged.spice",
+                              NOTE).read_text()
+    assert old in text
+    edited = tmp_path / "edited.spice"
+    edited.write_text(text.replace(old, new, 1))
+    out = tmp_path / "param.spice"
+    with pytest.raises(InjectError, match=message):
+        parametrised_cell(read_cell(edited), out)
+    assert not out.exists()
+
+
+def test_parametrised_cell_refuses_fresh_devices(tmp_path):
+    out = tmp_path / "param.spice"
+    with pytest.raises(InjectError, match="device X0 is a sky130_fd_pr__nfet_01v8, not an aged device"):
+        parametrised_cell(read_cell(fixture("inv_1")), out)
+    assert not out.exists()
+
+
+def test_knob_parameters():
+    assert knob_parameters("X12") == ("wo_dvth_x12", "wo_dmu_x12")
+    assert knob_parameters("M_a1") == ("wo_dvth_m_a1", "wo_dmu_m_a1")
+
+
+@pytest.mark.parametrize("name", ["X.1", "X-1", "X 1", "", "X1}"])
+def test_knob_parameters_refuses_other_names(name):
+    with pytest.raises(InjectError, match=re.escape(f"device name {name!r} cannot name a parameter")):
+        knob_parameters(name)
 
 
 def inverter_currents(netlist, header, pool):

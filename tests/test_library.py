@@ -10,7 +10,9 @@ import pytest
 
 from wearout import kit
 from wearout.liberty import Cell, CellPin, LibertyError, Table, TimingGroup, read_header
-from wearout.library import CellRun, committed_grids, shipped_grids, slowest, written_cell
+from wearout.logic import when
+from wearout.library import CellRun, LvfOutcome, committed_grids, shipped_grids, slowest, written_cell
+from wearout.lvf import ArcRecord, ClassResult, Device, Record, Settings
 from wearout.nldm import EDGE_KINDS, Grid, cell_arcs
 from wearout.spice import Result
 
@@ -124,6 +126,99 @@ def test_one_state_gives_default_group_only(header):
         for kind in KINDS:
             np.testing.assert_allclose(group.tables[kind], state_tables(expected)[kind], rtol=1e-12)
     assert written.capacitance["B"] == pytest.approx((0.0019, 0.0019), rel=1e-12)
+
+
+# -- LVF of written cells ------------------------------------------------------
+
+# LVF grid: both slews, the first and last load (NLDM columns 0 and 2)
+LVF_LOADS = (0.001, 0.05)
+
+# Delays of the first state are FIRST and its transitions SECOND, the other way
+# round in the second state, so that delays and transitions pick their sigma
+# from different states. At the LVF points SECOND is the larger in row 0 and
+# FIRST in row 1.
+LVF_STATES = [
+    {"cell_rise": FIRST, "cell_fall": FIRST + 0.001, "rise_transition": SECOND + 0.002,
+     "fall_transition": SECOND + 0.003},
+    {"cell_rise": SECOND, "cell_fall": SECOND + 0.001, "rise_transition": FIRST + 0.002,
+     "fall_transition": FIRST + 0.003},
+]
+
+# Monte Carlo sigma in ns of each state on the LVF grid
+STATE_SIGMA = [
+    {"cell_rise":       [[0.00111, 0.00112], [0.00113, 0.00114]],
+     "cell_fall":       [[0.00121, 0.00122], [0.00123, 0.00124]],
+     "rise_transition": [[0.00131, 0.00132], [0.00133, 0.00134]],
+     "fall_transition": [[0.00141, 0.00142], [0.00143, 0.00144]]},
+    {"cell_rise":       [[0.00211, 0.00212], [0.00213, 0.00214]],
+     "cell_fall":       [[0.00221, 0.00222], [0.00223, 0.00224]],
+     "rise_transition": [[0.00231, 0.00232], [0.00233, 0.00234]],
+     "fall_transition": [[0.00241, 0.00242], [0.00243, 0.00244]]},
+]
+DEFAULT_SIGMA = {
+    "cell_rise":       [[0.00211, 0.00212], [0.00113, 0.00114]],
+    "cell_fall":       [[0.00221, 0.00222], [0.00123, 0.00124]],
+    "rise_transition": [[0.00131, 0.00132], [0.00233, 0.00234]],
+}
+SAMPLES = 50
+
+
+def unit_draws():
+    """Draws of mean 0 and sample sigma 1, so that nominal + sigma x draw has exactly that sigma."""
+    values = np.random.default_rng(9).normal(size=SAMPLES)
+    return (values - values.mean()) / values.std(ddof=1)
+
+
+def state_record(arc, sigma):
+    draws = unit_draws()[:, None, None]
+    nominal = {kind: np.full((2, 2), 0.1) for kind in KINDS}
+    return ArcRecord(arc.output, arc.related, arc.state.levels, arc.state.sense, when(arc.state), SLEWS, LVF_LOADS,
+                     {kind: nominal[kind] + np.array(sigma[kind]) * draws for kind in KINDS}, nominal,
+                     {kind: {"X0": nominal[kind] + 0.001} for kind in KINDS},
+                     {kind: {"X0": nominal[kind] - 0.001} for kind in KINDS})
+
+
+def class_result(kind, passed):
+    return ClassResult("nokit_mux2_1", kind, 8, 0.5 if passed else 1.5, 0.5, 1.0, "", "")
+
+
+def test_written_cell_with_lvf(header):
+    cell = multiplexer()
+    arcs = cell_arcs(cell, {("X", "A0"): Grid(SLEWS, LOADS)})
+    results = [fake_result(arc, header, tables, 0.0021 if index == 0 else None)
+               for index, (arc, tables) in enumerate(zip(arcs, LVF_STATES))]
+    run = CellRun(cell, kit.AGED, arcs, [None, None], {"A0": 0})
+    record = Record(path=Path("lvf/nokit_mux2_1.json"), cell=cell.name, corner=kit.AGED.name, run="run 1",
+                    time_scale=1e-9, settings=Settings(samples=SAMPLES),
+                    devices=(Device("X0", "nfet", 0.65, 0.15, 0.02, 0.03, 2.9e-4),),
+                    draws=np.full((SAMPLES, 1), 0.02),
+                    arcs=tuple(state_record(arc, sigma) for arc, sigma in zip(arcs, STATE_SIGMA)), cost={})
+    classes = [class_result(kind, kind != "fall_transition") for kind in KINDS]
+    outcome = LvfOutcome(record.path, classes, ("cell_rise", "cell_fall", "rise_transition"))
+    assert outcome.left_out == [classes[3]]
+
+    written = written_cell(run, header, results, record, outcome)
+    assert written.lvf is outcome
+    default, low, high = written.groups
+    assert (default.when, low.when, high.when) == (None, "!A1&!S", "A1&!S")
+
+    # the default group entry by entry from the state with the larger NLDM entry, kind by kind
+    assert sorted(default.sigma) == sorted(DEFAULT_SIGMA)
+    for kind, expected in DEFAULT_SIGMA.items():
+        index_1, index_2, values = default.sigma[kind]
+        assert (index_1, index_2) == (SLEWS, LVF_LOADS)
+        np.testing.assert_allclose(values, expected, rtol=1e-12)
+
+    # each conditioned copy its own state's
+    for group, sigma in ((low, STATE_SIGMA[0]), (high, STATE_SIGMA[1])):
+        assert sorted(group.sigma) == sorted(DEFAULT_SIGMA)
+        for kind in DEFAULT_SIGMA:
+            np.testing.assert_allclose(group.sigma[kind][2], sigma[kind], rtol=1e-12)
+
+    # without a record no group has sigma
+    plain = written_cell(run, header, results)
+    assert plain.lvf is None
+    assert all(group.sigma == {} for group in plain.groups)
 
 
 # -- Committed grids -----------------------------------------------------------

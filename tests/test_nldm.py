@@ -11,7 +11,7 @@ import pytest
 from wearout import kit, nldm
 from wearout.liberty import read_header
 from wearout.logic import SideState
-from wearout.nldm import Arc, ArcError, Grid, arc_deck, arc_tables, point_timing
+from wearout.nldm import Arc, ArcError, Grid, arc_deck, arc_tables, point_lines, point_timing, point_values
 from wearout.pool import Pool
 from wearout.spice import END_MARK, Deck, Result, SpiceError
 
@@ -129,6 +129,96 @@ def test_positive_unate_deck(header_10_90):
     assert ramp.startswith("alter @vin[pwl] = [ 0 0 1e-11 0 2.25e-11 0.45 3.5e-11 0.9 4.75e-11 1.35 6e-11 1.8 ")
 
 
+def test_one_point_deck_by_hand(header_20_80):
+    netlist = EXTRACTED / f"{INVERTER}.spice"
+    deck = arc_deck(inverter_arc([0.1], [0.01]), header_20_80, kit.FRESH, netlist, capacitance_point=(0.1, 0.01))
+    assert deck.measures == ("cell_fall_0_0", "fall_transition_0_0", "cell_rise_0_0", "rise_transition_0_0",
+                             "charge_rise", "charge_fall")
+
+    # 0.1 ns at 20/80 is a ramp of 1/6 ns from 1/60 ns, quarter by quarter; the
+    # transient stops after 1/60 + 1/6 + (1/6 + 100 kohm x 15 fF + 0.5) ns = 2.35 ns,
+    # in steps of 2 kohm x 11 fF / 25 = 0.88 ps. The arc_deck of commit 5e623ad,
+    # before point_lines was split out of it, gave the same text for this point
+    # when the two were run side by side once.
+    rise = ("alter @vin[pwl] = [ 0 0 1.66666667e-11 0 5.83333333e-11 0.45 1e-10 0.9 1.41666667e-10 1.35 "
+            "1.83333333e-10 1.8 ]")
+    fall = ("alter @vin[pwl] = [ 0 1.8 1.66666667e-11 1.8 5.83333333e-11 1.35 1e-10 0.9 1.41666667e-10 0.45 "
+            "1.83333333e-10 0 ]")
+    transient = "tran 8.8e-13 2.35e-09 0 8.8e-13"
+    expected = f"""
+.include {netlist.resolve()}
+
+* supplies
+vpwr VPWR 0 1.8
+vgnd VGND 0 0
+
+* cell
+xdut A VGND VGND VPWR VPWR Y {INVERTER}
+
+* related pin, held side pins
+vin A 0 pwl(0 0 1 0)
+* none
+
+* load
+cload Y 0 1f
+
+.control
+alter cload = 1e-14
+{rise}
+{transient}
+meas tran cell_fall_0_0 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+meas tran fall_transition_0_0 trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
+destroy all
+{fall}
+{transient}
+meas tran cell_rise_0_0 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+meas tran rise_transition_0_0 trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+destroy all
+alter cload = 1e-14
+{rise}
+{transient}
+meas tran charge_rise integ i(vin) from=1.66666667e-11 to=2.35e-09
+destroy all
+{fall}
+{transient}
+meas tran charge_fall integ i(vin) from=1.66666667e-11 to=2.35e-09
+destroy all
+echo wearout_done
+.endc
+.end
+"""
+    models = kit.header(kit.FRESH)
+    assert deck.text.startswith("* Delay and slew of one timing arc in one side state\n")
+    assert deck.text.count(models) == 1
+    assert deck.text.split(models, 1)[1] == expected
+
+
+def test_fine_lines_of_a_positive_arc(header_10_90):
+    arc = Arc("sky130_fd_sc_hd__fa_1", "COUT", "A", SideState((("B", 1), ("CIN", 0)), "positive_unate"),
+              Grid((0.08,), (0.002,)))
+    lines, names = point_lines(arc, header_10_90, 1.8, [("0_0", 0.08, 0.002)], prefix="s001_", fine=True)
+
+    # every crossing of both edges, a reference and an offset each
+    assert names == [f"s001_x_0_0_{edge}_{tag}_{part}" for edge in ("rise", "fall")
+                     for tag in ("in", "out", "first", "second") for part in ("r", "f")]
+    assert sum(line.startswith("tran ") for line in lines) == 2
+
+    # input rise, output rise: 10 % then 90 % of 1.8 V
+    measures = [line for line in lines if line.startswith(("meas ", "echo "))]
+    assert measures[:6] == [
+        "meas tran s001_x_0_0_rise_in_c when v(a)=0.9 rise=1",
+        "echo s001_x_0_0_rise_in_r = $&s001_x_0_0_rise_in_c",
+        "meas tran s001_x_0_0_rise_in_f trig at=$&s001_x_0_0_rise_in_c targ v(a) val=0.9 rise=1",
+        "meas tran s001_x_0_0_rise_out_c when v(cout)=0.9 rise=1",
+        "echo s001_x_0_0_rise_out_r = $&s001_x_0_0_rise_out_c",
+        "meas tran s001_x_0_0_rise_out_f trig at=$&s001_x_0_0_rise_out_c targ v(cout) val=0.9 rise=1",
+    ]
+    assert "meas tran s001_x_0_0_rise_first_c when v(cout)=0.18 rise=1" in measures
+    assert "meas tran s001_x_0_0_rise_second_c when v(cout)=1.62 rise=1" in measures
+    assert "meas tran s001_x_0_0_fall_first_c when v(cout)=1.62 fall=1" in measures
+    assert "meas tran s001_x_0_0_fall_second_c when v(cout)=0.18 fall=1" in measures
+
+
 # -- Tables from measures ----------------------------------------------------------
 
 # Inverter point at 0.08 ns and 0.01 pF under the 10/90 header, derate 0.5
@@ -178,6 +268,62 @@ def test_missing_measure_raises(header_10_90):
     message = f"tt_025C_1v80 {INVERTER} A->Y (no side pins, negative_unate) point 0,0: no measure rise_transition_0_0"
     with pytest.raises(ArcError, match=re.escape(message)):
         tables_of(header_10_90, measures)
+
+
+# -- Fine timing -----------------------------------------------------------------
+
+# Crossings of case s007 at the inverter point of 0.08 ns and 0.01 pF (10/90,
+# derate 0.5), each a printed reference and an offset, in seconds
+FINE = {
+    # input rise, output fall: in 10.00025 ps, out 35.0004 ps, 90 % at 24.9999 ps, 10 % at 65.0003 ps
+    "s007_x_0_0_rise_in_r":     1.0e-11, "s007_x_0_0_rise_in_f":     2.5e-16,
+    "s007_x_0_0_rise_out_r":    3.5e-11, "s007_x_0_0_rise_out_f":    4.0e-16,
+    "s007_x_0_0_rise_first_r":  2.5e-11, "s007_x_0_0_rise_first_f": -1.0e-16,
+    "s007_x_0_0_rise_second_r": 6.5e-11, "s007_x_0_0_rise_second_f": 3.0e-16,
+    # input fall, output rise: in 10.0001 ps, out 41.0002 ps, 10 % at 29 ps, 90 % at 77.0005 ps
+    "s007_x_0_0_fall_in_r":     1.0e-11, "s007_x_0_0_fall_in_f":     1.0e-16,
+    "s007_x_0_0_fall_out_r":    4.1e-11, "s007_x_0_0_fall_out_f":    2.0e-16,
+    "s007_x_0_0_fall_first_r":  2.9e-11, "s007_x_0_0_fall_first_f":  0.0,
+    "s007_x_0_0_fall_second_r": 7.7e-11, "s007_x_0_0_fall_second_f": 5.0e-16,
+}
+
+
+def fine_values(header, measures):
+    arc = inverter_arc([0.08], [0.01])
+    return point_values(arc, header, kit.AGED, Result(measures=dict(measures)), [(0, 0)], prefix="s007_",
+                        fine=True)[(0, 0)]
+
+
+def test_fine_timing_by_hand(header_10_90):
+    values = fine_values(header_10_90, FINE)
+
+    # output fall: 35.0004 - 10.00025 ps, and (65.0003 - 24.9999) ps / 0.5
+    assert values["cell_fall"] == pytest.approx(0.02500015, rel=1e-9)
+    assert values["fall_transition"] == pytest.approx(0.0800008, rel=1e-9)
+
+    # output rise: 41.0002 - 10.0001 ps, and (77.0005 - 29) ps / 0.5
+    assert values["cell_rise"] == pytest.approx(0.0310001, rel=1e-9)
+    assert values["rise_transition"] == pytest.approx(0.096001, rel=1e-9)
+
+    arc = inverter_arc([0.08], [0.01])
+    delay, slew = nldm._fine_timing(arc, Result(measures=dict(FINE)), "s007_", "0_0", "rise", "here")
+    assert (delay, slew) == (pytest.approx(2.500015e-11, rel=1e-9), pytest.approx(4.00004e-11, rel=1e-9))
+
+
+@pytest.mark.parametrize("name, edge", [("s007_x_0_0_fall_second_r", "fall"), ("s007_x_0_0_rise_in_f", "rise")])
+def test_fine_measure_missing_raises(header_10_90, name, edge):
+    measures = {key: value for key, value in FINE.items() if key != name}
+    message = (f"tt_025C_1v80_10y {INVERTER} A->Y (no side pins, negative_unate) case s007 point 0,0 {edge}: "
+               f"no measure {name}")
+    with pytest.raises(ArcError, match=re.escape(message)):
+        fine_values(header_10_90, measures)
+
+
+def test_fine_slew_of_wrong_order_raises(header_10_90):
+    # the 90 % crossing at 69.9999 ps, after the 10 % one at 65.0003 ps, on a falling output
+    measures = {**FINE, "s007_x_0_0_rise_first_r": 7.0e-11}
+    with pytest.raises(ArcError, match="case s007 point 0,0: fall_transition -4.9996e-12 s is not positive"):
+        fine_values(header_10_90, measures)
 
 
 # -- inv_1 in ngspice ------------------------------------------------------------

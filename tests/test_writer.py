@@ -13,7 +13,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from wearout import kit
-from wearout.liberty import Cell, CellPin, LibertyError, read_header
+from wearout.liberty import LVF_KINDS, Cell, CellPin, LibertyError, read_header, read_library
 from wearout.writer import WrittenCell, WrittenGroup, liberty_text, sdf_condition
 
 HEADER = Path(__file__).resolve().parent / "cases" / "liberty" / "header_20_80.lib"
@@ -206,14 +206,109 @@ def test_no_cells_raises(header):
         written(header, [])
 
 
+# -- LVF tables ----------------------------------------------------------------
+
+LVF_LOADS = (LOADS[0], LOADS[2])
+
+
+# Sigma of the four kinds on the 2 by 2 LVF grid in ns, all sixteen entries apart
+SIGMA = {
+    "cell_rise":       [[0.00111, 0.00123], [0.00137, 0.00141]],
+    "cell_fall":       [[0.00211, 0.00223], [0.00237, 0.00241]],
+    "rise_transition": [[0.00311, 0.00323], [0.00337, 0.00341]],
+    "fall_transition": [[0.00411, 0.00423], [0.00437, 0.00441]],
+}
+
+
+def sigma_tables():
+    return {kind: (SLEWS, LVF_LOADS, np.array(values)) for kind, values in SIGMA.items()}
+
+
+def with_sigma(cell, sigma):
+    group = cell.groups[0]
+    return replace(cell, groups=(replace(group, sigma=sigma),) + cell.groups[1:])
+
+
+def test_sigma_tables_written_and_read_back(header, tmp_path):
+    cell = with_sigma(inverter(), sigma_tables())
+    text = written(header, [cell])
+    assert 'lu_table_template ("del_1_2_2")' in text and 'lu_table_template ("del_1_2_3")' in text
+
+    # the four sigma tables follow the NLDM ones, each with its sigma_type
+    openings = [line.strip().split(" (")[0] for line in text.splitlines()
+                if '("del_1_' in line and "lu_table_template" not in line]
+    assert openings == list(KINDS) + list(LVF_KINDS)
+    lines = text.splitlines()
+    for kind in LVF_KINDS:
+        start = next(index for index, line in enumerate(lines) if line.strip().startswith(f"{kind} ("))
+        assert lines[start].strip() == f'{kind} ("del_1_2_2") {{'
+        assert lines[start + 1].strip() == 'sigma_type : "early_and_late";'
+
+    path = tmp_path / "lvf.lib"
+    path.write_text(text)
+    group = read_library(path).cell("nokit_inv_1").group("Y", "A")
+    for kind, lvf_kind in zip(KINDS, LVF_KINDS):
+        table = group.tables[lvf_kind]
+        assert table.sigma_type == "early_and_late"
+        assert (table.index_1, table.index_2) == (SLEWS, LVF_LOADS)
+        np.testing.assert_array_equal(table.values, np.array(SIGMA[kind]))
+        assert group.tables[kind].sigma_type is None
+        assert (group.tables[kind].index_1, group.tables[kind].index_2) == (SLEWS, LOADS)
+    assert group.tables["ocv_sigma_cell_fall"].at(0.1234567, 0.1611428) == pytest.approx(0.00241, rel=1e-12)
+
+
+def test_group_without_sigma_writes_none(header):
+    text = written(header, [inverter(), with_sigma(multiplexer(), {})])
+    assert "ocv_sigma" not in text and "sigma_type" not in text
+    assert "del_1_2_2" not in text
+
+
+def test_some_kinds_only(header, tmp_path):
+    sigma = {kind: value for kind, value in sigma_tables().items() if kind != "fall_transition"}
+    path = tmp_path / "three.lib"
+    path.write_text(written(header, [with_sigma(inverter(), sigma)]))
+    tables = read_library(path).cell("nokit_inv_1").group("Y", "A").tables
+    assert sorted(kind for kind in tables if kind.startswith("ocv_")) == sorted(LVF_KINDS[:3])
+
+
+def sigma_with(kind, values):
+    return {**sigma_tables(), kind: (SLEWS, LVF_LOADS, values)}
+
+
+@pytest.mark.parametrize("sigma, message", [
+    (sigma_with("cell_fall", np.array([[0.001, 0.002], [-1e-9, 0.003]])),
+     "ocv_sigma_cell_fall of A->Y holds a negative sigma"),
+    (sigma_with("rise_transition", np.full((2, 3), 0.001)),
+     "ocv_sigma_rise_transition of A->Y is (2, 3), not 2 by 2"),
+    (sigma_with("cell_rise", np.array([[0.001, np.nan], [0.002, 0.003]])),
+     "ocv_sigma_cell_rise of A->Y holds a value that is not finite"),
+    (sigma_with("fall_transition", np.array([[0.001, np.inf], [0.002, 0.003]])),
+     "ocv_sigma_fall_transition of A->Y holds a value that is not finite"),
+    ({**sigma_tables(), "ocv_sigma_cell_rise": sigma_tables()["cell_rise"]},
+     "A->Y: no LVF table kind for ['ocv_sigma_cell_rise']"),
+])
+def test_bad_sigma_refused(header, sigma, message):
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        written(header, [with_sigma(inverter(), sigma)])
+
+
+def test_zero_sigma_written(header, tmp_path):
+    path = tmp_path / "zero.lib"
+    path.write_text(written(header, [with_sigma(inverter(), sigma_with("cell_rise", np.zeros((2, 2))))]))
+    table = read_library(path).cell("nokit_inv_1").group("Y", "A").tables["ocv_sigma_cell_rise"]
+    np.testing.assert_array_equal(table.values, np.zeros((2, 2)))
+
+
 # -- OpenSTA -------------------------------------------------------------------
 
-def test_sta_reads_clean(header, tmp_path):
+@pytest.mark.parametrize("sigma", [False, True], ids=["nldm", "lvf"])
+def test_sta_reads_clean(header, tmp_path, sigma):
     sta = shutil.which("sta")
     if sta is None:
         pytest.fail("sta (OpenSTA) is not on PATH, so the written Liberty cannot be checked")
     path = tmp_path / f"{LIBRARY}.lib"
-    path.write_text(written(header, [inverter(), multiplexer()]))
+    first = with_sigma(inverter(), sigma_tables()) if sigma else inverter()
+    path.write_text(written(header, [first, multiplexer()]))
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\n"
                       f"puts \"cells [llength [get_lib_cells {LIBRARY}/*]]\"\n")

@@ -164,7 +164,8 @@ def lvf_job(arguments, corners, label):
     aged = [corner for corner in corners if corner.lifetime_years > 0]
     if not aged:
         raise lvf.LvfError("--lvf needs an aged corner among --corners")
-    missing = sorted(set(arguments.lvf) - set(arguments.cells))
+    characterised = {kit.cell_name(short) for short in arguments.cells}
+    missing = sorted(short for short in arguments.lvf if kit.cell_name(short) not in characterised)
     if missing:
         raise lvf.LvfError(f"--lvf names {', '.join(missing)}, which are not among the cells characterised")
     card = load_card(arguments.card)
@@ -175,7 +176,8 @@ def lvf_job(arguments, corners, label):
                   arguments.out, label)
 
 
-def pending_keys(path=PENDING):
+def pending_keys(path=None):
+    path = PENDING if path is None else path
     try:
         return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()
                 and not line.startswith("#")}

@@ -406,6 +406,8 @@ def read_record(path):
         devices = tuple(Device(**{key: entry[key] for key in ("name", "type", "w", "l", "mean", "loss", "eta")})
                         for entry in data["devices"])
         draws = _array(data["draws"], (settings.samples, len(devices)), f"{path} draws")
+        if not data["arcs"]:
+            raise LvfError(f"{path} holds no arc")
         arcs = []
         for number, entry in enumerate(data["arcs"]):
             shape = (len(entry["index_1"]), len(entry["index_2"]))
@@ -435,7 +437,7 @@ def read_record(path):
                                                            "run_wall_seconds", "run_workers")}
         return Record(path, data["cell"], data["corner"], data["run"], time_scale, settings, devices, draws,
                       tuple(arcs), cost)
-    except (KeyError, TypeError, AttributeError) as error:
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
         raise LvfError(f"{path}: garbled record ({type(error).__name__}: {error})") from None
 
 
