@@ -595,8 +595,9 @@ below came up, and each is covered as listed.
 The LVF step was built on inv_1 at the aged corner, with the findings of the
 design review on LVF and the checked range applied. Each is listed below with
 the test or run that covers it. The CI figures are those of the lvf bench in
-``signoff run signoff/wearout_ci.toml`` (``reports/lvf.md``). Three cases came
-up while it was built, listed as M1 to M3.
+``signoff run signoff/wearout_ci.toml`` (``reports/lvf.md``). The planted
+fault of the plan is F1, and three cases that came up while the step was built
+are M1 to M3.
 
 .. list-table::
    :header-rows: 1
@@ -706,6 +707,20 @@ up while it was built, listed as M1 to M3.
        write it unless ``signoff/pending`` holds ``lvf:CELL/KIND`` for it.
      - Spec row ``lvf_agreement_median``; ``tests/test_cli.py`` (a left-out
        class without its row).
+   * - F1
+     - Sigma written as variance, the planted fault of the plan. At the hand
+       point the rise sigma is 700.9 fs, 7.009e-4 ns in the library's time
+       unit, which the fault writes as 4.913e-7. The read-back then misses
+       by 7.004e-4 ns, 999.3 times the 0.1% allowance of 7.009e-7 ns, and
+       every entry whose sigma is well below 1 ns misses by about 1000
+       times.
+     - high
+     - The read-back row compares every written entry with the sigma of the
+       run's own samples, and no other row stands in for it (the agreement
+       row can fail a clean copy by chance).
+     - Fault ``sigma_as_variance`` (``tests/faults/sigma_as_variance.patch``),
+       caught by spec row ``lvf_written`` at 999.99 in the CI run of commit
+       1675f5c; ``tests/test_lvf_bench.py`` (999.5 by hand for 0.5 ps).
    * - M1
      - ngspice prints a measure with seven significant digits, 1 fs on
        inv_1's 3.4 ns heaviest delay. A first run of the noise-floor row,

@@ -197,9 +197,67 @@ At commit 37b0890, `wearout sdf build/liberty/wearout_hd__tt_025C_1v80.lib build
 
 Every when-conditioned timing group of section 1.6 carries an `sdf_cond` of the same levels (`A1 == 1'b0 && A2 == 1'b0`), so sta writes each state's IOPATH under its own COND. Before it did (commit 37b0890), a21oi_1 B1 to Y was written four times without COND, and on read-back the fast state `!A1&!A2` was annotated with a rise of 333.7 ps (min) where its own entry holds 235.2 ps. The command still names every pin pair that is written more than once without COND.
 
+### 1.10 LVF
+
+The aged corner carries ocv_sigma tables for the cells named by `wearout library ... --lvf CELL`. In this release that is inv_1, which `make job` builds and CI signs off, and the other nine cells stand on `signoff/pending`. The fresh corner carries no LVF, because no trap is charged at time zero, and the lvf bench holds it to none.
+
+Each Monte Carlo sample draws every aged device's threshold shift from the defect-centric law of the Hot-carrier ageing of nano-devices, equations 3 and 4: a Poisson trap count of mean Nt = mean / eta, and one exponential shift of mean eta per trap. The mean is the device's requested dVth from the aged netlist, and the mobility loss stays at its requested mean. eta is the card's defect reference scaled by oxide thickness over gate area (section 1.3), so the closed-form sigma of a device is sqrt(2 eta mean). The seed of a sample derives from the base seed, the cell name and the sample index through numpy's SeedSequence, so that any one sample can be drawn again alone. The devices of the aged inv_1 are given below.
+
+| Device | Type, W/L (um) | Mean dVth (mV) | eta (mV) | Closed-form sigma (mV) | Drawn reach (mV) |
+|---|---|---|---|---|---|
+| X0 | nfet, 0.65/0.15 | 8.47 | 0.293 | 2.23 | 0 to 21.84 |
+| X1 | pfet, 1/0.15 | 27.55 | 0.194 | 3.27 | 7.92 to 47.17 |
+
+The second method is first-order sensitivity. Each device in turn is moved by the step both ways, the others held at their means, and the central differences give dD/dVth_i at every point. The sensitivity sigma is sqrt(sum (dD/dVth_i)^2 sigma_i^2), with the closed-form sigma_i.
+
+`decks/lvf.sp` holds one arc of one cell, with the aged netlist whose knobs are global parameters (`wo_dvth_x0`, `wo_dmu_x0` and so on). One ngspice session runs several cases one after the other, so that the models load once per session. A case is a sample, the nominal (every device at its mean) or one device moved by the step. Each case sets its knobs with `alterparam` through the job's calibration record and a `reset`, and then runs both edges of every LVF point, each edge a transient of its own from the operating point, as the arc decks do. A drawn shift outside the checked range is refused. A measure that fails in any case fails the session, and the message names the case (`s017`), the point and the edge. Nothing of a failed session is cached. Before the decks are written, the nominal case's knobs must equal the knobs of the aged netlist within 1e-4, so that the Monte Carlo and the NLDM tables beside it share one calibration.
+
+ngspice prints a measure with seven significant digits, which is 1 fs on a 3.4 ns delay, and that rounding was ten times the noise floor that the row below allows. Every crossing of an LVF deck (the input at its threshold, the output at its delay threshold and at both slew thresholds) is therefore found coarsely, printed as a reference, and timed again from that reference, so that only a small offset is printed. Delay and slew are differences of these crossings.
+
+The LVF grid of a group is a subset of its committed NLDM grid. Each axis keeps both ends, the last interval, and points spread evenly by index between them. With four points per axis inv_1's grid is 0.01, 0.2023925, 1.0753715 and 1.5 ns by 0.0005, 0.006542975, 0.0678883 and 0.181284 pF. The settings of a run are options of `wearout library`, listed below.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--lvf CELL ...` | none | cells that get LVF at the aged corner |
+| `--samples` | 200 | Monte Carlo samples per arc, 50 to 200 |
+| `--lvf-seed` | 1 | base seed of the draws |
+| `--step` | 3 | sensitivity step of one device, in mV |
+| `--lvf-points` | 4 | LVF points per axis, at least 4 |
+| `--batch` | 25 | cases per ngspice session |
+| `--card` | `models/ageing/sky130_default.toml` | card that gives eta |
+
+The ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables hold the Monte Carlo sample standard deviation, with `sigma_type : "early_and_late"`, on the LVF grid, in the default and in every conditioned timing group. A default group of several side states takes, entry by entry, the sigma of the state that gives its NLDM entry, the largest delay and the largest slew each on its own. A conditioned group takes its own state's sigma. The run record of each cell (`build/liberty/lvf/CELL.json`) keeps the settings, devices, draws, every case's tables and the cost, and the lvf bench and `wearout lvf-report` read it.
+
+OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, but it has no POCV commands, so it does not time with the sigmas. signoff reads the tables and does not simulate them, so every LVF figure is proved by the rows below, which the lvf bench (`wearout bench lvf`) prints and `signoff/wearout_ci.toml` holds. An arc class is one table kind of one cell.
+
+| Row | Compares | Bound |
+|---|---|---|
+| `lvf_samples` | samples behind the written sigma | at least 200 |
+| `lvf_linearity` | Monte Carlo sigma against the first-order estimate on the same draws | 15% or 3 fs per entry |
+| `lvf_agreement` | Monte Carlo sigma against the closed-form sensitivity sigma | 15% or 0.5 ps at the worst entry |
+| `lvf_agreement_median` | median Monte Carlo over sensitivity sigma of each arc class | within 15%, no allowance |
+| `lvf_written` | ocv_sigma entry read back from the written Liberty against the run's own sigma | 0.1% |
+| `lvf_mc_mean` | Monte Carlo mean against the aged NLDM entry of the same state | 2% or 1 ps |
+| `lvf_noise_floor` | every entry rerun with each device moved by 0.1 uV, less its first-order part | a tenth of the smallest written sigma |
+| `lvf_hand` | sigma at one entry from eta worked out by hand (0.194 mV pfet, 0.293 mV nfet) and the bench's own slopes at 2 mV, against the sensitivity sigma | 10%, both delays |
+| `lvf_fresh` | ocv_sigma tables of inv_1 in the fresh Liberty | none |
+
+The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. The linearity and agreement rows are accuracy rows. `wearout library` leaves an arc class that misses either of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
+
+The figures below come from the CI run of a clean clone of commit 1675f5c (`taskset -c 0,1 .ci/run`), whose lvf bench held every LVF row. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the cost and a histogram of every error.
+
+| Class | Monte Carlo (fs) | Sensitivity (fs) | Agreement | Median ratio | Linearity |
+|---|---|---|---|---|---|
+| cell_rise | 4876.7 | 4998.8 | 0.163 | 0.976 | 0.007 |
+| cell_fall | 3220.0 | 3198.6 | 0.043 | 1.007 | 0.011 |
+| rise_transition | 13252.1 | 13583.9 | 0.163 | 0.976 | 0.100 |
+| fall_transition | 2124.0 | 2106.5 | 0.035 | 1.009 | 0.236 |
+
+In the same run the read-back matched the run's sigma to better than 1e-9, the Monte Carlo mean lay at 0.354 of its allowance from the aged NLDM entry, and the noise floor was 0.0026 fs against a tenth of the smallest written sigma (6.09 fs, fall_transition at 0.2 ns and 6.5 fF). At the hand point (0.2023925 ns, 6.54 fF) the rise sigma was 718.4 fs by hand, 718.6 fs by sensitivity and 700.9 fs by Monte Carlo, and the fall sigma 422.1, 422.1 and 424.9 fs. The plan's scratch measurement at 122 ps and 9.5 fF gave 630 and 708 fs for two seeds against 683 fs by sensitivity. The planted fault gave a read-back figure of 999.99 against its bound of 1. The 6 560 transients of the LVF took 386 s of ngspice CPU, 0.118 s per case and point for both edges.
+
 ## 2. Set-up
 
-The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1, nand3b_4, nand2_1 and buf_1, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, writes a short report per cell and the bench report to `build/reports/`, and characterises inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 into the two Liberty files of `build/liberty/`. The second passes the tests.
+The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1, nand3b_4, nand2_1 and buf_1, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, writes a short report per cell and the bench report to `build/reports/`, and characterises inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 into the two Liberty files of `build/liberty/`, with the LVF of inv_1 at the aged corner (section 1.10). The second passes the tests.
 
     make job
     make test
@@ -269,8 +327,8 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
-| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, paths |
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, sampler, lvf, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
+| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, lvf, paths |
 | `decks/` | SPICE deck templates |
 | `designs/` | Verilog designs for the mapping check, and the gate-level designs and path sets of the timed paths |
 | `sta/` | OpenSTA Tcl of the timed paths and the SDF check |
