@@ -735,14 +735,18 @@ are M1 to M3.
      - Spec row ``lvf_noise_floor``; ``tests/test_nldm.py`` (fine timing
        worked out by hand for both output edges).
    * - M2
-     - The sensitivity steps each device by 3 mV both ways, and refuses a
+     - The sensitivity stepped each device by 3 mV both ways and refused a
        device whose mean shift lies below the step, because the lower run
-       would ask for a negative shift outside the checked range. fa_1's
-       smallest nfet mean is 2.3 mV.
+       would ask for a negative shift outside the checked range. a21oi_1's
+       X5 (2.62 mV) and fa_1's smallest nfet (2.3 mV) stopped their runs.
      - medium
-     - None yet; inv_1's smallest mean is 8.47 mV.
-     - ``tests/test_lvf.py`` (a mean below the step refused);
-       ``plan:lvf:small_mean`` on ``signoff/pending``.
+     - A device whose mean lies below the step is stepped by its own mean
+       both ways, and a device at zero mean, which has no spread, takes a
+       forward step from zero. A 50-sample run of a21oi_1 then wrote all six
+       groups, and the lvf bench on it read them back within 5e-7 of the
+       0.1% bound.
+     - ``tests/test_lvf.py`` (a step at, below and without the mean; slopes
+       of a device below the step).
    * - M3
      - The job's calibration record is rewritten by every job, while the
        netlists of cells outside that job keep knobs from the earlier

@@ -17,7 +17,7 @@ from wearout.card import load_card
 from wearout.inject import parametrised_cell, write_aged_netlist, write_fresh_netlist
 from wearout.liberty import read_header
 from wearout.logic import SideState
-from wearout.lvf import (ArcRecord, Case, CellPlan, ClassResult, Device, LvfError, Record, Settings, Spread,
+from wearout.lvf import (ArcRecord, Case, device_steps, CellPlan, ClassResult, Device, LvfError, Record, Settings, Spread,
                          aged_devices, batches, check_knobs, class_results, collect, deck_costs, error_ratio,
                          grid_positions, knob_values, lvf_deck, lvf_grid, merged_sigma, plan_cell, read_record,
                          sample_cases, sensitivity_cases, spread, subset, write_record)
@@ -147,12 +147,21 @@ def test_sensitivity_cases_move_one_device_each():
 
 def test_sensitivity_step_at_and_past_the_mean():
     at = (replace(DEVICES[0], mean=3e-3), DEVICES[1])
+    assert device_steps(at[0], 3e-3) == (3e-3, 3e-3)
     assert sensitivity_cases(at, 3e-3)[2].shifts[0] == 0.0
 
+    # below the step the device is stepped by its own mean, both ways
     below = (DEVICES[0], replace(DEVICES[1], mean=2.9e-3))
-    with pytest.raises(LvfError, match=re.escape("device X1: a step of 3 mV below its mean of 2.9 mV "
-                                                 "is a negative shift")):
-        sensitivity_cases(below, 3e-3)
+    assert device_steps(below[1], 3e-3) == (2.9e-3, 2.9e-3)
+    cases = {case.label: case.shifts for case in sensitivity_cases(below, 3e-3)}
+    assert cases["plus_x1"][1] == pytest.approx(5.8e-3, abs=1e-15)
+    assert cases["minus_x1"][1] == 0.0
+
+    # no mean, no spread: a forward step from zero
+    zero = (DEVICES[0], replace(DEVICES[1], mean=0.0))
+    assert device_steps(zero[1], 3e-3) == (3e-3, 0.0)
+    cases = {case.label: case.shifts for case in sensitivity_cases(zero, 3e-3)}
+    assert (cases["plus_x1"][1], cases["minus_x1"][1]) == (3e-3, 0.0)
 
 
 # -- Knobs ---------------------------------------------------------------------
@@ -533,6 +542,27 @@ def test_spread_of_linear_samples():
     np.testing.assert_allclose(result.sensitivity, expected, rtol=1e-9)
 
 
+def test_spread_of_a_device_below_the_step():
+    # X1 at 1.5 mV is stepped by 1.5 mV each way, not by the 2 mV step, so a
+    # slope taken over 2 x STEP would come out 0.75 of SLOPE_1
+    record = linear_record()
+    devices = (LINEAR_DEVICES[0], replace(LINEAR_DEVICES[1], mean=1.5e-3))
+    means = np.array([device.mean for device in devices])
+    arc = record.arcs[0]
+
+    def table(shifts):
+        return BASE + SLOPE_0 * shifts[0] + SLOPE_1 * shifts[1]
+
+    kinds = tuple(arc.samples)
+    arc = replace(arc, nominal={kind: table(means) for kind in kinds},
+                  plus={kind: {"X0": table(means + [STEP, 0]), "X1": table(means + [0, 1.5e-3])} for kind in kinds},
+                  minus={kind: {"X0": table(means - [STEP, 0]), "X1": table(means - [0, 1.5e-3])} for kind in kinds})
+    record = replace(record, devices=devices, arcs=(arc,))
+    result = spread(record, arc, "cell_rise")
+    np.testing.assert_allclose(result.slopes["X1"], SLOPE_1, rtol=1e-9)
+    np.testing.assert_allclose(result.slopes["X0"], SLOPE_0, rtol=1e-9)
+
+
 def test_linear_samples_meet_linearity():
     result = next(item for item in class_results(linear_record()) if item.kind == "cell_rise")
     assert result.linearity < 1e-6
@@ -706,3 +736,13 @@ def test_merged_sigma_refusals():
         merged_sigma([], [], POSITIONS)
     with pytest.raises(LvfError, match=re.escape("sigma table is (2, 2), not (2, 3)")):
         merged_sigma([NLDM_FIRST, NLDM_SECOND], [SIGMA_FIRST, SIGMA_SECOND[:, :2]], POSITIONS)
+
+
+@pytest.mark.parametrize("samples, passed", [(199, True), (200, False)])
+def test_agreement_decides_only_at_200_samples(samples, passed):
+    # linearity met, agreement missed: below 200 samples a sigma's standard
+    # error is above 5%, so only linearity can leave the class out there
+    result = ClassResult(INVERTER, "cell_rise", 16, 0.5, 1.5, 1.2, "", "", samples)
+    assert result.agreement_judged is (samples >= 200)
+    assert result.passed is passed
+    assert not ClassResult(INVERTER, "cell_rise", 16, 1.01, 0.5, 1.0, "", "", samples).passed

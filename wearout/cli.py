@@ -194,8 +194,9 @@ def report_lvf(written):
             continue
         for result in cell.lvf.classes:
             state = "written" if result.kind in cell.lvf.written else "left out"
+            judged = "" if result.agreement_judged else f", agreement not judged below {lvf.AGREEMENT_SAMPLES} samples"
             print(f"{result.key}: {state}, linearity {result.linearity:.3f}, agreement {result.agreement:.3f} "
-                  f"of their bounds, median sigma ratio {result.median_ratio:.4f}")
+                  f"of their bounds, median sigma ratio {result.median_ratio:.4f}{judged}")
             if state == "left out" and f"lvf:{result.key}" not in keys:
                 unlisted.append(f"lvf:{result.key}  linearity {result.linearity:.3f} ({result.linearity_where}), "
                                 f"agreement {result.agreement:.3f} ({result.agreement_where}) of their bounds, "

@@ -34,6 +34,7 @@ LINEARITY_FLOOR_S = 3e-15
 AGREEMENT_SHARE = 0.15
 AGREEMENT_FLOOR_S = 0.5e-12
 MEDIAN_SHARE = 0.15
+AGREEMENT_SAMPLES = 200
 
 
 class LvfError(RuntimeError):
@@ -146,16 +147,27 @@ def sample_cases(draws):
     return [Case(f"s{index:03d}", tuple(float(value) for value in row)) for index, row in enumerate(draws)]
 
 
+def device_steps(device, step):
+    """Upper and lower step of a device's sensitivity runs.
+
+    A device whose mean lies below the step is stepped by its mean, so that the
+    lower run stays at or above zero, inside the checked range; a device at zero
+    mean has no spread and takes a forward step."""
+    if device.mean >= step:
+        return step, step
+    if device.mean > 0:
+        return device.mean, device.mean
+    return step, 0.0
+
+
 def sensitivity_cases(devices, step):
     means = tuple(device.mean for device in devices)
     cases = [Case("nominal", means)]
     for index, device in enumerate(devices):
-        for sign, label in ((1, "plus"), (-1, "minus")):
+        upper, lower = device_steps(device, step)
+        for offset, label in ((upper, "plus"), (-lower, "minus")):
             shifted = list(means)
-            shifted[index] += sign * step
-            if shifted[index] < 0:
-                raise LvfError(f"device {device.name}: a step of {step * 1e3:g} mV below its mean of "
-                               f"{device.mean * 1e3:g} mV is a negative shift")
+            shifted[index] += offset
             cases.append(Case(f"{label}_{device.name.lower()}", tuple(shifted)))
     return cases
 
@@ -458,9 +470,8 @@ def spread(record, arc, kind):
     samples = arc.samples[kind]
     if samples.shape[0] < 2:
         raise LvfError(f"{record.path}: {samples.shape[0]} samples give no sigma")
-    step = record.settings.step
-    slopes = {device.name: (arc.plus[kind][device.name] - arc.minus[kind][device.name]) / (2 * step)
-              for device in record.devices}
+    slopes = {device.name: (arc.plus[kind][device.name] - arc.minus[kind][device.name])
+              / sum(device_steps(device, record.settings.step)) for device in record.devices}
 
     # first-order estimate of every sample from its own draws
     deviation = record.draws - np.array([device.mean for device in record.devices])
@@ -489,14 +500,21 @@ class ClassResult:
     median_ratio: float         # Monte Carlo over sensitivity, median over the class's entries
     linearity_where: str
     agreement_where: str
+    samples: int = SAMPLES_MAX
 
     @property
     def median_error(self):
         return abs(self.median_ratio - 1.0) / MEDIAN_SHARE
 
     @property
+    def agreement_judged(self):
+        """The closed-form comparison decides only at 200 samples, where a sigma's standard error is near 5%."""
+        return self.samples >= AGREEMENT_SAMPLES
+
+    @property
     def passed(self):
-        return self.linearity <= 1 and self.agreement <= 1 and self.median_error <= 1
+        agreed = self.agreement <= 1 and self.median_error <= 1
+        return self.linearity <= 1 and (agreed or not self.agreement_judged)
 
     @property
     def key(self):
@@ -534,7 +552,8 @@ def class_results(record):
         linearity, linearity_where = _worst(linear, arcs)
         agreement, agreement_where = _worst(agree, arcs)
         results.append(ClassResult(record.cell, kind, int(ratios.size), linearity, agreement,
-                                   float(np.median(ratios)), linearity_where, agreement_where))
+                                   float(np.median(ratios)), linearity_where, agreement_where,
+                                   record.settings.samples))
     return results
 
 

@@ -14,8 +14,8 @@ from wearout.inject import parametrised_cell
 from wearout.liberty import LVF_KINDS, TABLE_KINDS, LibertyError, read_header, read_library
 from wearout.library import LIBERTY_DIR, liberty_path
 from wearout.logic import SideState
-from wearout.lvf import (SIGMA_KINDS, Case, LvfError, case_values, class_results, lvf_deck, read_record,
-                         record_path, sensitivity_cases)
+from wearout.lvf import (SIGMA_KINDS, Case, LvfError, case_values, class_results, device_steps, lvf_deck,
+                         read_record, record_path, sensitivity_cases, spread)
 from wearout.netlist import read_cell
 from wearout.nldm import Arc, Grid
 from wearout.pool import Pool
@@ -175,8 +175,7 @@ def noise_floor(record, header, corner, netlist, devices, calibrations, ranges, 
     for (arc, arc_record), result in zip(arcs, pool.run(decks)):
         values = case_values(arc, header, corner, result, "tiny")
         for kind in arc_record.samples:
-            slopes = sum((arc_record.plus[kind][device.name] - arc_record.minus[kind][device.name])
-                         / (2 * record.settings.step) for device in devices)
+            slopes = sum(spread(record, arc_record, kind).slopes.values())
             for (i, j), measured in values.items():
                 residuals.append(measured[kind] - arc_record.nominal[kind][i, j] - slopes[i, j] * TINY_SHIFT)
     if not residuals:
@@ -204,12 +203,10 @@ def hand_point(record, header, corner, netlist, devices, calibrations, ranges, p
             if key not in HAND_ETA:
                 raise BenchError(f"device {device.name} ({device.type} {device.w:g}/{device.l:g}) has no hand eta")
             slope = ((values[f"plus_{device.name.lower()}"][kind] - values[f"minus_{device.name.lower()}"][kind])
-                     / (2 * HAND_STEP))
+                     / sum(device_steps(device, HAND_STEP)))
             total += (slope * math.sqrt(2 * HAND_ETA[key] * device.mean)) ** 2
         hand = math.sqrt(total)
-        slopes = {device.name: (arc_record.plus[kind][device.name] - arc_record.minus[kind][device.name])[i, j]
-                  / (2 * record.settings.step) for device in devices}
-        sensitivity = math.sqrt(sum((slopes[device.name] * device.sigma) ** 2 for device in devices))
+        sensitivity = float(spread(record, arc_record, kind).sensitivity[i, j])
         scale = record.time_scale / 1e-15
         figures[f"lvf_hand_{kind}_fs"] = hand * scale
         figures[f"lvf_hand_sensitivity_{kind}_fs"] = sensitivity * scale

@@ -208,7 +208,7 @@ Each Monte Carlo sample draws every aged device's threshold shift from the defec
 | X0 | nfet, 0.65/0.15 | 8.47 | 0.293 | 2.23 | 0 to 21.84 |
 | X1 | pfet, 1/0.15 | 27.55 | 0.194 | 3.27 | 7.92 to 47.17 |
 
-The second method is first-order sensitivity. Each device in turn is moved by the step both ways, the others held at their means, and the central differences give dD/dVth_i at every point. The sensitivity sigma is sqrt(sum (dD/dVth_i)^2 sigma_i^2), with the closed-form sigma_i.
+The second method is first-order sensitivity. Each device in turn is moved by the step both ways, the others held at their means, and the central differences give dD/dVth_i at every point. A device whose mean lies below the step is moved by its own mean both ways, so that the lower run stays inside the checked range (a21oi_1's X5 has a mean of 2.62 mV). The sensitivity sigma is sqrt(sum (dD/dVth_i)^2 sigma_i^2), with the closed-form sigma_i.
 
 `decks/lvf.sp` holds one arc of one cell, with the aged netlist whose knobs are global parameters (`wo_dvth_x0`, `wo_dmu_x0` and so on). One ngspice session runs several cases one after the other, so that the models load once per session. A case is a sample, the nominal (every device at its mean) or one device moved by the step. Each case sets its knobs with `alterparam` through the job's calibration record and a `reset`, and then runs both edges of every LVF point, each edge a transient of its own from the operating point, as the arc decks do. A drawn shift outside the checked range is refused. A measure that fails in any case fails the session, and the message names the case (`s017`), the point and the edge. Nothing of a failed session is cached. Before the decks are written, the nominal case's knobs must equal the knobs of the aged netlist within 1e-4, so that the Monte Carlo and the NLDM tables beside it share one calibration.
 
@@ -242,7 +242,7 @@ OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, 
 | `lvf_hand` | sigma at one entry from eta worked out by hand (0.194 mV pfet, 0.293 mV nfet) and the bench's own slopes at 2 mV, against the sensitivity sigma | 10%, both delays |
 | `lvf_fresh` | ocv_sigma tables of inv_1 in the fresh Liberty | none |
 
-The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. The linearity and agreement rows are accuracy rows. `wearout library` leaves an arc class that misses either of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
+The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. The linearity and agreement rows are accuracy rows. The agreement rows decide only at 200 samples, because below that a sample sigma's standard error exceeds 5%, and a run of fewer samples says that its agreement was not judged. `wearout library` leaves an arc class that misses either of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
 
 The figures below come from the CI run of a clean clone of commit 1675f5c (`taskset -c 0,1 .ci/run`), whose lvf bench held every LVF row. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the cost and a histogram of every error.
 
