@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wearout import kit, lvf
+from wearout import lvf
 from wearout.liberty import TABLE_KINDS, LibertyError, read_cell, read_header
 from wearout.logic import when
 from wearout.nldm import Grid, arc_deck, arc_tables, cell_arcs, group_states, pin_capacitance

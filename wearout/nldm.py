@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from wearout import kit
-from wearout.liberty import TABLE_KINDS, LibertyError
-from wearout.logic import side_states, when
+from wearout.liberty import LibertyError
+from wearout.logic import side_states
 from wearout.netlist import read_cell as read_netlist
 from wearout.spice import Deck, render
 

@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from wearout import inject, kit
-from wearout.bench.common import DEFAULT_CARD, BenchError, environment, signoff_inputs
+from wearout.bench.common import DEFAULT_CARD, BenchError, signoff_corner, signoff_inputs
 from wearout.calibrate import calibrate, geometry_of
 from wearout.card import load_card
 from wearout.liberty import THRESHOLDS, LibertyError, read_cell as read_shipped_cell, read_header, read_library
@@ -134,12 +134,7 @@ def aged_copy(cell, shifts, corner, workdir, pool):
 
 def run():
     netlist, _, vdd, workdir = signoff_inputs()
-    corner_name = environment("SIGNOFF_CORNER")
-    if corner_name not in kit.CORNERS:
-        raise BenchError(f"corner {corner_name} is none of {', '.join(kit.CORNERS)}")
-    corner = kit.CORNERS[corner_name]
-    if not math.isclose(vdd, corner.vdd, rel_tol=1e-6):
-        raise BenchError(f"SIGNOFF_VDD {vdd:g} V differs from the {corner.vdd:g} V of corner {corner.name}")
+    corner = signoff_corner(vdd)
 
     # written entries first, so that a missing Liberty costs no simulation
     cell = read_cell(netlist)

@@ -4,7 +4,7 @@
 # -----------------------------------------------------------------------------
 from wearout import card as ageing
 from wearout import kit
-from wearout.bench.common import DEFAULT_CARD, BenchError, decide, environment, signoff_inputs
+from wearout.bench.common import DEFAULT_CARD, BenchError, decide, signoff_corner, signoff_inputs
 from wearout.calibrate import (HAND_DVTH, CheckCase, calibrate, calibration_path, checked_range, dc_check,
                                drawn_reach, error_ratios, geometry_of, load_calibrations, measured_shift,
                                measured_shifts, range_cases, worst, zero_shift_error)
@@ -139,10 +139,8 @@ def injector_cases(cell, netlist, header, card, vdd, pool, record=None):
 
 def run():
     netlist, header, vdd, workdir = signoff_inputs()
-    corner_name = environment("SIGNOFF_CORNER")
-    if corner_name not in kit.CORNERS:
-        raise BenchError(f"corner {corner_name} is none of {', '.join(kit.CORNERS)}")
+    corner = signoff_corner()
     cell = read_cell(netlist)
     card = ageing.load_card(DEFAULT_CARD)
-    record = calibration_path(kit.CORNERS[corner_name])
+    record = calibration_path(corner)
     return decide(injector_cases(cell, netlist, header, card, vdd, Pool(workdir), record))

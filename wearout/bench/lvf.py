@@ -7,8 +7,7 @@ import math
 
 import numpy as np
 
-from wearout import kit
-from wearout.bench.common import BenchError, environment, signoff_inputs
+from wearout.bench.common import BenchError, signoff_corner, signoff_inputs
 from wearout.calibrate import CalibrationError, calibration_path, load_calibrations
 from wearout.inject import parametrised_cell
 from wearout.liberty import LVF_KINDS, TABLE_KINDS, LibertyError, read_header, read_library
@@ -281,12 +280,7 @@ def aged_figures(cell_name, corner, netlist, workdir):
 
 def run():
     netlist, _, vdd, workdir = signoff_inputs()
-    corner_name = environment("SIGNOFF_CORNER")
-    if corner_name not in kit.CORNERS:
-        raise BenchError(f"corner {corner_name} is none of {', '.join(kit.CORNERS)}")
-    corner = kit.CORNERS[corner_name]
-    if not math.isclose(vdd, corner.vdd, rel_tol=1e-6):
-        raise BenchError(f"SIGNOFF_VDD {vdd:g} V differs from the {corner.vdd:g} V of corner {corner.name}")
+    corner = signoff_corner(vdd)
     cell_name = read_cell(netlist).name
     workdir.mkdir(parents=True, exist_ok=True)
     try:
