@@ -83,9 +83,9 @@ cover it, and its part stands on ``signoff/pending``.
      - high
      - Fixed CI sample, committed grids, batched Monte Carlo.
      - CI time table in ``README.md``, measured on two cores with the
-       five-cell library sample at both corners on its committed grids:
-       1229 s in all, of which the library takes 449 s (clean clone of
-       commit 91f2ea7).
+       five-cell library sample at both corners on its committed grids and
+       the LVF of inv_1: 1716 s in all, of which the NLDM takes 474 s and
+       the LVF 209 s (clean clone of commit a481d89).
    * - R8
      - ``dvth`` and ``dmu`` interact, so single-knob checks hide a 28%
        over-shift.
@@ -720,7 +720,7 @@ are M1 to M3.
        row can fail a clean copy by chance).
      - Fault ``sigma_as_variance`` (``tests/faults/sigma_as_variance.patch``),
        caught by spec row ``lvf_written`` at 999.99 in the CI run of commit
-       1675f5c; ``tests/test_lvf_bench.py`` (999.5 by hand for 0.5 ps).
+       a481d89; ``tests/test_lvf_bench.py`` (999.5 by hand for 0.5 ps).
    * - M1
      - ngspice prints a measure with seven significant digits, 1 fs on
        inv_1's 3.4 ns heaviest delay. A first run of the noise-floor row,
@@ -742,9 +742,10 @@ are M1 to M3.
      - medium
      - A device whose mean lies below the step is stepped by its own mean
        both ways, and a device at zero mean, which has no spread, takes a
-       forward step from zero. A 50-sample run of a21oi_1 then wrote all six
-       groups, and the lvf bench on it read them back within 5e-7 of the
-       0.1% bound.
+       forward step from zero. A scratch run of ``wearout library a21oi_1
+       --corners tt_025C_1v80_10y --lvf a21oi_1 --samples 50`` then wrote
+       the ocv_sigma tables of all six groups, and the lvf bench run on it
+       by hand read them back at 4.7e-7 of the 0.1% allowance.
      - ``tests/test_lvf.py`` (a step at, below and without the mean; slopes
        of a device below the step).
    * - M3

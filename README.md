@@ -244,7 +244,7 @@ OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, 
 
 The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. The linearity and agreement rows are accuracy rows. The agreement rows decide only at 200 samples, because below that a sample sigma's standard error exceeds 5%, and a run of fewer samples says that its agreement was not judged. `wearout library` leaves an arc class that misses either of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
 
-The figures below come from the CI run of a clean clone of commit 1675f5c (`taskset -c 0,1 .ci/run`), whose lvf bench held every LVF row. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the cost and a histogram of every error.
+The figures below come from the CI run of a clean clone of commit a481d89 (`taskset -c 0,1 .ci/run`, section 4), whose lvf bench held every LVF row. The run of commit 1675f5c gave the same figures. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the cost and a histogram of every error.
 
 | Class | Monte Carlo (fs) | Sensitivity (fs) | Agreement | Median ratio | Linearity |
 |---|---|---|---|---|---|
@@ -253,7 +253,7 @@ The figures below come from the CI run of a clean clone of commit 1675f5c (`task
 | rise_transition | 13252.1 | 13583.9 | 0.163 | 0.976 | 0.100 |
 | fall_transition | 2124.0 | 2106.5 | 0.035 | 1.009 | 0.236 |
 
-In the same run the read-back matched the run's sigma to better than 1e-9, the Monte Carlo mean lay at 0.354 of its allowance from the aged NLDM entry, and the noise floor was 0.0026 fs against a tenth of the smallest written sigma (6.09 fs, fall_transition at 0.2 ns and 6.5 fF). At the hand point (0.2023925 ns, 6.54 fF) the rise sigma was 718.4 fs by hand, 718.6 fs by sensitivity and 700.9 fs by Monte Carlo, and the fall sigma 422.1, 422.1 and 424.9 fs. The plan's scratch measurement at 122 ps and 9.5 fF gave 630 and 708 fs for two seeds against 683 fs by sensitivity. The planted fault gave a read-back figure of 999.99 against its bound of 1. The 6 560 transients of the LVF took 386 s of ngspice CPU, 0.118 s per case and point for both edges.
+In the same run the read-back matched the run's sigma to better than 1e-9, the Monte Carlo mean lay at 0.354 of its allowance from the aged NLDM entry, and the noise floor was 0.0026 fs against a tenth of the smallest written sigma (6.09 fs, fall_transition at 0.2 ns and 6.5 fF). At the hand point (0.2023925 ns, 6.54 fF) the rise sigma was 718.4 fs by hand, 718.6 fs by sensitivity and 700.9 fs by Monte Carlo, and the fall sigma 422.1, 422.1 and 424.9 fs. The plan's scratch measurement at 122 ps and 9.5 fF gave 630 and 708 fs for two seeds against 683 fs by sensitivity. The planted fault gave a read-back figure of 999.99 against its bound of 1. The 6 560 transients of the LVF took 398 s of ngspice CPU in 209 s on two workers, 0.121 s per case and point for both edges.
 
 ## 2. Set-up
 
@@ -298,19 +298,21 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first and ends with the library of the CI sample), `make mapping`, `make sdf`, and `signoff run` on both configurations, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 91f2ea7 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run. The verdict of `signoff/wearout_ci.toml` in that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`; `signoff/wearout_classifier.toml` gives SIGNOFF PASS.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first and ends with the library of the CI sample and the LVF of inv_1), `make mapping`, `make sdf`, `signoff run` on both configurations and `wearout lvf-report`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit a481d89 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run, the two library rows by `wearout library`. The verdict of `signoff/wearout_ci.toml` in that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`; `signoff/wearout_classifier.toml` gives SIGNOFF PASS.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 45 |
-| tests (659) | 146 |
-| extraction and main job (seven cells and the inverter bench) | 141 |
-| library of the CI sample, both corners (4 632 transients, 876.4 s of ngspice CPU on two workers, CPU use 0.98) | 449 |
-| mapping of `designs/mapping.v` with both Liberty files | 3 |
+| virtual environment and packages | 42 |
+| tests (1057) | 210 |
+| extraction, main job and library of the CI sample | 859 |
+| of which the NLDM of both corners (4 632 transients, 924 s of ngspice CPU on two workers) | 474 |
+| of which the LVF of inv_1 at the aged corner (6 560 transients in 9 ngspice sessions, 398 s of ngspice CPU on two workers, CPU use 0.95) | 209 |
+| mapping of `designs/mapping.v` with both Liberty files | 4 |
 | SPEF and SDF of `designs/paths_ci.v`, written and read back | 6 |
-| signoff run of `signoff/wearout_ci.toml`, timed paths and five faults included | 420 |
-| signoff run of `signoff/wearout_classifier.toml` | 19 |
-| total | 1229 |
+| signoff run of `signoff/wearout_ci.toml`, timed paths, LVF rows and six faults included (the faults 363) | 568 |
+| signoff run of `signoff/wearout_classifier.toml` | 23 |
+| LVF report | 3 |
+| total | 1716 |
 
 The main job's CPU use is its ngspice CPU time over its wall time times the workers, and the job prints it for each step. The table below compares the job on two cores (`taskset -c 0,1`, cache emptied) before and after every deck of a step went to one pool run. Before, the job printed no figure per step, so the whole job is given from `/usr/bin/time`, which counts the Python processes too.
 
