@@ -83,7 +83,7 @@ class Device:
 
     @property
     def sigma(self):
-        return math.sqrt(2.0 * self.eta * self.mean)
+        return ageing.defect_mean_sigma(self.mean, self.eta)[1]
 
 
 def aged_devices(netlist, card):

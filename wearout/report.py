@@ -703,7 +703,8 @@ def lvf_report(lib_dir, signoff_dir, run):
     from wearout.kit import AGED
     from wearout.library import liberty_path
     from wearout.liberty import LibertyError, read_library
-    from wearout.lvf import SIGMA_KINDS, LvfError, class_results, read_record, spread
+    from wearout.lvf import (AGREEMENT_FLOOR_S, AGREEMENT_SHARE, LvfError, class_results, error_ratio, read_record,
+                             sensitivity_cases, spread)
 
     lib_dir = Path(lib_dir)
     paths = sorted((lib_dir / "lvf").glob("*.json"))
@@ -751,13 +752,15 @@ def lvf_report(lib_dir, signoff_dir, run):
                                 f"{device.sigma * 1e3:.3f}", f"{drawn.mean() * 1e3:.3f}",
                                 f"{drawn.std(ddof=1) * 1e3:.3f}"])
         cell = library.cell(record.cell)
-        written = [kind for kind in SIGMA_KINDS
-                   if any(SIGMA_KINDS[kind] in group.tables for group in cell.groups)]
+        try:
+            written = bench.written_classes(cell)
+        except bench.BenchError as error:
+            raise ReportError(str(error)) from None
         for result in class_results(record):
             arcs = [arc for arc in record.arcs if result.kind in arc.samples]
             spreads = [spread(record, arc, result.kind) for arc in arcs]
-            agreement = np.concatenate([np.abs(item.monte_carlo - item.sensitivity).ravel() /
-                                        np.maximum(0.15 * item.sensitivity, 0.5e-12 / record.time_scale).ravel()
+            agreement = np.concatenate([error_ratio(item.monte_carlo, item.sensitivity, AGREEMENT_SHARE,
+                                                    AGREEMENT_FLOOR_S / record.time_scale).ravel()
                                         for item in spreads])
             worst = int(np.argmax(agreement))
             monte_carlo = np.concatenate([item.monte_carlo.ravel() for item in spreads])
@@ -773,7 +776,7 @@ def lvf_report(lib_dir, signoff_dir, run):
         written_errors += [100 * error for error in bench.written_errors(cell, record, written)]
         mean_errors += [error * fs / 1e3 for error, _ in bench.mean_errors(library, cell, record, written)]
         cost = record.cost
-        cases = settings.samples + 1 + 2 * len(record.devices)
+        cases = settings.samples + len(sensitivity_cases(record.devices, settings.step))
         points = sum(len(arc.index_1) * len(arc.index_2) for arc in record.arcs)
         cost_rows.append([short, str(settings.samples), f"{cost['sessions']:.0f}", f"{cost['transients']:.0f}",
                           f"{cost['cached']:.0f}", f"{cost['cpu_seconds']:.0f}",

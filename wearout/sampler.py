@@ -8,6 +8,8 @@ import numbers
 
 import numpy as np
 
+from wearout.card import defect_mean_sigma
+
 Z_LIMIT = 4.0
 MIN_VALUES = 4
 
@@ -119,7 +121,7 @@ def sigma_standard_error(values) -> float:
 def closed_form_check(draws, mean, eta) -> tuple[float, float]:
     mean, eta = _law(mean, eta)
     draws = _values(draws)
-    sigma = math.sqrt(2.0 * eta * mean)
+    sigma = defect_mean_sigma(mean, eta)[1]
 
     sample_sigma = float(draws.std(ddof=1))
     if not sample_sigma > 0:
