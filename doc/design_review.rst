@@ -761,3 +761,38 @@ are M1 to M3.
      - ``tests/test_lvf.py`` (knobs of another calibration refused); spec
        rows ``injector_buf1_*`` of ``signoff/wearout_ci.toml``.
 
+
+9. The user's corner
+--------------------
+
+A new user's profile, lifetime and supply must each become a corner of its own.
+The finding of the review on corner names is listed below with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V5
+     - Named by base corner and lifetime alone, the default profile at 1.98
+       V keeps ten years and becomes ``tt_025C_1v80_10y``, overwriting the
+       default corner, although its pfet sits at 54.8 mV against 27.5 mV.
+       The aged arc row, which ages inv_1 by hand under the default
+       profile, would then miss by tens of picoseconds.
+     - medium
+     - A profile not named ``default`` adds its name to the corner
+       (``tt_025C_1v80_10y_raised``), the job records the profile's and
+       the card's SHA-256 in the corner folder and refuses a folder whose
+       record differs, and the aged arc bench takes its hand shifts under
+       the profile and card of the record.
+     - ``tests/test_cli.py`` (corner and library names of the default, a
+       five-year, a named and a raised-supply profile; a folder of another
+       profile or card refused); ``tests/test_job.py`` (the 1.98 V
+       profile through ``wearout job``, and a profile named ``default``
+       that differs refused before anything is written);
+       ``tests/test_aged_arc.py`` (the hand pfet shift at 1.98 V, 54.84 mV
+       by hand, under the recorded profile).

@@ -8,11 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from wearout import cli
+from wearout import cli, kit
 from wearout.bench import aged_arc
 from wearout.bench.aged_arc import error_ratio, hand_shift, read_written, table_entry, worst_ratio
 from wearout.bench.common import BenchError
 from wearout.card import TEN_YEARS, load_card
+from wearout.profile import SECONDS_PER_YEAR, corner_label, load_profile
+from wearout.provenance import claim, corner_record
 from wearout.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,6 +132,44 @@ def test_missing_group_or_table_refused(related, kind, load, message):
     library = read_written(CASES / "aged_arc_inv_1.lib", INV_1)
     with pytest.raises(BenchError, match=message):
         table_entry(library, INV_1, "Y", related, kind, 1.5, load)
+
+
+# -- Corner record -------------------------------------------------------------
+
+RAISED = ROOT / "tests" / "cases" / "profiles" / "raised_supply.toml"
+
+
+def recorded_corner(build, profile_path):
+    profile = load_profile(profile_path)
+    corner = kit.aged_corner(profile.lifetime_s, corner_label(profile))
+    claim(build / corner.name, corner_record(corner, profile, load_card(CARD), CARD, corner.vdd))
+    return corner
+
+
+def test_hand_shift_under_the_recorded_profile(tmp_path):
+    corner = recorded_corner(tmp_path, RAISED)
+    card, profile = aged_arc.corner_inputs(corner, tmp_path)
+    assert (profile.name, profile.supply_v) == ("raised", 1.98)
+
+    # NBTI 30 mV x 1.1^6.2 x 0.5^0.2 plus OFF-state 2 mV x 1.1^17.3 x 0.5^0.437, by hand
+    dvth, _ = hand_shift(card.laws, "pfet", 0.5, profile.supply_v, corner.lifetime_years * SECONDS_PER_YEAR)
+    assert dvth == pytest.approx(47.157e-3 + 7.684e-3, rel=1e-3)
+
+
+def test_fresh_corner_takes_the_defaults(tmp_path):
+    _, profile = aged_arc.corner_inputs(kit.FRESH, tmp_path)
+    assert profile.name == "default"
+
+
+def test_corner_record_missing_or_changed(tmp_path):
+    with pytest.raises(BenchError, match="corner.json not found"):
+        aged_arc.corner_inputs(kit.AGED, tmp_path)
+    profile = tmp_path / "raised.toml"
+    shutil.copy(RAISED, profile)
+    corner = recorded_corner(tmp_path, profile)
+    profile.write_text(profile.read_text().replace("1.98", "1.97"))
+    with pytest.raises(BenchError, match="raised.toml has changed since it aged tt_025C_1v80_10y_raised"):
+        aged_arc.corner_inputs(corner, tmp_path)
 
 
 # -- Exit status ---------------------------------------------------------------

@@ -331,7 +331,7 @@ def test_injector_run_reads_the_corner_record(signoff_environment, tmp_path):
     signoff_environment.setenv("SIGNOFF_NETLIST", str(netlist))
     signoff_environment.setattr(injector, "calibration_path", lambda corner: missing)
     signoff_environment.setenv("SIGNOFF_CORNER", "nokit_corner")
-    with pytest.raises(BenchError, match="corner nokit_corner is none of"):
+    with pytest.raises(BenchError, match="corner nokit_corner is neither a base corner"):
         injector.run()
     signoff_environment.setenv("SIGNOFF_CORNER", kit.AGED.name)
     with pytest.raises(CalibrationError, match=f"{missing}: cannot read the calibration record"):

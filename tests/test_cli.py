@@ -2,6 +2,7 @@
 # test_cli.py
 # Main job's profile and corner agreement
 # -----------------------------------------------------------------------------
+import hashlib
 import re
 from argparse import Namespace
 from dataclasses import replace
@@ -13,14 +14,16 @@ import pytest
 from wearout import cli, kit
 from wearout.calibrate import Calibration, CalibrationError, Geometry
 from wearout.card import load_card
-from wearout.cli import check_lifetime, lvf_job, report_lvf, write_netlists
+from wearout.cli import lvf_job, report_lvf, write_netlists
 from wearout.inject import read_requests
-from wearout.liberty import Cell
-from wearout.library import LvfOutcome
+from wearout.liberty import Cell, LibertyError, read_header
+from wearout.library import LvfOutcome, library_name
 from wearout.lvf import ClassResult, LvfError, Settings
 from wearout.netlist import read_cell
-from wearout.profile import ProfileError, load_profile
-from wearout.writer import WrittenCell
+from wearout.profile import load_profile
+from wearout.provenance import ProvenanceError, claim, corner_record, liberty_header, read_record
+from wearout.writer import WrittenCell, liberty_text
+from test_library_report import HEADER, inverter
 
 ROOT     = Path(__file__).resolve().parents[1]
 DEFAULT  = ROOT / "models" / "activity" / "default.toml"
@@ -28,13 +31,120 @@ CARD     = ROOT / "models" / "ageing" / "sky130_default.toml"
 INVERTER = ROOT / "tests" / "fixtures" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"
 
 
-def test_lifetime_at_and_past_the_limit():
-    profile = load_profile(DEFAULT)
-    check_lifetime(profile, kit.AGED)
-    check_lifetime(replace(profile, lifetime_s=profile.lifetime_s + 1.0), kit.AGED)
-    for offset in (1.001, -1.001):
-        with pytest.raises(ProfileError, match="is aged 10 years"):
-            check_lifetime(replace(profile, lifetime_s=profile.lifetime_s + offset), kit.AGED)
+PROFILES = ROOT / "tests" / "cases" / "profiles"
+
+
+@pytest.mark.parametrize("profile, corner, library", [
+    (DEFAULT, "tt_025C_1v80_10y", "wearout_hd__tt_025C_1v80_10y"),
+    (PROFILES / "default_5y.toml", "tt_025C_1v80_5y", "wearout_hd__tt_025C_1v80_5y"),
+    (PROFILES / "mine.toml", "tt_025C_1v80_10y_mine", "wearout_hd__tt_025C_1v80_10y_mine"),
+    (PROFILES / "raised_supply.toml", "tt_025C_1v80_10y_raised", "wearout_hd__tt_025C_1v80_10y_raised"),
+], ids=["default", "five years", "own name", "raised supply"])
+def test_corner_follows_the_profile(profile, corner, library):
+    aged = cli.profile_corner(load_profile(profile))
+    assert (aged.name, library_name(aged)) == (corner, library)
+    assert kit.corner(corner) == aged
+    assert (aged.vdd, aged.temp, aged.process) == (kit.FRESH.vdd, kit.FRESH.temp, kit.FRESH.process)
+
+
+def test_corner_lifetime_in_years():
+    assert kit.corner("tt_025C_1v80_5y").lifetime_years == 5.0
+    assert kit.corner("tt_025C_1v80_2p5y_mine").lifetime_years == 2.5
+    assert kit.aged_corner(2.5 * kit.SECONDS_PER_YEAR, "mine").name == "tt_025C_1v80_2p5y_mine"
+    assert kit.corner(kit.FRESH.name) == kit.FRESH
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v80_y", "tt_025C_1v80_10y_", "tt_025C_1v80_10", "ss_100C_1v60_10y",
+                                  "tt_025C_1v80_10y_my profile", ""])
+def test_garbled_corner_names_fail(name):
+    with pytest.raises(kit.KitError, match="is neither a base corner"):
+        kit.corner(name)
+
+
+@pytest.mark.parametrize("name, years", [("my profile", 10.0), ("mine", 0.0), ("mine", 1e-9)])
+def test_profile_that_cannot_name_a_corner(name, years):
+    with pytest.raises(kit.KitError, match="cannot name a corner"):
+        kit.aged_corner(years * kit.SECONDS_PER_YEAR, name)
+
+
+# -- Corner record -------------------------------------------------------------
+
+def record_of(profile_path, card_path=CARD):
+    profile = load_profile(profile_path)
+    return corner_record(cli.profile_corner(profile), profile, load_card(card_path), card_path, kit.FRESH.vdd)
+
+
+def test_record_names_profile_card_and_supply():
+    record = record_of(PROFILES / "raised_supply.toml")
+    assert record["corner"] == "tt_025C_1v80_10y_raised"
+    assert (record["lifetime_years"], record["stress_supply_v"]) == (10.0, 1.98)
+    assert record_of(DEFAULT)["stress_supply_v"] == kit.FRESH.vdd
+    assert record["profile"]["sha256"] == hashlib.sha256((PROFILES / "raised_supply.toml").read_bytes()).hexdigest()
+    assert record["card"]["sha256"] == hashlib.sha256(CARD.read_bytes()).hexdigest()
+    assert (record["profile"]["name"], record["profile"]["seed"], record["card"]["name"]) == (
+        "raised", 1, load_card(CARD).name)
+
+
+def test_corner_folder_refuses_another_profile(tmp_path):
+    folder = tmp_path / kit.AGED.name
+    claim(folder, record_of(DEFAULT))
+    claim(folder, record_of(DEFAULT))
+    other = record_of(PROFILES / "default_named_raised.toml")
+    assert other["corner"] == kit.AGED.name
+    with pytest.raises(ProvenanceError, match="was aged under profile .*default.toml .* not .*default_named_raised"):
+        claim(folder, other)
+    assert read_record(folder) == record_of(DEFAULT)
+
+
+def test_corner_folder_refuses_another_card(tmp_path):
+    folder = tmp_path / kit.AGED.name
+    claim(folder, record_of(DEFAULT))
+    card = tmp_path / "card.toml"
+    card.write_text(CARD.read_text() + "\n")
+    with pytest.raises(ProvenanceError, match="was aged under card"):
+        claim(folder, record_of(DEFAULT, card))
+
+
+@pytest.mark.parametrize("text, message", [(None, "not found"), ("{", "Expecting"),
+                                           ('{"corner": "x"}', "lifetime_years, stress_supply_v, profile, card "
+                                                               "missing"),
+                                           ], ids=["missing", "garbled", "short"])
+def test_corner_record_missing_or_garbled(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "corner.json").write_text(text)
+    with pytest.raises(ProvenanceError, match=message):
+        read_record(tmp_path)
+
+
+def test_written_liberty_names_its_provenance(tmp_path):
+    record = record_of(PROFILES / "raised_supply.toml")
+    note = cli.library_note(kit.corner(record["corner"]), record, "grids of models/grids", "run 1", 20261220)
+    path = tmp_path / "aged.lib"
+    path.write_text(liberty_text(read_header(HEADER), kit.corner(record["corner"]), "wearout_test", [inverter(1.1)],
+                                 note))
+    header = liberty_header(path)
+    assert header == note
+    text = "\n".join(header)
+    for part in ("profile raised: ", str(PROFILES / "raised_supply.toml"), record["profile"]["sha256"],
+                 f"card {load_card(CARD).name}: ", record["card"]["sha256"], "lifetime 10 years",
+                 "stress supply 1.98 V", "classifier seed 1", "LVF base seed 20261220", "commit "):
+        assert part in text, part
+    fresh = cli.library_note(kit.FRESH, None, "grids of models/grids", "run 1", None)
+    assert "fresh corner, no ageing" in fresh and not any("profile" in line for line in fresh)
+
+
+def test_liberty_header_missing_or_open(tmp_path):
+    path = tmp_path / "open.lib"
+    path.write_text("/* Generated by wearout\nlibrary (x) {\n}\n")
+    with pytest.raises(ProvenanceError, match="is not closed on its line"):
+        liberty_header(path)
+    path.write_text("library (x) {\n}\n")
+    with pytest.raises(ProvenanceError, match="has no header comment"):
+        liberty_header(path)
+    with pytest.raises(ProvenanceError, match="cannot read"):
+        liberty_header(tmp_path / "none.lib")
+    with pytest.raises(LibertyError, match="would break the Liberty comment"):
+        liberty_text(read_header(HEADER), kit.AGED, "wearout_test", [inverter(1.1)], ["closed */ early"])
 
 
 # -- Aged netlists -------------------------------------------------------------
@@ -66,6 +176,17 @@ def test_aged_netlist_against_the_given_range(tmp_path, monkeypatch, factor):
         assert read_requests(aged) == {"X0": (0.0085, 0.043), "X1": (0.055, 0.028)}
 
 
+def test_aged_netlist_of_another_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cell = read_cell(INVERTER)
+    corner = kit.corner("tt_025C_1v80_5y_mine")
+    ranges = {"nfet": (0.031, 0.20), "pfet": (0.055, 0.20)}
+    aged, _, _ = write_netlists(cell, SHIFTS, load_card(CARD), load_profile(PROFILES / "mine.toml"), CALIBRATIONS,
+                                ranges, corner)
+    assert aged == Path("build") / "tt_025C_1v80_5y_mine" / f"{cell.name}.sp"
+    assert not (tmp_path / "build" / kit.AGED.name).exists()
+
+
 # -- LVF job -------------------------------------------------------------------
 
 RANGES = {"nfet": (0.031, 0.20), "pfet": (0.055, 0.20)}
@@ -88,8 +209,8 @@ def test_lvf_job_settings(job_calibration):
     job = lvf_job(library_arguments(), [kit.FRESH, kit.AGED], "run 1")
     assert job.cells == ("sky130_fd_sc_hd__inv_1",)
     assert job.settings == Settings(samples=200, seed=1, step=3e-3, points=4, batch=25)
-    assert (job.calibrations, job.ranges, job.directory, job.run) == (CALIBRATIONS, RANGES, Path("build/liberty"),
-                                                                     "run 1")
+    assert (job.calibrations, job.ranges, job.directory, job.run, job.corner) == (
+        CALIBRATIONS, RANGES, Path("build/liberty"), "run 1", kit.AGED.name)
 
 
 def test_lvf_job_full_cell_name(job_calibration):
@@ -108,8 +229,10 @@ def test_lvf_job_step_in_millivolts(job_calibration, step, refused):
 
 
 def test_lvf_job_refusals(job_calibration):
-    with pytest.raises(LvfError, match="--lvf needs an aged corner among --corners"):
+    with pytest.raises(LvfError, match="--lvf needs exactly one aged corner among the corners, not none"):
         lvf_job(library_arguments(), [kit.FRESH], "run 1")
+    with pytest.raises(LvfError, match="not tt_025C_1v80_10y, tt_025C_1v80_5y"):
+        lvf_job(library_arguments(), [kit.AGED, kit.corner("tt_025C_1v80_5y")], "run 1")
     with pytest.raises(LvfError, match="--lvf names a21oi_1, which are not among the cells characterised"):
         lvf_job(library_arguments(lvf=["inv_1", "a21oi_1"]), [kit.AGED], "run 1")
     with pytest.raises(LvfError, match="49 samples lie outside 50 to 200"):
@@ -119,7 +242,7 @@ def test_lvf_job_refusals(job_calibration):
 # -- LVF report ----------------------------------------------------------------
 
 INVERTER_NAME = "sky130_fd_sc_hd__inv_1"
-RECORD = Path("build/liberty/lvf/sky130_fd_sc_hd__inv_1.json")
+RECORD = Path("build/liberty/lvf/tt_025C_1v80_10y/sky130_fd_sc_hd__inv_1.json")
 COST = {"sessions": 9, "cached": 0, "transients": 1152, "cpu_seconds": 56.7, "run_wall_seconds": 30.2,
         "run_workers": 2}
 

@@ -388,7 +388,7 @@ def record_data(header):
 def test_record_round_trip(tmp_path, header, record_data):
     plan, cases, _ = fake_plan()
     path = write_record(record_data, tmp_path)
-    assert path == tmp_path / "lvf" / f"{NAND}.json"
+    assert path == tmp_path / "lvf" / kit.AGED.name / f"{NAND}.json"
     record = read_record(path)
 
     assert (record.cell, record.corner, record.run, record.time_scale) == (NAND, kit.AGED.name, "run 7", 1e-9)

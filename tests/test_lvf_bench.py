@@ -364,7 +364,7 @@ def place_record(project, cell=INV_1, corner=kit.AGED.name, time_unit=1e-9):
               "arcs": [{"output": "Y", "related": "A", "levels": [], "sense": "negative_unate", "when": None,
                         "index_1": [0.01, 1.5], "index_2": [0.0005, 0.181284],
                         "tables": {kind: tables for kind in TABLE_KINDS}}]}
-    path = lvf.record_path(project / "build" / "liberty", INV_1)
+    path = lvf.record_path(project / "build" / "liberty", kit.AGED.name, INV_1)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record))
     return path
@@ -386,7 +386,7 @@ def project(monkeypatch, tmp_path):
 
 def test_record_read_by_the_bench(project):
     place_record(project)
-    record = lvf.read_record(lvf.record_path(bench.LIBERTY_DIR, INV_1))
+    record = lvf.read_record(lvf.record_path(bench.LIBERTY_DIR, kit.AGED.name, INV_1))
     assert (record.cell, record.corner, len(record.arcs)) == (INV_1, kit.AGED.name, 1)
 
 

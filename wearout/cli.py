@@ -11,8 +11,9 @@ from pathlib import Path
 import pandas as pd
 
 from wearout import bench, inject, kit, lvf, stress
-from wearout.calibrate import (CALIBRATED, CalibrationError, calibrate, calibration_path, checked_ranges, geometry_of,
-                               load_calibrations, measured_shifts, refuse_unchecked, save_calibrations, with_bases)
+from wearout.calibrate import (CALIBRATED, CalibrationError, calibrate, calibration_path, checked_ranges, error_ratios,
+                               geometry_of, load_calibrations, measured_shifts, refuse_unchecked, save_calibrations,
+                               with_bases)
 from wearout.card import AGEING_STATES, CardError, load_card
 from wearout.design import DesignError, cell_logic, connect, read_design
 from wearout.extract import ExtractError, measure
@@ -20,7 +21,8 @@ from wearout.grids import GridError, study_cells, write_grids
 from wearout.inject import InjectError
 from wearout.kit import KitError
 from wearout.liberty import LibertyError
-from wearout.library import LIBERTY_DIR, LvfJob, characterise, committed_grids, shipped_grids, write_library
+from wearout.library import (LIBERTY_DIR, LvfJob, characterise, committed_grids, liberty_path, shipped_grids,
+                             write_library)
 from wearout.logic import LogicError
 from wearout.nldm import ArcError
 from wearout.paths import PathError, load_path_set
@@ -28,11 +30,12 @@ from wearout.spef import write_spef
 from wearout.mapping import MappingError, check_mapping, map_design
 from wearout.netlist import NetlistError, read_cell
 from wearout.pool import Pool
-from wearout.profile import ProfileError, load_profile
+from wearout.profile import ProfileError, corner_label, load_profile
+from wearout.provenance import ProvenanceError, claim, corner_record, header_lines, liberty_header, read_record
 from wearout.inverter import InverterError, run_study
 from wearout.recovery import recovery_rows
 from wearout.report import (ReportError, ageing_report, grid_report, inverter_report, kit_median_report,
-                            library_report, library_run, lvf_report, read_reference, read_signoff, run_label,
+                            commit_label, library_report, library_run, lvf_report, read_reference, read_signoff, run_label,
                             seed_report)
 from wearout.sdf import SdfError, check_sdf
 from wearout.spice import SpiceError
@@ -50,7 +53,7 @@ MAPPING_DIR = Path("build/mapping")
 SDF_DIR = Path("build/sdf")
 FAILURES = (ArcError, GridError, LogicError, bench.BenchError, CalibrationError, CardError, DesignError, ExtractError,
             InjectError, InverterError, KitError, LibertyError, MappingError, NetlistError, PathError, ProfileError,
-            ReportError, SdfError, SpiceError, StaError, StudyError, lvf.LvfError, stress.ClassifyError)
+            ProvenanceError, ReportError, SdfError, SpiceError, StaError, StudyError, lvf.LvfError, stress.ClassifyError)
 
 
 # -- Main job ------------------------------------------------------------------
@@ -62,12 +65,11 @@ def extracted_cell(short):
     return read_cell(extracted)
 
 
-def write_netlists(cell, shifts, card, profile, calibrations, ranges):
+def write_netlists(cell, shifts, card, profile, calibrations, ranges, corner=kit.AGED):
     """Fresh and aged netlists of one classified cell; returns the aged path, its shifts and the requests.
 
     shifts is the cell's table of stress.shifts, ranges the checked range of each device type.
     """
-    corner = kit.AGED
     requests = {row.device: (row.dvth, row.mobility_loss) for row in shifts.itertuples()}
     for device in cell.devices:
         row = shifts[shifts["device"] == device.name].iloc[0]
@@ -90,22 +92,22 @@ def injection_table(requests, specs, measured):
         for device in requests])
 
 
-def check_lifetime(profile, corner):
-    """The profile must cover the corner's lifetime, to the second."""
-    if abs(profile.lifetime_s - corner.lifetime_years * 365.25 * 86400) > 1.0:
-        raise ProfileError(f"profile {profile.name} covers {profile.lifetime_s:.10g} s, "
-                           f"but corner {corner.name} is aged {corner.lifetime_years:g} years")
+def profile_corner(profile):
+    """The aged corner that a profile makes: its lifetime, and its name unless it is the default profile."""
+    return kit.aged_corner(profile.lifetime_s, corner_label(profile))
 
 
 def job(arguments):
     card = load_card(arguments.card)
     profile = load_profile(arguments.profile)
-    corner = kit.AGED
-    check_lifetime(profile, corner)
+    corner = profile_corner(profile)
     header = kit.header(corner)
     pool = Pool("build", workers=arguments.workers)
     command = "wearout job " + " ".join(arguments.cells)
     cells = [extracted_cell(short) for short in arguments.cells]
+    record = claim(Path("build") / corner.name, corner_record(corner, profile, card, arguments.card, corner.vdd))
+    print(f"aged corner {corner.name}: {corner.lifetime_years:g} years under profile {profile.name}, "
+          f"record {record}")
 
     # classification, every cell in one pool run
     inject.write_device_models()
@@ -125,7 +127,8 @@ def job(arguments):
     print(pool.take_usage().summary("calibration"))
 
     # aged netlists, read back for the check of their devices
-    written = [write_netlists(cell, table, card, profile, calibrations, ranges) for cell, table in zip(cells, shifts)]
+    written = [write_netlists(cell, table, card, profile, calibrations, ranges, corner)
+               for cell, table in zip(cells, shifts)]
     record = save_calibrations(calibration_path(corner), calibrations, ranges, card.name, corner.vdd,
                                profile.lifetime_s)
     print(f"wrote {record}")
@@ -134,8 +137,8 @@ def job(arguments):
                         corner.vdd)
     print(pool.take_usage().summary("injection check"))
 
-    # reports
-    reports = Path("build/reports")
+    # reports, in a folder of their own for any corner but the default
+    reports = Path("build/reports") if corner == kit.AGED else Path("build/reports") / corner.name
     reports.mkdir(parents=True, exist_ok=True)
     if kit.cell_name("inv_1") in (cell.name for cell in cells):
         fresh = read_cell(Path("build") / kit.FRESH.name / f"{kit.cell_name('inv_1')}.sp")
@@ -145,13 +148,25 @@ def job(arguments):
                                                                    recovery_rows(), kit.FRESH.vdd,
                                                                    run_label(command)))
         print(pool.take_usage().summary("inverter bench"))
+    misses = []
     for short, cell, runs, (_, shifts, requests), cell_specs in zip(arguments.cells, cells, results, written, specs):
         injection = injection_table(requests, cell_specs, measured_shifts(cell_specs, extracted))
         runs[0].total.merge(injection, on="device").to_csv(reports / f"ageing_{short}.csv", index=False)
         (reports / f"ageing_{short}.md").write_text(ageing_report(cell.name, runs[0], shifts, injection, card,
                                                                   profile, run_label(command)))
+        ratios = {row.device: error_ratios((row.requested_dvth, row.requested_loss),
+                                           (row.measured_dvth, row.measured_loss)) for row in injection.itertuples()}
+        worst = {quantity: max(ratios, key=lambda device: ratios[device][index])
+                 for index, quantity in enumerate(("dVth", "mobility loss"))}
         print(f"{short}: aged netlist written, largest dVth {injection['requested_dvth'].max() * 1e3:.2f} mV, "
-              f"largest mobility loss {injection['requested_loss'].max() * 100:.2f} %")
+              f"largest mobility loss {injection['requested_loss'].max() * 100:.2f} %; DC check at "
+              + ", ".join(f"{ratios[device][index]:.3f} of its bound in {quantity} ({device})"
+                          for index, (quantity, device) in enumerate(worst.items())))
+        misses += [f"{short} {device}: DC check misses its {quantity} bound by {ratios[device][index]:.3f} times"
+                   for index, (quantity, device) in enumerate(worst.items()) if not ratios[device][index] <= 1.0]
+    if misses:
+        raise CalibrationError("the aged netlists were written, but the DC check of their devices misses:\n"
+                               + "\n".join(misses))
     return 0
 
 
@@ -162,8 +177,9 @@ def lvf_job(arguments, corners, label):
     if not arguments.lvf:
         return None
     aged = [corner for corner in corners if corner.lifetime_years > 0]
-    if not aged:
-        raise lvf.LvfError("--lvf needs an aged corner among --corners")
+    if len(aged) != 1:
+        raise lvf.LvfError(f"--lvf needs exactly one aged corner among the corners, not "
+                           f"{', '.join(corner.name for corner in aged) or 'none'}")
     characterised = {kit.cell_name(short) for short in arguments.cells}
     missing = sorted(short for short in arguments.lvf if kit.cell_name(short) not in characterised)
     if missing:
@@ -173,7 +189,7 @@ def lvf_job(arguments, corners, label):
     settings = lvf.Settings(samples=arguments.samples, seed=arguments.lvf_seed, step=arguments.step * 1e-3,
                             points=arguments.lvf_points, batch=arguments.batch).check()
     return LvfJob(tuple(kit.cell_name(short) for short in arguments.lvf), settings, card, calibrations, ranges,
-                  arguments.out, label)
+                  arguments.out, label, aged[0].name)
 
 
 def pending_keys(path=None):
@@ -210,8 +226,41 @@ def report_lvf(written):
                            + "\n".join(unlisted))
 
 
+def library_corners(arguments):
+    """Corners of a library run, and the provenance record of each aged one.
+
+    Without --corners the run takes the fresh corner and the aged corner of
+    --profile, whose folder must have been aged under that very profile.
+    """
+    profile = load_profile(arguments.profile)
+    own = profile_corner(profile)
+    corners = [kit.corner(name) for name in (arguments.corners or [kit.FRESH.name, own.name])]
+    records = {}
+    for corner in corners:
+        if corner.lifetime_years == 0:
+            continue
+        record = read_record(Path("build") / corner.name)
+        if corner.name == own.name and record["profile"]["sha256"] != profile.digest:
+            raise ProvenanceError(f"build/{corner.name} was aged under profile {record['profile']['path']}, "
+                                  f"which differs from {profile.source}; run wearout job with it first")
+        records[corner.name] = record
+    return corners, records
+
+
+def library_note(corner, record, grid_note, label, lvf_seed):
+    """Header comment of a written Liberty: generator, run and what the corner was aged under."""
+    lines = [f"Generated by wearout library (wearout/writer.py) from the {corner.name} netlists on the {grid_note}, "
+             f"run {label}"]
+    if record is None:
+        lines.append("fresh corner, no ageing")
+    else:
+        lines += header_lines(record, lvf_seed)
+    lines.append(f"commit {commit_label()}")
+    return lines
+
+
 def library(arguments):
-    corners = [kit.CORNERS[name] for name in arguments.corners]
+    corners, records = library_corners(arguments)
     grids = shipped_grids if arguments.shipped_grids else committed_grids
     pool = Pool("build", workers=arguments.workers)
     command = "wearout library " + " ".join(arguments.cells)
@@ -228,8 +277,8 @@ def library(arguments):
     grid_note = "shipped index grids" if arguments.shipped_grids else "grids of models/grids"
     for corner in corners:
         report_lvf(written[corner.name])
-        note = (f"Generated by wearout library (wearout/writer.py) from the {corner.name} netlists on the "
-                f"{grid_note}, run {label}")
+        seed = job.settings.seed if job is not None and job.corner == corner.name else None
+        note = library_note(corner, records.get(corner.name), grid_note, label, seed)
         path = write_library(header, corner, written[corner.name], note, arguments.out)
         groups = sum(len(cell.groups) for cell in written[corner.name])
         print(f"{corner.name}: {len(written[corner.name])} cells, {groups} timing groups, wrote {path}")
@@ -261,6 +310,9 @@ def library_report_command(arguments):
     text = library_report(summary, arguments.lib, arguments.signoff, run_label("wearout library-report"))
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text)
+    for name in summary["corners"]:
+        path = liberty_path(kit.corner(name), arguments.lib)
+        print("\n  ".join([f"{path}:", *liberty_header(path)]))
     print(f"wrote {arguments.out}")
     return 0
 
@@ -289,7 +341,7 @@ GRID_STUDY = Path("build/reports/grid_study.md")
 
 
 def grids(arguments):
-    corners = [kit.CORNERS[name] for name in arguments.corners]
+    corners = [kit.corner(name) for name in arguments.corners]
     pool = Pool("build", workers=arguments.workers)
     command = "wearout grids " + " ".join(arguments.cells)
     label = run_label(command)
@@ -341,7 +393,7 @@ SEED_STUDY = Path("build/reports/seed_study.md")
 def seeds(arguments):
     card = load_card(arguments.card)
     base = load_profile(arguments.profile)
-    corner = kit.AGED
+    corner = profile_corner(base)
     header = kit.header(corner)
     pool = Pool("build", workers=arguments.workers)
     profiles = [replace(base, seed=seed) for seed in arguments.seeds]
@@ -376,7 +428,7 @@ def classify(arguments):
     card = load_card(arguments.card)
     profile = load_profile(arguments.profile)
     cell = read_cell(arguments.netlist)
-    corner = kit.CORNERS[arguments.corner]
+    corner = kit.corner(arguments.corner)
     result = stress.classify(cell, profile, kit.header(corner), card, corner.vdd,
                              Pool("build", workers=arguments.workers))
     table = result.total.merge(stress.shifts(result.total, card, corner.vdd), on="device")
@@ -481,7 +533,11 @@ def parser():
 
     build = commands.add_parser("library", help="characterise cells and write one Liberty file per corner")
     build.add_argument("cells", nargs="+")
-    build.add_argument("--corners", nargs="+", default=[kit.FRESH.name, kit.AGED.name], choices=sorted(kit.CORNERS))
+    build.add_argument("--corners", nargs="+", metavar="CORNER",
+                       help=f"corners to write, such as {kit.FRESH.name} {kit.AGED.name}; by default the fresh corner "
+                            f"and the aged corner of --profile")
+    build.add_argument("--profile", type=Path, default=DEFAULT_PROFILE,
+                       help="activity profile whose aged corner is written, when --corners is not given")
     build.add_argument("--shipped-grids", action="store_true", help="the kit's 7 by 7 grids, not the committed ones")
     build.add_argument("--out", type=Path, default=LIBERTY_DIR)
     build.add_argument("--workers", type=int)
@@ -518,7 +574,8 @@ def parser():
 
     refine = commands.add_parser("grids", help="refine the index grids of cells where lookup misses direct runs")
     refine.add_argument("cells", nargs="+")
-    refine.add_argument("--corners", nargs="+", default=[kit.FRESH.name, kit.AGED.name], choices=sorted(kit.CORNERS))
+    refine.add_argument("--corners", nargs="+", default=[kit.FRESH.name, kit.AGED.name], metavar="CORNER",
+                        help="corners whose netlists the study runs")
     refine.add_argument("--out", type=Path, default=Path("models/grids"))
     refine.add_argument("--workers", type=int)
     refine.set_defaults(handler=grids)
@@ -536,7 +593,7 @@ def parser():
     single.add_argument("netlist")
     single.add_argument("--card", default=DEFAULT_CARD)
     single.add_argument("--profile", default=DEFAULT_PROFILE)
-    single.add_argument("--corner", default=kit.AGED.name, choices=sorted(kit.CORNERS))
+    single.add_argument("--corner", default=kit.AGED.name, help="corner whose models and supply the run takes")
     single.add_argument("--workers", type=int)
     single.set_defaults(handler=classify)
 

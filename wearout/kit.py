@@ -3,6 +3,7 @@
 # Process kit paths, device types and corners
 # -----------------------------------------------------------------------------
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -79,8 +80,49 @@ class Corner:
     lifetime_years: float
 
 
+SECONDS_PER_YEAR = 365.25 * 86400
+PROFILE_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_-]*")
+AGED_NAME = re.compile(r"(?P<base>[A-Za-z0-9]+_[0-9]+C_[0-9]+v[0-9]+)_(?P<years>[0-9]+(?:p[0-9]+)?)y"
+                       r"(?:_(?P<profile>" + PROFILE_NAME.pattern + r"))?")
+
+
+def lifetime_label(years):
+    """Lifetime as a corner writes it: 10 years is 10y, 2.5 years 2p5y."""
+    if not (years > 0 and years < 1000):
+        raise KitError(f"lifetime {years!r} years cannot name a corner")
+    text = f"{years:.6g}"
+    if "e" in text:
+        raise KitError(f"lifetime {years!r} years cannot name a corner")
+    return text.replace(".", "p") + "y"
+
+
+def aged_corner(lifetime_s, profile_name=None, base=None):
+    """The aged corner of a lifetime, named by its base corner, its lifetime and, where given, its profile."""
+    base = FRESH if base is None else base
+    years = round(lifetime_s / SECONDS_PER_YEAR, 6)
+    name = f"{base.name}_{lifetime_label(years)}"
+    if profile_name is not None:
+        if not PROFILE_NAME.fullmatch(profile_name):
+            raise KitError(f"profile name {profile_name!r} cannot name a corner; use letters, digits, - and _")
+        name += f"_{profile_name}"
+    return Corner(name, base.process, base.vdd, base.temp, years)
+
+
+def corner(name):
+    """The corner of a name: a base corner, or an aged one named as aged_corner names it."""
+    if name in BASES:
+        return BASES[name]
+    match = AGED_NAME.fullmatch(name)
+    if match is None or match["base"] not in BASES:
+        raise KitError(f"corner {name} is neither a base corner ({', '.join(BASES)}) nor an aged one "
+                       f"(such as {AGED.name} or {FRESH.name}_5y_mine)")
+    years = float(match["years"].replace("p", "."))
+    return aged_corner(years * SECONDS_PER_YEAR, match["profile"], BASES[match["base"]])
+
+
 FRESH = Corner("tt_025C_1v80", "tt", 1.8, 25.0, 0.0)
-AGED = Corner("tt_025C_1v80_10y", "tt", 1.8, 25.0, 10.0)
+BASES = {FRESH.name: FRESH}
+AGED = aged_corner(10 * SECONDS_PER_YEAR)
 CORNERS = {corner.name: corner for corner in (FRESH, AGED)}
 
 AGED_DEVICE_FILE = Path("build/models/ageing_devices.spice")

@@ -119,6 +119,7 @@ class LvfJob:
     ranges: dict
     directory: Path             # run records and parametrised netlists
     run: str
+    corner: str                 # the aged corner whose calibration the job carries
 
 
 @dataclass
@@ -196,7 +197,7 @@ def lvf_outcome(plan, header, results, job, usage):
 def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, lvf_job=None):
     """Written cells per corner and the count of transients; every NLDM deck goes to one pool run.
 
-    With lvf_job, the job's cells get Monte Carlo and sensitivity decks at every aged corner, all in a
+    With lvf_job, the job's cells get Monte Carlo and sensitivity decks at the job's aged corner, all in a
     second pool run."""
     header = read_header() if header is None else header
     runs, plans = [], []
@@ -205,7 +206,7 @@ def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, l
             cell = read_cell(name)
             run = plan_cell(cell, corner, netlist_of(corner, name), grids_of(cell), header)
             runs.append(run)
-            wanted = lvf_job is not None and name in lvf_job.cells and corner.lifetime_years > 0
+            wanted = lvf_job is not None and name in lvf_job.cells and corner.name == lvf_job.corner
             plans.append(lvf.plan_cell(name, corner, netlist_of(corner, name), run.arcs, header, lvf_job.card,
                                        lvf_job.calibrations, lvf_job.ranges, lvf_job.settings,
                                        lvf_job.directory) if wanted else None)

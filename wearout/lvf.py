@@ -341,12 +341,12 @@ def collect(plan, header, results, run, usage=None):
             "draws": plan.draws.tolist(), "arcs": arcs}
 
 
-def record_path(directory, cell):
-    return Path(directory) / "lvf" / f"{cell}.json"
+def record_path(directory, corner, cell):
+    return Path(directory) / "lvf" / corner / f"{cell}.json"
 
 
 def write_record(record, directory):
-    path = record_path(directory, record["cell"])
+    path = record_path(directory, record["corner"], record["cell"])
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record))
     return path

@@ -2,6 +2,7 @@
 # profile.py
 # Input activity profiles and their stimulus waveforms
 # -----------------------------------------------------------------------------
+import hashlib
 import itertools
 import math
 import tomllib
@@ -11,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-SECONDS_PER_YEAR = 365.25 * 86400
+from wearout.kit import SECONDS_PER_YEAR
+
+DEFAULT_NAME = "default"
 PROFILE_KEYS = {"name", "kind", "edge_s", "step_s", "settle_s", "seed", "lifetime_years",
                 "window_events", "min_dwell_edges", "phase_sim_s", "supply_v", "default_load_f",
                 "default", "pin", "phase", "load"}
@@ -54,6 +57,8 @@ class Profile:
     phase_sim_s: float = 0.0
     phases: tuple = ()
     loads: dict = field(default_factory=dict)
+    source: str = ""
+    digest: str = ""
 
 
 @dataclass(frozen=True)
@@ -113,7 +118,8 @@ def _activity(table, where):
 def load_profile(path):
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        content = path.read_bytes()
+        table = tomllib.loads(content.decode())
     except FileNotFoundError:
         raise ProfileError(f"profile {path} not found") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
@@ -139,7 +145,7 @@ def load_profile(path):
         raise ProfileError(f"{where}: name is missing")
 
     common = dict(
-        name=name, kind=kind,
+        name=name, kind=kind, source=str(path), digest=hashlib.sha256(content).hexdigest(),
         edge_s=_number(table, "edge_s", where, 1e-13, 1e-6),
         step_s=_number(table, "step_s", where, 1e-14, 1e-9),
         settle_s=_number(table, "settle_s", where, 0.0),
@@ -187,6 +193,16 @@ def load_profile(path):
     if not phases:
         raise ProfileError(f"{where}: a sequence needs at least one phase")
     return Profile(**common, phase_sim_s=_number(table, "phase_sim_s", where, 1e-10), phases=tuple(phases))
+
+
+def corner_label(profile):
+    """Name the aged corner carries for the profile: None for a profile named default, else the profile's name.
+
+    A lifetime alone does not tell profiles apart (the default at 1.98 V keeps
+    ten years), so any other profile adds its name, and a corner folder records
+    the hash of the profile that aged it.
+    """
+    return None if profile.name == DEFAULT_NAME else profile.name
 
 
 # -- Stimulus ------------------------------------------------------------------

@@ -19,18 +19,22 @@ from wearout.stress import STATES
 from wearout.study import S0V1_SECONDS
 
 
-def run_label(command):
-    """Names the run: command, commit and date."""
+def commit_label():
+    """The checkout's commit, and whether tracked files differ from it."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                                text=True, check=True).stdout.strip()
-        commit += " with uncommitted changes" if dirty else ""
+        return commit + (" with uncommitted changes" if dirty else "")
     except (OSError, subprocess.CalledProcessError):
-        commit = "none (not a git checkout)"
+        return "none (not a git checkout)"
+
+
+def run_label(command):
+    """Names the run: command, commit and date."""
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"`{command}` at commit {commit}, {date}"
+    return f"`{command}` at commit {commit_label()}, {date}"
 
 
 def _table(header, rows):
@@ -612,10 +616,19 @@ def aging_changes(fresh_path, aged_path):
 
 def library_report(summary, lib_dir, signoff_dir, run):
     from wearout.library import library_name
-    from wearout.kit import AGED, FRESH
+    from wearout.kit import FRESH, corner
+    from wearout.provenance import ProvenanceError, liberty_header
     lib_dir, signoff_dir = Path(lib_dir), Path(signoff_dir)
+    aged_names = [name for name in summary["corners"] if name != FRESH.name]
+    if len(aged_names) != 1 or FRESH.name not in summary["corners"]:
+        raise ReportError(f"the build's corners {', '.join(summary['corners'])} are not {FRESH.name} and one aged "
+                          f"corner")
     fresh_path = lib_dir / f"{library_name(FRESH)}.lib"
-    aged_path = lib_dir / f"{library_name(AGED)}.lib"
+    aged_path = lib_dir / f"{library_name(corner(aged_names[0]))}.lib"
+    try:
+        headers = {path.name: liberty_header(path) for path in (fresh_path, aged_path)}
+    except ProvenanceError as error:
+        raise ReportError(str(error)) from None
     report = signoff_dir / "report.json"
     if not report.is_file():
         raise ReportError(f"{report} not found; run signoff on the library first")
@@ -636,6 +649,10 @@ def library_report(summary, lib_dir, signoff_dir, run):
              str(cell["states"]), ", ".join(f"{arc} {size[0]} x {size[1]}" for arc, size in cell["grids"].items())]
             for name, cell in summary["cells"].items()]
     lines += [_table(["Cell", "Groups", "Conditioned", "Side states", "Grids"], rows), ""]
+
+    lines += ["Each written Liberty names in its header comment what it was made under, as below.", ""]
+    for name, header in headers.items():
+        lines += [f"`{name}`:", "", *(f"- {line}" for line in header), ""]
 
     cpu_use = summary["cpu_seconds"] / (summary["wall_seconds"] * summary["workers"])
     lines += ["## 2. Cost", "",
@@ -697,27 +714,28 @@ def _lvf_bench(signoff_dir, corner):
     return verdict, figures, residuals, bench.get("record")
 
 
-def lvf_report(lib_dir, signoff_dir, run):
+def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
     """Datasheet of the LVF of every cell that carries it at the aged corner."""
     from wearout.bench import lvf as bench
-    from wearout.kit import AGED
+    from wearout.kit import AGED, corner
     from wearout.library import liberty_path
     from wearout.liberty import LibertyError, read_library
     from wearout.lvf import (AGREEMENT_FLOOR_S, AGREEMENT_SHARE, LvfError, class_results, error_ratio, read_record,
                              sensitivity_cases, spread)
 
     lib_dir = Path(lib_dir)
-    paths = sorted((lib_dir / "lvf").glob("*.json"))
+    aged = AGED if corner_name is None else corner(corner_name)
+    paths = sorted((lib_dir / "lvf" / aged.name).glob("*.json"))
     if not paths:
-        raise ReportError(f"{lib_dir / 'lvf'} holds no LVF record; run wearout library with --lvf first")
+        raise ReportError(f"{lib_dir / 'lvf' / aged.name} holds no LVF record; run wearout library with --lvf first")
     summary_path = lib_dir / "summary.json"
     if not summary_path.is_file():
         raise ReportError(f"{summary_path} not found")
     summary = json.loads(summary_path.read_text())
-    verdict, figures, residuals, bench_record = _lvf_bench(signoff_dir, AGED.name)
+    verdict, figures, residuals, bench_record = _lvf_bench(signoff_dir, aged.name)
     try:
         records = [read_record(path) for path in paths]
-        library = read_library(liberty_path(AGED, lib_dir), cells=[record.cell for record in records])
+        library = read_library(liberty_path(aged, lib_dir), cells=[record.cell for record in records])
     except (LvfError, LibertyError) as error:
         raise ReportError(str(error)) from None
     if bench_record is not None and Path(bench_record).resolve() not in [path.resolve() for path in paths]:

@@ -223,14 +223,17 @@ def _cell(out, written):
 
 
 def liberty_text(header, corner, library_name, cells, note):
-    """The whole Liberty file of one corner; note is the generator line at its top."""
+    """The whole Liberty file of one corner; note is the generator line at its top, or a list of lines."""
     if not cells:
         raise LibertyError(f"library {library_name} has no cells")
     templates = {(len(group.index_1), len(group.index_2)) for cell in cells for group in cell.groups}
     templates |= {(len(index_1), len(index_2)) for cell in cells for group in cell.groups
                   for index_1, index_2, _ in group.sigma.values()}
     out = _Text()
-    out.line(f"/* {note} */")
+    for line in [note] if isinstance(note, str) else note:
+        if "*/" in line or "\n" in line:
+            raise LibertyError(f"header comment {line!r} would break the Liberty comment")
+        out.line(f"/* {line} */")
     out.open(f'library ("{library_name}")')
     _header(out, header, corner, templates)
     for cell in cells:

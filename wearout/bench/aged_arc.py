@@ -15,6 +15,7 @@ from wearout.netlist import read_cell
 from wearout.nldm import Grid, arc_deck, arc_tables, cell_arcs
 from wearout.pool import Pool
 from wearout.profile import SECONDS_PER_YEAR, load_profile
+from wearout.provenance import ProvenanceError, file_digest, read_record
 
 DEFAULT_PROFILE = Path("models/activity/default.toml")
 DELAY_KINDS = ("cell_rise", "cell_fall")
@@ -115,7 +116,7 @@ def slowest_lightest(shipped):
     return arcs[0]
 
 
-def aged_copy(cell, shifts, corner, workdir, pool):
+def aged_copy(cell, shifts, corner, workdir, pool, card):
     """The fresh cell with hand shifts through the product's calibrated knobs, or as it is at zero shift."""
     out = workdir / f"{cell.name}.hand.sp"
     if not any(value for shift in shifts.values() for value in shift):
@@ -124,12 +125,26 @@ def aged_copy(cell, shifts, corner, workdir, pool):
     # calibrated with the models that the arc deck uses
     geometries = sorted({geometry_of(device) for device in cell.devices}, key=lambda item: item.label)
     lifetime = corner.lifetime_years * SECONDS_PER_YEAR
-    calibrations, _ = calibrate(geometries, load_card(DEFAULT_CARD), kit.header(corner), pool, corner.vdd,
+    calibrations, _ = calibrate(geometries, card, kit.header(corner), pool, corner.vdd,
                                 lifetime)
     knobs = {device.name: calibrations[geometry_of(device)].knobs(*shifts[device.name])
              for device in cell.devices}
     return inject.write_aged_netlist(cell, knobs, out, f"hand-aged {corner.lifetime_years:g} years by the "
                                      f"aged_arc bench", requests=shifts)
+
+
+def corner_inputs(corner, build=Path("build")):
+    """Card and profile of an aged corner's record, each held to the hash recorded; the defaults when fresh."""
+    if corner.lifetime_years == 0:
+        return load_card(DEFAULT_CARD), load_profile(DEFAULT_PROFILE)
+    try:
+        record = read_record(build / corner.name)
+        for part in ("card", "profile"):
+            if file_digest(record[part]["path"]) != record[part]["sha256"]:
+                raise BenchError(f"{part} {record[part]['path']} has changed since it aged {corner.name}")
+    except ProvenanceError as error:
+        raise BenchError(str(error)) from None
+    return load_card(record["card"]["path"]), load_profile(record["profile"]["path"])
 
 
 def run():
@@ -152,9 +167,8 @@ def run():
     tables = {kind: table_entry(library, cell.name, arc.output, arc.related, kind, slew, load)
               for kind in DELAY_KINDS}
 
-    # hand shifts
-    card = load_card(DEFAULT_CARD)
-    profile = load_profile(DEFAULT_PROFILE)
+    # hand shifts, under the profile and card that aged the corner
+    card, profile = corner_inputs(corner)
     activity = profile.pins.get(arc.related, profile.default)
     supply = profile.supply_v or corner.vdd
     lifetime = corner.lifetime_years * SECONDS_PER_YEAR
@@ -165,7 +179,7 @@ def run():
     # simulation
     workdir.mkdir(parents=True, exist_ok=True)
     pool = Pool(workdir)
-    hand_netlist = aged_copy(cell, shifts, corner, workdir, pool)
+    hand_netlist = aged_copy(cell, shifts, corner, workdir, pool, card)
     result = pool.run_one(arc_deck(arc, header, corner, hand_netlist))
     simulated = {kind: float(values[0, 0]) * header.time_scale
                  for kind, values in arc_tables(arc, header, corner, result).items() if kind in DELAY_KINDS}

@@ -53,10 +53,10 @@ def signoff_inputs():
 def signoff_corner(vdd=None):
     """The corner signoff runs the bench at, held to the supply it hands over where one is given."""
     from wearout import kit
-    name = environment("SIGNOFF_CORNER")
-    if name not in kit.CORNERS:
-        raise BenchError(f"corner {name} is none of {', '.join(kit.CORNERS)}")
-    corner = kit.CORNERS[name]
+    try:
+        corner = kit.corner(environment("SIGNOFF_CORNER"))
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     if vdd is not None and not np.isclose(vdd, corner.vdd, rtol=1e-6, atol=0.0):
         raise BenchError(f"SIGNOFF_VDD {vdd:g} V differs from the {corner.vdd:g} V of corner {corner.name}")
     return corner

@@ -86,8 +86,8 @@ def reach_figures(cell, requests, card, ranges):
     return figures
 
 
-def injector_cases(cell, netlist, header, card, vdd, pool, record=None):
-    lifetime = kit.AGED.lifetime_years * 365.25 * 86400
+def injector_cases(cell, netlist, header, card, vdd, pool, record=None, lifetime=kit.AGED.lifetime_years *
+                   kit.SECONDS_PER_YEAR):
     geometries = sorted({geometry_of(device) for device in cell.devices}, key=lambda item: item.label)
     device_types = sorted({geometry.type for geometry in geometries})
     nfets = [geometry for geometry in geometries if geometry.type == "nfet"]
@@ -143,4 +143,8 @@ def run():
     cell = read_cell(netlist)
     card = ageing.load_card(DEFAULT_CARD)
     record = calibration_path(corner)
-    return decide(injector_cases(cell, netlist, header, card, vdd, Pool(workdir), record))
+
+    # a fresh corner checks the range of the default lifetime
+    aged = corner if corner.lifetime_years > 0 else kit.AGED
+    return decide(injector_cases(cell, netlist, header, card, vdd, Pool(workdir), record,
+                                 aged.lifetime_years * kit.SECONDS_PER_YEAR))

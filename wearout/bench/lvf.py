@@ -228,7 +228,7 @@ def fresh_figures(cell_name, corner):
 
 
 def aged_figures(cell_name, corner, netlist, workdir):
-    record = read_record(record_path(LIBERTY_DIR, cell_name))
+    record = read_record(record_path(LIBERTY_DIR, corner.name, cell_name))
     if (record.cell, record.corner) != (cell_name, corner.name):
         raise BenchError(f"{record.path} holds {record.cell} at {record.corner}, not {cell_name} at {corner.name}")
     library = read_library(liberty_path(corner), cells=[cell_name])

@@ -5,8 +5,7 @@
 import math
 from pathlib import Path
 
-from wearout import kit
-from wearout.bench.common import BenchError, environment
+from wearout.bench.common import BenchError, environment, signoff_corner
 from wearout.netlist import read_cell
 from wearout.paths import load_path_set, time_paths, worst
 from wearout.pool import Pool
@@ -31,16 +30,11 @@ def figures_of(timings):
 
 
 def run(path_set=DEFAULT_SET):
-    corner_name = environment("SIGNOFF_CORNER")
-    if corner_name not in kit.CORNERS:
-        raise BenchError(f"corner {corner_name} is none of {', '.join(kit.CORNERS)}")
-    corner = kit.CORNERS[corner_name]
     try:
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise BenchError("SIGNOFF_VDD is not a number") from None
-    if not math.isclose(vdd, corner.vdd, rel_tol=1e-6):
-        raise BenchError(f"SIGNOFF_VDD {vdd:g} V differs from the {corner.vdd:g} V of corner {corner.name}")
+    corner = signoff_corner(vdd)
     workdir = Path(environment("SIGNOFF_DIR"))
     workdir.mkdir(parents=True, exist_ok=True)
 

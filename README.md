@@ -49,7 +49,7 @@ The netlist reader takes numbers with the scale suffixes of ngspice (t, g, meg, 
 
 A requested shift is defined as the DC method measures it: the change of VTH at peak transconductance and the relative loss of peak transconductance, in a sweep of the device alone at 50 mV drain bias. The two knobs interact and do not map one to one (a `dvth` of 37 mV moves the extracted VTH of the 1/0.15 pfet by only 32 mV), so each device type and geometry has a 2 by 2 linear calibration, fitted from three sweeps at the checked range of its type. The aged netlist records every device's request as a comment line beside its knobs.
 
-The checked range of a device type is the largest of the card's shift over the lifetime, the inverter bench's largest request, and the drawn reach of every device of the job, which is its mean request plus six closed-form sigmas of the defect-centric law (section 1.10). The job therefore classifies first, widens the range, and calibrates at it. With the seven cells of `make job` the pfet range is 55.91 mV, set by the drawn reach of fa_1's 0.42/0.15 pfet X2, and the nfet range stays at the card's 31.00 mV. The aged inv_1 pfet (mean 27.55 mV, sigma 3.27 mV) reaches 47.17 mV, where the card alone gave 37 mV. The job writes its calibrations and ranges to `build/tt_025C_1v80_10y/calibration.json`, and every later step that sets knobs (the LVF decks, the injector bench) reads that record. The injector bench checks the record at one third and the whole of the range and at both drawn ends of every aged device of its cell.
+The checked range of a device type is the largest of the card's shift over the lifetime, the inverter bench's largest request, and the drawn reach of every device of the job, which is its mean request plus six closed-form sigmas of the defect-centric law (section 1.10). The job therefore classifies first, widens the range, and calibrates at it. With the seven cells of `make job` the pfet range is 55.91 mV, set by the drawn reach of fa_1's 0.42/0.15 pfet X2, and the nfet range stays at the card's 31.00 mV. The aged inv_1 pfet (mean 27.55 mV, sigma 3.27 mV) reaches 47.17 mV, where the card alone gave 37 mV. The job writes its calibrations and ranges to `calibration.json` in the aged corner's folder (`build/tt_025C_1v80_10y/` under the default profile, section 1.11), and every later step that sets knobs (the LVF decks, the injector bench) reads that record. The injector bench checks the record at one third and the whole of the range and at both drawn ends of every aged device of its cell.
 
 | Geometry (um) | Cells |
 |---|---|
@@ -226,7 +226,7 @@ The LVF grid of a group is a subset of its committed NLDM grid. Each axis keeps 
 | `--batch` | 25 | cases per ngspice session |
 | `--card` | `models/ageing/sky130_default.toml` | card that gives eta |
 
-The ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables hold the Monte Carlo sample standard deviation, with `sigma_type : "early_and_late"`, on the LVF grid, in the default and in every conditioned timing group. A default group of several side states takes, entry by entry, the sigma of the state that gives its NLDM entry, the largest delay and the largest slew each on its own. A conditioned group takes its own state's sigma. The run record of each cell (`build/liberty/lvf/CELL.json`) keeps the settings, devices, draws, every case's tables and the cost, and the lvf bench and `wearout lvf-report` read it.
+The ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables hold the Monte Carlo sample standard deviation, with `sigma_type : "early_and_late"`, on the LVF grid, in the default and in every conditioned timing group. A default group of several side states takes, entry by entry, the sigma of the state that gives its NLDM entry, the largest delay and the largest slew each on its own. A conditioned group takes its own state's sigma. The run record of each cell (`build/liberty/lvf/CORNER/CELL.json`) keeps the settings, devices, draws, every case's tables and the cost, and the lvf bench and `wearout lvf-report` read it.
 
 OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, but it has no POCV commands, so it does not time with the sigmas. signoff reads the tables and does not simulate them, so every LVF figure is proved by the rows below, which the lvf bench (`wearout bench lvf`) prints and `signoff/wearout_ci.toml` holds. An arc class is one table kind of one cell.
 
@@ -254,6 +254,31 @@ The figures below come from the CI run of a clean clone of commit a481d89 (`task
 | fall_transition | 2124.0 | 2106.5 | 0.035 | 1.009 | 0.236 |
 
 In the same run the read-back matched the run's sigma to better than 1e-9, the Monte Carlo mean lay at 0.354 of its allowance from the aged NLDM entry, and the noise floor was 0.0026 fs against a tenth of the smallest written sigma (6.09 fs, fall_transition at 0.2 ns and 6.5 fF). At the hand point (0.2023925 ns, 6.54 fF) the rise sigma was 718.4 fs by hand, 718.6 fs by sensitivity and 700.9 fs by Monte Carlo, and the fall sigma 422.1, 422.1 and 424.9 fs. The plan's scratch measurement at 122 ps and 9.5 fF gave 630 and 708 fs for two seeds against 683 fs by sensitivity. The planted fault gave a read-back figure of 999.99 against its bound of 1. The 6 560 transients of the LVF took 398 s of ngspice CPU in 209 s on two workers, 0.121 s per case and point for both edges.
+
+### 1.11 Corners of other profiles
+
+An aged corner is named by its base corner and the lifetime of the profile that aged it, and a profile whose `name` is not `default` adds that name. The written library takes the corner's name, so the runs below never share a file.
+
+| Profile | Aged corner | Written library |
+|---|---|---|
+| `models/activity/default.toml` | `tt_025C_1v80_10y` | `wearout_hd__tt_025C_1v80_10y` |
+| a copy of it with `lifetime_years = 5` | `tt_025C_1v80_5y` | `wearout_hd__tt_025C_1v80_5y` |
+| a profile named `mine`, ten years | `tt_025C_1v80_10y_mine` | `wearout_hd__tt_025C_1v80_10y_mine` |
+
+A lifetime alone does not tell profiles apart, because the default profile at 1.98 V still lasts ten years. `wearout job` therefore writes a record of the corner (`build/CORNER/corner.json`) with the profile's path, name, SHA-256 and seed, the card's path, name and SHA-256, the lifetime and the stress supply, and refuses a corner folder whose recorded profile or card differs from its own, before it simulates anything. `wearout library --profile P` writes the fresh corner and the aged corner of P, and refuses an aged folder that P did not age. The job's reports of a corner other than the default go to `build/reports/CORNER/`.
+
+Every written Liberty begins with comment lines that say what it was made under: the generator and run, and for an aged corner the profile (path, SHA-256, classifier seed), the card (name, path, SHA-256), the lifetime, the stress supply and the LVF base seed, followed by the commit. `wearout library-report` prints these lines and puts them in its report. The aged arc bench takes its hand shifts under the profile and card of the corner's record, each held to its recorded SHA-256.
+
+The checked range of the injector reaches the largest drawn shift of the job being run (section 1.3), so a profile at a raised supply ages as far as its stress asks. A copy of the default profile named `raised` with `supply_v = 1.98` (`tests/cases/profiles/raised_supply.toml`) gave the figures below for a21oi_1 (`wearout job a21oi_1 --profile tests/cases/profiles/raised_supply.toml`, commit 324d51b with the changes of this section, before they were committed). The job holds every aged device to the DC check's bounds (1 mV or 3% for dVth, 5% of the requested mobility loss) and stops with the device's name when one misses.
+
+| Figure | Value |
+|---|---|
+| largest dVth request (X4, pfet) | 52.83 mV, beyond the card's 37 mV at 1.8 V |
+| largest mobility loss request (X2, nfet) | 20.88% |
+| checked range, pfet and nfet | 80.01 mV and 60.31 mV |
+| worst DC check, dVth (X4) and mobility loss (X3) | 0.424 and 0.863 of the bound |
+
+`wearout library a21oi_1 --profile tests/cases/profiles/raised_supply.toml` then wrote `wearout_hd__tt_025C_1v80_10y_raised` (2 124 transients, 507 s of ngspice CPU on three workers), and a signoff configuration of both corners with a21oi_1 alone, the aged one with `unlike_kit`, gave SIGNOFF PASS (liberty 14 of 14, logic 2 of 2, arcs 102 of 102). `tests/test_job.py` runs the same job on every CI run.
 
 ## 2. Set-up
 
