@@ -17,6 +17,7 @@ from wearout.bench.injector import aged_figures, aged_specs
 from wearout.calibrate import (
     CALIBRATED,
     LIFETIME_MATCH_S,
+    NO_CURVATURE,
     SIGMAS,
     Calibration,
     CalibrationError,
@@ -37,6 +38,7 @@ from wearout.calibrate import (
     range_requests,
     refuse_unchecked,
     save_calibrations,
+    sweep_knobs,
     worst,
 )
 from wearout.card import AGEING_STATES, eta, largest_shift, load_card, shift
@@ -85,11 +87,14 @@ def shifted(base, dvth, loss):
                       gm_peak=base.gm_peak * (1.0 - loss), vgs_peak=base.vgs_peak)
 
 
-def sweeps(matrix, steps):
-    """Threshold and mobility runs that a device with this matrix would give."""
-    threshold_run = shifted(NFET_BASE, matrix[0][0] * steps[0], matrix[1][0] * steps[0])
-    mobility_run = shifted(NFET_BASE, matrix[0][1] * steps[1], matrix[1][1] * steps[1])
-    return threshold_run, mobility_run
+# known bend, per measured quantity the coefficients of dvth^2, dmu^2 and dvth dmu
+CURVATURE = ((0.18, 0.012, -0.09), (0.84, 0.14, 0.32))
+
+
+def sweeps(matrix, steps, curvature=CURVATURE):
+    """The five fitting runs that a device with this calibration would give."""
+    calibration = Calibration(NFET, steps, matrix, curvature)
+    return [shifted(NFET_BASE, *calibration.predict(dvth, dmu)) for dvth, dmu in sweep_knobs(steps)]
 
 
 @pytest.fixture(scope="module")
@@ -109,9 +114,10 @@ def test_measured_shift_by_hand():
 # -- Fit ----------------------------------------------------------------------
 
 def test_fit_recovers_known_matrix():
-    calibration = fit(NFET, NFET_BASE, *sweeps(MATRIX, STEPS), STEPS)
+    calibration = fit(NFET, NFET_BASE, sweeps(MATRIX, STEPS), STEPS)
     assert calibration.geometry == NFET and calibration.steps == STEPS
     np.testing.assert_allclose(calibration.matrix, MATRIX, rtol=1e-9, atol=1e-12)
+    np.testing.assert_allclose(calibration.curvature, CURVATURE, rtol=1e-6, atol=1e-9)
 
     knobs = (0.021, 0.063)
     assert calibration.knobs(*calibration.predict(*knobs)) == pytest.approx(knobs, rel=1e-9)
@@ -119,27 +125,49 @@ def test_fit_recovers_known_matrix():
     assert calibration.predict(*calibration.knobs(*request)) == pytest.approx(request, rel=1e-9)
 
 
+def test_knobs_by_hand_with_and_without_bend():
+    # linear only: the inverse of the matrix; 0.86 k1 + 0.03 k2 = 0.0259, -0.1 k1 + 0.8 k2 = 0.03
+    flat = Calibration(NFET, STEPS, MATRIX)
+    assert flat.knobs(0.0259, 0.03) == pytest.approx((0.028683, 0.041085), rel=1e-4)
+    # with the bend, a small loss beside a large shift asks for more dmu than the plane gives
+    bent = Calibration(NFET, STEPS, MATRIX, CURVATURE)
+    assert bent.predict(0.03, 0.0) == pytest.approx((0.86 * 0.03 + 0.18 * 0.03 ** 2, -0.1 * 0.03 + 0.84 * 0.03 ** 2),
+                                                    rel=1e-12)
+    assert bent.knobs(0.0259, 0.03)[1] != pytest.approx(flat.knobs(0.0259, 0.03)[1], rel=1e-3)
+
+
+def test_knobs_without_a_solution_refused():
+    # loss = 0.8 dmu - 10 dmu^2 never reaches 0.05
+    folded = Calibration(NFET, STEPS, MATRIX, ((0.0, 0.0, 0.0), (0.0, -10.0, 0.0)))
+    with pytest.raises(CalibrationError, match="no knobs give dVth 0.01 and loss 0.05 after 20 Newton steps"):
+        folded.knobs(0.01, 0.05)
+
+
 @pytest.mark.parametrize("steps", [(0.0, 0.04), (0.037, 0.0), (-0.037, 0.04), (0.037, -0.04)])
 def test_fit_refuses_steps(steps):
     with pytest.raises(CalibrationError, match="must both be above 0"):
-        fit(NFET, NFET_BASE, *sweeps(MATRIX, STEPS), steps)
+        fit(NFET, NFET_BASE, sweeps(MATRIX, STEPS), steps)
 
 
-@pytest.mark.parametrize("threshold_run, mobility_run", [
-    (shifted(NFET_BASE, 0.0185, 0.0111), shifted(NFET_BASE, 0.0200, 0.0120)),
-    (shifted(NFET_BASE, 0.0318, -0.0037), NFET_BASE),
-    (NFET_BASE, shifted(NFET_BASE, 0.0012, 0.0320)),
-], ids=["parallel", "dead mobility knob", "dead threshold knob"])
-def test_fit_refuses_singular(threshold_run, mobility_run):
+def test_fit_refuses_a_missing_sweep():
+    with pytest.raises(CalibrationError, match="4 sweeps for 5 knob pairs"):
+        fit(NFET, NFET_BASE, sweeps(MATRIX, STEPS)[:4], STEPS)
+
+
+@pytest.mark.parametrize("matrix", [((0.86, 0.43), (0.10, 0.05)), ((0.86, 0.0), (-0.10, 0.0)),
+                                    ((0.0, 0.03), (0.0, 0.80))],
+                         ids=["parallel", "dead mobility knob", "dead threshold knob"])
+def test_fit_refuses_singular(matrix):
     with pytest.raises(CalibrationError, match="nfet 0.65/0.15: calibration is singular"):
-        fit(NFET, NFET_BASE, threshold_run, mobility_run, STEPS)
+        fit(NFET, NFET_BASE, sweeps(matrix, STEPS, NO_CURVATURE), STEPS)
 
 
 @pytest.mark.parametrize("change", [{"vth": math.nan}, {"vth": math.inf}, {"gm_peak": math.inf}])
 def test_fit_refuses_non_finite(change):
-    threshold_run, mobility_run = sweeps(MATRIX, STEPS)
+    runs = sweeps(MATRIX, STEPS)
+    runs[1] = dataclasses.replace(runs[1], **change)
     with pytest.raises(CalibrationError, match="not finite"):
-        fit(NFET, NFET_BASE, dataclasses.replace(threshold_run, **change), mobility_run, STEPS)
+        fit(NFET, NFET_BASE, runs, STEPS)
 
 
 # -- Geometries ---------------------------------------------------------------
@@ -428,7 +456,10 @@ GARBLED = [
      "calibrations[0].matrix of nfet 0.65/0.15: calibration is singular"),
     (("calibrations", 0, "type"), "nokit", "calibrations[0].type = 'nokit' has no entry in ranges"),
     (("calibrations", 1), {"type": "nfet", "w": 0.65, "l": 0.15, "steps": [0.031, 0.2],
-                            "matrix": [[0.86, 0.03], [-0.10, 0.80]]}, "calibrations[1] repeats nfet 0.65/0.15"),
+                            "matrix": [[0.86, 0.03], [-0.10, 0.80]], "curvature": [[0.0] * 3] * 2},
+     "calibrations[1] repeats nfet 0.65/0.15"),
+    (("calibrations", 0, "curvature"), [[0.0] * 3], "calibrations[0].curvature is not a 2 by 3 table"),
+    (("calibrations", 0, "curvature", 1, 2), math.inf, "calibrations[0].curvature[1][2] = inf is not finite"),
     (("ranges", "nokit"), [0.03, 0.2], "ranges.nokit is no device type"),
     (("ranges",), [0.03, 0.2], "ranges is not a table of device types"),
     (("calibrations",), [], "calibrations is not a list of calibrations"),

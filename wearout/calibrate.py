@@ -89,34 +89,72 @@ def measured_shifts(specs, extracted):
 
 # -- Calibration ---------------------------------------------------------------
 
+# Points of the fitting sweeps, as shares of the (dvth, dmu) knob steps
+SWEEP_SHARES = ((1 / 3, 0.0), (1.0, 0.0), (0.0, 1 / 3), (0.0, 1.0), (1.0, 1.0))
+NEWTON_STEPS = 20
+NO_CURVATURE = ((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
+
+
+def _terms(dvth, dmu):
+    return np.array([dvth * dvth, dmu * dmu, dvth * dmu])
+
+
 @dataclass(frozen=True)
 class Calibration:
+    """Measured (dVth, loss) of a knob pair: a linear part and a quadratic one.
+
+    The DC method's mobility loss bends with both knobs (a pfet 1/0.15 loses
+    0.148, 0.266 and 0.397% of peak gm at 14, 28 and 56 mV of dvth alone), so a
+    plane fitted at the checked range missed small loss requests beside a large
+    shift by 9% of their 5% bound."""
     geometry: Geometry
-    steps: tuple        # (dvth, dmu) knob steps of the two fitting sweeps
+    steps: tuple        # (dvth, dmu) knob steps of the fitting sweeps
     matrix: tuple       # measured (dVth, loss) per unit of (dvth, dmu), row-major 2 by 2
+    curvature: tuple = NO_CURVATURE   # per measured quantity, coefficients of dvth^2, dmu^2 and dvth dmu
 
     def predict(self, dvth, dmu):
-        return tuple(np.asarray(self.matrix) @ np.array([dvth, dmu]))
+        return tuple(np.asarray(self.matrix) @ np.array([dvth, dmu])
+                     + np.asarray(self.curvature) @ _terms(dvth, dmu))
 
     def knobs(self, dvth, mobility_loss):
-        """Instance parameters that give the requested measured shift."""
-        return tuple(float(value) for value in np.linalg.solve(np.asarray(self.matrix),
-                                                               np.array([dvth, mobility_loss])))
+        """Instance parameters that give the requested measured shift, by Newton steps from the linear part."""
+        matrix, curvature = np.asarray(self.matrix), np.asarray(self.curvature)
+        request = np.array([dvth, mobility_loss], dtype=float)
+        knobs = np.linalg.solve(matrix, request)
+        for _ in range(NEWTON_STEPS):
+            residual = np.array(self.predict(*knobs)) - request
+            if np.all(np.abs(residual) <= 1e-12 + 1e-10 * np.abs(request)):
+                return tuple(float(value) for value in knobs)
+            first, second = knobs
+            jacobian = matrix + curvature @ np.array([[2 * first, 0.0], [0.0, 2 * second], [second, first]])
+            knobs = knobs - np.linalg.solve(jacobian, residual)
+        raise CalibrationError(f"{self.geometry.label}: no knobs give dVth {dvth:g} and loss {mobility_loss:g} "
+                               f"after {NEWTON_STEPS} Newton steps")
 
 
-def fit(geometry, base, threshold_run, mobility_run, steps):
-    """2 by 2 linear calibration from a base sweep and one sweep per knob."""
+def sweep_knobs(steps):
+    return [(share_dvth * steps[0], share_dmu * steps[1]) for share_dvth, share_dmu in SWEEP_SHARES]
+
+
+def fit(geometry, base, runs, steps):
+    """Calibration from a base sweep and one sweep at each knob pair of sweep_knobs(steps).
+
+    Five sweeps give each measured quantity's five coefficients exactly."""
     dvth_step, dmu_step = steps
     if not (dvth_step > 0 and dmu_step > 0):
         raise CalibrationError(f"{geometry.label}: knob steps {steps} must both be above 0")
-    first = np.array(measured_shift(base, threshold_run)) / dvth_step
-    second = np.array(measured_shift(base, mobility_run)) / dmu_step
-    matrix = np.column_stack([first, second])
-    if not np.all(np.isfinite(matrix)):
+    points = sweep_knobs(steps)
+    if len(runs) != len(points):
+        raise CalibrationError(f"{geometry.label}: {len(runs)} sweeps for {len(points)} knob pairs")
+    design = np.array([[first, second, *_terms(first, second)] for first, second in points])
+    measured = np.array([measured_shift(base, run) for run in runs])
+    coefficients = np.linalg.solve(design, measured)
+    if not np.all(np.isfinite(coefficients)):
         raise CalibrationError(f"{geometry.label}: calibration holds a value that is not finite")
-
+    matrix = coefficients[:2].T
     refuse_singular(matrix, geometry.label)
-    return Calibration(geometry, (dvth_step, dmu_step), tuple(map(tuple, matrix)))
+    return Calibration(geometry, (dvth_step, dmu_step), tuple(map(tuple, matrix.tolist())),
+                       tuple(map(tuple, coefficients[2:].T.tolist())))
 
 
 def refuse_singular(matrix, label):
@@ -200,7 +238,7 @@ def refuse_unchecked(device, device_type, parts, limits):
 
 
 def calibration_specs(geometry, steps):
-    return [geometry.spec(), geometry.spec(dvth=steps[0]), geometry.spec(dmu=steps[1])]
+    return [geometry.spec()] + [geometry.spec(dvth=dvth, dmu=dmu) for dvth, dmu in sweep_knobs(steps)]
 
 
 def calibrate(geometries, card, header, pool, vdd, lifetime, extra=(), ranges=None):
@@ -220,15 +258,15 @@ def calibrate(geometries, card, header, pool, vdd, lifetime, extra=(), ranges=No
     extracted = measure(specs + list(extra), header, pool, vdd)
     calibrations = {}
     for geometry in geometries:
-        base, threshold_run, mobility_run = (extracted[spec] for spec in calibration_specs(geometry, steps[geometry]))
-        calibrations[geometry] = fit(geometry, base, threshold_run, mobility_run, steps[geometry])
+        base, *runs = (extracted[spec] for spec in calibration_specs(geometry, steps[geometry]))
+        calibrations[geometry] = fit(geometry, base, runs, steps[geometry])
     return calibrations, extracted
 
 
 # -- Calibration record --------------------------------------------------------
 
 RECORD_KEYS      = ("card", "vdd", "lifetime_s", "ranges", "calibrations")
-CALIBRATION_KEYS = ("type", "w", "l", "steps", "matrix")
+CALIBRATION_KEYS = ("type", "w", "l", "steps", "matrix", "curvature")
 
 
 def calibration_path(corner):
@@ -244,7 +282,8 @@ def save_calibrations(path, calibrations, ranges, card_name, vdd, lifetime):
         "ranges": {device_type: [float(value) for value in limits] for device_type, limits in ranges.items()},
         "calibrations": [{"type": geometry.type, "w": geometry.w, "l": geometry.l,
                           "steps": [float(value) for value in calibration.steps],
-                          "matrix": [[float(value) for value in row] for row in calibration.matrix]}
+                          "matrix": [[float(value) for value in row] for row in calibration.matrix],
+                          "curvature": [[float(value) for value in row] for row in calibration.curvature]}
                          for geometry, calibration in calibrations.items()],
     }
     path = Path(path)
@@ -344,7 +383,11 @@ def load_calibrations(path, card_name=None, vdd=None, lifetime=None):
         matrix = tuple(_record_numbers(row, path, f"{key}.matrix[{row_index}]", 2, positive=False)
                        for row_index, row in enumerate(entry["matrix"]))
         refuse_singular(matrix, f"{path}: {key}.matrix of {geometry.label}")
-        calibrations[geometry] = Calibration(geometry, steps, matrix)
+        if not isinstance(entry["curvature"], list) or len(entry["curvature"]) != 2:
+            raise CalibrationError(f"{path}: {key}.curvature is not a 2 by 3 table")
+        curvature = tuple(_record_numbers(row, path, f"{key}.curvature[{row_index}]", 3, positive=False)
+                          for row_index, row in enumerate(entry["curvature"]))
+        calibrations[geometry] = Calibration(geometry, steps, matrix, curvature)
     return calibrations, ranges
 
 
