@@ -144,21 +144,23 @@ LVF_STATES = [
      "fall_transition": FIRST + 0.003},
 ]
 
-# Monte Carlo sigma in ns of each state on the LVF grid
+# Monte Carlo sigma in ns of each state on the LVF grid. Each state has the
+# larger sigma at two entries, so that the default group's largest sigma
+# takes entries from both, in either order of the states.
 STATE_SIGMA = [
-    {"cell_rise":       [[0.00111, 0.00112], [0.00113, 0.00114]],
-     "cell_fall":       [[0.00121, 0.00122], [0.00123, 0.00124]],
-     "rise_transition": [[0.00131, 0.00132], [0.00133, 0.00134]],
+    {"cell_rise":       [[0.00111, 0.00212], [0.00213, 0.00114]],
+     "cell_fall":       [[0.00221, 0.00122], [0.00123, 0.00224]],
+     "rise_transition": [[0.00131, 0.00232], [0.00133, 0.00234]],
      "fall_transition": [[0.00141, 0.00142], [0.00143, 0.00144]]},
-    {"cell_rise":       [[0.00211, 0.00212], [0.00213, 0.00214]],
-     "cell_fall":       [[0.00221, 0.00222], [0.00223, 0.00224]],
-     "rise_transition": [[0.00231, 0.00232], [0.00233, 0.00234]],
+    {"cell_rise":       [[0.00211, 0.00112], [0.00113, 0.00214]],
+     "cell_fall":       [[0.00121, 0.00222], [0.00223, 0.00124]],
+     "rise_transition": [[0.00231, 0.00132], [0.00233, 0.00134]],
      "fall_transition": [[0.00241, 0.00242], [0.00243, 0.00244]]},
 ]
 DEFAULT_SIGMA = {
-    "cell_rise":       [[0.00211, 0.00212], [0.00113, 0.00114]],
-    "cell_fall":       [[0.00221, 0.00222], [0.00123, 0.00124]],
-    "rise_transition": [[0.00131, 0.00132], [0.00233, 0.00234]],
+    "cell_rise":       [[0.00211, 0.00212], [0.00213, 0.00214]],
+    "cell_fall":       [[0.00221, 0.00222], [0.00223, 0.00224]],
+    "rise_transition": [[0.00231, 0.00232], [0.00233, 0.00234]],
 }
 SAMPLES = 50
 
@@ -202,7 +204,7 @@ def test_written_cell_with_lvf(header):
     default, low, high = written.groups
     assert (default.when, low.when, high.when) == (None, "!A1&!S", "A1&!S")
 
-    # the default group entry by entry from the state with the larger NLDM entry, kind by kind
+    # the default group entry by entry the larger sigma of the two states, kind by kind
     assert sorted(default.sigma) == sorted(DEFAULT_SIGMA)
     for kind, expected in DEFAULT_SIGMA.items():
         index_1, index_2, values = default.sigma[kind]

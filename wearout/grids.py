@@ -188,8 +188,8 @@ def study_cells(names, corners, netlist_of, pool, header=None, max_rounds=MAX_RO
     return [(cell, rounds[cell.name]) for cell in cells]
 
 
-def grid_text(cell, grids, note):
-    lines = [f"# {cell.name}: index grids of the library step", f"# {note}", ""]
+def grid_text(cell, grids, note, title="index grids of the library step"):
+    lines = [f"# {cell.name}: {title}", f"# {note}", ""]
     for group in cell.timing:
         key = (group.pin, group.related_pin)
         if key not in grids:

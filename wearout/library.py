@@ -42,37 +42,66 @@ def shipped_grids(cell):
     return grids
 
 
-def grid_file(cell_name, directory=GRID_DIR):
-    return Path(directory) / f"{cell_name}.toml"
+LVF_SUFFIX = ".lvf.toml"
+
+
+def grid_file(cell_name, directory=GRID_DIR, suffix=".toml"):
+    return Path(directory) / f"{cell_name}{suffix}"
+
+
+def read_grid_file(path, cell, outer, study, command):
+    """Grids of a grid file for the groups of outer, each axis of two or more strictly rising points."""
+    if not path.is_file():
+        raise LibertyError(f"{path} not found; run the {study} of {cell.name} ({command})")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    grids = {}
+    try:
+        for entry in data.get("group", []):
+            key = (entry["pin"], entry["related_pin"])
+            if key not in outer:
+                raise LibertyError(f"{path}: {key[1]}->{key[0]} is no timing group of {cell.name}")
+            grid = Grid(tuple(float(value) for value in entry["index_1"]),
+                        tuple(float(value) for value in entry["index_2"]))
+            for axis, ours in enumerate((grid.slews, grid.loads), 1):
+                if list(ours) != sorted(set(ours)):
+                    raise LibertyError(f"{path}: {key[1]}->{key[0]} index_{axis} is not strictly rising")
+                if len(ours) < 2:
+                    raise LibertyError(f"{path}: {key[1]}->{key[0]} index_{axis} has fewer than two points")
+            grids[key] = grid
+    except (KeyError, TypeError, ValueError) as error:
+        raise LibertyError(f"{path}: garbled group ({type(error).__name__}: {error})") from None
+    missing = sorted(set(outer) - set(grids))
+    if missing:
+        raise LibertyError(f"{path} has no grid for {', '.join(f'{r}->{p}' for p, r in missing)}")
+    return grids
 
 
 def committed_grids(cell, directory=GRID_DIR):
     """Refined grids of the cell's study; every shipped point must be kept."""
     path = grid_file(cell.name, directory)
-    if not path.is_file():
-        raise LibertyError(f"{path} not found; run the grid study of {cell.name} (wearout grids)")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LibertyError(f"{path}: {error}") from None
     shipped = shipped_grids(cell)
-    grids = {}
-    for entry in data.get("group", []):
-        key = (entry["pin"], entry["related_pin"])
-        if key not in shipped:
-            raise LibertyError(f"{path}: {key[1]}->{key[0]} is no timing group of {cell.name}")
-        grid = Grid(tuple(float(value) for value in entry["index_1"]), tuple(float(value) for value in entry["index_2"]))
+    grids = read_grid_file(path, cell, shipped, "grid study", "wearout grids")
+    for key, grid in grids.items():
         for axis, (ours, kits) in enumerate(((grid.slews, shipped[key].slews), (grid.loads, shipped[key].loads)), 1):
-            if list(ours) != sorted(set(ours)):
-                raise LibertyError(f"{path}: {key[1]}->{key[0]} index_{axis} is not strictly rising")
             lost = [value for value in kits if not any(abs(value - mine) <= 1e-9 * value for mine in ours)]
             if lost:
                 raise LibertyError(f"{path}: {key[1]}->{key[0]} index_{axis} drops the shipped points {lost}")
-        grids[key] = grid
-    missing = sorted(set(shipped) - set(grids))
-    if missing:
-        raise LibertyError(f"{path} has no grid for {', '.join(f'{r}->{p}' for p, r in missing)}")
     return grids
+
+
+def committed_lvf_grids(cell, grids, directory=GRID_DIR):
+    """LVF grids of the cell's LVF grid study, each a subset of the group's NLDM grid in grids."""
+    path = grid_file(cell.name, directory, LVF_SUFFIX)
+    found = read_grid_file(path, cell, grids, "LVF grid study", "wearout lvf-grids")
+    for key, grid in found.items():
+        try:
+            lvf.grid_positions(grid, grids[key])
+        except lvf.LvfError as error:
+            raise LibertyError(f"{path}: {key[1]}->{key[0]}: {error}") from None
+    return found
 
 
 # -- Characterisation ----------------------------------------------------------
@@ -120,6 +149,7 @@ class LvfJob:
     directory: Path             # run records and parametrised netlists
     run: str
     corner: str                 # the aged corner whose calibration the job carries
+    grids_of: object = None     # cell -> LVF grid of each group, None for settings.points of the NLDM grid
 
 
 @dataclass
@@ -134,18 +164,18 @@ class LvfOutcome:
         return [result for result in self.classes if result.kind not in self.written]
 
 
-def group_sigma(group, states, tables, record, written_kinds, grid):
-    """LVF tables of one group: a default group takes, entry by entry, the sigma of the state that gives its
-    NLDM entry, each table kind on its own."""
+def group_sigma(group, states, record, written_kinds, grid):
+    """LVF tables of one group: a default group takes, entry by entry, the largest sigma of its states, each
+    table kind on its own."""
     arcs = [record.arc(group.pin, group.related_pin, state.levels, state.sense) for state in states]
     lvf_grid = (arcs[0].index_1, arcs[0].index_2)
-    positions = lvf.grid_positions(Grid(*lvf_grid), grid)
+    lvf.grid_positions(Grid(*lvf_grid), grid)
     sigma = {}
     for kind in TABLE_KINDS:
         if kind not in written_kinds:
             continue
         spreads = [lvf.spread(record, arc, kind).monte_carlo for arc in arcs]
-        sigma[kind] = lvf_grid + (lvf.merged_sigma([table[kind] for table in tables], spreads, positions),)
+        sigma[kind] = lvf_grid + (lvf.largest_sigma(spreads),)
     return sigma
 
 
@@ -164,20 +194,19 @@ def written_cell(run, header, results, lvf_record=None, lvf_outcome=None):
         grid = next(arc.grid for arc in run.arcs
                     if (arc.output, arc.related) == (group.pin, group.related_pin))
 
-        def sigma(chosen, chosen_tables):
+        def sigma(chosen):
             if lvf_record is None:
                 return {}
-            return group_sigma(group, chosen, chosen_tables, lvf_record, lvf_outcome.written, grid)
+            return group_sigma(group, chosen, lvf_record, lvf_outcome.written, grid)
 
         groups.append(WrittenGroup(group.pin, group.related_pin, group.timing_sense, group.timing_type, group.when,
                                    grid.slews, grid.loads,
                                    {kind: slowest([table[kind] for table in tables]) for kind in TABLE_KINDS},
-                                   sigma(states, tables)))
+                                   sigma(states)))
         if len(states) > 1 and group.when is None:
             for state, table in zip(states, tables):
                 groups.append(WrittenGroup(group.pin, group.related_pin, group.timing_sense, group.timing_type,
-                                           when(state), grid.slews, grid.loads, dict(table),
-                                           sigma([state], [table])))
+                                           when(state), grid.slews, grid.loads, dict(table), sigma([state])))
     return WrittenCell(cell, capacitance, tuple(groups), tuple(arc.label for arc in run.arcs), lvf_outcome)
 
 
@@ -185,20 +214,50 @@ def deck_cost(deck, arc):
     return len(arc.grid.slews) * len(arc.grid.loads)
 
 
-def lvf_outcome(plan, header, results, job, usage):
-    """Record of one cell's LVF run, read back, and the arc classes that may be written."""
-    path = lvf.write_record(lvf.collect(plan, header, results, job.run, usage), job.directory)
-    record = lvf.read_record(path)
-    classes = lvf.class_results(record)
-    return record, LvfOutcome(path, classes, tuple(result.kind for result in classes if result.passed),
-                              dict(record.cost))
+def run_lvf(plans, header, job, pool):
+    """Records and outcomes of the plans' cells: the grid decks in one pool run, then the midpoints in another.
+
+    The midpoint decks step the devices that the grid runs show to matter, so they wait for them. The cost
+    of both runs goes into every record."""
+    start = time.monotonic()
+    results = pool.run([deck for plan in plans for deck in plan.decks],
+                       [cost for plan in plans for cost in lvf.deck_costs(plan)])
+    first, position = [], 0
+    for plan in plans:
+        own = results[position:position + len(plan.decks)]
+        position += len(plan.decks)
+        data = lvf.collect(plan, header, own, job.run)
+        first.append((data, lvf.read_record(lvf.write_record(data, job.directory))))
+
+    # midpoints of every grid
+    between = [lvf.plan_between(record, header, plan.corner, plan.netlist, job.calibrations, job.ranges)
+               for plan, (_, record) in zip(plans, first)]
+    middle = pool.run([deck for item in between for deck in item.decks],
+                      [cost for item in between for cost in lvf.between_costs(item)])
+    wall = time.monotonic() - start
+    sessions = sum(len(plan.decks) for plan in plans) + sum(len(item.decks) for item in between)
+    usage = {"wall_seconds": wall, "workers": min(pool.workers, sessions),
+             "cpu_seconds": sum(result.cpu_seconds for result in results + middle)}
+    outcomes, position = [], 0
+    for plan, item, (data, record) in zip(plans, between, first):
+        own = middle[position:position + len(item.decks)]
+        position += len(item.decks)
+        data = lvf.add_between(data, item, own, lvf.collect_between(item, record, header, plan.corner, own))
+        data["cost"].update({"run_wall_seconds": usage["wall_seconds"], "run_workers": usage["workers"],
+                             "run_cpu_seconds": usage["cpu_seconds"]})
+        path = lvf.write_record(data, job.directory)
+        record = lvf.read_record(path)
+        classes = lvf.class_results(record)
+        outcomes.append((record, LvfOutcome(path, classes, tuple(result.kind for result in classes if result.passed),
+                                            dict(record.cost))))
+    return outcomes
 
 
 def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, lvf_job=None):
     """Written cells per corner and the count of transients; every NLDM deck goes to one pool run.
 
-    With lvf_job, the job's cells get Monte Carlo and sensitivity decks at the job's aged corner, all in a
-    second pool run."""
+    With lvf_job, the job's cells get Monte Carlo and sensitivity decks at the job's aged corner, in pool runs
+    of their own, so that their cost is measured apart."""
     header = read_header() if header is None else header
     runs, plans = [], []
     for corner in corners:
@@ -208,30 +267,24 @@ def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, l
             runs.append(run)
             wanted = lvf_job is not None and name in lvf_job.cells and corner.name == lvf_job.corner
             plans.append(lvf.plan_cell(name, corner, netlist_of(corner, name), run.arcs, header, lvf_job.card,
-                                       lvf_job.calibrations, lvf_job.ranges, lvf_job.settings,
-                                       lvf_job.directory) if wanted else None)
+                                       lvf_job.calibrations, lvf_job.ranges, lvf_job.settings, lvf_job.directory,
+                                       None if lvf_job.grids_of is None else lvf_job.grids_of(cell))
+                         if wanted else None)
     decks = [deck for run in runs for deck in run.decks]
     costs = [deck_cost(deck, arc) for run in runs for deck, arc in zip(run.decks, run.arcs)]
     results = pool.run(decks, costs)
+    outcomes = iter(run_lvf([plan for plan in plans if plan is not None], header, lvf_job, pool)
+                    if any(plans) else [])
+    transients = sum(deck.text.count("\ntran ") for deck in decks)
 
-    # LVF in a pool run of its own, so that its cost is measured apart
-    lvf_decks = [deck for plan in plans if plan is not None for deck in plan.decks]
-    lvf_results, usage = [], None
-    if lvf_decks:
-        start = time.monotonic()
-        lvf_results = pool.run(lvf_decks, [cost for plan in plans if plan is not None for cost in lvf.deck_costs(plan)])
-        usage = {"wall_seconds": time.monotonic() - start, "workers": min(pool.workers, len(lvf_decks))}
-    transients = sum(deck.text.count("\ntran ") for deck in decks + lvf_decks)
-
-    written, position, lvf_position = {}, 0, 0
+    written, position = {}, 0
     for run, plan in zip(runs, plans):
         own = results[position:position + len(run.decks)]
         position += len(run.decks)
         record = outcome = None
         if plan is not None:
-            record, outcome = lvf_outcome(plan, header, lvf_results[lvf_position:lvf_position + len(plan.decks)],
-                                          lvf_job, usage)
-            lvf_position += len(plan.decks)
+            record, outcome = next(outcomes)
+            transients += int(outcome.cost["transients"])
         written.setdefault(run.corner.name, []).append(written_cell(run, header, own, record, outcome))
     return header, written, transients
 

@@ -14,7 +14,7 @@ from wearout import kit
 from wearout.calibrate import geometry_of
 from wearout.inject import knob_parameters, parametrised_cell, read_requests
 from wearout.liberty import LVF_KINDS, TABLE_KINDS
-from wearout.logic import when
+from wearout.logic import SideState, when
 from wearout.netlist import read_cell, spice_value
 from wearout.nldm import EDGE_KINDS, Arc, Grid, connections, point_lines, point_values, side_sources
 from wearout.sampler import draw_run
@@ -22,7 +22,7 @@ from wearout.spice import Deck, render
 
 SIGMA_KINDS = dict(zip(TABLE_KINDS, LVF_KINDS))
 SIGMA_TYPE = "early_and_late"
-RECORD_FORMAT = 1
+RECORD_FORMAT = 2
 
 SAMPLES_MIN = 50
 SAMPLES_MAX = 200
@@ -35,6 +35,13 @@ AGREEMENT_SHARE = 0.15
 AGREEMENT_FLOOR_S = 0.5e-12
 MEDIAN_SHARE = 0.15
 AGREEMENT_SAMPLES = 200
+BETWEEN_SHARE = 0.15
+BETWEEN_FLOOR_S = 0.5e-12
+
+# A midpoint steps the devices that carry this share of the first-order
+# variance at the grid points around it; the others take their slopes from
+# those points.
+STEPPED_SHARE = 0.99
 
 
 class LvfError(RuntimeError):
@@ -49,7 +56,7 @@ class Settings:
     seed: int = 1               # base seed of the draws
     step: float = 3e-3          # V, sensitivity step of one device
     points: int = 4             # LVF points per axis
-    batch: int = 25             # cases per ngspice session
+    batch: int = 50             # cases per ngspice session
 
     def check(self):
         for name in ("samples", "seed", "points", "batch"):
@@ -119,6 +126,45 @@ def subset(values, count):
 
 def lvf_grid(grid, count):
     return Grid(subset(grid.slews, count), subset(grid.loads, count))
+
+
+@dataclass(frozen=True)
+class Midpoint:
+    slew: float
+    load: float
+    neighbours: tuple           # LVF grid (i, j) of the points around it
+
+
+def midpoints(slews, loads):
+    """The middle of every interval on each axis at the other axis's points, and the centre of every cell."""
+    middle_slews = [(low + high) / 2 for low, high in zip(slews, slews[1:])]
+    middle_loads = [(low + high) / 2 for low, high in zip(loads, loads[1:])]
+    points = [Midpoint(slew, load, ((i, j), (i + 1, j)))
+              for i, slew in enumerate(middle_slews) for j, load in enumerate(loads)]
+    points += [Midpoint(slew, load, ((i, j), (i, j + 1)))
+               for i, slew in enumerate(slews) for j, load in enumerate(middle_loads)]
+    points += [Midpoint(slew, load, ((i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)))
+               for i, slew in enumerate(middle_slews) for j, load in enumerate(middle_loads)]
+    return points
+
+
+def stepped_devices(contributions, share=STEPPED_SHARE):
+    """Devices that carry share of the first-order variance at any of several points.
+
+    contributions holds one mapping of device to its variance (slope times
+    sigma, squared) per point and table kind."""
+    chosen = set()
+    for variances in contributions:
+        if any(not (math.isfinite(value) and value >= 0) for value in variances.values()):
+            raise LvfError(f"a variance contribution of {variances} is not a finite number at or above 0")
+        total = sum(variances.values())
+        carried = 0.0
+        for name in sorted(variances, key=lambda name: (-variances[name], name)):
+            if carried >= share * total:
+                break
+            chosen.add(name)
+            carried += variances[name]
+    return chosen
 
 
 def grid_positions(lvf, grid):
@@ -254,10 +300,21 @@ class CellPlan:
     deck_arcs: list             # index into arcs of each deck
     deck_cases: list            # the cases of each deck
     settings: Settings
+    netlist: Path = None        # parametrised netlist of the decks
+    deck_rows: list = None      # LVF grid row of each deck
 
 
-def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations, ranges, settings, work_dir):
-    """Monte Carlo and sensitivity decks of one cell's arcs on their LVF grids."""
+def row_arc(arc, row):
+    return Arc(arc.cell, arc.output, arc.related, arc.state, Grid((arc.grid.slews[row],), arc.grid.loads))
+
+
+def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations, ranges, settings, work_dir,
+              lvf_grids=None):
+    """Monte Carlo and sensitivity decks of one cell's arcs on their LVF grids, one slew row to a deck.
+
+    lvf_grids maps (output, related pin) to the LVF grid of a group, a subset of its NLDM grid; without it
+    each axis keeps settings.points of the NLDM points. A deck holds one row, so that a row added to a grid
+    reruns only itself."""
     settings.check()
     cell, devices = aged_devices(aged_netlist, card)
     if cell.name != cell_name:
@@ -271,22 +328,119 @@ def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations,
     except ValueError as error:
         raise LvfError(f"{cell_name}: {error}") from None
     cases = sample_cases(draws) + sensitivity_cases(devices, settings.step)
-    lvf_arcs = [Arc(arc.cell, arc.output, arc.related, arc.state, lvf_grid(arc.grid, settings.points))
-                for arc in arcs]
-    plan = CellPlan(cell_name, corner, devices, draws, lvf_arcs, [], [], [], settings)
+    lvf_arcs = []
+    for arc in arcs:
+        if lvf_grids is None:
+            grid = lvf_grid(arc.grid, settings.points)
+        elif (arc.output, arc.related) in lvf_grids:
+            grid = lvf_grids[(arc.output, arc.related)]
+        else:
+            raise LvfError(f"{cell_name}: no LVF grid for {arc.related}->{arc.output}")
+        grid_positions(grid, arc.grid)
+        lvf_arcs.append(Arc(arc.cell, arc.output, arc.related, arc.state, grid))
+    plan = CellPlan(cell_name, corner, devices, draws, lvf_arcs, [], [], [], settings, netlist, [])
     for index, arc in enumerate(lvf_arcs):
-        for number, group in enumerate(batches(cases, settings.batch)):
-            plan.decks.append(lvf_deck(arc, header, corner, netlist, devices, group, calibrations, ranges,
-                                       f"cases {number * settings.batch + 1} to "
-                                       f"{number * settings.batch + len(group)}"))
-            plan.deck_arcs.append(index)
-            plan.deck_cases.append(group)
+        for row in range(len(arc.grid.slews)):
+            for number, group in enumerate(batches(cases, settings.batch)):
+                plan.decks.append(lvf_deck(row_arc(arc, row), header, corner, netlist, devices, group, calibrations,
+                                           ranges, f"row {row} cases {number * settings.batch + 1} to "
+                                                   f"{number * settings.batch + len(group)}"))
+                plan.deck_arcs.append(index)
+                plan.deck_rows.append(row)
+                plan.deck_cases.append(group)
     return plan
 
 
 def deck_costs(plan):
-    return [len(cases) * len(plan.arcs[index].grid.slews) * len(plan.arcs[index].grid.loads)
-            for index, cases in zip(plan.deck_arcs, plan.deck_cases)]
+    return [len(cases) * len(plan.arcs[index].grid.loads) for index, cases in zip(plan.deck_arcs, plan.deck_cases)]
+
+
+# -- Between the points --------------------------------------------------------
+
+@dataclass
+class BetweenPlan:
+    decks: list
+    deck_arcs: list             # index into the record's arcs
+    deck_points: list           # (slew, load) of each deck's points, in order
+    deck_cases: list
+    stepped: list               # per record arc, midpoint -> names of the devices stepped there
+
+
+def grid_variances(record, arc, midpoint):
+    """Per table kind and grid point around a midpoint, every device's first-order variance there."""
+    contributions = []
+    for kind in arc.samples:
+        slopes = spread(record, arc, kind).slopes
+        for i, j in midpoint.neighbours:
+            contributions.append({device.name: float((slopes[device.name][i, j] * device.sigma) ** 2)
+                                  for device in record.devices})
+    return contributions
+
+
+def record_arc(record, arc_record, grid=None):
+    """The arc of a record entry, on its own LVF grid or the given one."""
+    grid = Grid(arc_record.index_1, arc_record.index_2) if grid is None else grid
+    return Arc(record.cell, arc_record.output, arc_record.related, SideState(arc_record.levels, arc_record.sense),
+               grid)
+
+
+def plan_between(record, header, corner, netlist, calibrations, ranges):
+    """Sensitivity decks at the midpoints of every arc's LVF grid, one midpoint slew to a deck.
+
+    A midpoint steps only the devices that carry STEPPED_SHARE of the first-order variance at its grid
+    points, and a deck runs the nominal and the steps of every device that one of its midpoints needs."""
+    by_label = {case.label: case for case in sensitivity_cases(record.devices, record.settings.step)}
+    plan = BetweenPlan([], [], [], [], [])
+    for index, arc_record in enumerate(record.arcs):
+        stepped = {midpoint: stepped_devices(grid_variances(record, arc_record, midpoint))
+                   for midpoint in midpoints(arc_record.index_1, arc_record.index_2)}
+        plan.stepped.append(stepped)
+        for slew in sorted({midpoint.slew for midpoint in stepped}):
+            row = sorted((midpoint for midpoint in stepped if midpoint.slew == slew), key=lambda item: item.load)
+            names = set().union(*(stepped[midpoint] for midpoint in row))
+            cases = [by_label["nominal"]] + [by_label[f"{sign}_{device.name.lower()}"] for device in record.devices
+                                             if device.name in names for sign in ("plus", "minus")]
+            loads = tuple(midpoint.load for midpoint in row)
+            arc = record_arc(record, arc_record, Grid((slew,), loads))
+            for number, group in enumerate(batches(cases, record.settings.batch)):
+                plan.decks.append(lvf_deck(arc, header, corner, netlist, record.devices, group, calibrations, ranges,
+                                           f"midpoints at slew {slew:.6g} cases {number + 1}"))
+                plan.deck_arcs.append(index)
+                plan.deck_points.append([(slew, load) for load in loads])
+                plan.deck_cases.append(group)
+    return plan
+
+
+def between_costs(plan):
+    return [len(cases) * len(points) for cases, points in zip(plan.deck_cases, plan.deck_points)]
+
+
+def collect_between(plan, record, header, corner, results):
+    """Midpoint runs of every arc, as the record keeps them."""
+    if len(results) != len(plan.decks):
+        raise LvfError(f"{record.cell}: {len(results)} results for {len(plan.decks)} midpoint decks")
+    found = [{} for _ in record.arcs]
+    for index, points, cases, result in zip(plan.deck_arcs, plan.deck_points, plan.deck_cases, results):
+        arc = record_arc(record, record.arcs[index], Grid((points[0][0],), tuple(load for _, load in points)))
+        for case in cases:
+            values = case_values(arc, header, corner, result, case.label)
+            for j, point in enumerate(points):
+                found[index].setdefault(point, {})[case.label] = values[(0, j)]
+    between = []
+    for index, stepped in enumerate(plan.stepped):
+        entries = []
+        for midpoint, names in stepped.items():
+            runs = found[index].get((midpoint.slew, midpoint.load))
+            if runs is None or "nominal" not in runs:
+                raise LvfError(f"{record.cell}: midpoint {midpoint.slew:g}, {midpoint.load:g} of arc {index + 1} "
+                               f"was not run")
+            entries.append({"slew": midpoint.slew, "load": midpoint.load,
+                            "neighbours": [list(point) for point in midpoint.neighbours],
+                            "stepped": sorted(names), "nominal": runs["nominal"],
+                            "plus": {name: runs[f"plus_{name.lower()}"] for name in sorted(names)},
+                            "minus": {name: runs[f"minus_{name.lower()}"] for name in sorted(names)}})
+        between.append(entries)
+    return between
 
 
 # -- Record --------------------------------------------------------------------
@@ -302,14 +456,17 @@ def _table(values, arc):
 def collect(plan, header, results, run, usage=None):
     """The run record of one cell: settings, devices, draws and every case's tables on the LVF grids.
 
-    usage holds the wall time and workers of the pool run that the cell's decks shared with others."""
+    usage holds the wall time, workers and CPU time of the pool runs of the LVF, which the cell's decks may
+    share with other cells'."""
     if len(results) != len(plan.decks):
         raise LvfError(f"{plan.cell}: {len(results)} results for {len(plan.decks)} decks")
     found = [{} for _ in plan.arcs]
-    for index, cases, result in zip(plan.deck_arcs, plan.deck_cases, results):
-        arc = plan.arcs[index]
+    for index, row, cases, result in zip(plan.deck_arcs, plan.deck_rows, plan.deck_cases, results):
+        arc = row_arc(plan.arcs[index], row)
         for case in cases:
-            found[index][case.label] = case_values(arc, header, plan.corner, result, case.label)
+            values = case_values(arc, header, plan.corner, result, case.label)
+            for (_, j), point in values.items():
+                found[index].setdefault(case.label, {})[(row, j)] = point
     samples = [case.label for case in sample_cases(plan.draws)]
     arcs = []
     for arc, cases in zip(plan.arcs, found):
@@ -329,16 +486,30 @@ def collect(plan, header, results, run, usage=None):
         arcs.append({"output": arc.output, "related": arc.related,
                      "levels": [[pin, level] for pin, level in arc.state.levels], "sense": arc.state.sense,
                      "when": when(arc.state) if arc.state.levels else None,
-                     "index_1": list(arc.grid.slews), "index_2": list(arc.grid.loads), "tables": tables})
+                     "index_1": list(arc.grid.slews), "index_2": list(arc.grid.loads), "tables": tables,
+                     "between": []})
     cost = {"sessions": len(plan.decks), "cached": sum(result.cached for result in results),
             "transients": sum(deck.text.count("\ntran ") for deck in plan.decks),
             "cpu_seconds": sum(result.cpu_seconds for result in results),
             "run_wall_seconds": (usage or {}).get("wall_seconds", math.nan),
-            "run_workers": (usage or {}).get("workers", math.nan)}
+            "run_workers": (usage or {}).get("workers", math.nan),
+            "run_cpu_seconds": (usage or {}).get("cpu_seconds", math.nan)}
     return {"format": RECORD_FORMAT, "cell": plan.cell, "corner": plan.corner.name, "run": run,
             "time_unit_s": header.time_scale, "settings": asdict(plan.settings), "cost": cost,
             "devices": [dict(asdict(device), sigma=device.sigma) for device in plan.devices],
             "draws": plan.draws.tolist(), "arcs": arcs}
+
+
+def add_between(data, plan, results, between):
+    """The record with its midpoint runs and their cost added."""
+    for arc, entries in zip(data["arcs"], between):
+        arc["between"] = entries
+    cost = data["cost"]
+    cost["sessions"] += len(plan.decks)
+    cost["cached"] += sum(result.cached for result in results)
+    cost["transients"] += sum(deck.text.count("\ntran ") for deck in plan.decks)
+    cost["cpu_seconds"] += sum(result.cpu_seconds for result in results)
+    return data
 
 
 def record_path(directory, corner, cell):
@@ -366,6 +537,16 @@ class ArcRecord:
     samples: dict               # kind -> (samples, i, j)
     nominal: dict               # kind -> (i, j)
     plus: dict                  # kind -> device -> (i, j)
+    minus: dict
+    between: tuple = ()         # MidpointRun of every midpoint of the LVF grid
+
+
+@dataclass(frozen=True)
+class MidpointRun:
+    midpoint: Midpoint
+    stepped: tuple              # devices stepped here; the others take the slopes of the neighbours
+    nominal: dict               # kind -> value
+    plus: dict                  # device -> kind -> value
     minus: dict
 
 
@@ -403,6 +584,30 @@ def _array(value, shape, where):
     return array
 
 
+def _kind_values(value, kinds, where):
+    if not isinstance(value, dict) or set(value) != kinds:
+        raise LvfError(f"{where} holds kinds {sorted(value) if isinstance(value, dict) else value!r}, not "
+                       f"{sorted(kinds)}")
+    values = {kind: float(number) for kind, number in value.items()}
+    if not all(math.isfinite(number) for number in values.values()):
+        raise LvfError(f"{where} holds a value that is not finite")
+    return values
+
+
+def _midpoint_run(entry, shape, kinds, devices, where):
+    neighbours = tuple((int(i), int(j)) for i, j in entry["neighbours"])
+    if len(neighbours) not in (2, 4) or not all(0 <= i < shape[0] and 0 <= j < shape[1] for i, j in neighbours):
+        raise LvfError(f"{where}: neighbours {neighbours} do not lie around a midpoint of a {shape} grid")
+    names = {device.name for device in devices}
+    stepped = tuple(entry["stepped"])
+    if not set(stepped) <= names or set(entry["plus"]) != set(stepped) or set(entry["minus"]) != set(stepped):
+        raise LvfError(f"{where}: stepped devices {stepped} and their runs do not match the record's devices")
+    return MidpointRun(Midpoint(float(entry["slew"]), float(entry["load"]), neighbours), stepped,
+                       _kind_values(entry["nominal"], kinds, f"{where} nominal"),
+                       {name: _kind_values(entry["plus"][name], kinds, f"{where} plus {name}") for name in stepped},
+                       {name: _kind_values(entry["minus"][name], kinds, f"{where} minus {name}") for name in stepped})
+
+
 def read_record(path):
     path = Path(path)
     try:
@@ -438,15 +643,18 @@ def read_record(path):
                                    for name, value in tables[sign].items()}
             if len(samples) != 4:
                 raise LvfError(f"{where} holds {len(samples)} table kinds, expected four")
+            between = tuple(_midpoint_run(item, shape, set(samples), devices, f"{where} midpoint {count + 1}")
+                            for count, item in enumerate(entry["between"]))
             arcs.append(ArcRecord(entry["output"], entry["related"],
                                   tuple((pin, int(level)) for pin, level in entry["levels"]), entry["sense"],
                                   entry["when"], tuple(float(value) for value in entry["index_1"]),
-                                  tuple(float(value) for value in entry["index_2"]), samples, nominal, plus, minus))
+                                  tuple(float(value) for value in entry["index_2"]), samples, nominal, plus, minus,
+                                  between))
         time_scale = float(data["time_unit_s"])
         if not (math.isfinite(time_scale) and time_scale > 0):
             raise LvfError(f"{path}: time unit {time_scale!r} s is not positive")
         cost = {key: float(data["cost"][key]) for key in ("sessions", "cached", "transients", "cpu_seconds",
-                                                           "run_wall_seconds", "run_workers")}
+                                                           "run_wall_seconds", "run_workers", "run_cpu_seconds")}
         return Record(path, data["cell"], data["corner"], data["run"], time_scale, settings, devices, draws,
                       tuple(arcs), cost)
     except (KeyError, TypeError, AttributeError, ValueError) as error:
@@ -482,6 +690,101 @@ def spread(record, arc, kind):
                   arc.nominal[kind], slopes)
 
 
+def midpoint_sigma(record, arc, kind, run, grid_slopes=None):
+    """First-order sigma at a midpoint on the record's own draws.
+
+    A stepped device takes the central difference of its runs there, every
+    other device the mean slope of the grid points around the midpoint, which
+    is their straight-line interpolation at an interval's middle."""
+    grid_slopes = spread(record, arc, kind).slopes if grid_slopes is None else grid_slopes
+    deviation = record.draws - np.array([device.mean for device in record.devices])
+    estimate = np.full(deviation.shape[0], run.nominal[kind])
+    for index, device in enumerate(record.devices):
+        if device.name in run.stepped:
+            slope = ((run.plus[device.name][kind] - run.minus[device.name][kind])
+                     / sum(device_steps(device, record.settings.step)))
+        else:
+            slope = float(np.mean([grid_slopes[device.name][i, j] for i, j in run.midpoint.neighbours]))
+        estimate = estimate + slope * deviation[:, index]
+    return float(np.std(estimate, ddof=1))
+
+
+def midpoint_run(arc, slew, load):
+    found = [run for run in arc.between
+             if math.isclose(run.midpoint.slew, slew, rel_tol=1e-9) and math.isclose(run.midpoint.load, load,
+                                                                                      rel_tol=1e-9)]
+    if len(found) != 1:
+        raise LvfError(f"{arc.related}->{arc.output} at {arc.levels or 'no side pins'}: {len(found)} midpoint runs "
+                       f"at slew {slew:g}, load {load:g}, expected one")
+    return found[0]
+
+
+@dataclass(frozen=True)
+class WrittenSigma:
+    """A sigma table as written in one timing group, and the record's states that it stands for."""
+    label: str
+    index_1: tuple
+    index_2: tuple
+    values: np.ndarray
+    arcs: tuple                 # ArcRecord of every state; a default group takes the largest sigma of them
+
+
+@dataclass(frozen=True)
+class BetweenPoint:
+    label: str
+    midpoint: Midpoint
+    written: float              # bilinear lookup of the written table
+    reference: float            # largest first-order sigma of the states there
+    state: object               # ArcRecord that gives the reference
+
+    def ratio_to_bound(self, floor):
+        return abs(self.written - self.reference) / max(BETWEEN_SHARE * self.reference, floor)
+
+
+def between_points(record, kind, tables):
+    """Every midpoint of every written table of a kind, its lookup against its first-order reference."""
+    from wearout.grids import GridError, bilinear
+    points = []
+    for table in tables:
+        for arc in table.arcs:
+            if (arc.index_1, arc.index_2) != (tuple(table.index_1), tuple(table.index_2)):
+                raise LvfError(f"{table.label}: written on {table.index_1} by {table.index_2}, run on "
+                               f"{arc.index_1} by {arc.index_2}")
+        slopes = {id(arc): spread(record, arc, kind).slopes for arc in table.arcs}
+        for midpoint in midpoints(table.index_1, table.index_2):
+            references = [(midpoint_sigma(record, arc, kind, midpoint_run(arc, midpoint.slew, midpoint.load),
+                                          slopes[id(arc)]), arc) for arc in table.arcs]
+            reference, state = max(references, key=lambda item: item[0])
+            if not reference > 0:
+                raise LvfError(f"{table.label} {kind} at slew {midpoint.slew:g}, load {midpoint.load:g}: the "
+                               f"first-order sigma is {reference:g}, so no error can be formed")
+            try:
+                written = bilinear(table.index_1, table.index_2, table.values, midpoint.slew, midpoint.load)
+            except GridError as error:
+                raise LvfError(f"{table.label}: {error}") from None
+            points.append(BetweenPoint(table.label, midpoint, float(written), reference, state))
+    if not points:
+        raise LvfError(f"{record.path}: {kind} has no midpoint to judge")
+    return points
+
+
+def record_tables(record, kind):
+    """The sigma tables that the library writes for a kind: every default group and each conditioned copy."""
+    groups = {}
+    for arc in record.arcs:
+        if kind in arc.samples:
+            groups.setdefault((arc.output, arc.related, arc.sense), []).append(arc)
+    tables = []
+    for (output, related, sense), arcs in groups.items():
+        label = f"{related}->{output} ({sense})"
+        sigmas = [np.std(arc.samples[kind], axis=0, ddof=1) for arc in arcs]
+        tables.append(WrittenSigma(label, arcs[0].index_1, arcs[0].index_2, largest_sigma(sigmas), tuple(arcs)))
+        if len(arcs) > 1:
+            tables += [WrittenSigma(f"{label} when {arc.when}", arc.index_1, arc.index_2, sigma, (arc,))
+                       for arc, sigma in zip(arcs, sigmas)]
+    return tables
+
+
 def error_ratio(value, reference, share, floor):
     """Error over its allowance, the larger of share of the reference and floor."""
     value, reference = np.asarray(value, dtype=float), np.asarray(reference, dtype=float)
@@ -501,6 +804,9 @@ class ClassResult:
     linearity_where: str
     agreement_where: str
     samples: int = SAMPLES_MAX
+    between: float = math.nan   # worst midpoint, over its allowance
+    between_ratio: float = math.nan  # written over first-order sigma, median over the class's midpoints
+    between_where: str = ""
 
     @property
     def median_error(self):
@@ -512,9 +818,14 @@ class ClassResult:
         return self.samples >= AGREEMENT_SAMPLES
 
     @property
+    def between_error(self):
+        return abs(self.between_ratio - 1.0) / MEDIAN_SHARE
+
+    @property
     def passed(self):
         agreed = self.agreement <= 1 and self.median_error <= 1
-        return self.linearity <= 1 and (agreed or not self.agreement_judged)
+        between = self.between <= 1 and self.between_error <= 1
+        return self.linearity <= 1 and between and (agreed or not self.agreement_judged)
 
     @property
     def key(self):
@@ -534,8 +845,19 @@ def _worst(ratios, arcs):
     return best, where
 
 
+def between_figures(points, time_scale):
+    """Worst midpoint over its allowance, where it lies, and the median of written over first-order sigma."""
+    errors = [point.ratio_to_bound(BETWEEN_FLOOR_S / time_scale) for point in points]
+    worst = points[int(np.argmax(errors))]
+    levels = " ".join(f"{pin}={level}" for pin, level in worst.state.levels) or "no side pins"
+    where = f"{worst.label} ({levels}) slew {worst.midpoint.slew:g}, load {worst.midpoint.load:g}"
+    return max(errors), where, float(np.median([point.written / point.reference for point in points]))
+
+
 def class_results(record):
-    """Linearity and agreement of every arc class (table kind) of the record's cell."""
+    """Linearity, agreement and the between-points row of every arc class (table kind) of the record's cell.
+
+    The between-points row judges the tables that the library writes from the record."""
     results = []
     for kind in SIGMA_KINDS:
         arcs = [arc for arc in record.arcs if kind in arc.samples]
@@ -551,27 +873,25 @@ def class_results(record):
             raise LvfError(f"{record.path}: {kind} has a sensitivity sigma of zero, so its ratio is undefined")
         linearity, linearity_where = _worst(linear, arcs)
         agreement, agreement_where = _worst(agree, arcs)
+        between, between_where, between_ratio = between_figures(
+            between_points(record, kind, record_tables(record, kind)), record.time_scale)
         results.append(ClassResult(record.cell, kind, int(ratios.size), linearity, agreement,
                                    float(np.median(ratios)), linearity_where, agreement_where,
-                                   record.settings.samples))
+                                   record.settings.samples, between, between_ratio, between_where))
     return results
 
 
 # -- Written tables ------------------------------------------------------------
 
-def merged_sigma(nldm_tables, sigmas, positions):
-    """Sigma of a default group: at each LVF entry that of the state whose NLDM entry is largest.
+def largest_sigma(sigmas):
+    """Sigma of a default group: entry by entry the largest of its states' sigmas.
 
-    nldm_tables and sigmas hold one table per state, the NLDM ones on the NLDM grid, the sigmas on the LVF
-    grid, and positions the NLDM indices of the LVF points by axis."""
-    if len(nldm_tables) != len(sigmas) or not sigmas:
-        raise LvfError(f"{len(nldm_tables)} NLDM tables for {len(sigmas)} sigma tables")
-    rows, columns = positions
-    shape = (len(rows), len(columns))
-    for table in sigmas:
-        if np.shape(table) != shape:
-            raise LvfError(f"sigma table is {np.shape(table)}, not {shape}")
-    at_points = np.array([np.asarray(table, dtype=float)[np.ix_(rows, columns)] for table in nldm_tables])
-    chosen = np.argmax(at_points, axis=0)
-    stacked = np.array([np.asarray(table, dtype=float) for table in sigmas])
-    return np.take_along_axis(stacked, chosen[None, :, :], axis=0)[0]
+    The sigma of the state that gives the NLDM entry would jump where the
+    slowest state changes inside an interval, and no grid could interpolate
+    it; the largest sigma is continuous."""
+    if not sigmas:
+        raise LvfError("no sigma table to merge")
+    shapes = {np.shape(table) for table in sigmas}
+    if len(shapes) != 1:
+        raise LvfError(f"sigma tables of shapes {sorted(shapes)} cannot be merged")
+    return np.maximum.reduce([np.asarray(table, dtype=float) for table in sigmas])

@@ -706,12 +706,26 @@ def _lvf_bench(signoff_dir, corner):
     try:
         verdict = json.loads(report.read_text()).get("verdict")
         bench = json.loads(entries.read_text())
-        figures, residuals = bench["figures"], bench["noise_residuals_fs"]
+        figures, residuals, between = bench["figures"], bench["noise_residuals_fs"], bench["between"]
+        between["midpoint_class"] = bench["midpoint_class"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise ReportError(f"{entries} or {report} cannot be read: {error}") from None
     if not verdict:
         raise ReportError(f"{report} gives no verdict")
-    return verdict, figures, residuals, bench.get("record")
+    return verdict, figures, residuals, bench.get("record"), between
+
+
+def _study_rows(short, cell_name):
+    """Rounds of a cell's committed LVF grid study, one row per class."""
+    from wearout.grids import GridError
+    from wearout.library import GRID_DIR, LVF_SUFFIX, grid_file
+    from wearout.lvf_grids import read_study
+    try:
+        rounds = read_study(grid_file(cell_name, GRID_DIR, LVF_SUFFIX))
+    except GridError as error:
+        raise ReportError(str(error)) from None
+    return [[short, str(item["round"]), ", ".join(item["grids"]), entry["kind"], f"{entry['between']:.3f}",
+             f"{entry['between_median']:.4f}"] for item in rounds for entry in item["classes"]]
 
 
 def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
@@ -732,7 +746,8 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
     if not summary_path.is_file():
         raise ReportError(f"{summary_path} not found")
     summary = json.loads(summary_path.read_text())
-    verdict, figures, residuals, bench_record = _lvf_bench(signoff_dir, aged.name)
+    verdict, figures, residuals, bench_record, between = _lvf_bench(signoff_dir, aged.name)
+    midpoint_class = between.pop("midpoint_class")
     try:
         records = [read_record(path) for path in paths]
         library = read_library(liberty_path(aged, lib_dir), cells=[record.cell for record in records])
@@ -753,13 +768,17 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
              "ways, and combines the slopes with the closed-form sigma sqrt(2 eta mean). The settings of the run "
              "are given below.", ""]
     settings = records[0].settings
+    grids = "; ".join(f"{record.cell.replace('sky130_fd_sc_hd__', '')} {arc.related}->{arc.output} "
+                      f"{len(arc.index_1)} by {len(arc.index_2)}"
+                      for record in records for arc in {(item.related, item.output): item
+                                                        for item in record.arcs}.values())
     lines += [_table(["Setting", "Value"],
                      [["samples per arc", str(settings.samples)], ["base seed", str(settings.seed)],
                       ["sensitivity step", f"{settings.step * 1e3:g} mV"],
-                      ["LVF points per axis", str(settings.points)],
+                      ["LVF grids (slews by loads)", grids],
                       ["cases per ngspice session", str(settings.batch)]]), ""]
 
-    class_rows, device_rows, cost_rows, walls = [], [], [], set()
+    class_rows, device_rows, cost_rows, between_rows, study_rounds, walls = [], [], [], [], [], set()
     linearity_errors, agreement_errors, ratios, written_errors, mean_errors = [], [], [], [], []
     for record in records:
         short = record.cell.replace("sky130_fd_sc_hd__", "")
@@ -788,18 +807,20 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
                                f"{sensitivity[worst] * fs:.1f}", f"{result.agreement:.3f}",
                                f"{result.median_ratio:.4f}", f"{result.linearity:.3f}",
                                "written" if result.kind in written else "left out"])
+            between_rows.append([short, result.kind, f"{result.between:.3f}", f"{result.between_ratio:.4f}",
+                                 result.between_where])
             linearity_errors += list(100 * (monte_carlo - first_order) / first_order)
             agreement_errors += list(100 * (monte_carlo - sensitivity) / sensitivity)
             ratios += list(monte_carlo / sensitivity)
         written_errors += [100 * error for error in bench.written_errors(cell, record, written)]
         mean_errors += [error * fs / 1e3 for error, _ in bench.mean_errors(library, cell, record, written)]
         cost = record.cost
-        cases = settings.samples + len(sensitivity_cases(record.devices, settings.step))
-        points = sum(len(arc.index_1) * len(arc.index_2) for arc in record.arcs)
-        cost_rows.append([short, str(settings.samples), f"{cost['sessions']:.0f}", f"{cost['transients']:.0f}",
-                          f"{cost['cached']:.0f}", f"{cost['cpu_seconds']:.0f}",
-                          f"{cost['cpu_seconds'] / (cases * points):.3f}"])
-        walls.add((cost["run_wall_seconds"], cost["run_workers"]))
+        midpoint_runs = sum(len(arc.between) for arc in record.arcs)
+        cost_rows.append([short, str(settings.samples), str(midpoint_runs), f"{cost['sessions']:.0f}",
+                          f"{cost['transients']:.0f}", f"{cost['cached']:.0f}", f"{cost['cpu_seconds']:.0f}",
+                          f"{cost['cpu_seconds'] / cost['transients']:.3f}"])
+        walls.add((cost["run_wall_seconds"], cost["run_workers"], cost["run_cpu_seconds"]))
+        study_rounds += _study_rows(short, record.cell)
 
     lines += ["## 2. Devices", "",
               "The table gives each aged device's mean request, its eta from the card, the closed-form sigma and "
@@ -825,31 +846,54 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
               f"{figures['lvf_hand_slew_ns']:g} ns and load {figures['lvf_hand_load_pf']:g} pF. It is held to "
               "the sensitivity sigma within 10%, given below as the error over that allowance.", "",
               _table(["Delay", "Hand (fs)", "Sensitivity (fs)", "Monte Carlo (fs)", "Error"], hand), ""]
-    lines += ["## 5. Noise floor", "",
+    lines += ["## 5. Between the points", "",
+              "At the middle of every LVF interval on each axis, at the other axis's points, and at the centre of "
+              "every grid cell, the last interval included, sensitivity runs give the first-order sigma on the "
+              "run's own draws. A default group is held against the largest first-order sigma of its states, a "
+              "conditioned group against its own state's. The bilinear lookup of the written table must lie "
+              "within 15% or 0.5 ps of it at every midpoint, and each class's median of written over "
+              "first-order sigma within 15%. Both are given below, the worst midpoint as its error over the "
+              "allowance.", "",
+              _table(["Cell", "Class", "Worst", "Median ratio", "Worst midpoint"], between_rows), "",
+              f"The Monte Carlo of the same draws was run a second time at the worst midpoint of the worst class "
+              f"({midpoint_class} at {figures['lvf_midpoint_slew_ns']:g} ns and "
+              f"{figures['lvf_midpoint_load_pf']:g} pF). There it gave {figures['lvf_midpoint_monte_carlo_fs']:.1f} "
+              f"fs against a first-order sigma of {figures['lvf_midpoint_first_order_fs']:.1f} fs and a written "
+              f"lookup of {figures['lvf_midpoint_written_fs']:.1f} fs, {figures['lvf_midpoint_mc_ratio']:.3f} of "
+              "the same-draw allowance of 15% or 3 fs.", ""]
+    if study_rounds:
+        lines += ["The LVF grids were set by the LVF grid study (`wearout lvf-grids`), whose rounds are kept in "
+                  "the committed grid files. Each round ran the cell on its grids and split the intervals whose "
+                  "midpoints missed, until every class held.", "",
+                  _table(["Cell", "Round", "Grids", "Class", "Worst", "Median ratio"], study_rounds), ""]
+    lines += ["## 6. Noise floor", "",
               f"The nominal deck was run again with every device moved by 0.1 uV. With its first-order part "
               f"taken out, no entry moved by more than {figures['lvf_noise_floor_fs']:.4f} fs, against a tenth "
               f"of the smallest written sigma, {figures['lvf_smallest_sigma_fs'] / 10:.3f} fs "
               f"(ratio {figures['lvf_noise_floor_ratio']:.4f}).", ""]
     if len(walls) != 1:
         raise ReportError(f"the records name {len(walls)} LVF pool runs, expected the one of a library build")
-    wall, workers = walls.pop()
-    lvf_cpu = sum(record.cost["cpu_seconds"] for record in records)
-    lines += ["## 6. Cost", "",
-              f"The LVF decks ran in a pool run of their own, after the NLDM decks of the library build. It took "
+    wall, workers, lvf_cpu = walls.pop()
+    lines += ["## 7. Cost", "",
+              f"The LVF decks ran after the NLDM decks of the library build, in two pool runs of their own: the "
+              f"grid points first, then the midpoints, whose devices the grid runs choose. Together they took "
               f"{wall:.0f} s on {workers:.0f} workers for {lvf_cpu:.0f} s of ngspice CPU (CPU use "
-              f"{lvf_cpu / (wall * workers):.2f}). The whole build, NLDM and LVF, ran {summary['transients']} "
-              f"transients in {summary['cpu_seconds']:.0f} s of ngspice CPU. A session is one ngspice run of "
-              "several cases, each of which runs both edges of every LVF point, and a case is a sample, the "
-              "nominal or one device moved by the step. A session from the cache cost no simulation here.", "",
-              _table(["Cell", "Samples", "Sessions", "Transients", "From the cache", "ngspice CPU (s)",
-                      "CPU per case and point (s)"], cost_rows), ""]
-    lines += ["## 7. Histograms", ""]
+              f"{lvf_cpu / (wall * workers):.2f}). A session is one ngspice run of several cases on one slew row, "
+              "each case running both edges of every point of the row, and a case is a sample, the nominal or "
+              "one device moved by the step. A session from the cache cost no simulation here.", "",
+              _table(["Cell", "Samples", "Midpoints", "Sessions", "Transients", "From the cache",
+                      "ngspice CPU (s)", "CPU per transient (s)"], cost_rows), ""]
+    lines += ["## 8. Histograms", ""]
     for title, values, unit in (("Monte Carlo against first-order sigma, every entry", linearity_errors, "%"),
                                 ("Monte Carlo against sensitivity sigma, every entry", agreement_errors, "%"),
                                 ("Monte Carlo over sensitivity sigma, every entry", ratios, ""),
                                 ("Written sigma against the run's sigma, every written entry", written_errors, "%"),
                                 ("Monte Carlo mean against the aged NLDM entry", mean_errors, "ps"),
-                                ("Noise floor residual, every entry", residuals, "fs")):
+                                ("Noise floor residual, every entry", residuals, "fs"),
+                                ("Written over first-order sigma, every midpoint",
+                                 [value for item in between.values() for value in item["ratios"]], ""),
+                                ("Written against first-order sigma at every midpoint, over its allowance",
+                                 [value for item in between.values() for value in item["errors"]], "")):
         if not values:
             raise ReportError(f"no value for the histogram of {title.lower()}")
         lines += [f"{title}:", "", "```", *histogram(values, unit), "```", ""]

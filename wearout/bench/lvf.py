@@ -13,8 +13,10 @@ from wearout.inject import parametrised_cell
 from wearout.liberty import LVF_KINDS, TABLE_KINDS, LibertyError, read_header, read_library
 from wearout.library import LIBERTY_DIR, liberty_path
 from wearout.logic import SideState
-from wearout.lvf import (SIGMA_KINDS, Case, LvfError, case_values, class_results, device_steps, lvf_deck,
-                         read_record, record_path, sensitivity_cases, spread)
+from wearout.lvf import (BETWEEN_FLOOR_S, LINEARITY_FLOOR_S, LINEARITY_SHARE, MEDIAN_SHARE, SIGMA_KINDS, Case, LvfError,
+                         WrittenSigma, batches, between_figures, between_points, case_values, class_results,
+                         device_steps, error_ratio, largest_sigma, lvf_deck, read_record, record_arc, record_path,
+                         sample_cases, sensitivity_cases, spread)
 from wearout.netlist import read_cell
 from wearout.nldm import Arc, Grid
 from wearout.pool import Pool
@@ -91,32 +93,53 @@ def sigma_of(arc, kind):
 def written_errors(cell, record, kinds):
     """Relative error of every written ocv_sigma entry against the run's own sigma.
 
-    A default group's entry must be the sigma of a state whose conditioned NLDM entry equals the default
-    group's NLDM entry there."""
+    A default group's entry must be the largest sigma of its states there, a conditioned group's its own
+    state's."""
     errors = []
     for group in cell.groups:
         states = record_arcs(record, group)
-        everyone = [arc for arc in record.arcs if same_arc(arc, group)]
         for kind in kinds:
             table = group.tables[SIGMA_KINDS[kind]]
             if table.index_1 != states[0].index_1 or table.index_2 != states[0].index_2:
                 raise BenchError(f"{cell.name} {group.related_pin}->{group.pin} {table.kind}: written on "
                                  f"{table.index_1} by {table.index_2}, run on {states[0].index_1} by "
                                  f"{states[0].index_2}")
-            sigmas = {id(arc): sigma_of(arc, kind) for arc in states}
-            for i, slew in enumerate(table.index_1):
-                for j, load in enumerate(table.index_2):
-                    candidates = states
-                    if group.when is None and len(everyone) > 1:
-                        entry = group.tables[kind].at(slew, load)
-                        candidates = [arc for arc in everyone
-                                      if state_group(cell, arc, everyone).tables[kind].at(slew, load) == entry]
-                        if not candidates:
-                            raise BenchError(f"{cell.name} {group.related_pin}->{group.pin} {kind} at {slew:g}, "
-                                             f"{load:g}: no state's conditioned entry equals the default entry")
-                    errors.append(min(abs(table.values[i, j] - sigmas[id(arc)][i, j]) / sigmas[id(arc)][i, j]
-                                      for arc in candidates))
+            expected = largest_sigma([sigma_of(arc, kind) for arc in states])
+            errors += list((np.abs(table.values - expected) / expected).ravel())
     return errors
+
+
+def written_sigmas(cell, record, kind):
+    """Every written table of a kind with the record's states behind it, as the between-points row takes them."""
+    tables = []
+    for group in cell.groups:
+        table = group.tables[SIGMA_KINDS[kind]]
+        label = f"{group.related_pin}->{group.pin} ({group.timing_sense})" + (
+            "" if group.when is None else f" when {group.when}")
+        tables.append(WrittenSigma(label, table.index_1, table.index_2, table.values,
+                                   tuple(record_arcs(record, group))))
+    return tables
+
+
+def between_classes(cell, record, kinds):
+    """Worst midpoint over its allowance, its place and the median ratio of every written class."""
+    found = {}
+    for kind in kinds:
+        points = between_points(record, kind, written_sigmas(cell, record, kind))
+        found[kind] = between_figures(points, record.time_scale) + (points,)
+    return found
+
+
+def midpoint_monte_carlo(record, header, corner, netlist, devices, calibrations, ranges, pool, point, kind):
+    """Monte Carlo sigma at one midpoint on the record's own draws, from runs of the bench's own."""
+    arc = record_arc(record, point.state, Grid((point.midpoint.slew,), (point.midpoint.load,)))
+    cases = sample_cases(record.draws)
+    results = pool.run([lvf_deck(arc, header, corner, netlist, devices, group, calibrations, ranges,
+                                 f"midpoint Monte Carlo {number + 1}")
+                        for number, group in enumerate(batches(cases, record.settings.batch))])
+    values = [case_values(arc, header, corner, result, case.label)[(0, 0)][kind]
+              for group, result in zip(batches(cases, record.settings.batch), results) for case in group]
+    return float(np.std(values, ddof=1))
 
 
 def written_ratio(cell, record, kinds):
@@ -251,6 +274,12 @@ def aged_figures(cell_name, corner, netlist, workdir):
     figures["lvf_median_error"] = max(result.median_error for result in classes)
     figures["lvf_written_ratio"] = written_ratio(cell, record, kinds)
     figures["lvf_mc_mean_ratio"] = mean_ratio(library, cell, record, kinds)
+    between = between_classes(cell, record, kinds)
+    for kind, (worst, _, ratio, _) in between.items():
+        figures[f"lvf_between_{kind}_ratio"] = worst
+        figures[f"lvf_between_median_{kind}"] = ratio
+    figures["lvf_between_ratio"] = max(worst for worst, _, _, _ in between.values())
+    figures["lvf_between_median_error"] = max(abs(ratio - 1) / MEDIAN_SHARE for _, _, ratio, _ in between.values())
 
     # runs of the bench's own, on the netlist signoff hands over
     header = read_header()
@@ -271,10 +300,30 @@ def aged_figures(cell_name, corner, netlist, workdir):
     figures["lvf_noise_floor_ratio"] = floor / (NOISE_SHARE * smallest)
     figures.update(hand_point(record, header, corner, parametrised, devices, calibrations, ranges, pool))
 
+    # second simulation at the worst midpoint of the worst class
+    kind = max(between, key=lambda item: between[item][0])
+    points = between[kind][3]
+    point = max(points, key=lambda item: item.ratio_to_bound(BETWEEN_FLOOR_S / record.time_scale))
+    monte_carlo = midpoint_monte_carlo(record, header, corner, parametrised, devices, calibrations, ranges, pool,
+                                       point, kind)
+    scale = record.time_scale / 1e-15
+    figures["lvf_midpoint_slew_ns"] = point.midpoint.slew
+    figures["lvf_midpoint_load_pf"] = point.midpoint.load
+    figures["lvf_midpoint_monte_carlo_fs"] = monte_carlo * scale
+    figures["lvf_midpoint_first_order_fs"] = point.reference * scale
+    figures["lvf_midpoint_written_fs"] = point.written * scale
+    figures["lvf_midpoint_mc_ratio"] = float(error_ratio(monte_carlo, point.reference, LINEARITY_SHARE,
+                                                         LINEARITY_FLOOR_S / record.time_scale))
+
     # kept for the LVF report
     (workdir / ENTRIES_FILE).write_text(json.dumps({
         "record": str(record.path), "figures": figures,
-        "noise_residuals_fs": [value * record.time_scale / 1e-15 for value in residuals]}, indent=1))
+        "noise_residuals_fs": [value * record.time_scale / 1e-15 for value in residuals],
+        "between": {kind: {"where": where, "errors": [item.ratio_to_bound(BETWEEN_FLOOR_S / record.time_scale)
+                                                      for item in points],
+                           "ratios": [item.written / item.reference for item in points]}
+                    for kind, (_, where, _, points) in between.items()},
+        "midpoint_class": kind}, indent=1))
     return figures
 
 

@@ -210,11 +210,11 @@ Each Monte Carlo sample draws every aged device's threshold shift from the defec
 
 The second method is first-order sensitivity. Each device in turn is moved by the step both ways, the others held at their means, and the central differences give dD/dVth_i at every point. A device whose mean lies below the step is moved by its own mean both ways, so that the lower run stays inside the checked range (a21oi_1's X5 has a mean of 2.62 mV). The sensitivity sigma is sqrt(sum (dD/dVth_i)^2 sigma_i^2), with the closed-form sigma_i.
 
-`decks/lvf.sp` holds one arc of one cell, with the aged netlist whose knobs are global parameters (`wo_dvth_x0`, `wo_dmu_x0` and so on). One ngspice session runs several cases one after the other, so that the models load once per session. A case is a sample, the nominal (every device at its mean) or one device moved by the step. Each case sets its knobs with `alterparam` through the job's calibration record and a `reset`, and then runs both edges of every LVF point, each edge a transient of its own from the operating point, as the arc decks do. A drawn shift outside the checked range is refused. A measure that fails in any case fails the session, and the message names the case (`s017`), the point and the edge. Nothing of a failed session is cached. Before the decks are written, the nominal case's knobs must equal the knobs of the aged netlist within 1e-4, so that the Monte Carlo and the NLDM tables beside it share one calibration.
+`decks/lvf.sp` holds one slew row of one arc of one cell, with the aged netlist whose knobs are global parameters (`wo_dvth_x0`, `wo_dmu_x0` and so on). One ngspice session runs several cases one after the other, so that the models load once per session. A case is a sample, the nominal (every device at its mean) or one device moved by the step. Each case sets its knobs with `alterparam` through the job's calibration record and a `reset`, and then runs both edges of every point of the row, each edge a transient of its own from the operating point, as the arc decks do. A deck holds one row so that a row added to a grid reruns only itself, the others coming from the cache. A drawn shift outside the checked range is refused. A measure that fails in any case fails the session, and the message names the case (`s017`), the point and the edge. Nothing of a failed session is cached. Before the decks are written, the nominal case's knobs must equal the knobs of the aged netlist within 1e-4, so that the Monte Carlo and the NLDM tables beside it share one calibration.
 
 ngspice prints a measure with seven significant digits, which is 1 fs on a 3.4 ns delay, and that rounding was ten times the noise floor that the row below allows. Every crossing of an LVF deck (the input at its threshold, the output at its delay threshold and at both slew thresholds) is therefore found coarsely, printed as a reference, and timed again from that reference, so that only a small offset is printed. Delay and slew are differences of these crossings.
 
-The LVF grid of a group is a subset of its committed NLDM grid. Each axis keeps both ends, the last interval, and points spread evenly by index between them. With four points per axis inv_1's grid is 0.01, 0.2023925, 1.0753715 and 1.5 ns by 0.0005, 0.006542975, 0.0678883 and 0.181284 pF. The settings of a run are options of `wearout library`, listed below.
+The LVF grid of a group is a subset of its committed NLDM grid, set by the LVF grid study (`wearout lvf-grids CELL`) and committed beside the NLDM grids as `models/grids/CELL.lvf.toml`. The study starts from six points per axis (both ends, the last interval and points spread evenly by index between them), runs the LVF of the cell, and splits every interval whose midpoint misses the between-points row below. A split takes the NLDM point nearest the interval's middle, and where the NLDM grid has no point inside the interval it adds the middle to both grids, so that the LVF grid stays a subset. Where only a class's median ratio misses, the midpoint whose ratio lies furthest from 1 is split. The study stops when every class holds, after four rounds at most, and keeps each round's figures in the grid file. `wearout library` and CI only read the committed grids and never grow them. inv_1's grid held in the first round at 0.01, 0.0531329, 0.2023925, 0.650743, 1.0753715 and 1.5 ns by 0.0005, 0.00133517, 0.006542975, 0.0254232, 0.0678883 and 0.181284 pF, with rise_transition worst at 0.832 of its bound (`wearout lvf-grids inv_1`, 15 610 transients). The settings of a run are options of `wearout library`, listed below.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -222,11 +222,12 @@ The LVF grid of a group is a subset of its committed NLDM grid. Each axis keeps 
 | `--samples` | 200 | Monte Carlo samples per arc, 50 to 200 |
 | `--lvf-seed` | 1 | base seed of the draws |
 | `--step` | 3 | sensitivity step of one device, in mV |
-| `--lvf-points` | 4 | LVF points per axis, at least 4 |
-| `--batch` | 25 | cases per ngspice session |
+| `--lvf-grids` | `models/grids` | folder of the committed LVF grids |
+| `--lvf-points` | none | LVF points per axis taken from the NLDM grid, at least 4, in place of the committed grids |
+| `--batch` | 50 | cases per ngspice session |
 | `--card` | `models/ageing/sky130_default.toml` | card that gives eta |
 
-The ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables hold the Monte Carlo sample standard deviation, with `sigma_type : "early_and_late"`, on the LVF grid, in the default and in every conditioned timing group. A default group of several side states takes, entry by entry, the sigma of the state that gives its NLDM entry, the largest delay and the largest slew each on its own. A conditioned group takes its own state's sigma. The run record of each cell (`build/liberty/lvf/CORNER/CELL.json`) keeps the settings, devices, draws, every case's tables and the cost, and the lvf bench and `wearout lvf-report` read it.
+The ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables hold the Monte Carlo sample standard deviation, with `sigma_type : "early_and_late"`, on the LVF grid, in the default and in every conditioned timing group. A default group of several side states takes, entry by entry, the largest sigma of its states, each table kind on its own, as its delay and slew entries take the largest of theirs. The sigma of the state that gives the NLDM entry would jump where the slowest state changes inside an interval, and no grid could interpolate it. A conditioned group takes its own state's sigma. The run record of each cell (`build/liberty/lvf/CORNER/CELL.json`) keeps the settings, devices, draws, every case's tables and the cost, and the lvf bench and `wearout lvf-report` read it.
 
 OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, but it has no POCV commands, so it does not time with the sigmas. signoff reads the tables and does not simulate them, so every LVF figure is proved by the rows below, which the lvf bench (`wearout bench lvf`) prints and `signoff/wearout_ci.toml` holds. An arc class is one table kind of one cell.
 
@@ -240,9 +241,12 @@ OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, 
 | `lvf_mc_mean` | Monte Carlo mean against the aged NLDM entry of the same state | 2% or 1 ps |
 | `lvf_noise_floor` | every entry rerun with each device moved by 0.1 uV, less its first-order part | a tenth of the smallest written sigma |
 | `lvf_hand` | sigma at one entry from eta worked out by hand (0.194 mV pfet, 0.293 mV nfet) and the bench's own slopes at 2 mV, against the sensitivity sigma | 10%, both delays |
+| `lvf_between_points` | bilinear lookup of the written sigma at the middle of every LVF interval on each axis and at the centre of every cell, against the first-order sigma on the run's own draws from sensitivity runs there (a default group against the largest of its states) | 15% or 0.5 ps |
+| `lvf_between_median` | median written over first-order sigma at the midpoints of each arc class | within 15%, no allowance |
+| `lvf_midpoint_monte_carlo` | the run's samples simulated again at the worst midpoint of the worst class, against the first-order sigma there | 15% or 3 fs |
 | `lvf_fresh` | ocv_sigma tables of inv_1 in the fresh Liberty | none |
 
-The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. The linearity and agreement rows are accuracy rows. The agreement rows decide only at 200 samples, because below that a sample sigma's standard error exceeds 5%, and a run of fewer samples says that its agreement was not judged. `wearout library` leaves an arc class that misses either of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
+The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. At a midpoint the sensitivity runs step only the devices that carry 99% of the first-order variance at the grid points around it, and every other device takes the mean of those points' slopes, which is their straight-line interpolation at the middle. A 28-device cell such as fa_1 would otherwise need 57 cases at every midpoint. The between-points row is held against the first-order sigma on the run's own draws, not the closed-form sigma, so that both carry the same sampling error and the row sees the interpolation alone. A pure 15% bound, or 15% or 3 fs, cannot be met short of the full grid, because a transition sigma passes through a valley where the slew's sensitivity to one device changes sign, so the row keeps the specification's 15% or 0.5 ps and each class's median. The linearity, agreement and between-points rows are accuracy rows. The agreement rows decide only at 200 samples, because below that a sample sigma's standard error exceeds 5%, and a run of fewer samples says that its agreement was not judged. `wearout library` leaves an arc class that misses any of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
 
 The figures below come from the CI run of a clean clone of commit a481d89 (`taskset -c 0,1 .ci/run`, section 4), whose lvf bench held every LVF row. The run of commit 1675f5c gave the same figures. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the cost and a histogram of every error.
 
@@ -269,7 +273,7 @@ A lifetime alone does not tell profiles apart, because the default profile at 1.
 
 Every written Liberty begins with comment lines that say what it was made under: the generator and run, and for an aged corner the profile (path, SHA-256, classifier seed), the card (name, path, SHA-256), the lifetime, the stress supply and the LVF base seed, followed by the commit. `wearout library-report` prints these lines and puts them in its report. The aged arc bench takes its hand shifts under the profile and card of the corner's record, each held to its recorded SHA-256.
 
-The checked range of the injector reaches the largest drawn shift of the job being run (section 1.3), so a profile at a raised supply ages as far as its stress asks. A copy of the default profile named `raised` with `supply_v = 1.98` (`tests/cases/profiles/raised_supply.toml`) gave the figures below for a21oi_1 (`wearout job a21oi_1 --profile tests/cases/profiles/raised_supply.toml`, commit 324d51b with the changes of this section, before they were committed). The job holds every aged device to the DC check's bounds (1 mV or 3% for dVth, 5% of the requested mobility loss) and stops with the device's name when one misses.
+The checked range of the injector reaches the largest drawn shift of the job being run (section 1.3), so a profile at a raised supply ages as far as its stress asks. A copy of the default profile named `raised` with `supply_v = 1.98` (`tests/cases/profiles/raised_supply.toml`) gave the figures below for a21oi_1 (`wearout job a21oi_1 --profile tests/cases/profiles/raised_supply.toml` at commit 3577fee; the library and signoff runs below were made on the same code before it was committed). The job holds every aged device to the DC check's bounds (1 mV or 3% for dVth, 5% of the requested mobility loss) and stops with the device's name when one misses.
 
 | Figure | Value |
 |---|---|
