@@ -68,6 +68,34 @@ def cell_name(short):
     return short if short.startswith(LIBRARY + "__") else f"{LIBRARY}__{short}"
 
 
+def schematic_netlist():
+    return pdk_root() / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+
+
+def kit_cells():
+    """Names of the library's cells, from the .subckt lines of the kit's own netlist."""
+    path = schematic_netlist()
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise KitError(f"{path} not found, so the kit's cells are unknown") from None
+    names = {fields[1] for fields in (line.split() for line in text.splitlines())
+             if len(fields) > 1 and fields[0].lower() == ".subckt"}
+    if not names:
+        raise KitError(f"{path} holds no .subckt line, so the kit's cells are unknown")
+    return names
+
+
+def kit_cell_names(shorts):
+    """Full names of the given cells, each of which must be a cell of the kit."""
+    names = [cell_name(short) for short in shorts]
+    known = kit_cells()
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise KitError(f"the kit {KIT} has no cell {', '.join(unknown)} (no .subckt in {schematic_netlist()})")
+    return names
+
+
 # -- Corners -------------------------------------------------------------------
 
 @dataclass(frozen=True)
