@@ -255,6 +255,38 @@ The figures below come from the CI run of a clean clone of commit a481d89 (`task
 
 In the same run the read-back matched the run's sigma to better than 1e-9, the Monte Carlo mean lay at 0.354 of its allowance from the aged NLDM entry, and the noise floor was 0.0026 fs against a tenth of the smallest written sigma (6.09 fs, fall_transition at 0.2 ns and 6.5 fF). At the hand point (0.2023925 ns, 6.54 fF) the rise sigma was 718.4 fs by hand, 718.6 fs by sensitivity and 700.9 fs by Monte Carlo, and the fall sigma 422.1, 422.1 and 424.9 fs. The plan's scratch measurement at 122 ps and 9.5 fF gave 630 and 708 fs for two seeds against 683 fs by sensitivity. The planted fault gave a read-back figure of 999.99 against its bound of 1. The 6 560 transients of the LVF took 398 s of ngspice CPU in 209 s on two workers, 0.121 s per case and point for both edges.
 
+### 1.11 Activity profile
+
+An activity profile is a TOML file that `wearout job`, `wearout seeds` and `wearout classify` take with `--profile` (default `models/activity/default.toml`). Its `kind` selects one of two forms. An activity profile gives each input a signal probability and a toggle rate, from which the classifier builds the window of section 1.1 and scales it to the lifetime. A sequence profile gives phases, each of which holds every input at a level for a stated time, as the S0V1 sequence of the inverter bench does (`models/activity/s0v1.toml`). The job ages cells with an activity profile only, because it needs the profile's lifetime to equal that of the aged corner to within one second.
+
+The loader refuses a missing key, a value outside its limit, an unknown key and a key of the other form, and names the key and the file. The keys are listed below. A key marked optional may be left out, and every other key of its form is required.
+
+| Key | Form | Unit | Limit | Meaning |
+|---|---|---|---|---|
+| `name` | both | | a string that is not empty | name of the profile in the aged netlists and reports |
+| `kind` | both | | `activity` or `sequence` | form of the profile |
+| `edge_s` | both | s | 1e-13 to 1e-6 | full-swing ramp of every input edge |
+| `step_s` | both | s | 1e-14 to 1e-9, and at most `edge_s` / 4 | sample step of the stress transient |
+| `settle_s` | both | s | at least 0, and at least `edge_s` where a held input gives more than one window | simulated but not booked, before each window (activity) or before the first phase (sequence) |
+| `default_load_f` | both | F | 0 to 1e-9 | load on every output that `[load]` does not name |
+| `supply_v` | both, optional | V | 0.1 to 5 | stress supply of the rails and input levels, or the corner supply where it is not given |
+| `[load]` | both, optional | F | 0 to 1e-9 for each entry | load on a named output (`Y = 20e-15`), which must be an output of the cell |
+| `lifetime_years` | activity | years of 365.25 days | at least 0 | lifetime to which the window is scaled |
+| `seed` | activity | | an integer | orders the dwells, picks the start levels and sets where the window cuts the cycle |
+| `window_events` | activity | toggles | at least 1, with any fraction dropped | length of the window, in toggles of the fastest input |
+| `min_dwell_edges` | activity | edges | at least 1 | shortest dwell of an input, in units of `edge_s` |
+| `[default]` | activity | | holds `probability` and `toggle_rate_hz` | activity of every input that no `[pin.NAME]` names |
+| `[pin.NAME]` | activity, optional | | holds `probability` and `toggle_rate_hz`, and NAME must be an input of the cell | activity of input NAME |
+| `probability` | in `[default]` and `[pin.NAME]` | | 0 to 1 | share of the lifetime for which the input is high |
+| `toggle_rate_hz` | in `[default]` and `[pin.NAME]` | Hz | above 0 where the probability lies between 0 and 1, exactly 0 where it is 0 or 1 | toggles per second, rising and falling edges counted each |
+| `phase_sim_s` | sequence | s | at least 1e-10 | simulated time of each phase |
+| `[[phase]]` | sequence | | at least one | one phase, in the order given |
+| `name` | in `[[phase]]`, optional | | | name of the phase in the reports, or its index where not given |
+| `duration_s` | in `[[phase]]` | s | at least 0 | booked time of the phase over the lifetime |
+| `levels` | in `[[phase]]` | | an inline table with 0, 1 or the name of an output for every input of the cell | level of each input during the phase, where an output name makes the input follow that output (`A = "Y"` self-biases an inverter) |
+
+Beyond these limits, the stimulus generator refuses an activity profile in which no input toggles, and one whose probability and toggle rate cannot both be met with dwells of at least `min_dwell_edges` edges, naming the input (section 1.1). An input that toggles fewer than twice per window is held at each of its levels in turn.
+
 ## 2. Set-up
 
 The two commands below set up a fresh machine. The first runs the main job, which extracts inv_1, fa_1, a21oi_1, mux2i_1, nand3b_4, nand2_1 and buf_1, classifies them under the default profile, calibrates the shift knobs, writes their fresh and aged netlists to `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, runs the inverter bench on inv_1, writes a short report per cell and the bench report to `build/reports/`, and characterises inv_1, a21oi_1, nand3b_4, nand2_1 and buf_1 into the two Liberty files of `build/liberty/`, with the LVF of inv_1 at the aged corner (section 1.10). The second passes the tests.
@@ -273,6 +305,39 @@ Both create a Python 3.11 virtual environment in `build/venv` with the packages 
 | `signoff` | extraction and the project's sign-off |
 | Yosys 0.69 | mapping of a small design onto each written Liberty |
 | OpenSTA 3.1 (`sta`) | timed paths of `designs/paths_ci.v`, and its SDF written and read back, on each written Liberty |
+
+### 2.1 A new cell
+
+Any cell of the kit's sky130_fd_sc_hd library can be aged and characterised, although this release signs off only the ten cells of `make library`. `wearout job`, `wearout seeds`, `wearout grids` and `wearout library` first look each cell up among the `.subckt` lines of the kit's `sky130_fd_sc_hd.spice`, and refuse a name that the kit does not have before anything runs (`the kit sky130A has no cell sky130_fd_sc_hd__nokit_1`). A kit cell that has not been extracted yet is refused by the job with the command that extracts it. The steps below take nor3_1 from its layout to a signed-off Liberty at both corners under the default profile. They run from the project's root, and `wearout` stands for `build/venv/bin/python -m wearout`.
+
+| Step | Command | Output |
+|---|---|---|
+| Configuration | `signoff/wearout_nor3_1.toml`, written by hand | the cell, its netlists, Liberty files and device models, under the locked limits |
+| Extraction | `signoff extract signoff/wearout_nor3_1.toml` | `build/extracted/sky130_fd_sc_hd__nor3_1.spice` |
+| Netlists | `wearout job nor3_1` | fresh and aged netlists in `build/tt_025C_1v80/` and `build/tt_025C_1v80_10y/`, and `build/reports/ageing_nor3_1.md` |
+| Grid study | `wearout grids nor3_1 --out build/nor3_1/grids` | `sky130_fd_sc_hd__nor3_1.toml` and the study report `grid_study.md` in that folder |
+| Library | `wearout library nor3_1 --grids build/nor3_1/grids --out build/nor3_1` | `wearout_hd__tt_025C_1v80.lib` and `wearout_hd__tt_025C_1v80_10y.lib` in `build/nor3_1/` |
+| Sign-off | `signoff run signoff/wearout_nor3_1.toml` | the verdict, and `build/signoff/wearout_nor3_1/report.json` |
+
+The configuration includes `signoff/wearout.limits.toml`, the locked file that sets the kind, the kit, both corners and the bars. It names the cell in `[library]` with `netlist = "build/{corner}/{cell}.sp"`, so that signoff simulates the netlists that were characterised, gives each corner its Liberty file, and includes the `wo_` device models of the aged netlist (`build/models/ageing_devices.spice`). signoff judges every cell of a configuration at every corner, so the configuration must name exactly the cells of its Liberty files. One cell can also be extracted from any configuration, as in `signoff extract signoff/wearout_ci.toml sky130_fd_sc_hd__nor3_1`, which is the command that the job prints for a cell that is not extracted yet.
+
+The job writes the calibration record of the aged corner (`build/tt_025C_1v80_10y/calibration.json`) afresh for the cells that it is given, at their own checked range. A cell added to an existing build must therefore be aged in one job together with the other cells of that build (`wearout job inv_1 a21oi_1 ... nor3_1`), because the LVF decks and the injector bench of those cells read the record.
+
+`wearout grids` writes the study report into its `--out` folder. Only for the default folder `models/grids`, which holds the library's committed grids, does the report go to `build/reports/grid_study.md` instead. `wearout library --grids DIR` reads each cell's grid file from DIR (default `models/grids`). `--shipped-grids` characterises on the kit's 7 by 7 grids, which no grid study has held to the bound between grid points. The command then says so on stderr and in the first line of each Liberty file.
+
+The figures below come from the steps above at commit bbf16d2, with the result cache emptied, each command under `taskset -c 5-7` with `--workers 3` (`-j 3` for signoff). Times are wall times of the whole command.
+
+| Step | Time (s) | Result |
+|---|---|---|
+| Extraction | 1.7 | one netlist |
+| Netlists | 47 | largest dVth 26.31 mV, largest mobility loss 2.76%, checked range 45.48 mV (pfet) and 31.00 mV (nfet) |
+| Grid study | 324 | two rounds, 677 s of ngspice CPU |
+| Library | 96 | 1 084 transients, 234 s of ngspice CPU |
+| Sign-off | 6 | SIGNOFF PASS, kit median 9.31% against the bar of 10% |
+
+On the shipped grid the bilinear lookup came further from the direct run than the study's target of 0.8 of the bound (5% or 2 ps) at 18, 18 and 33 of 960 midpoints of A, B and C to Y, and the worst midpoint lay at 1.98 times the bound (C to Y, cell_fall of the aged corner at 1.075 ns and 0.5 fF). After the second round the grids hold 8 by 10, 8 by 10 and 9 by 12 points, and no midpoint lies beyond 0.75 of the bound.
+
+nor3_1 meets the kit median bar with a margin of only 0.69 points. The median error of each fall delay and fall slew table against the kit's tt_025C_1v80 tables lies between 1.2% and 2.5%, but each rise delay and rise slew table lies 15.3% to 18.3% above the kit (signoff's `reference.tt_025C_1v80.csv` of the run above). The rise of nor3_1 passes through a stack of three pfets, and the library's ten cells gave a pooled median of 6.61% in the run of section 2. The cause of the difference on nor3_1 has not been studied.
 
 ## 3. Sign-off
 
