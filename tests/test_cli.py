@@ -118,7 +118,7 @@ def test_corner_record_missing_or_garbled(tmp_path, text, message):
 
 def test_written_liberty_names_its_provenance(tmp_path):
     record = record_of(PROFILES / "raised_supply.toml")
-    note = cli.library_note(kit.corner(record["corner"]), record, "grids of models/grids", "run 1", 20261220)
+    note = cli.library_note(kit.corner(record["corner"]), record, "the grids of models/grids", "run 1", 20261220)
     path = tmp_path / "aged.lib"
     path.write_text(liberty_text(read_header(HEADER), kit.corner(record["corner"]), "wearout_test", [inverter(1.1)],
                                  note))
@@ -129,7 +129,7 @@ def test_written_liberty_names_its_provenance(tmp_path):
                  f"card {load_card(CARD).name}: ", record["card"]["sha256"], "lifetime 10 years",
                  "stress supply 1.98 V", "classifier seed 1", "LVF base seed 20261220", "commit "):
         assert part in text, part
-    fresh = cli.library_note(kit.FRESH, None, "grids of models/grids", "run 1", None)
+    fresh = cli.library_note(kit.FRESH, None, "the grids of models/grids", "run 1", None)
     assert "fresh corner, no ageing" in fresh and not any("profile" in line for line in fresh)
 
 
