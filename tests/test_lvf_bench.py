@@ -15,14 +15,15 @@ import pytest
 from wearout import cli, inject, kit, lvf
 from wearout.bench import lvf as bench
 from wearout.bench.common import BenchError
-from wearout.bench.lvf import (HAND_ETA, fresh_figures, mean_ratio, smallest_sigma, written_classes,
-                               written_ratio)
+from wearout.bench.lvf import (HAND_ETA, between_classes, fresh_figures, mean_ratio, smallest_sigma,
+                               written_classes, written_ratio, written_sigmas)
 from wearout.calibrate import Calibration, Geometry
 from wearout.card import eta, load_card
 from wearout.liberty import TABLE_KINDS, LibertyError, read_cell as read_shipped_cell, read_header, read_library
 from wearout.library import group_sigma, slowest
 from wearout.logic import SideState, when
-from wearout.lvf import SIGMA_KINDS, ArcRecord, Case, Record, Settings, case_values, lvf_deck
+from wearout.lvf import (SIGMA_KINDS, ArcRecord, Case, Device, LvfError, MidpointRun, Record, Settings, case_values,
+                         lvf_deck, midpoints)
 from wearout.netlist import read_cell
 from wearout.nldm import Arc, Grid, arc_deck, arc_tables, group_states
 from wearout.pool import Pool
@@ -31,7 +32,7 @@ from wearout.writer import WrittenCell, WrittenGroup, liberty_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
-LVF_LIBERTY = CASES / "lvf_bench.lib"
+LVF_LIBERTY = CASES / "lvf_bench_largest.lib"
 NO_LVF_LIBERTY = CASES / "aged_arc_inv_1.lib"
 INVERTER = ROOT / "tests" / "fixtures" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"
 CARD = ROOT / "models" / "ageing" / "sky130_default.toml"
@@ -58,26 +59,46 @@ def levels_of(condition):
     return tuple((literal.lstrip("!"), 0 if literal.startswith("!") else 1) for literal in condition.split("&"))
 
 
-def arc_record(group, shifts=None):
+# One device moves every sample; its draws have a sample sigma of exactly 10 mV
+DEVICE = Device("X0", "nfet", 0.65, 0.15, 0.02, 0.03, 2.9e-4)
+DRAW_SIGMA = 0.01
+STEP = Settings().step
+
+
+def arc_record(group, shifts=None, bends=None):
     """Run record of one state whose samples have the group's NLDM entry as mean and its ocv entry as sigma.
 
-    shifts maps (kind, i, j) to an amount added to every sample of that entry, which moves its mean alone."""
+    The samples move with DEVICE alone, at the slope that gives that sigma. At a midpoint its slope is the
+    mean of the neighbours' slopes, times bends[(kind, neighbours)] where given. shifts maps (kind, i, j) to
+    an amount added to every sample of that entry, which moves its mean alone."""
     kinds = [kind for kind in TABLE_KINDS if SIGMA_KINDS[kind] in group.tables]
     grid = group.tables[SIGMA_KINDS[kinds[0]]]
-    samples, nominal = {}, {}
+    samples, nominal, slopes = {}, {}, {}
     for kind in kinds:
         mean = np.array([[group.tables[kind].at(slew, load) for load in grid.index_2] for slew in grid.index_1])
         samples[kind] = mean[None] + UNIT[:, None, None] * group.tables[SIGMA_KINDS[kind]].values[None]
         nominal[kind] = mean
+        slopes[kind] = group.tables[SIGMA_KINDS[kind]].values / DRAW_SIGMA
     for (kind, i, j), amount in (shifts or {}).items():
         samples[kind][:, i, j] += amount
+    runs = []
+    for point in midpoints(grid.index_1, grid.index_2):
+        centre = {kind: float(np.mean([nominal[kind][place] for place in point.neighbours])) for kind in kinds}
+        slope = {kind: float(np.mean([slopes[kind][place] for place in point.neighbours]))
+                 * (bends or {}).get((kind, point.neighbours), 1.0) for kind in kinds}
+        runs.append(MidpointRun(point, ("X0",), centre,
+                                {"X0": {kind: centre[kind] + slope[kind] * STEP for kind in kinds}},
+                                {"X0": {kind: centre[kind] - slope[kind] * STEP for kind in kinds}}))
     return ArcRecord(group.pin, group.related_pin, levels_of(group.when), group.timing_sense, group.when,
-                     grid.index_1, grid.index_2, samples, nominal, {}, {})
+                     grid.index_1, grid.index_2, samples, nominal,
+                     {kind: {"X0": nominal[kind] + slopes[kind] * STEP} for kind in kinds},
+                     {kind: {"X0": nominal[kind] - slopes[kind] * STEP} for kind in kinds}, tuple(runs))
 
 
-def make_record(arcs, cell=INV_1, time_scale=1e-9):
-    return Record(Path("hand.json"), cell, kit.AGED.name, "hand", time_scale, Settings(samples=SAMPLES), (),
-                  np.zeros((SAMPLES, 0)), tuple(arcs), {})
+def make_record(arcs, cell=INV_1, time_scale=1e-9, devices=(DEVICE,)):
+    draws = DEVICE.mean + DRAW_SIGMA * UNIT[:, None] if devices else np.zeros((SAMPLES, 0))
+    return Record(Path("hand.json"), cell, kit.AGED.name, "hand", time_scale, Settings(samples=SAMPLES), devices,
+                  draws, tuple(arcs), {})
 
 
 def states_of(cell):
@@ -85,10 +106,10 @@ def states_of(cell):
     return [group for group in cell.groups if group.when is not None] or list(cell.groups)
 
 
-def record_of(cell, shifts=None, order=1):
-    """Record of the cell's states in file order, or reversed with order -1; shifts by group when."""
-    shifts = shifts or {}
-    arcs = [arc_record(group, shifts.get(group.when)) for group in states_of(cell)]
+def record_of(cell, shifts=None, order=1, bends=None):
+    """Record of the cell's states in file order, or reversed with order -1; shifts and bends by group when."""
+    shifts, bends = shifts or {}, bends or {}
+    arcs = [arc_record(group, shifts.get(group.when), bends.get(group.when)) for group in states_of(cell)]
     return make_record(arcs[::order], cell.name)
 
 
@@ -185,24 +206,29 @@ def test_worst_written_entry_in_either_order(first, second):
 
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("kind, i, j, other, ratio", [
-    # the state !A1&!S gives the entry, the sigma of A1&!S is written: 0.2e-3 / 1e-6
-    ("ocv_sigma_cell_rise", 0, 0, 0.0012, 200.0),
-    # A1&!S gives it, that of !A1&!S is written: 0.3e-3 / 3.7e-6
-    ("ocv_sigma_cell_rise", 0, 1, 0.004, 0.3e-3 / 3.7e-6),
-    ("ocv_sigma_cell_fall", 0, 0, 0.0008, 0.1e-3 / 0.7e-6),
-    ("ocv_sigma_cell_fall", 0, 1, 0.0032, 0.2e-3 / 3e-6),
+    # A1&!S has the larger sigma, that of !A1&!S is written: 0.3e-3 / 1.3e-6
+    ("ocv_sigma_cell_rise", 0, 0, 0.001, 0.3e-3 / 1.3e-6),
+    # !A1&!S has it, that of A1&!S is written: 0.2e-3 / 4e-6
+    ("ocv_sigma_cell_rise", 0, 1, 0.0038, 0.2e-3 / 4e-6),
+    ("ocv_sigma_cell_fall", 0, 0, 0.0005, 0.3e-3 / 0.8e-6),
+    ("ocv_sigma_cell_fall", 0, 1, 0.003, 0.2e-3 / 3.2e-6),
 ])
-def test_default_group_sigma_of_the_other_state_fails(order, kind, i, j, other, ratio):
+def test_default_group_sigma_of_the_smaller_state_fails(order, kind, i, j, other, ratio):
     cell = cell_of(MUX2I_1)
     changed = reordered(with_entry(cell, None, kind, i, j, other), order)
     assert written_ratio(changed, record_of(cell, order=order), ["cell_rise", "cell_fall"]) == \
         pytest.approx(ratio, rel=1e-6)
 
 
-def test_default_entry_of_no_state_refused():
+def test_default_sigma_apart_from_the_nldm_entry():
+    # a default NLDM entry of no state leaves the sigma check alone
     cell = with_entry(cell_of(MUX2I_1), None, "cell_rise", 0, 0, 0.07)
-    with pytest.raises(BenchError, match="no state's conditioned entry equals the default entry"):
-        written_ratio(cell, record_of(cell_of(MUX2I_1)), ["cell_rise"])
+    assert written_ratio(cell, record_of(cell_of(MUX2I_1)), ["cell_rise"]) < 1e-6
+
+    # a default sigma between its states' misses the larger, 1.3 ps, by 0.15 ps: 0.15e-3 / 1.3e-6
+    cell = with_entry(cell_of(MUX2I_1), None, "ocv_sigma_cell_rise", 0, 0, 0.00115)
+    assert written_ratio(cell, record_of(cell_of(MUX2I_1)), ["cell_rise"]) == pytest.approx(0.15e-3 / 1.3e-6,
+                                                                                            rel=1e-6)
 
 
 def test_sigma_written_squared():
@@ -226,6 +252,8 @@ def test_state_missing_from_the_record_refused():
     record = dataclasses.replace(record, arcs=record.arcs[:1])
     with pytest.raises(BenchError, match=r"no arc of A0->Y \(negative_unate\) when A1&!S"):
         written_ratio(cell, record, ["cell_rise", "cell_fall"])
+    with pytest.raises(BenchError, match=r"no arc of A0->Y \(negative_unate\) when A1&!S"):
+        between_classes(cell, record, ["cell_rise", "cell_fall"])
 
 
 def test_written_by_the_product_reads_back(tmp_path):
@@ -240,16 +268,16 @@ def test_written_by_the_product_reads_back(tmp_path):
     record = make_record([ArcRecord("Y", "A0", state.levels, state.sense, when(state), points.slews, points.loads,
                                     {kind: rng.normal(0.2, 3e-3, (SAMPLES, 2, 2)) for kind in TABLE_KINDS},
                                     {kind: table[kind][::2, ::2] for kind in TABLE_KINDS}, {}, {})
-                          for state, table in zip(states, tables)], MUX2I_1)
+                          for state, table in zip(states, tables)], MUX2I_1, devices=())
 
     # both states give entries of the default group
-    chosen = {int(np.argmax([table[kind][i, j] for table in tables]))
-              for kind in TABLE_KINDS for i in (0, 2) for j in (0, 2)}
+    chosen = {int(np.argmax([arc.samples[kind].std(axis=0, ddof=1)[i, j] for arc in record.arcs]))
+              for kind in TABLE_KINDS for i in (0, 1) for j in (0, 1)}
     assert chosen == {0, 1}
 
     def written(square):
         def group_of(condition, chosen_states, chosen_tables, nldm_tables):
-            sigma = group_sigma(group, chosen_states, chosen_tables, record, TABLE_KINDS, nldm)
+            sigma = group_sigma(group, chosen_states, record, TABLE_KINDS, nldm)
             if square:
                 sigma = {kind: (index_1, index_2, np.square(values)) for kind, (index_1, index_2, values)
                          in sigma.items()}
@@ -269,6 +297,91 @@ def test_written_by_the_product_reads_back(tmp_path):
 
     # the planted sigma_as_variance fault: a sigma near 3 ps misses by about (1 - 0.003) / 0.001
     assert written_ratio(written(True), record, TABLE_KINDS) > 900
+
+
+# -- Between the points --------------------------------------------------------
+
+# Neighbours of the midpoints of a 2 by 2 grid
+LOW_LOAD = ((0, 0), (1, 0))
+HIGH_LOAD = ((0, 1), (1, 1))
+LOW_SLEW = ((0, 0), (0, 1))
+HIGH_SLEW = ((1, 0), (1, 1))
+CENTRE = ((0, 0), (1, 0), (0, 1), (1, 1))
+INVERTER_BENDS = {
+    ("cell_rise", CENTRE): 1.2,
+    ("cell_fall", LOW_LOAD): 1.1, ("cell_fall", HIGH_LOAD): 1.2, ("cell_fall", LOW_SLEW): 1.3,
+    ("fall_transition", HIGH_SLEW): 0.9,
+}
+
+
+def test_written_sigmas_of_every_group():
+    cell = cell_of(MUX2I_1)
+    record = record_of(cell)
+    tables = written_sigmas(cell, record, "cell_fall")
+    assert [table.label for table in tables] == ["A0->Y (negative_unate)", "A0->Y (negative_unate) when !A1&!S",
+                                                 "A0->Y (negative_unate) when A1&!S"]
+    assert tables[0].arcs == record.arcs
+    assert [arc.when for table in tables[1:] for arc in table.arcs] == ["!A1&!S", "A1&!S"]
+    np.testing.assert_array_equal(tables[0].values, [[0.0008, 0.0032], [0.0009, 0.0034]])
+
+
+def test_between_classes_of_inverter():
+    cell = cell_of(INV_1)
+    found = between_classes(cell, record_of(cell, bends={None: INVERTER_BENDS}), TABLE_KINDS)
+    assert list(found) == list(TABLE_KINDS)
+    assert [len(points) for _, _, _, points in found.values()] == [5] * 4
+    place = "A->Y (negative_unate) (no side pins) slew"
+
+    # centre (0.5 + 1.2 + 3.1 + 4.6) / 4 = 2.35 ps against 2.82 ps: 0.47 ps over the floor of 0.5 ps
+    worst, where, median, _ = found["cell_rise"]
+    assert worst == pytest.approx(0.94, rel=1e-9)
+    assert where == f"{place} 0.755, load 0.090892"
+    assert median == pytest.approx(1.0, rel=1e-12)
+
+    # 3.3 ps against 3.96 ps at the high load, 15 % of 3.96 ps allowed; 0.13 and 0.93 elsewhere
+    worst, where, median, _ = found["cell_fall"]
+    assert worst == pytest.approx(0.66 / 0.594, rel=1e-9)
+    assert where == f"{place} 0.755, load 0.181284"
+    assert median == pytest.approx(1 / 1.1, rel=1e-12)
+
+    assert found["rise_transition"][0] < 1e-9
+    assert found["rise_transition"][2] == pytest.approx(1.0, rel=1e-12)
+
+    # 2.3 ps against 2.07 ps at slew 1.5
+    worst, where, median, _ = found["fall_transition"]
+    assert worst == pytest.approx(0.46, rel=1e-9)
+    assert where == f"{place} 1.5, load 0.090892"
+    assert median == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_between_classes_of_two_states(order):
+    # the default tables hold the larger state's sigma at each entry, so their midpoints lie above the larger
+    # state's own where the states cross inside an interval; the conditioned tables meet their states
+    cell = cell_of(MUX2I_1)
+    found = between_classes(reordered(cell, order), record_of(cell, order=order), ["cell_rise", "cell_fall"])
+    middle = f"{(0.0005 + 0.0686745) / 2:g}"
+
+    # rise at slew 0.01: A1&!S gives (1.3 + 3.8) / 2 = 2.55 ps, the default (1.3 + 4) / 2 = 2.65 ps
+    worst, where, median, points = found["cell_rise"]
+    assert len(points) == 15
+    assert worst == pytest.approx(0.2, rel=1e-9)
+    assert where == f"A0->Y (negative_unate) (A1=1 S=0) slew 0.01, load {middle}"
+    assert median == pytest.approx(1.0, rel=1e-12)
+
+    # fall at slew 0.01: !A1&!S gives (0.8 + 3) / 2 = 1.9 ps, the default (0.8 + 3.2) / 2 = 2 ps
+    worst, where, median, points = found["cell_fall"]
+    assert worst == pytest.approx(0.2, rel=1e-9)
+    assert where == f"A0->Y (negative_unate) (A1=0 S=0) slew 0.01, load {middle}"
+    assert all(point.ratio_to_bound(5e-4) < 1e-9 for point in points if " when " in point.label)
+
+
+def test_between_classes_need_the_midpoint_runs():
+    cell = cell_of(INV_1)
+    record = record_of(cell)
+    record = dataclasses.replace(record, arcs=tuple(dataclasses.replace(arc, between=()) for arc in record.arcs))
+    with pytest.raises(LvfError, match="A->Y at no side pins: 0 midpoint runs at slew 0.755, load 0.0005"):
+        between_classes(cell, record, TABLE_KINDS)
 
 
 # -- Mean against NLDM ---------------------------------------------------------
@@ -360,10 +473,10 @@ def place_record(project, cell=INV_1, corner=kit.AGED.name, time_unit=1e-9):
               "settings": dataclasses.asdict(Settings(samples=SAMPLES)), "devices": devices,
               "draws": [[0.01, 0.025]] * SAMPLES,
               "cost": {"sessions": 1, "cached": 0, "transients": 2, "cpu_seconds": 1.0, "run_wall_seconds": 1.0,
-                       "run_workers": 1},
+                       "run_workers": 1, "run_cpu_seconds": 1.0},
               "arcs": [{"output": "Y", "related": "A", "levels": [], "sense": "negative_unate", "when": None,
                         "index_1": [0.01, 1.5], "index_2": [0.0005, 0.181284],
-                        "tables": {kind: tables for kind in TABLE_KINDS}}]}
+                        "tables": {kind: tables for kind in TABLE_KINDS}, "between": []}]}
     path = lvf.record_path(project / "build" / "liberty", kit.AGED.name, INV_1)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record))

@@ -16,7 +16,7 @@ from wearout.inject import knob_parameters, parametrised_cell, read_requests
 from wearout.liberty import LVF_KINDS, TABLE_KINDS
 from wearout.logic import SideState, when
 from wearout.netlist import read_cell, spice_value
-from wearout.nldm import EDGE_KINDS, Arc, Grid, connections, point_lines, point_values, side_sources
+from wearout.nldm import EDGE_KINDS, Arc, ArcError, Grid, connections, point_lines, point_values, side_sources
 from wearout.sampler import draw_run
 from wearout.spice import Deck, render
 
@@ -464,7 +464,10 @@ def collect(plan, header, results, run, usage=None):
     for index, row, cases, result in zip(plan.deck_arcs, plan.deck_rows, plan.deck_cases, results):
         arc = row_arc(plan.arcs[index], row)
         for case in cases:
-            values = case_values(arc, header, plan.corner, result, case.label)
+            try:
+                values = case_values(arc, header, plan.corner, result, case.label)
+            except ArcError as error:
+                raise ArcError(f"{error} (point 0,j of LVF row {row})") from None
             for (_, j), point in values.items():
                 found[index].setdefault(case.label, {})[(row, j)] = point
     samples = [case.label for case in sample_cases(plan.draws)]
@@ -594,15 +597,18 @@ def _kind_values(value, kinds, where):
     return values
 
 
-def _midpoint_run(entry, shape, kinds, devices, where):
+def _midpoint_run(entry, grid, kinds, devices, where):
+    """One midpoint entry of a record, whose neighbours must be the grid points around its own slew and load."""
     neighbours = tuple((int(i), int(j)) for i, j in entry["neighbours"])
-    if len(neighbours) not in (2, 4) or not all(0 <= i < shape[0] and 0 <= j < shape[1] for i, j in neighbours):
-        raise LvfError(f"{where}: neighbours {neighbours} do not lie around a midpoint of a {shape} grid")
+    midpoint = Midpoint(float(entry["slew"]), float(entry["load"]), neighbours)
+    if midpoint not in midpoints(*grid):
+        raise LvfError(f"{where}: neighbours {neighbours} do not lie around slew {midpoint.slew:g}, load "
+                       f"{midpoint.load:g} on a {len(grid[0])} by {len(grid[1])} grid")
     names = {device.name for device in devices}
     stepped = tuple(entry["stepped"])
     if not set(stepped) <= names or set(entry["plus"]) != set(stepped) or set(entry["minus"]) != set(stepped):
         raise LvfError(f"{where}: stepped devices {stepped} and their runs do not match the record's devices")
-    return MidpointRun(Midpoint(float(entry["slew"]), float(entry["load"]), neighbours), stepped,
+    return MidpointRun(midpoint, stepped,
                        _kind_values(entry["nominal"], kinds, f"{where} nominal"),
                        {name: _kind_values(entry["plus"][name], kinds, f"{where} plus {name}") for name in stepped},
                        {name: _kind_values(entry["minus"][name], kinds, f"{where} minus {name}") for name in stepped})
@@ -643,7 +649,8 @@ def read_record(path):
                                    for name, value in tables[sign].items()}
             if len(samples) != 4:
                 raise LvfError(f"{where} holds {len(samples)} table kinds, expected four")
-            between = tuple(_midpoint_run(item, shape, set(samples), devices, f"{where} midpoint {count + 1}")
+            grid = (tuple(float(value) for value in entry["index_1"]), tuple(float(value) for value in entry["index_2"]))
+            between = tuple(_midpoint_run(item, grid, set(samples), devices, f"{where} midpoint {count + 1}")
                             for count, item in enumerate(entry["between"]))
             arcs.append(ArcRecord(entry["output"], entry["related"],
                                   tuple((pin, int(level)) for pin, level in entry["levels"]), entry["sense"],
@@ -819,7 +826,7 @@ class ClassResult:
 
     @property
     def between_error(self):
-        return abs(self.between_ratio - 1.0) / MEDIAN_SHARE
+        return abs(self.between_ratio - 1.0) / BETWEEN_SHARE
 
     @property
     def passed(self):

@@ -1,7 +1,7 @@
 /* Hand-written test library for the LVF bench: every value in it is made up. mux2i_1 carries the delay
-   tables of its A0->Y groups only; its default group's entries are the larger of its two states', which
-   cross over, and each default sigma is that of the state whose entry it takes. */
-library ("wearout_test_lvf_bench") {
+   tables of its A0->Y groups only. Its default group's entries are the larger of its two states', which
+   cross over, and so are its sigma entries, each table kind on its own. */
+library ("wearout_test_lvf_bench_largest") {
     delay_model                   : "table_lookup";
     time_unit                     : "1ns";
     capacitive_load_unit (1.0, "pf");
@@ -137,15 +137,15 @@ library ("wearout_test_lvf_bench") {
                     sigma_type : "early_and_late";
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.0686745");
-                    values ("0.001, 0.0037", \
-                            "0.0023, 0.005");
+                    values ("0.0013, 0.004", \
+                            "0.0023, 0.0053");
                 }
                 ocv_sigma_cell_fall ("del_1_2_2") {
                     sigma_type : "early_and_late";
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.0686745");
-                    values ("0.0007, 0.003", \
-                            "0.0009, 0.0031");
+                    values ("0.0008, 0.0032", \
+                            "0.0009, 0.0034");
                 }
             }
             timing () {
@@ -203,15 +203,15 @@ library ("wearout_test_lvf_bench") {
                     sigma_type : "early_and_late";
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.0686745");
-                    values ("0.0012, 0.0037", \
-                            "0.0023, 0.0048");
+                    values ("0.0013, 0.0038", \
+                            "0.0023, 0.0053");
                 }
                 ocv_sigma_cell_fall ("del_1_2_2") {
                     sigma_type : "early_and_late";
                     index_1 ("0.01, 1.5");
                     index_2 ("0.0005, 0.0686745");
-                    values ("0.0007, 0.0032", \
-                            "0.001, 0.0031");
+                    values ("0.0005, 0.0032", \
+                            "0.0007, 0.0033");
                 }
             }
         }
