@@ -420,7 +420,8 @@ def lvf_grid_study(arguments):
             grids = ", ".join(f"{len(grid.slews)} by {len(grid.loads)}" for grid in item.grids.values())
             print(f"{short} round {number}: grids {grids}, worst class {worst.kind} at {worst.between:.3f} of the "
                   f"between-points bound, median ratio {worst.between_ratio:.4f}, "
-                  f"{item.cost['transients']:.0f} transients, {item.cost['cpu_seconds']:.0f} s of ngspice CPU")
+                  f"{item.cost['transients']:.0f} transients in {item.cost['sessions']:.0f} sessions "
+                  f"({item.cost['cached']:.0f} from the cache), {item.cost['cpu_seconds']:.0f} s of ngspice CPU")
         print(f"{short}: wrote {write_study(name, rounds, note, arguments.out)}")
         if grown != nldm:
             print(f"wearout: {short}: the LVF grid needed points that the NLDM grid lacked; wrote "

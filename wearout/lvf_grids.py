@@ -125,6 +125,8 @@ def study_text(cell, rounds, note):
                   "grids          = [" + ", ".join(f'"{related}->{output} {len(grid.slews)} by {len(grid.loads)}"'
                                                    for (output, related), grid in item.grids.items()) + "]",
                   f"transients     = {item.cost['transients']:.0f}",
+                  f"sessions       = {item.cost['sessions']:.0f}",
+                  f"cached         = {item.cost['cached']:.0f}",
                   f"cpu_seconds    = {item.cost['cpu_seconds']:.1f}"]
         for result in item.classes:
             lines += ["", "[[round.class]]", f'kind           = "{result.kind}"',
@@ -146,7 +148,8 @@ def read_study(path):
     try:
         data = tomllib.loads(path.read_text())
         return [{"round": int(entry["round"]), "grids": list(entry["grids"]),
-                 "transients": float(entry["transients"]), "cpu_seconds": float(entry["cpu_seconds"]),
+                 "transients": float(entry["transients"]), "sessions": float(entry["sessions"]),
+                 "cached": float(entry["cached"]), "cpu_seconds": float(entry["cpu_seconds"]),
                  "classes": [{"kind": item["kind"], "between": float(item["between"]),
                               "between_median": float(item["between_median"]), "where": item["where"]}
                              for item in entry["class"]]}
