@@ -60,17 +60,18 @@ def refine(grids, nldm, missed):
     missed holds (group key, midpoint) pairs. A split takes the NLDM point nearest the interval's middle,
     so that the LVF grid stays a subset of the NLDM grid, and adds the middle to both where the NLDM grid
     has no point inside the interval."""
-    grids, nldm = dict(grids), dict(nldm)
+    # the midpoints' indices belong to the round's grids, which the splits must not move
+    original, grids, nldm = dict(grids), dict(grids), dict(nldm)
     added = {}
     for key, midpoint in missed:
         rows, columns = interval_of(midpoint)
         for axis, span in ((0, rows), (1, columns)):
             if span is None:
                 continue
-            ours = (grids[key].slews, grids[key].loads)[axis]
+            ours = (original[key].slews, original[key].loads)[axis]
             outer = (nldm[key].slews, nldm[key].loads)[axis]
             value, new = inner_point(ours[span[0]], ours[span[1]], outer)
-            if value in ours:
+            if value in (grids[key].slews, grids[key].loads)[axis]:
                 continue
             axes = [list(grids[key].slews), list(grids[key].loads)]
             axes[axis] = sorted(set(axes[axis]) | {value})

@@ -47,7 +47,7 @@ The kit ships no ageing model, so `models/ageing/sky130_default.toml` holds C, m
 
 The netlist reader takes numbers with the scale suffixes of ngspice (t, g, meg, k, mil, m, u, n, p, f, a), and refuses any other letters after them, because ngspice would skip them silently (47.68fF reads as 4.768e-14). Inline comments end a line where ngspice ends it (`;` and `//` anywhere, `$` after a blank), and the aged writer puts the knobs ahead of them. A device with `nf`, `m` or `mult` other than 1 is refused, because VTH and the calibration assume one device of the drawn size. The job measures each aged device from the knobs read back from the written netlist.
 
-A requested shift is defined as the DC method measures it: the change of VTH at peak transconductance and the relative loss of peak transconductance, in a sweep of the device alone at 50 mV drain bias. The two knobs interact and do not map one to one (a `dvth` of 37 mV moves the extracted VTH of the 1/0.15 pfet by only 32 mV), so each device type and geometry has a 2 by 2 linear calibration, fitted from three sweeps at the checked range of its type. The aged netlist records every device's request as a comment line beside its knobs.
+A requested shift is defined as the DC method measures it: the change of VTH at peak transconductance and the relative loss of peak transconductance, in a sweep of the device alone at 50 mV drain bias. The two knobs interact and do not map one to one (a `dvth` of 37 mV moves the extracted VTH of the 1/0.15 pfet by only 32 mV), so each device type and geometry has a calibration in which each measured quantity is a quadratic in the two knobs (a linear 2 by 2 part, the two squares and their product), fitted exactly from a base sweep and five sweeps at a third and the whole of the checked range of each knob and at both together. The knobs of a request come from Newton steps that start at the linear part's solution, and a request that 20 steps do not meet is refused. The measured loss bends with both knobs: the 1/0.15 pfet loses 0.148, 0.266 and 0.397% of its peak transconductance at 14, 28 and 56 mV of `dvth` alone, and 2.02% at a `dmu` of 0.025 against 16.62% at 0.2. A linear calibration fitted at the seven-cell job's pfet range of 55.91 mV therefore gave a21oi_1's X3 and mux2i_1's X5 (26.1 mV, 1.87% loss) a loss 5.5% short of the request, 1.094 times the DC check's bound, and the quadratic one 0.035 of it at worst over the seven cells (`wearout job` on the job code of commit 3577fee and of commit 84c11fa). The job holds every aged device to that bound. The aged netlist records every device's request as a comment line beside its knobs.
 
 The checked range of a device type is the largest of the card's shift over the lifetime, the inverter bench's largest request, and the drawn reach of every device of the job, which is its mean request plus six closed-form sigmas of the defect-centric law (section 1.10). The job therefore classifies first, widens the range, and calibrates at it. With the seven cells of `make job` the pfet range is 55.91 mV, set by the drawn reach of fa_1's 0.42/0.15 pfet X2, and the nfet range stays at the card's 31.00 mV. The aged inv_1 pfet (mean 27.55 mV, sigma 3.27 mV) reaches 47.17 mV, where the card alone gave 37 mV. The job writes its calibrations and ranges to `calibration.json` in the aged corner's folder (`build/tt_025C_1v80_10y/` under the default profile, section 1.11), and every later step that sets knobs (the LVF decks, the injector bench) reads that record. The injector bench checks the record at one third and the whole of the range and at both drawn ends of every aged device of its cell.
 
@@ -284,14 +284,14 @@ A lifetime alone does not tell profiles apart, because the default profile at 1.
 
 Every written Liberty begins with comment lines that say what it was made under: the generator and run, and for an aged corner the profile (path, SHA-256, classifier seed), the card (name, path, SHA-256), the lifetime, the stress supply and the LVF base seed, followed by the commit. `wearout library-report` prints these lines and puts them in its report. The aged arc bench takes its hand shifts under the profile and card of the corner's record, each held to its recorded SHA-256.
 
-The checked range of the injector reaches the largest drawn shift of the job being run (section 1.3), so a profile at a raised supply ages as far as its stress asks. A copy of the default profile named `raised` with `supply_v = 1.98` (`tests/cases/profiles/raised_supply.toml`) gave the figures below for a21oi_1 (`wearout job a21oi_1 --profile tests/cases/profiles/raised_supply.toml` at commit 3577fee; the library and signoff runs below were made on the same code before it was committed). The job holds every aged device to the DC check's bounds (1 mV or 3% for dVth, 5% of the requested mobility loss) and stops with the device's name when one misses.
+The checked range of the injector reaches the largest drawn shift of the job being run (section 1.3), so a profile at a raised supply ages as far as its stress asks. A copy of the default profile named `raised` with `supply_v = 1.98` (`tests/cases/profiles/raised_supply.toml`) gave the figures below for a21oi_1 (`wearout job a21oi_1 --profile tests/cases/profiles/raised_supply.toml` at commit 7585bd8; the library and signoff runs below were made at commit 3577fee, before the calibration of section 1.3 gained its quadratic part). The job holds every aged device to the DC check's bounds (1 mV or 3% for dVth, 5% of the requested mobility loss) and stops with the device's name when one misses.
 
 | Figure | Value |
 |---|---|
 | largest dVth request (X4, pfet) | 52.83 mV, beyond the card's 37 mV at 1.8 V |
 | largest mobility loss request (X2, nfet) | 20.88% |
 | checked range, pfet and nfet | 80.01 mV and 60.31 mV |
-| worst DC check, dVth (X4) and mobility loss (X3) | 0.424 and 0.863 of the bound |
+| worst DC check, dVth (X4) and mobility loss (X3) | 0.015 and 0.033 of the bound |
 
 `wearout library a21oi_1 --profile tests/cases/profiles/raised_supply.toml` then wrote `wearout_hd__tt_025C_1v80_10y_raised` (2 124 transients, 507 s of ngspice CPU on three workers), and a signoff configuration of both corners with a21oi_1 alone, the aged one with `unlike_kit`, gave SIGNOFF PASS (liberty 14 of 14, logic 2 of 2, arcs 102 of 102). `tests/test_job.py` runs the same job on every CI run.
 
