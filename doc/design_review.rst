@@ -645,11 +645,12 @@ are M1 to M3.
      - LVF sigma on a coarse grid is never checked between points; linear
        interpolation can be 28% high.
      - medium
-     - The LVF grid is a subset of the committed NLDM grid that keeps both
-       ends and the last interval of each axis (4 by 4 for inv_1). The
-       between-points row that grows it is not built.
-     - ``tests/test_lvf.py`` (the subset of an 11 and a 12 point axis);
-       ``plan:lvf:between_points`` on ``signoff/pending``.
+     - The LVF grid is a subset of the committed NLDM grid, set by the LVF
+       grid study against the between-points row (section 10, B1 and I1 to
+       I5); inv_1's is 6 by 6.
+     - Spec rows ``lvf_between_points`` and ``lvf_between_median``;
+       ``tests/test_lvf.py`` (the subset of an 11 and a 12 point axis);
+       ``tests/test_lvf_grids.py``.
    * - P4
      - The seed row kept a 0.5 ps allowance, so a second run that ignores
        the base seed, shares 199 of 200 draws or gives a sigma of zero or
@@ -796,3 +797,99 @@ The finding of the review on corner names is listed below with its test.
        that differs refused before anything is written);
        ``tests/test_aged_arc.py`` (the hand pfet shift at 1.98 V, 54.84 mV
        by hand, under the recorded profile).
+
+10. LVF between its points
+--------------------------
+
+A hold-out of the written 4 by 4 inv_1 LVF against separate decks found it
+outside the LVF bound between its points, and the plan's between-points row was
+reviewed once more before it was built (findings I1 to I5). The hold-out is B1.
+Each is listed below with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Nothing checked the written sigma between its points. On the 4 by 4
+       grid rise_transition was written as 2.01 ps where separate decks
+       gave 0.74 ps (1.458 ns, 34.9 fF, 2.5 times 15% or 0.5 ps), and 15 of
+       40 off-grid comparisons were more than 15% out.
+     - high
+     - At the middle of every LVF interval on each axis and the centre of
+       every cell, the last interval included, sensitivity runs give the
+       first-order sigma on the run's own draws; the bilinear lookup of the
+       written table is held to it within 15% or 0.5 ps, and each class's
+       median within 15%. A class that misses is left out and listed. The
+       run's samples are simulated again at the worst midpoint of the worst
+       class.
+     - Spec rows ``lvf_between_points``, ``lvf_between_median`` and
+       ``lvf_midpoint_monte_carlo`` of ``signoff/wearout_ci.toml``;
+       ``tests/test_lvf.py`` (lookup off the grid in both axes and in the
+       last interval, cases just past 15% and 0.5 ps, worst and median in
+       both orders, a missing midpoint run, a garbled entry and a zero
+       reference refused). On the same draws, the committed 6 by 6 table
+       looked up at the 91 held-out points of an 11 by 11 Monte Carlo run
+       (``wearout library inv_1 --corners tt_025C_1v80_10y --lvf inv_1
+       --lvf-points 11``) lay at worst at 0.829 of the bound
+       (rise_transition at 1.5 ns and 46.7 fF), where the row itself gave
+       0.832 at the same place.
+   * - I1
+     - Every sub-grid keeps both ends of the last NLDM interval, so a
+       midpoint that misses inside an NLDM interval has no NLDM point to
+       add.
+     - high
+     - The LVF grid study splits an interval at the NLDM point nearest its
+       middle, and where the NLDM grid has none inside it adds the middle
+       to both grids, so that the LVF grid stays a subset.
+     - ``tests/test_lvf_grids.py`` (a split inside and one beyond the NLDM
+       points, the grids kept a subset, several splits in one round taking
+       their intervals from the round's own grid).
+   * - I2
+     - A default group that took the sigma of its slowest state jumped
+       where the slowest state changed inside an interval, an error that
+       halving the interval does not shrink.
+     - medium
+     - A default group's sigma is, entry by entry, the largest sigma of its
+       states, and it is judged between points against the largest
+       first-order sigma of its states.
+     - ``tests/test_lvf.py`` (largest sigma in both orders; a default table
+       against two states whose sigmas cross); ``tests/test_library.py``
+       (each state larger at two entries); ``tests/test_lvf_bench.py`` (the
+       read-back fails on the smaller state's sigma); spec row
+       ``lvf_written``.
+   * - I3
+     - The budget left out the between-points runs, and a 28-device cell
+       would need 57 cases at each of 85 midpoints of each state.
+     - high
+     - At a midpoint only the devices that carry 99% of the first-order
+       variance at the grid points around it are stepped, and the others
+       take the mean of those points' slopes. The full library LVF remains
+       a farm job, listed as ``plan:lvf:cells``.
+     - ``tests/test_lvf.py`` (eight devices of which two carry 99%, just
+       under and over, both orders, zero and refused variances; the
+       midpoint sigma by hand for a stepped and an unstepped device).
+   * - I4
+     - One deck held every point of an arc, so a new row reran every
+       session, and a class that kept missing could grow CI past its time.
+     - medium
+     - The LVF grids are set by ``wearout lvf-grids`` and committed as
+       ``models/grids/CELL.lvf.toml``; ``wearout library`` and CI only read
+       them; every LVF deck holds one slew row.
+     - ``tests/test_lvf.py`` (one deck per row and batch, a row deck equal
+       to a deck built for that row alone); ``tests/test_lvf_grids.py``
+       (the committed inv_1 grid a subset of its NLDM grid; a missing,
+       garbled or off-grid file refused).
+   * - I5
+     - A class can miss on its median alone, with no midpoint past its
+       allowance, and then no midpoint is chosen to split.
+     - low
+     - On a median miss the study splits the interval whose ratio lies
+       furthest from 1.
+     - ``tests/test_lvf_grids.py`` (a median of 1.2 with every point inside
+       its allowance, in both orders; a median just at and just past 15%).
