@@ -249,9 +249,10 @@ COST = {"sessions": 9, "cached": 0, "transients": 1152, "cpu_seconds": 56.7, "ru
 
 def written_cells():
     classes = [ClassResult(INVERTER_NAME, "cell_rise", 16, 0.5, 0.25, 1.02, "A->Y (no side pins) slew 0.01, load 0.001",
-                           "A->Y (no side pins) slew 1.5, load 0.1"),
+                           "A->Y (no side pins) slew 1.5, load 0.1", 200, 0.4, 1.01, "A->Y slew 0.75, load 0.05"),
                ClassResult(INVERTER_NAME, "fall_transition", 16, 1.5, 0.5, 1.1,
-                           "A->Y (no side pins) slew 1.5, load 0.1", "A->Y (no side pins) slew 0.01, load 0.1")]
+                           "A->Y (no side pins) slew 1.5, load 0.1", "A->Y (no side pins) slew 0.01, load 0.1", 200,
+                           1.2, 0.98, "A->Y slew 1.5, load 0.05")]
     outcome = LvfOutcome(RECORD, classes, ("cell_rise",), COST)
     inverter = Cell(INVERTER_NAME, 3.7536, {}, (), (), ())
     nand = Cell("sky130_fd_sc_hd__nand2_1", 3.7536, {}, (), (), ())
@@ -272,8 +273,10 @@ def test_report_lvf_prints_every_class(tmp_path, monkeypatch, capsys):
     report_lvf(written_cells())
     out = capsys.readouterr().out.splitlines()
     assert out[:2] == [
-        "inv_1/cell_rise: written, linearity 0.500, agreement 0.250 of their bounds, median sigma ratio 1.0200",
-        "inv_1/fall_transition: left out, linearity 1.500, agreement 0.500 of their bounds, median sigma ratio 1.1000",
+        "inv_1/cell_rise: written, linearity 0.500, agreement 0.250 of their bounds, median sigma ratio 1.0200; "
+        "between the points 0.400 of its bound, median ratio 1.0100",
+        "inv_1/fall_transition: left out, linearity 1.500, agreement 0.500 of their bounds, median sigma ratio 1.1000; "
+        "between the points 1.200 of its bound, median ratio 0.9800",
     ]
     assert out[2].startswith(f"{INVERTER_NAME}: LVF in 9 sessions (0 from the cache), 1152 transients")
     assert out[2].endswith(f"wrote {RECORD}")
@@ -289,8 +292,9 @@ def test_report_lvf_needs_a_pending_row(tmp_path, monkeypatch, rows):
     monkeypatch.chdir(tmp_path)
     pending(tmp_path, *rows)
     message = ("lvf:inv_1/fall_transition  linearity 1.500 (A->Y (no side pins) slew 1.5, load 0.1), agreement 0.500 "
-               "(A->Y (no side pins) slew 0.01, load 0.1) of their bounds, median Monte Carlo over sensitivity "
-               "sigma 1.1000")
+               "(A->Y (no side pins) slew 0.01, load 0.1), between the points 1.200 (A->Y slew 1.5, load 0.05) of "
+               "their bounds, median Monte Carlo over sensitivity sigma 1.1000, median written over first-order "
+               "sigma between the points 0.9800")
     with pytest.raises(LvfError, match=re.escape(message)) as refused:
         report_lvf(written_cells())
     assert "inv_1/cell_rise" not in str(refused.value)

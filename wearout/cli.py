@@ -227,11 +227,14 @@ def report_lvf(written):
             state = "written" if result.kind in cell.lvf.written else "left out"
             judged = "" if result.agreement_judged else f", agreement not judged below {lvf.AGREEMENT_SAMPLES} samples"
             print(f"{result.key}: {state}, linearity {result.linearity:.3f}, agreement {result.agreement:.3f} "
-                  f"of their bounds, median sigma ratio {result.median_ratio:.4f}{judged}")
+                  f"of their bounds, median sigma ratio {result.median_ratio:.4f}{judged}; between the points "
+                  f"{result.between:.3f} of its bound, median ratio {result.between_ratio:.4f}")
             if state == "left out" and f"lvf:{result.key}" not in keys:
                 unlisted.append(f"lvf:{result.key}  linearity {result.linearity:.3f} ({result.linearity_where}), "
-                                f"agreement {result.agreement:.3f} ({result.agreement_where}) of their bounds, "
-                                f"median Monte Carlo over sensitivity sigma {result.median_ratio:.4f}")
+                                f"agreement {result.agreement:.3f} ({result.agreement_where}), between the points "
+                                f"{result.between:.3f} ({result.between_where}) of their bounds, median Monte Carlo "
+                                f"over sensitivity sigma {result.median_ratio:.4f}, median written over first-order "
+                                f"sigma between the points {result.between_ratio:.4f}")
         cost = cell.lvf.cost
         print(f"{cell.cell.name}: LVF in {cost['sessions']:.0f} sessions ({cost['cached']:.0f} from the cache), "
               f"{cost['transients']:.0f} transients, {cost['cpu_seconds']:.1f} s of ngspice CPU; the LVF pool run "

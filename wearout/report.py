@@ -738,7 +738,7 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
     from wearout.library import liberty_path
     from wearout.liberty import LibertyError, read_library
     from wearout.lvf import (AGREEMENT_FLOOR_S, AGREEMENT_SHARE, LvfError, class_results, error_ratio, read_record,
-                             sensitivity_cases, spread)
+                             spread)
 
     lib_dir = Path(lib_dir)
     aged = AGED if corner_name is None else corner(corner_name)
