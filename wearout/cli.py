@@ -590,6 +590,17 @@ def sdf_libraries(arguments):
 
 # -- Entry ---------------------------------------------------------------------
 
+def lvf_options(command):
+    """Monte Carlo and sensitivity settings of the commands that run LVF decks."""
+    command.add_argument("--samples", type=int, default=lvf.Settings.samples,
+                         help=f"Monte Carlo samples per arc, {lvf.SAMPLES_MIN} to {lvf.SAMPLES_MAX}")
+    command.add_argument("--lvf-seed", type=int, default=lvf.Settings.seed, help="base seed of the trap draws")
+    command.add_argument("--step", type=float, default=lvf.Settings.step * 1e3,
+                         help="sensitivity step of one device, in mV")
+    command.add_argument("--batch", type=int, default=lvf.Settings.batch, help="cases per ngspice session")
+    command.add_argument("--card", type=Path, default=DEFAULT_CARD, help="ageing model card, for eta")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="wearout", description="Aged Liberty corners for sky130_fd_sc_hd cells")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -634,17 +645,11 @@ def parser():
     build.add_argument("--workers", type=int, help=workers_help)
     build.add_argument("--lvf", nargs="+", default=[], metavar="CELL",
                        help="cells that get ocv_sigma tables at the aged corner, by Monte Carlo and sensitivity")
-    build.add_argument("--samples", type=int, default=lvf.Settings.samples,
-                       help=f"Monte Carlo samples per arc, {lvf.SAMPLES_MIN} to {lvf.SAMPLES_MAX}")
-    build.add_argument("--lvf-seed", type=int, default=lvf.Settings.seed, help="base seed of the trap draws")
-    build.add_argument("--step", type=float, default=lvf.Settings.step * 1e3,
-                       help="sensitivity step of one device, in mV")
+    lvf_options(build)
     build.add_argument("--lvf-grids", type=Path, default=GRID_DIR,
                        help="folder of the committed LVF grids (CELL.lvf.toml) of the LVF grid study")
     build.add_argument("--lvf-points", type=int,
                        help="LVF points per axis taken from the NLDM grid, in place of the committed LVF grids")
-    build.add_argument("--batch", type=int, default=lvf.Settings.batch, help="cases per ngspice session")
-    build.add_argument("--card", type=Path, default=DEFAULT_CARD, help="ageing model card, for eta")
     build.set_defaults(handler=library)
 
     parasitics = commands.add_parser("spef", help="write the SPEF of a path set's design from its wire model")
@@ -692,13 +697,7 @@ def parser():
     variation_grids.add_argument("--out", type=Path, default=GRID_DIR, help="folder the LVF grids are written to")
     variation_grids.add_argument("--profile", type=Path, default=DEFAULT_PROFILE,
                                  help="activity profile whose aged corner is studied")
-    variation_grids.add_argument("--samples", type=int, default=lvf.Settings.samples,
-                                 help=f"Monte Carlo samples per arc, {lvf.SAMPLES_MIN} to {lvf.SAMPLES_MAX}")
-    variation_grids.add_argument("--lvf-seed", type=int, default=lvf.Settings.seed, help="base seed of the trap draws")
-    variation_grids.add_argument("--step", type=float, default=lvf.Settings.step * 1e3,
-                                 help="sensitivity step of one device, in mV")
-    variation_grids.add_argument("--batch", type=int, default=lvf.Settings.batch, help="cases per ngspice session")
-    variation_grids.add_argument("--card", type=Path, default=DEFAULT_CARD, help="ageing model card, for eta")
+    lvf_options(variation_grids)
     variation_grids.add_argument("--workers", type=int, help=workers_help)
     variation_grids.set_defaults(handler=lvf_grid_study)
 
