@@ -801,10 +801,10 @@ The finding of the review on corner names is listed below with its test.
 10. LVF between its points
 --------------------------
 
-A hold-out of the written 4 by 4 inv_1 LVF against separate decks found it
-outside the LVF bound between its points, and the plan's between-points row was
-reviewed once more before it was built (findings I1 to I5). The hold-out is B1.
-Each is listed below with the test or run that covers it.
+A comparison of the written 4 by 4 inv_1 LVF with separate decks found it
+outside the LVF bound between its points (B1). The plan's sections that were
+changed for it were read by one reviewer before this step was built, which gave
+findings I1 to I5. Each is listed below with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
