@@ -119,10 +119,29 @@ def test_fit_recovers_known_matrix():
     np.testing.assert_allclose(calibration.matrix, MATRIX, rtol=1e-9, atol=1e-12)
     np.testing.assert_allclose(calibration.curvature, CURVATURE, rtol=1e-6, atol=1e-9)
 
-    knobs = (0.021, 0.063)
+    knobs = (0.021, 0.033)
     assert calibration.knobs(*calibration.predict(*knobs)) == pytest.approx(knobs, rel=1e-9)
-    request = (0.031, 0.105)
+    request = (0.031, 0.035)
     assert calibration.predict(*calibration.knobs(*request)) == pytest.approx(request, rel=1e-9)
+
+
+@pytest.mark.parametrize("share, refused", [(1.299, False), (1.301, True), (-0.299, False), (-0.301, True)])
+def test_knobs_past_the_fitted_sweeps_refused(share, refused):
+    # the dmu knob at a share of its step, with no dvth knob
+    calibration = Calibration(NFET, STEPS, MATRIX)
+    request = calibration.predict(0.0, share * STEPS[1])
+    if refused:
+        with pytest.raises(CalibrationError, match="outside -0.3 to 1.3 of the fitted steps"):
+            calibration.knobs(*request)
+    else:
+        assert calibration.knobs(*request)[1] == pytest.approx(share * STEPS[1], rel=1e-9)
+
+
+def test_knobs_of_a_singular_bend_refused():
+    # the Jacobian at the linear solution (0.01, 0) loses its rank: d(loss)/d(dmu) = 0.8 - 80 x 0.01 = 0
+    singular = Calibration(NFET, STEPS, ((1.0, 0.0), (0.0, 0.8)), ((0.0, 0.0, 0.0), (0.0, 0.0, -80.0)))
+    with pytest.raises(CalibrationError, match="the calibration is singular at dVth 0.01"):
+        singular.knobs(0.01, 0.001)
 
 
 def test_knobs_by_hand_with_and_without_bend():
@@ -399,7 +418,7 @@ RECORD_MATRIX = ((0.87, 0.02), (-0.08, 0.85))
 
 
 def recorded():
-    return {NFET: Calibration(NFET, RECORD_RANGES["nfet"], MATRIX),
+    return {NFET: Calibration(NFET, RECORD_RANGES["nfet"], MATRIX, CURVATURE),
             PFET: Calibration(PFET, RECORD_RANGES["pfet"], RECORD_MATRIX)}
 
 

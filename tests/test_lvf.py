@@ -38,11 +38,12 @@ SHARE = 0.15
 INSIDE, PAST = 1 - 1e-6, 1 + 1e-6
 
 # Measured (dVth, loss) = M (dvth, dmu) with M = [[0.5, 0], [0.1, 0.25]],
-# so dvth = 2 dVth and dmu = 4 (loss - 0.1 dvth)
+# so dvth = 2 dVth and dmu = 4 (loss - 0.1 dvth); the fitted steps reach the
+# knobs of the whole range, 0.16 V of dvth and 0.8 of dmu
 MATRIX = ((0.5, 0.0), (0.1, 0.25))
 NFET = Geometry("nfet", 0.65, 0.15)
 PFET = Geometry("pfet", 1.0, 0.15)
-CALIBRATIONS = {geometry: Calibration(geometry, (0.05, 0.2), MATRIX) for geometry in (NFET, PFET)}
+CALIBRATIONS = {geometry: Calibration(geometry, (0.16, 0.8), MATRIX) for geometry in (NFET, PFET)}
 RANGES = {"nfet": (0.06, 0.2), "pfet": (0.08, 0.2)}
 
 # inv_1 requests (dVth, loss) and their knobs (dvth, dmu) by the matrix above

@@ -597,8 +597,8 @@ def aged_inverter(tmp_path_factory):
     inject.parametrised_cell(read_cell(aged), parametrised)
     _, devices = lvf.aged_devices(aged, load_card(CARD))
 
-    # the steps are those of no fit; knobs() reads the matrix alone
-    calibrations = {geometry: Calibration(geometry, (1e-3, 1e-3), IDENTITY) for geometry in GEOMETRIES}
+    # a plane whose fitted steps reach every knob of the cases, the dead nfet's 1.5 V included
+    calibrations = {geometry: Calibration(geometry, (1.2, 0.2), IDENTITY) for geometry in GEOMETRIES}
     arc = Arc(INV_1, "Y", "A", SideState((), "negative_unate"), Grid((0.1,), (0.005,)))
     return SimpleNamespace(models=models, aged=aged, parametrised=parametrised, devices=devices,
                            calibrations=calibrations, arc=arc, header=read_header())

@@ -92,6 +92,11 @@ def measured_shifts(specs, extracted):
 # Points of the fitting sweeps, as shares of the (dvth, dmu) knob steps
 SWEEP_SHARES = ((1 / 3, 0.0), (1.0, 0.0), (0.0, 1 / 3), (0.0, 1.0), (1.0, 1.0))
 NEWTON_STEPS = 20
+
+# Knobs are trusted this far past the fitted sweeps, as shares of the steps; an
+# in-range pfet request needs up to 1.17 of the dvth step, and a small loss beside
+# a large nfet shift a dmu of -0.18 of its step.
+KNOB_REACH = (-0.3, 1.3)
 NO_CURVATURE = ((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
 
 
@@ -120,16 +125,27 @@ class Calibration:
         """Instance parameters that give the requested measured shift, by Newton steps from the linear part."""
         matrix, curvature = np.asarray(self.matrix), np.asarray(self.curvature)
         request = np.array([dvth, mobility_loss], dtype=float)
-        knobs = np.linalg.solve(matrix, request)
-        for _ in range(NEWTON_STEPS):
-            residual = np.array(self.predict(*knobs)) - request
-            if np.all(np.abs(residual) <= 1e-12 + 1e-10 * np.abs(request)):
-                return tuple(float(value) for value in knobs)
-            first, second = knobs
-            jacobian = matrix + curvature @ np.array([[2 * first, 0.0], [0.0, 2 * second], [second, first]])
-            knobs = knobs - np.linalg.solve(jacobian, residual)
-        raise CalibrationError(f"{self.geometry.label}: no knobs give dVth {dvth:g} and loss {mobility_loss:g} "
-                               f"after {NEWTON_STEPS} Newton steps")
+        try:
+            knobs = np.linalg.solve(matrix, request)
+            for _ in range(NEWTON_STEPS + 1):
+                residual = np.array(self.predict(*knobs)) - request
+                if np.all(np.abs(residual) <= 1e-12 + 1e-10 * np.abs(request)):
+                    break
+                first, second = knobs
+                jacobian = matrix + curvature @ np.array([[2 * first, 0.0], [0.0, 2 * second], [second, first]])
+                knobs = knobs - np.linalg.solve(jacobian, residual)
+            else:
+                raise CalibrationError(f"{self.geometry.label}: no knobs give dVth {dvth:g} and loss "
+                                       f"{mobility_loss:g} after {NEWTON_STEPS} Newton steps")
+        except np.linalg.LinAlgError:
+            raise CalibrationError(f"{self.geometry.label}: the calibration is singular at dVth {dvth:g} and "
+                                   f"loss {mobility_loss:g}") from None
+        shares = knobs / np.asarray(self.steps)
+        if not np.all((shares >= KNOB_REACH[0]) & (shares <= KNOB_REACH[1])):
+            raise CalibrationError(f"{self.geometry.label}: dVth {dvth:g} and loss {mobility_loss:g} need knobs "
+                                   f"{knobs[0]:.6g} and {knobs[1]:.6g}, outside {KNOB_REACH[0]:g} to "
+                                   f"{KNOB_REACH[1]:g} of the fitted steps {self.steps}")
+        return tuple(float(value) for value in knobs)
 
 
 def sweep_knobs(steps):
