@@ -893,3 +893,77 @@ findings I1 to I5. Each is listed below with the test or run that covers it.
        furthest from 1.
      - ``tests/test_lvf_grids.py`` (a median of 1.2 with every point inside
        its allowance, in both orders; a median just at and just past 15%).
+
+11. Calibration with a quadratic part
+-------------------------------------
+
+The job's own DC check of every aged device found the linear calibration of
+section 5.3 of the plan 1.094 times past its mobility bound on a21oi_1's X3
+and mux2i_1's X5 (26.1 mV with 1.87% loss, the pfet range widened to 55.91
+mV). The calibration gained a quadratic part fitted from five sweeps, which
+departs from the plan's three-sweep plane (K6). One reviewer who had no part in
+the change read it after it was built and ran requests against the recorded
+calibrations of the default and the 1.98 V profiles. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The five sweeps end at the range, but an in-range pfet request
+       needs a dvth knob up to 1.17 of it. Requests at the range end with a
+       loss of 0.2% miss at 1.033 (pfet 1/0.15), 1.433 (pfet 0.42/0.15) and
+       1.041 (nfet 0.42/0.15) of their bound under the 1.98 V profile; no
+       device of the job asks for one (worst drawn end 0.061 of the bound
+       over the seven cells).
+     - medium
+     - Not mended: sweeps beyond the range and one at a negative dmu.
+     - ``plan:injector:calibration_reach`` on ``signoff/pending``; the job
+       stops at any device past its bound (``tests/test_job.py``).
+   * - K2
+     - The injector bench's range requests never ask for less than a third
+       of the loss range, where this class of miss lies.
+     - medium
+     - Not mended: a range request at the whole dVth range and a small
+       loss.
+     - ``plan:injector:calibration_reach``.
+   * - K3
+     - A cubic part remains along the dvth knob: 0.0128% of loss at 1.15 of
+       the pfet 0.42/0.15 step, 0.7 of the bound for a 0.2% loss request.
+     - low
+     - Not mended: a sixth sweep to fit or report it.
+     - ``plan:injector:calibration_reach``.
+   * - K4
+     - ``Calibration.knobs`` took knobs far outside the fitted sweeps,
+       raised numpy's error on a singular bend, and left the last Newton
+       step unchecked.
+     - low
+     - Knobs past -0.3 to 1.3 of the fitted steps and a singular bend are
+       refused as calibration errors, and the last step is checked.
+     - ``tests/test_calibrate.py`` (shares just inside and past both ends,
+       a singular bend, no root).
+   * - K5
+     - No test outside the calibration's own used a bent calibration, so a
+       dropped curvature in the record would pass.
+     - low
+     - The record round trip carries a bent calibration.
+     - ``tests/test_calibrate.py::test_record_round_trip``.
+   * - K6
+     - Section 5.3 of the plan still names a linear calibration from three
+       sweeps.
+     - low
+     - The README (section 1.3) describes the quadratic calibration, with
+       the figures that called for it.
+     - README section 1.3.
+   * - K7
+     - Draws between a device's two drawn ends are not DC-checked.
+     - low
+     - No change: the fitted surface was smooth inside the range on a grid
+       of requests, and both drawn ends are checked.
+     - Spec rows ``injector*_aged_dvth`` and ``injector*_aged_mu`` (both
+       drawn ends of every aged device).
