@@ -80,11 +80,11 @@ def test_run_that_ignores_the_base_seed_fails(runs):
     check = draw_check(runs[0], again, NAMES)
     assert not check.passed
     assert check.identical and check.shared == SAMPLES
-    assert check.correlation == pytest.approx(1.0)
+    assert check.correlation == pytest.approx(1.0) and check.device == "X1"
 
 
-@pytest.mark.parametrize("ahead", [True, False])
-def test_stream_shared_at_an_offset_of_one_fails(runs, ahead):
+@pytest.mark.parametrize("ahead, paired", [(True, 0.0585), (False, 0.0584)])
+def test_stream_shared_at_an_offset_of_one_fails(runs, ahead, paired):
     first = runs[0]
     fresh = draw_run(LAWS, 3, INVERTER, SAMPLES)
     second = np.vstack([first[1:], fresh[:1]]) if ahead else np.vstack([fresh[:1], first[:-1]])
@@ -95,6 +95,7 @@ def test_stream_shared_at_an_offset_of_one_fails(runs, ahead):
     # sample k against sample k sees neither a shared row nor a correlation
     assert not any(np.array_equal(row_a, row_b) for row_a, row_b in zip(first, second))
     assert check.correlation < check.limit
+    assert check.correlation == pytest.approx(paired, abs=1e-4) and check.device == "X0"
 
 
 @pytest.mark.parametrize("targets, passed", [
