@@ -270,6 +270,19 @@ The figures below come from the CI run of a clean clone of commit a481d89 (`task
 
 In the same run the read-back matched the run's sigma to better than 1e-9, the Monte Carlo mean lay at 0.354 of its allowance from the aged NLDM entry, and the noise floor was 0.0026 fs against a tenth of the smallest written sigma (6.09 fs, fall_transition at 0.2 ns and 6.5 fF). At the hand point (0.2023925 ns, 6.54 fF) the rise sigma was 718.4 fs by hand, 718.6 fs by sensitivity and 700.9 fs by Monte Carlo, and the fall sigma 422.1, 422.1 and 424.9 fs. The plan's scratch measurement at 122 ps and 9.5 fF gave 630 and 708 fs for two seeds against 683 fs by sensitivity. The planted fault gave a read-back figure of 999.99 against its bound of 1. The 6 560 transients of the LVF took 398 s of ngspice CPU in 209 s on two workers, 0.121 s per case and point for both edges.
 
+The seed check compares two Monte Carlo runs of one cell at two base seeds, 200 samples each. The drawn shifts must differ, every device's sample correlation between the runs must lie below 0.28, and no sample's row of shifts in one run may appear anywhere in the other, compared by the SHA-256 of its float bytes. The limit of 0.28 is about four standard errors (1 / sqrt(n - 1), 0.071 at 200 samples) of the correlation of two independent columns, and at another sample count it scales with 1 / sqrt(n - 1). Every row is looked up, not only sample k against sample k, because a generator seeded with the base seed plus the sample index repeats the other run's stream one sample later and leaves the paired correlation near zero. Each arc class then gets one pooled figure, the worst entry over its arcs of |sigma_a - sigma_b| / (4 sqrt(se_a^2 + se_b^2) + 3 fs), which must be 1 or below. The standard error of a sigma comes from its entry's own samples, sqrt((m4 - s^4) / n) / (2 s), so that the skew of the draws is counted, and an entry without spread takes an error of zero, so that a collapsed sigma is held to the other run's error alone. No 0.5 ps allowance is added, because at a 50 ps entry with a sigma of 0.2 ps it would pass a sigma of zero or of twice the first. Arcs are matched by output, related pin, side levels and sense, and two records of different cells, corners, devices, grids, table kinds, sample counts or time units are refused, as are two records of one base seed. The check is `wearout/seed_check.py`.
+
+The draw part needs no simulation, so it runs in CI with the pytest suite (`tests/test_seed_check.py`), on the devices of the aged inv_1 given above. The table below gives the figures that the suite holds at commit df65292 (`build/venv/bin/python -m pytest -q tests/test_seed_check.py`, 79 passed). The first run is base seed 1 in every case.
+
+| Second run | Largest correlation (device) | Shared rows | Result |
+|---|---|---|---|
+| base seed 2 | 0.090 (X0) | 0 | pass |
+| base seed 1 again | 1.000 (X1) | 200 | fail |
+| base seed 1 one sample ahead, last row from base seed 3 | 0.059 (X0) | 199 | fail |
+| base seed 1 one sample behind, first row from base seed 3 | 0.058 (X0) | 199 | fail |
+
+The sigma figure is tested on self-made samples and records only (a figure just inside and just past 1, sigmas of zero and of twice the first, the worst entry and arc picked in both orders, and every refusal). The simulation part is not built. No second 200-sample run at another base seed has been made on the five cells of the CI sample, and four of them carry no LVF yet, so the check stands on `signoff/pending` as `plan:lvf:seed` and is wired into neither signoff nor the lvf bench.
+
 ### 1.11 Corners of other profiles
 
 An aged corner is named by its base corner and the lifetime of the profile that aged it, and a profile whose `name` is not `default` adds that name. The written library takes the corner's name, so the runs below never share a file.
@@ -434,7 +447,7 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, sampler, lvf, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
+| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, sampler, lvf, seed_check, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
 | `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, lvf, paths |
 | `decks/` | SPICE deck templates |
 | `designs/` | Verilog designs for the mapping check, and the gate-level designs and path sets of the timed paths |
