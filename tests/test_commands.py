@@ -26,7 +26,7 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 class IdlePool:
     """Stands in for the pool where nothing is simulated."""
 
-    def __init__(self, root="build", workers=None):
+    def __init__(self, root="build", workers=None, scheduler=None):
         self.workers = workers or 1
 
     def take_usage(self):

@@ -15,6 +15,7 @@ import pytest
 from distributed import LocalCluster
 
 import wearout.pool
+from wearout import cli
 from wearout.pool import CONNECT_ATTEMPTS, SCHEDULER_VARIABLE, FarmError, Pool, _job, _unread_tokens
 from wearout.spice import Deck, SpiceError
 
@@ -187,3 +188,26 @@ def test_job_refuses_a_threaded_worker(tmp_path, monkeypatch, decks):
     assert isinstance(outcome, FarmError)
     assert str(outcome) == "divider_power: worker tcp://127.0.0.1:1 runs 2 threads, not 1"
 
+
+# -- Commands ------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("command", [
+    ["job"], ["seeds"], ["library", "inv_1"], ["grids", "inv_1"], ["lvf-grids", "inv_1"], ["classify", "cell.spice"],
+])
+def test_commands_take_a_scheduler(command):
+    arguments = cli.parser().parse_args(command + ["--scheduler", "tcp://127.0.0.1:8786"])
+    assert arguments.scheduler == "tcp://127.0.0.1:8786"
+    assert cli.parser().parse_args(command).scheduler is None
+
+
+def test_command_with_garbled_scheduler_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(wearout.pool, "run_deck", refuse_run)
+    netlist = ROOT / "tests" / "fixtures" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"
+    status = cli.main(["classify", str(netlist), "--card", str(ROOT / cli.DEFAULT_CARD),
+                       "--profile", str(ROOT / cli.DEFAULT_PROFILE), "--scheduler", "nokit:::8786"])
+    assert status == 1
+    assert capsys.readouterr().err.startswith("wearout: scheduler address 'nokit:::8786' is garbled: ")
