@@ -16,7 +16,8 @@ from distributed import LocalCluster
 
 import wearout.pool
 from wearout import cli
-from wearout.pool import CONNECT_ATTEMPTS, SCHEDULER_VARIABLE, FarmError, Pool, _job, _unread_tokens
+from wearout.pool import (CONNECT_ATTEMPTS, SCHEDULER_VARIABLE, FarmError, Pool, _job, _unread_tokens,
+                          check_workers)
 from wearout.spice import Deck, SpiceError
 
 DECKS = Path(__file__).resolve().parent / "cases" / "decks"
@@ -178,6 +179,38 @@ def test_unread_tokens(tmp_path):
     missing = tmp_path / "missing"
     tokens = {str(written): "token", str(other): "token", str(missing): "token"}
     assert _unread_tokens(tokens) == [str(other), str(missing)]
+
+
+
+class FakeClient:
+    """Two single-thread workers, of which the second reads nothing, or a run that raises."""
+
+    def __init__(self, failure=None):
+        self.failure = failure
+
+    def ncores(self):
+        return {"tcp://127.0.0.1:1": 1, "tcp://127.0.0.1:2": 1}
+
+    def run(self, function, tokens):
+        if self.failure is not None:
+            raise self.failure
+        return {"tcp://127.0.0.1:1": function(tokens), "tcp://127.0.0.1:2": sorted(tokens)}
+
+
+def test_worker_blind_to_a_folder_refused(tmp_path):
+    folders = [tmp_path / "runs", tmp_path / "cache"]
+    for folder in folders:
+        folder.mkdir()
+    with pytest.raises(FarmError, match=r"^1 of 2 workers of nokit:1 do not reach .*cache, .*runs "
+                                        r"\(first tcp://127.0.0.1:2\)"):
+        check_workers(FakeClient(), "nokit:1", folders)
+    assert not any(list(folder.iterdir()) for folder in folders)
+
+
+def test_worker_check_that_cannot_run_fails(tmp_path):
+    with pytest.raises(FarmError, match="could not check the shared folders: No module named 'wearout'"):
+        check_workers(FakeClient(ModuleNotFoundError("No module named 'wearout'")), "nokit:1", [tmp_path])
+    assert not list(tmp_path.iterdir())
 
 
 def test_job_refuses_a_threaded_worker(tmp_path, monkeypatch, decks):

@@ -1,11 +1,10 @@
 # -----------------------------------------------------------------------------
 # pool.py
-# joblib job pool with a content-keyed result cache
+# joblib job pool, local or on a Dask farm, with a result cache
 # -----------------------------------------------------------------------------
 import json
 import os
 import socket
-import sys
 import time
 import uuid
 from dataclasses import dataclass
@@ -150,15 +149,14 @@ def check_workers(client, address, folders):
                         f"({crowded[0]} runs {threads[crowded[0]]}); start workers with --nthreads 1")
 
     # shared storage, by a token that every worker must read back
-    tokens = {}
-    for folder in folders:
-        path = Path(folder) / f".farm-{uuid.uuid4().hex}"
-        path.write_text(uuid.uuid4().hex)
-        tokens[str(path)] = path.read_text()
+    tokens = {str(Path(folder) / f".farm-{uuid.uuid4().hex}"): uuid.uuid4().hex for folder in folders}
     try:
-        unread = client.run(_unread_tokens, tokens)
-    except Exception as error:
-        raise FarmError(f"the workers of {address} could not check the shared folders: {error}") from None
+        for path, token in tokens.items():
+            Path(path).write_text(token)
+        try:
+            unread = client.run(_unread_tokens, tokens)
+        except Exception as error:
+            raise FarmError(f"the workers of {address} could not check the shared folders: {error}") from None
     finally:
         for path in tokens:
             Path(path).unlink(missing_ok=True)
