@@ -72,6 +72,26 @@ The VINV shift is fitted as A V^m t^n with lmfit and extrapolated to 1.8 V and t
 
 Simulations run through a joblib pool with one ngspice process per worker, each held to one thread by a `.spiceinit` in its own run folder. A run is cached under the SHA-256 of its deck text and of every file that the deck includes. The cache keeps every value that ngspice printed, and a failed run is never stored. Every deck of a step goes to one pool run, so that the workers stay busy, and the job prints each step's ngspice CPU time over its wall time times the workers.
 
+A pool run of eight decks or more prints one line at every tenth of its decks, so that a CI log holds ten lines and no redrawn bar. The line gives the decks done of all, those from the cache, any that failed, the ngspice CPU time so far, the CPU use so far and the time left, estimated as if the remaining decks took as long as the finished ones. The last line gives the whole time instead. Because the costliest decks start first, early estimates run high. A line of the run at the end of this section reads as follows.
+
+    pool: 4 of 11 decks (36 %), 0 from the cache, 52.5 s of ngspice CPU, CPU use 0.83, about 55 s left
+
+The same decks can run on a Dask cluster, such as the characterisation farm, in place of the local processes. `--scheduler ADDRESS` on `wearout job`, `library`, `grids`, `lvf-grids`, `seeds` and `classify`, or else the environment variable `WEAROUT_SCHEDULER`, names the cluster's scheduler (`tcp://HOST:8786`), and the decks then go through joblib's dask backend. Without either, the local pool runs. The cluster must meet the requirements below.
+
+| Requirement | Reason |
+|---|---|
+| every worker runs one thread (`dask worker --nthreads 1`) | two decks in one process would share its run folder and its account of child CPU time |
+| the work tree with `build/cache` and `build/runs`, and the kit under `$PDK_ROOT`, at the same absolute paths on every host | decks include their models and netlists by absolute path, and every worker reads and writes the one cache |
+| the project's virtual environment and ngspice 45 on every host | workers import `wearout.pool` and run ngspice in batch mode |
+
+Each pool run connects a client, checks the cluster and closes the client when the run ends. The check fails the run when the scheduler has no workers, when a worker runs more than one thread, or when a worker cannot read back a token file that the run has just written to the cache and run folders. A scheduler that cannot be reached fails the run after three tries, and the pool never falls back to local processes. Each try lasts distributed's connect timeout (`distributed.comm.timeouts.connect`, 30 s by default), because its client counts no tries of its own. `--workers` is refused together with a scheduler, since the cluster's workers set the count, and the CPU use is reckoned on the number of workers at the start of each run. Run folders on a farm are `build/runs/HOST/worker-PID`, because process IDs repeat across hosts, and each keeps its `.spiceinit`, so ngspice runs one thread there too.
+
+Under Slurm the scheduler can be started with dask-jobqueue from a Python session on a login host, which must stay open for the whole job. `SLURMCluster(cores=8, processes=8, memory="16GB")` gives eight single-thread workers per Slurm job, `cluster.scale(jobs=4)` asks for four such jobs, and `cluster.scheduler_address` is the address to pass. The job script must activate the project's virtual environment on the compute host. A scheduler started with `dask scheduler`, with workers started by `srun dask worker ADDRESS --nthreads 1`, serves as well. The job is then run from the work tree on shared storage.
+
+    build/venv/bin/python -m wearout library inv_1 --lvf inv_1 --scheduler tcp://HOST:8786
+
+Only clusters on this machine have been run. `tests/test_farm.py` starts a `distributed.LocalCluster` of two single-thread worker processes, runs three resistor dividers and a raw-file sweep through it and through the local pool, and requires identical measures, printed values and vectors, then a second run wholly from the cache. At commit ae94524, `wearout seeds inv_1 nand2_1 --scheduler tcp://127.0.0.1:38786`, against a scheduler and two workers started with `dask scheduler` and `dask worker --nthreads 1 --nworkers 2` on the same two cores (`taskset -c 6,7`), ran its 11 decks in 79 s with 131 s of ngspice CPU (CPU use 0.83). Its 11 cache entries were identical to those of the same command with `--workers 2` (125 s of ngspice CPU in 71 s, CPU use 0.88), and a second farm run took all 11 from the cache. A third worker, started in a mount namespace of its own with an empty tmpfs over `build/cache`, was refused by the token check. No Slurm cluster, dask-jobqueue, second host or real farm has been run, so shared storage across hosts, the host-split run folders and the Slurm recipe above are untried.
+
 ### 1.6 Library step
 
 The library step writes one Liberty file per corner, `wearout_hd__tt_025C_1v80` (fresh) and `wearout_hd__tt_025C_1v80_10y` (aged ten years under the default profile), from the fresh and aged netlists of section 1.3. Both corners are characterised by the same code. The header is read from the kit's shipped tt_025C_1v80 Liberty with liberty-parser: units, the eight delay and slew thresholds, `slew_derate_from_library`, operating conditions, voltage maps and the normalised driver waveform, which must be the straight ramp over the slew thresholds. Each cell's area, footprint, pins, pg_pins, functions and timing groups (related_pin, timing_sense, timing_type, `when`) are carried over. No table value is taken from the kit.
@@ -336,7 +356,7 @@ The two commands below set up a fresh machine. The first runs the main job, whic
 
 The main job of the library is `make library`. It extracts the ten cells, classifies and ages them, characterises them at both corners on their committed grids into `build/library/`, maps `designs/mapping.v` with both files, runs `signoff run signoff/wearout.toml` whole, and writes `build/reports/library.md`, whose committed copy is `reports/library.md`. CI runs the five-cell sample instead (section 4). At commit 0d37968, with the result cache emptied, `taskset -c 2-7 make library` ran 13 584 transients of the ten cells in 86 decks, with 4 785 s of ngspice CPU in 828 s on six workers (CPU use 0.96), and signoff gave SIGNOFF PASS, with a kit median of 6.61% at the fresh corner. The whole command took 17 minutes. The plan's first, naive run took 34 minutes on eight processes for the 3 724 transients of the fresh corner alone.
 
-Both create a Python 3.11 virtual environment in `build/venv` with the packages of `pyproject.toml`. Every package named in the request (numpy, scipy, pandas, lmfit, liberty-parser, joblib, pytest) is served from PyPI, so no substitute is used. The tools below must be on the machine.
+Both create a Python 3.11 virtual environment in `build/venv` with the packages of `pyproject.toml`. Every package named in the request (numpy, scipy, pandas, lmfit, liberty-parser, joblib, pytest) is served from PyPI, so no substitute is used. The farm backend of section 1.5 adds dask and distributed, pinned at 2026.11.0, the newest served for Python 3.11 when they were added. The tools below must be on the machine.
 
 | Tool | Use |
 |---|---|
