@@ -467,12 +467,12 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 
 | Path | Contents |
 |---|---|
-| `wearout/` | Python package: kit, netlist, card, profile, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, sampler, lvf, seed_check, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
+| `wearout/` | Python package: kit, netlist, card, profile, provenance, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, sampler, lvf, lvf_grids, seed_check, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
 | `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, lvf, paths |
 | `decks/` | SPICE deck templates |
 | `designs/` | Verilog designs for the mapping check, and the gate-level designs and path sets of the timed paths |
 | `sta/` | OpenSTA Tcl of the timed paths and the SDF check |
-| `models/grids/` | committed index grids of every cell, from the grid study |
+| `models/grids/` | committed index grids of every cell, from the grid study, and the LVF grids (`CELL.lvf.toml`) from the LVF grid study |
 | `liberty/` | committed Liberty sample of inv_1 at both corners |
 | `models/ageing/`, `models/activity/` | ageing model cards and activity profiles |
 | `signoff/` | signoff configuration, locked limits, pending list |
