@@ -70,6 +70,21 @@ def test_unchanged_include_hits_cache(tmp_path, monkeypatch):
     assert len(cache_files(pool)) == 1
 
 
+def test_copy_of_the_project_shares_the_key(tmp_path, monkeypatch):
+    keys = {}
+    for name, value in (("project", "2k"), ("copy", "2k"), ("other", "3k")):
+        root = tmp_path / name
+        root.mkdir()
+        monkeypatch.chdir(root)
+        keys[name] = cache_key(divider(write_resistor(root, value).resolve()))
+    assert keys["project"] == keys["copy"]
+    assert keys["other"] != keys["project"]
+
+    # a file outside the project keeps its whole path in the key
+    monkeypatch.chdir(tmp_path / "copy")
+    assert cache_key(divider(write_resistor(tmp_path / "project", "2k").resolve())) != keys["project"]
+
+
 def test_same_size_edit_with_kept_mtime_changes_key(tmp_path):
     resistor = write_resistor(tmp_path, "2k")
     deck = divider(resistor)

@@ -19,7 +19,7 @@ RAW_FILE = "out.raw"
 SPICEINIT = "set num_threads=1\n"
 
 # bumped whenever parsing or the stored values change, so that no old entry is reused
-CACHE_FORMAT = "3"
+CACHE_FORMAT = "4"
 
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed!|simulation\(s\) aborted|timestep too small"
                          r"|singular matrix", re.IGNORECASE)
@@ -95,10 +95,20 @@ def included_files(text, base=None, _seen=None):
     return seen
 
 
+def _portable(text):
+    """Text with the project's own folder taken out of its paths.
+
+    signoff builds a planted fault in a copy of the project, so the same
+    decks name another folder there; the key holds every included file's
+    content, so the copy may share the cache where the content is the same."""
+    root = str(Path.cwd().resolve()) + os.sep
+    return text.replace(root, "<project>" + os.sep)
+
+
 def cache_key(deck):
-    digest = hashlib.sha256(CACHE_FORMAT.encode() + b"\0" + deck.text.encode())
+    digest = hashlib.sha256(CACHE_FORMAT.encode() + b"\0" + _portable(deck.text).encode())
     for path in included_files(deck.text):
-        digest.update(str(path).encode())
+        digest.update(_portable(str(path)).encode())
         digest.update(_file_digest(path).encode())
     return digest.hexdigest()
 
