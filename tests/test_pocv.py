@@ -200,7 +200,7 @@ def scaled_transition_copy(path):
         values = re.sub(r"-?[\d.]+(?:e-?\d+)?", lambda number: repr(SCALE * float(number.group())), match.group(2))
         return match.group(1) + values
     text = AGED.read_text()
-    copy, count = re.subn(r'(ocv_sigma_(?:rise|fall)_transition \("del_1_4_4"\) \{.*?values \()(.*?\))',
+    copy, count = re.subn(r'(ocv_sigma_(?:rise|fall)_transition \("del_1_\d+_\d+"\) \{.*?values \()(.*?\))',
                           scaled, text, flags=re.S)
     assert count == 2
     path.write_text(copy)
@@ -239,7 +239,7 @@ def test_unknown_mode_fails(tmp_path):
 # -- Garbled reports -----------------------------------------------------------
 
 @pytest.mark.parametrize("garble", [
-    lambda text: text.replace("0.0002223", "0.00022x3", 1),
+    lambda text: re.sub(r"(\d\.\d{5})\d(\d\s+sigma\n)", r"\1x\2", text, count=1),
     lambda text: re.sub(r".*data arrival time\n", "", text, count=1),
     lambda text: re.sub(r".*sigma\n", "", text, count=1),
     lambda text: text.split("wearout_pocv path fall min")[0],
@@ -249,7 +249,7 @@ def test_unknown_mode_fails(tmp_path):
 ], ids=["letter_in_sigma", "no_arrival", "no_sigma", "cut_short", "no_mode", "renamed_pin", "stray_line"])
 def test_garbled_report_fails(reports, garble):
     texts, _ = reports
-    assert "0.0002223" in texts["normal"]
+    assert re.search(r"\d\.\d{7}\s+sigma\n", texts["normal"])
     with pytest.raises(PocvReportError):
         read_report(garble(texts["normal"]))
 

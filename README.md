@@ -249,16 +249,16 @@ The LVF grid of a group is a subset of its committed NLDM grid, set by the LVF g
 
 The ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and ocv_sigma_fall_transition tables hold the Monte Carlo sample standard deviation, with `sigma_type : "early_and_late"`, on the LVF grid, in the default and in every conditioned timing group. A default group of several side states takes, entry by entry, the largest sigma of its states, each table kind on its own, as its delay and slew entries take the largest of theirs. The sigma of the state that gives the NLDM entry would jump where the slowest state changes inside an interval, and no grid could interpolate it. A conditioned group takes its own state's sigma. The run record of each cell (`build/liberty/lvf/CORNER/CELL.json`) keeps the settings, devices, draws, every case's tables and the cost, and the lvf bench and `wearout lvf-report` read it.
 
-OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, and it times with the delay sigmas when `sta::set_pocv_mode normal` is given before the first timing update. The reported arrival is then the scalar arrival plus (max path) or minus (min path) the quantile times the root sum of squares of the stage sigmas. The quantile is 3 unless `sta::set_pocv_quantile` sets another. At commit cf58409, `sta -no_init -no_splash -exit tests/cases/sta/pocv_chain.tcl` timed four aged inv_1 in a row (`tests/cases/verilog/chain4_inv.v`, 0.1 ns input transition, 10 fF load) with `report_checks -unconstrained -fields {input_pin cap slew variation} -digits 7`, once in the default scalar mode and once with `WEAROUT_POCV_MODE=normal`. The arrivals at y are given below.
+OpenSTA 3.1 reads the aged Liberty with its ocv_sigma tables without a warning, and it times with the delay sigmas when `sta::set_pocv_mode normal` is given before the first timing update. The reported arrival is then the scalar arrival plus (max path) or minus (min path) the quantile times the root sum of squares of the stage sigmas. The quantile is 3 unless `sta::set_pocv_quantile` sets another. On the committed sample of commit 7585bd8 (6 by 6 LVF), `sta -no_init -no_splash -exit tests/cases/sta/pocv_chain.tcl` timed four aged inv_1 in a row (`tests/cases/verilog/chain4_inv.v`, 0.1 ns input transition, 10 fF load) with `report_checks -unconstrained -fields {input_pin cap slew variation} -digits 7`, once in the default scalar mode and once with `WEAROUT_POCV_MODE=normal`. The arrivals at y are given below.
 
 | Path from a | Scalar (ns) | Normal (ns) | Stage sigmas, u_1 to u_4 (ps) | 3 x root sum of squares (ps) |
 |---|---|---|---|---|
-| rise, max | 0.2388766 | 0.2412230 | 0.2223, 0.2971, 0.1158, 0.6787 | 2.3464 |
-| fall, max | 0.2246990 | 0.2263773 | 0.4331, 0.1285, 0.2772, 0.1789 | 1.6782 |
-| rise, min | 0.2388766 | 0.2365301 | 0.2223, 0.2971, 0.1158, 0.6787 | 2.3464 |
-| fall, min | 0.2246990 | 0.2230207 | 0.4331, 0.1285, 0.2772, 0.1789 | 1.6782 |
+| rise, max | 0.2391750 | 0.2414692 | 0.2119, 0.2720, 0.1033, 0.6747 | 2.2941 |
+| fall, max | 0.2249306 | 0.2264761 | 0.3989, 0.1132, 0.2643, 0.1538 | 1.5456 |
+| rise, min | 0.2391750 | 0.2368808 | 0.2119, 0.2720, 0.1033, 0.6747 | 2.2941 |
+| fall, min | 0.2249306 | 0.2233850 | 0.3989, 0.1132, 0.2643, 0.1538 | 1.5456 |
 
-Every normal arrival lies within 0.11 fs of the scalar one moved by three root sums of squares, which is the rounding of the printed digits, and with `WEAROUT_POCV_QUANTILE=1` the rise max arrival moves by 0.7821 ps. A stage sigma is the ocv_sigma_cell table of the stage's output edge at its mean input slew and load. For u_4 on the rise path, ocv_sigma_cell_rise interpolated bilinearly by hand at 0.0204713 ns and 0.0100000 pF gives 0.67872 ps, and sta prints 0.6787 ps. On this chain the transition sigma does not reach the arrival. It is added only to the slew printed on a driver's row (u_4/Y at 0.1316967 ns against 0.1292741 ns, three times the 0.8075 ps of its table), the next stage is timed at the mean slew, and with both transition tables scaled by 100 every arrival and stage sigma stays the same (`build/venv/bin/python -m pytest -q tests/test_pocv.py`, which also checks each stage sigma against the table). Note that in normal mode the Delay column holds the step of the reported arrival, not a stage's mean plus three of its own sigmas. Setting the mode from scalar to normal after a timing update stops sta with a segmentation fault (exit status 139, `WEAROUT_POCV_SWITCH=normal`), and `sta::set_pocv_mode` takes an unknown name as scalar without a message, so the script checks the mode that sta reports. No bench or signoff row uses POCV timing.
+Every normal arrival lies within 0.14 fs of the scalar one moved by three root sums of squares, which is the rounding of the printed digits, and with `WEAROUT_POCV_QUANTILE=1` the rise max arrival moves by 0.7647 ps. A stage sigma is the ocv_sigma_cell table of the stage's output edge at its mean input slew and load. For u_4 on the rise path, ocv_sigma_cell_rise interpolated bilinearly at 0.0204894 ns and 0.0100000 pF gives 0.67472 ps, and sta prints 0.6747 ps. The same measurement on the earlier 4 by 4 sample, at commit cf58409, gave 0.2412230 ns against 0.2388766 ns for the rise max path. On this chain the transition sigma does not reach the arrival. It is added only to the slew printed on a driver's row (u_4/Y at 0.1319341 ns against 0.1294823 ns, three times the 0.8173 ps of its table), the next stage is timed at the mean slew, and with both transition tables scaled by 100 every arrival and stage sigma stays the same (`build/venv/bin/python -m pytest -q tests/test_pocv.py`, which also checks each stage sigma against the table). Note that in normal mode the Delay column holds the step of the reported arrival, not a stage's mean plus three of its own sigmas. Setting the mode from scalar to normal after a timing update stops sta with a segmentation fault (exit status 139, `WEAROUT_POCV_SWITCH=normal`), and `sta::set_pocv_mode` takes an unknown name as scalar without a message, so the script checks the mode that sta reports. No bench or signoff row uses POCV timing.
 
 signoff reads the tables and does not simulate them, so every LVF figure is proved by the rows below, which the lvf bench (`wearout bench lvf`) prints and `signoff/wearout_ci.toml` holds. An arc class is one table kind of one cell.
 
