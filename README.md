@@ -234,7 +234,15 @@ The second method is first-order sensitivity. Each device in turn is moved by th
 
 ngspice prints a measure with seven significant digits, which is 1 fs on a 3.4 ns delay, and that rounding was ten times the noise floor that the row below allows. Every crossing of an LVF deck (the input at its threshold, the output at its delay threshold and at both slew thresholds) is therefore found coarsely, printed as a reference, and timed again from that reference, so that only a small offset is printed. Delay and slew are differences of these crossings.
 
-The LVF grid of a group is a subset of its committed NLDM grid, set by the LVF grid study (`wearout lvf-grids CELL`) and committed beside the NLDM grids as `models/grids/CELL.lvf.toml`. The study starts from six points per axis (both ends, the last interval and points spread evenly by index between them), runs the LVF of the cell, and splits every interval whose midpoint misses the between-points row below. A split takes the NLDM point nearest the interval's middle, and where the NLDM grid has no point inside the interval it adds the middle to both grids, so that the LVF grid stays a subset. Where only a class's median ratio misses, the midpoint whose ratio lies furthest from 1 is split. The study stops when every class holds, after four rounds at most, and keeps each round's figures in the grid file. `wearout library` and CI only read the committed grids and never grow them. inv_1's grid held in the first round at 0.01, 0.0531329, 0.2023925, 0.650743, 1.0753715 and 1.5 ns by 0.0005, 0.00133517, 0.006542975, 0.0254232, 0.0678883 and 0.181284 pF, with rise_transition worst at 0.832 of its bound (`wearout lvf-grids inv_1`, 15 610 transients). A second look came from a dense run of the same draws, `wearout library inv_1 --corners tt_025C_1v80_10y --lvf inv_1 --lvf-points 11 --workers 6` on the code of commit 5e8bc63: at its 91 points that the 6 by 6 grid does not hold, the committed table looked up bilinearly lay at worst at 0.829 of the bound from the dense Monte Carlo sigma (rise_transition at 1.5 ns and 46.7 fF, where the row found its worst at the same place), and every class's median ratio lay within 7% of 1. That run cut its 205 cases into 76 sessions of one slew row each and kept six workers busy at a CPU use of 0.97 (4 272 s of ngspice CPU in 733 s), where the same run at commit 324d51b, in 9 sessions of a whole arc each, had given 0.67. The settings of a run are options of `wearout library`, listed below.
+The LVF grid of a group is a subset of its committed NLDM grid, set by the LVF grid study (`wearout lvf-grids CELL`) and committed beside the NLDM grids as `models/grids/CELL.lvf.toml`. The study starts from six points per axis (both ends, the last interval and points spread evenly by index between them), runs the LVF of the cell, and splits every interval whose midpoint misses the between-points row below. A split takes the NLDM point nearest the interval's middle, and where the NLDM grid has no point inside the interval it adds the middle to both grids, so that the LVF grid stays a subset. Where only a class's median ratio misses, the midpoint whose ratio lies furthest from 1 is split. The study stops when every class holds, after four rounds at most, and keeps each round's figures in the grid file. `wearout library` and CI only read the committed grids and never grow them. inv_1's grid held in the first round at 0.01, 0.0531329, 0.2023925, 0.650743, 1.0753715 and 1.5 ns by 0.0005, 0.00133517, 0.006542975, 0.0254232, 0.0678883 and 0.181284 pF, with rise_transition worst at 0.832 of its bound (`wearout lvf-grids inv_1`, 15 610 transients). The same study started from four points per axis (`wearout lvf-grids inv_1 --points 4 --out build/study/lvf_from4`, commit 4a33fa7) shows the grid grow where it misses, as the table below gives. Each round's worst class was rise_transition, and every class's median ratio stayed within 0.2% of 1. The last slew interval of the NLDM grid, 1.075 to 1.5 ns, holds no NLDM point, so the study split it at its middle and then at the middles of its halves, and wrote those three slews into a copy of the NLDM grid as well (finding I1). That grid is not committed, because it would change inv_1's NLDM tables, and the committed 6 by 6 grid of the plan's starting point holds without it.
+
+| Round | LVF grid | Worst class over its bound | Transients | ngspice CPU (s) |
+|---|---|---|---|---|
+| 1 | 4 by 4 | 2.347 | 6 890 | 665 |
+| 2 | 5 by 5 | 1.444 | 10 810 | 902 |
+| 3 | 7 by 6 (slews 0.01, 0.2023925, 1.0753715, 1.18152862, 1.28768575, 1.39384288, 1.5 ns) | 0.769 | 18 230 | 1 445 |
+
+A second look came from a dense run of the same draws, `wearout library inv_1 --corners tt_025C_1v80_10y --lvf inv_1 --lvf-points 11 --workers 6` on the code of commit 5e8bc63: at its 91 points that the 6 by 6 grid does not hold, the committed table looked up bilinearly lay at worst at 0.829 of the bound from the dense Monte Carlo sigma (rise_transition at 1.5 ns and 46.7 fF, where the row found its worst at the same place), and every class's median ratio lay within 7% of 1. That run cut its 205 cases into 76 sessions of one slew row each and kept six workers busy at a CPU use of 0.97 (4 272 s of ngspice CPU in 733 s), where the same run at commit 324d51b, in 9 sessions of a whole arc each, had given 0.67. The settings of a run are options of `wearout library`, listed below.
 
 | Option | Default | Meaning |
 |---|---|---|
