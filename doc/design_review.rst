@@ -849,7 +849,10 @@ findings I1 to I5. Each is listed below with the test or run that covers it.
        to both grids, so that the LVF grid stays a subset.
      - ``tests/test_lvf_grids.py`` (a split inside and one beyond the NLDM
        points, the grids kept a subset, several splits in one round taking
-       their intervals from the round's own grid).
+       their intervals from the round's own grid); ``wearout lvf-grids inv_1
+       --points 4`` at commit 4a33fa7, which split the last NLDM slew
+       interval, 1.075 to 1.5 ns, at three new slews in three rounds (worst
+       class 2.347, 1.444 and 0.769 of its bound).
    * - I2
      - A default group that took the sigma of its slowest state jumped
        where the slowest state changed inside an interval, an error that
