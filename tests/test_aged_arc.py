@@ -13,6 +13,9 @@ from wearout.bench import aged_arc
 from wearout.bench.aged_arc import error_ratio, hand_shift, read_written, table_entry, worst_ratio
 from wearout.bench.common import BenchError
 from wearout.card import TEN_YEARS, load_card
+from wearout.inject import read_requests, write_device_models
+from wearout.netlist import read_cell as read_cell_netlist
+from wearout.pool import Pool
 from wearout.profile import SECONDS_PER_YEAR, corner_label, load_profile
 from wearout.provenance import claim, corner_record
 from wearout.spice import SpiceError
@@ -210,3 +213,21 @@ def test_failed_simulation_exits_non_zero(bench_run, monkeypatch, capsys):
     out, err = capsys.readouterr()
     assert out == ""
     assert "timestep too small" in err
+
+
+# -- Hand-aged copy ------------------------------------------------------------
+
+def test_hand_copy_reaches_past_the_card_range(tmp_path, monkeypatch):
+    # 60 mV on the pfet lies beyond the card's 37 mV, as a wrong law lookup in the
+    # product makes the card's range fall short of the bench's own hand shifts
+    cell = read_cell_netlist(INVERTER)
+    shifts = {device.name: (0.0085, 0.043) if device.type == "nfet" else (0.060, 0.028) for device in cell.devices}
+    models = write_device_models(tmp_path / "ageing_devices.spice")
+    header = kit.header
+    monkeypatch.setattr(kit, "header", lambda corner: header(corner, aged_devices=models))
+    netlist = aged_arc.aged_copy(cell, shifts, kit.AGED, tmp_path, Pool(tmp_path / "pool", workers=1),
+                                 load_card(CARD))
+    requests = read_requests(netlist)
+    assert sorted(requests) == sorted(shifts)
+    for name, shift in shifts.items():
+        assert requests[name] == pytest.approx(shift, rel=1e-6)

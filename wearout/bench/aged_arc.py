@@ -22,6 +22,9 @@ DELAY_KINDS = ("cell_rise", "cell_fall")
 SHARE = 0.05
 FLOOR_S = 2e-12
 
+# A knob is about 1.2 times the shift it gives, so the fitting sweeps go this far past the hand shifts
+HAND_REACH = 1.25
+
 # Mechanism of each device type while its own network conducts. The bench
 # keeps its own copy, so that it does not share the product's booking.
 BTI_OF_TYPE = {"nfet": "PBTI", "pfet": "NBTI"}
@@ -122,11 +125,17 @@ def aged_copy(cell, shifts, corner, workdir, pool, card):
     if not any(value for shift in shifts.values() for value in shift):
         return inject.write_fresh_netlist(cell, out, "fresh copy, no shift at this corner")
 
-    # calibrated with the models that the arc deck uses
+    # Calibrated with the models that the arc deck uses, at steps that reach the
+    # bench's own hand shifts rather than the product's checked range, which a
+    # wrong card lookup would shrink below them.
     geometries = sorted({geometry_of(device) for device in cell.devices}, key=lambda item: item.label)
+    ranges = {}
+    for device in cell.devices:
+        dvth, loss = ranges.get(device.type, (0.0, 0.0))
+        ranges[device.type] = (max(dvth, HAND_REACH * shifts[device.name][0]),
+                               max(loss, HAND_REACH * shifts[device.name][1]))
     lifetime = corner.lifetime_years * SECONDS_PER_YEAR
-    calibrations, _ = calibrate(geometries, card, kit.header(corner), pool, corner.vdd,
-                                lifetime)
+    calibrations, _ = calibrate(geometries, card, kit.header(corner), pool, corner.vdd, lifetime, ranges=ranges)
     knobs = {device.name: calibrations[geometry_of(device)].knobs(*shifts[device.name])
              for device in cell.devices}
     return inject.write_aged_netlist(cell, knobs, out, f"hand-aged {corner.lifetime_years:g} years by the "
