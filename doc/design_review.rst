@@ -84,8 +84,9 @@ cover it, and its part stands on ``signoff/pending``.
      - Fixed CI sample, committed grids, batched Monte Carlo.
      - CI time table in ``README.md``, measured on two cores with the
        five-cell library sample at both corners on its committed grids and
-       the LVF of inv_1: 1716 s in all, of which the NLDM takes 474 s and
-       the LVF 209 s (clean clone of commit a481d89).
+       the LVF of inv_1 on its committed 6 by 6 grid with its midpoints:
+       2566 s in all, of which the NLDM takes 546 s, the LVF 769 s and the
+       planted faults 284 s (clean clone of commit 2594897).
    * - R8
      - ``dvth`` and ``dmu`` interact, so single-knob checks hide a 28%
        over-shift.

@@ -70,7 +70,7 @@ The VINV shift is fitted as A V^m t^n with lmfit and extrapolated to 1.8 V and t
 
 ### 1.5 Job pool
 
-Simulations run through a joblib pool with one ngspice process per worker, each held to one thread by a `.spiceinit` in its own run folder. A run is cached under the SHA-256 of its deck text and of every file that the deck includes. The cache keeps every value that ngspice printed, and a failed run is never stored. Every deck of a step goes to one pool run, so that the workers stay busy, and the job prints each step's ngspice CPU time over its wall time times the workers.
+Simulations run through a joblib pool with one ngspice process per worker, each held to one thread by a `.spiceinit` in its own run folder. A run is cached under the SHA-256 of its deck text and of every file that the deck includes, with the project's own folder taken out of the paths, so that signoff's copy of the project for a planted fault finds every entry whose deck and files it has not changed. The cache keeps every value that ngspice printed, and a failed run is never stored. Every deck of a step goes to one pool run, so that the workers stay busy, and the job prints each step's ngspice CPU time over its wall time times the workers.
 
 A pool run of eight decks or more prints one line at every tenth of its decks, so that a CI log holds ten lines and no redrawn bar. The line gives the decks done of all, those from the cache, any that failed, the ngspice CPU time so far, the CPU use so far and the time left, estimated as if the remaining decks took as long as the finished ones. The last line gives the whole time instead. Because the costliest decks start first, early estimates run high. A line of the run at the end of this section reads as follows.
 
@@ -444,21 +444,21 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 
 ## 4. Continuous integration
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first and ends with the library of the CI sample and the LVF of inv_1), `make mapping`, `make sdf`, `signoff run` on both configurations and `wearout lvf-report`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit a481d89 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, and are printed by `.ci/run` at each run, the two library rows by `wearout library`. The verdict of `signoff/wearout_ci.toml` in that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`; `signoff/wearout_classifier.toml` gives SIGNOFF PASS.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make job` (which runs `signoff extract` first and ends with the library of the CI sample and the LVF of inv_1), `make mapping`, `make sdf`, `signoff run` on both configurations and `wearout lvf-report`, fails when any of them fails, and prints `signoff/pending`. It needs no HOME settings. The times below were measured on a clean clone of commit 2594897 with `taskset -c 0,1 .ci/run` and an empty HOME, on 2026-12-20, while a measurement ran on four other cores of the machine, and are printed by `.ci/run` at each run, the two library rows by `wearout library`. Against the run of commit a481d89 (1 716 s in all), the LVF grew from 6 560 transients on a 4 by 4 grid to 15 610 on the 6 by 6 grid with its midpoints, and the tests from 1 057 to 1 358 (`tests/test_job.py` alone runs the 1.98 V job for about 55 s). The planted faults fell from 363 s to 284 s, because a fault built in a copy of the project now shares the cache wherever its decks and files are those of the project (section 1.5). The verdict of `signoff/wearout_ci.toml` in that run is SIGNOFF OPEN, because the single power law of the inverter bench stands on `signoff/pending`; `signoff/wearout_classifier.toml` gives SIGNOFF PASS.
 
 | Part | Time (s) |
 |---|---|
-| virtual environment and packages | 42 |
-| tests (1057) | 210 |
-| extraction, main job and library of the CI sample | 859 |
-| of which the NLDM of both corners (4 632 transients, 924 s of ngspice CPU on two workers) | 474 |
-| of which the LVF of inv_1 at the aged corner (6 560 transients in 9 ngspice sessions, 398 s of ngspice CPU on two workers, CPU use 0.95) | 209 |
+| virtual environment and packages | 63 |
+| tests (1358) | 322 |
+| extraction, main job and library of the CI sample | 1531 |
+| of which the NLDM of both corners (4 632 transients, 1 064 s of ngspice CPU on two workers) | 546 |
+| of which the LVF of inv_1 at the aged corner (15 610 transients in 41 ngspice sessions on its 6 by 6 grid and its 85 midpoints, 1 494 s of ngspice CPU on two workers, CPU use 0.97) | 769 |
 | mapping of `designs/mapping.v` with both Liberty files | 4 |
-| SPEF and SDF of `designs/paths_ci.v`, written and read back | 6 |
-| signoff run of `signoff/wearout_ci.toml`, timed paths, LVF rows and six faults included (the faults 363) | 568 |
-| signoff run of `signoff/wearout_classifier.toml` | 23 |
+| SPEF and SDF of `designs/paths_ci.v`, written and read back | 7 |
+| signoff run of `signoff/wearout_ci.toml`, timed paths, LVF rows and six faults included (the faults 284) | 603 |
+| signoff run of `signoff/wearout_classifier.toml` | 33 |
 | LVF report | 3 |
-| total | 1716 |
+| total | 2566 |
 
 The main job's CPU use is its ngspice CPU time over its wall time times the workers, and the job prints it for each step. The table below compares the job on two cores (`taskset -c 0,1`, cache emptied) before and after every deck of a step went to one pool run. Before, the job printed no figure per step, so the whole job is given from `/usr/bin/time`, which counts the Python processes too.
 
