@@ -287,7 +287,7 @@ signoff reads the tables and does not simulate them, so every LVF figure is prov
 
 The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. At a midpoint the sensitivity runs step only the devices that carry 99% of the first-order variance at the grid points around it, and every other device takes the mean of those points' slopes, which is their straight-line interpolation at the middle. A 28-device cell such as fa_1 would otherwise need 57 cases at every midpoint. The between-points row is held against the first-order sigma on the run's own draws, not the closed-form sigma, so that both carry the same sampling error and the row sees the interpolation alone. A pure 15% bound, or 15% or 3 fs, cannot be met short of the full grid, because a transition sigma passes through a valley where the slew's sensitivity to one device changes sign, so the row keeps the specification's 15% or 0.5 ps and each class's median. The linearity, agreement and between-points rows are accuracy rows. The agreement rows decide only at 200 samples, because below that a sample sigma's standard error exceeds 5%, and a run of fewer samples says that its agreement was not judged. `wearout library` leaves an arc class that misses any of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
 
-The figures below come from the CI run of a clean clone of commit 7585bd8 (`taskset -c 0,1 .ci/run`, section 4), whose lvf bench held every LVF row on the committed 6 by 6 grid. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the midpoints, the cost and a histogram of every error.
+The figures below come from the CI run of a clean clone of commit 2594897 (`taskset -c 0,1 .ci/run`, section 4), whose lvf bench held every LVF row on the committed 6 by 6 grid; the run of commit 7585bd8 gave the same figures. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the midpoints, the cost and a histogram of every error.
 
 | Class | Monte Carlo (fs) | Sensitivity (fs) | Agreement | Median ratio | Linearity | Between points | Median between |
 |---|---|---|---|---|---|---|---|
@@ -296,7 +296,7 @@ The figures below come from the CI run of a clean clone of commit 7585bd8 (`task
 | rise_transition | 13213.6 | 13551.0 | 0.166 | 0.976 | 0.125 | 0.832 | 1.001 |
 | fall_transition | 2134.5 | 2115.4 | 0.038 | 1.007 | 0.234 | 0.704 | 1.018 |
 
-In the same run the read-back matched the run's sigma to 4.3e-10, the Monte Carlo mean lay at 0.368 of its allowance from the aged NLDM entry, and the noise floor was 0.0031 fs against a tenth of the smallest written sigma (1.14 fs). At the hand point (0.0531329 ns, 1.34 fF) the rise sigma was 235.4 fs by hand, 235.3 fs by sensitivity and 229.6 fs by Monte Carlo, and the fall sigma 113.5, 113.5 and 114.2 fs. The worst midpoint of the worst class, rise_transition at 1.5 ns and 46.7 fF, reads 1976.7 fs from the written table against a first-order sigma of 1560.9 fs, inside the 0.5 ps allowance, and the 200 samples simulated again there gave 1562.2 fs, 0.006 of the same-draw allowance. The planted fault `sigma_as_variance` is caught by `lvf_written` as before. The LVF of that run, 15 610 transients in 41 sessions, took 1 383 s of ngspice CPU in 710 s on two workers (CPU use 0.97), with a second CI run on two other cores of the machine at the same time.
+In the same run the read-back matched the run's sigma to 4.3e-10, the Monte Carlo mean lay at 0.368 of its allowance from the aged NLDM entry, and the noise floor was 0.0031 fs against a tenth of the smallest written sigma (1.14 fs). At the hand point (0.0531329 ns, 1.34 fF) the rise sigma was 235.4 fs by hand, 235.3 fs by sensitivity and 229.6 fs by Monte Carlo, and the fall sigma 113.5, 113.5 and 114.2 fs. The worst midpoint of the worst class, rise_transition at 1.5 ns and 46.7 fF, reads 1976.7 fs from the written table against a first-order sigma of 1560.9 fs, inside the 0.5 ps allowance, and the 200 samples simulated again there gave 1562.2 fs, 0.006 of the same-draw allowance. The planted fault `sigma_as_variance` is caught by `lvf_written`, as every fault of the configuration was caught in that run. The LVF of that run, 15 610 transients in 41 sessions, took 1 494 s of ngspice CPU in 769 s on two workers (CPU use 0.97), with a measurement on four other cores of the machine at the same time.
 
 The seed check compares two Monte Carlo runs of one cell at two base seeds, 200 samples each. The drawn shifts must differ, every device's sample correlation between the runs must lie below 0.28, and no sample's row of shifts in one run may appear anywhere in the other, compared by the SHA-256 of its float bytes. The limit of 0.28 is about four standard errors (1 / sqrt(n - 1), 0.071 at 200 samples) of the correlation of two independent columns, and at another sample count it scales with 1 / sqrt(n - 1). Every row is looked up, not only sample k against sample k, because a generator seeded with the base seed plus the sample index repeats the other run's stream one sample later and leaves the paired correlation near zero. Each arc class then gets one pooled figure, the worst entry over its arcs of |sigma_a - sigma_b| / (4 sqrt(se_a^2 + se_b^2) + 3 fs), which must be 1 or below. The standard error of a sigma comes from its entry's own samples, sqrt((m4 - s^4) / n) / (2 s), so that the skew of the draws is counted, and an entry without spread takes an error of zero, so that a collapsed sigma is held to the other run's error alone. No 0.5 ps allowance is added, because at a 50 ps entry with a sigma of 0.2 ps it would pass a sigma of zero or of twice the first. Arcs are matched by output, related pin, side levels and sense, and two records of different cells, corners, devices, grids, table kinds, sample counts or time units are refused, as are two records of one base seed. The check is `wearout/seed_check.py`.
 
