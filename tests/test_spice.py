@@ -314,21 +314,30 @@ def test_max_failures_must_be_positive(tmp_path):
 
 # -- Usage ----------------------------------------------------------------------
 
-def test_cpu_seconds_against_a_second_run(tmp_path):
-    deck = case_deck("cpu_burner.sp")
-    pool = Pool(tmp_path / "pool", workers=2)
-    result = pool.run_one(deck)
-
-    # the same deck again, timed by the kernel's account of that one child
-    folder = prepare_run_dir(tmp_path / "second")
+def kernel_cpu_seconds(deck, folder):
+    """CPU of one ngspice run of the deck, by the kernel's account of that one child."""
+    folder = prepare_run_dir(folder)
     (folder / "deck.sp").write_text(deck.text)
     process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.DEVNULL,
                                stderr=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
     _, status, usage = os.wait4(process.pid, 0)
     assert status == 0
-    second = usage.ru_utime + usage.ru_stime
+    return usage.ru_utime + usage.ru_stime
+
+
+def test_cpu_seconds_against_a_second_run(tmp_path):
+    deck = case_deck("cpu_burner.sp")
+
+    # Other load on the machine stretches one run's CPU time by a third at
+    # times, so the least of three runs is taken on each side.
+    repeats = [Pool(tmp_path / f"pool{index}", workers=2, cache=False).run_one(deck).cpu_seconds
+               for index in range(3)]
+    second = min(kernel_cpu_seconds(deck, tmp_path / f"second{index}") for index in range(3))
     assert second > 0.3, "the deck must burn a measurable amount of CPU"
-    assert result.cpu_seconds == pytest.approx(second, rel=0.3)
+    assert min(repeats) == pytest.approx(second, rel=0.3)
+
+    pool = Pool(tmp_path / "pool", workers=2)
+    result = pool.run_one(deck)
 
     # one deck on two workers keeps at most half of them busy
     usage = pool.take_usage()
