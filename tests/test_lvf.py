@@ -577,7 +577,7 @@ def test_record_round_trip(tmp_path, header, record_data):
     # no midpoint runs yet; twelve decks of 1.5 s each
     assert all(arc.between == () for arc in record.arcs)
     assert record.cost == {"sessions": 12, "cached": 0, "transients": 0, "cpu_seconds": 18.0,
-                           "run_wall_seconds": 12.5, "run_workers": 3, "run_cpu_seconds": 31.0}
+                           "built_cpu_seconds": 18.0, "unrecorded": 0, "run_wall_seconds": 12.5, "run_workers": 3, "run_cpu_seconds": 31.0}
 
 
 def test_collect_refuses_wrong_count_and_missing_measure(header):
@@ -610,7 +610,8 @@ def rename(mapping, old, new):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda data: data.update(format=1), "record format 1, expected 2"),
+    (lambda data: data.update(format=2), "record format 2, expected 3"),
+    (lambda data: data["cost"].pop("unrecorded"), "garbled record (KeyError: 'unrecorded')"),
     (lambda data: data["cost"].pop("run_cpu_seconds"), "garbled record (KeyError: 'run_cpu_seconds')"),
     (lambda data: data["arcs"][1].pop("between"), "garbled record (KeyError: 'between')"),
     (lambda data: data.pop("time_unit_s"), "garbled record (KeyError: 'time_unit_s')"),
@@ -781,9 +782,10 @@ def test_record_round_trip_with_midpoints(tmp_path, between_data):
     assert run.minus["X2"]["cell_rise"] == pytest.approx(expected_midpoint(1, "minus_x2", MID_SLEW, MID_LOAD,
                                                                            "cell_rise"), rel=1e-9)
 
-    # twelve grid decks of 1.5 s, six midpoint decks of 0.25 s, the first of them cached
+    # twelve grid decks of 1.5 s, six midpoint decks of 0.25 s, the first of them cached from an entry
+    # that kept no CPU, so the sessions' own CPU leaves it out and counts it as unrecorded
     assert record.cost == {"sessions": 18, "cached": 1, "transients": 0, "cpu_seconds": 19.5,
-                           "run_wall_seconds": 12.5, "run_workers": 3, "run_cpu_seconds": 31.0}
+                           "built_cpu_seconds": 19.25, "unrecorded": 1, "run_wall_seconds": 12.5, "run_workers": 3, "run_cpu_seconds": 31.0}
 
 
 def first_entry(data, arc=0):

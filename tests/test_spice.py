@@ -70,6 +70,27 @@ def test_unchanged_include_hits_cache(tmp_path, monkeypatch):
     assert len(cache_files(pool)) == 1
 
 
+def test_cache_keeps_the_cpu_of_the_run_that_wrote_it(tmp_path, monkeypatch):
+    deck = divider(write_resistor(tmp_path, "2k"))
+    pool = Pool(tmp_path / "pool")
+    fresh = pool.run_one(deck)
+    assert not fresh.cached and fresh.cpu_seconds > 0 and fresh.spent_cpu_seconds == fresh.cpu_seconds
+    monkeypatch.setattr(wearout.pool, "run_deck", refuse_run)
+    cached = pool.run_one(deck)
+    assert cached.cached and cached.cpu_seconds == 0
+    assert cached.spent_cpu_seconds == fresh.cpu_seconds
+
+    # an entry written before the cache kept the CPU gives none, never a zero
+    entry, = cache_files(pool)
+    with np.load(entry) as stored:
+        kept = {name: stored[name] for name in stored.files if name != wearout.pool.CPU_KEY}
+    with open(entry, "wb") as handle:
+        np.savez(handle, **kept)
+    older = pool.run_one(deck)
+    assert older.cached and older.first_cpu_seconds is None and older.spent_cpu_seconds is None
+    assert older.measures == fresh.measures
+
+
 def test_copy_of_the_project_shares_the_key(tmp_path, monkeypatch):
     keys = {}
     for name, value in (("project", "2k"), ("copy", "2k"), ("other", "3k")):

@@ -22,7 +22,7 @@ from wearout.spice import Deck, render
 
 SIGMA_KINDS = dict(zip(TABLE_KINDS, LVF_KINDS))
 SIGMA_TYPE = "early_and_late"
-RECORD_FORMAT = 2
+RECORD_FORMAT = 3
 
 SAMPLES_MIN = 50
 SAMPLES_MAX = 200
@@ -494,6 +494,7 @@ def collect(plan, header, results, run, usage=None):
     cost = {"sessions": len(plan.decks), "cached": sum(result.cached for result in results),
             "transients": sum(deck.text.count("\ntran ") for deck in plan.decks),
             "cpu_seconds": sum(result.cpu_seconds for result in results),
+            "built_cpu_seconds": built_cpu(results), "unrecorded": unrecorded(results),
             "run_wall_seconds": (usage or {}).get("wall_seconds", math.nan),
             "run_workers": (usage or {}).get("workers", math.nan),
             "run_cpu_seconds": (usage or {}).get("cpu_seconds", math.nan)}
@@ -512,7 +513,19 @@ def add_between(data, plan, results, between):
     cost["cached"] += sum(result.cached for result in results)
     cost["transients"] += sum(deck.text.count("\ntran ") for deck in plan.decks)
     cost["cpu_seconds"] += sum(result.cpu_seconds for result in results)
+    cost["built_cpu_seconds"] += built_cpu(results)
+    cost["unrecorded"] += unrecorded(results)
     return data
+
+
+def built_cpu(results):
+    """ngspice CPU of the sessions when they were run, here or into the cache; unrecorded ones count nothing."""
+    return sum(result.spent_cpu_seconds for result in results if result.spent_cpu_seconds is not None)
+
+
+def unrecorded(results):
+    """Sessions from cache entries written before the cache kept their CPU."""
+    return sum(result.spent_cpu_seconds is None for result in results)
 
 
 def record_path(directory, corner, cell):
@@ -661,7 +674,8 @@ def read_record(path):
         if not (math.isfinite(time_scale) and time_scale > 0):
             raise LvfError(f"{path}: time unit {time_scale!r} s is not positive")
         cost = {key: float(data["cost"][key]) for key in ("sessions", "cached", "transients", "cpu_seconds",
-                                                           "run_wall_seconds", "run_workers", "run_cpu_seconds")}
+                                                           "built_cpu_seconds", "unrecorded", "run_wall_seconds",
+                                                           "run_workers", "run_cpu_seconds")}
         return Record(path, data["cell"], data["corner"], data["run"], time_scale, settings, devices, draws,
                       tuple(arcs), cost)
     except (KeyError, TypeError, AttributeError, ValueError) as error:

@@ -16,6 +16,7 @@ from joblib import Parallel, delayed, parallel_config
 from wearout.spice import Result, SpiceError, cache_key, run_deck
 
 PRINTED_KEY = "__printed__"
+CPU_KEY = "__cpu_seconds__"     # ngspice CPU of the run that wrote the entry; older entries lack it
 SCHEDULER_VARIABLE = "WEAROUT_SCHEDULER"
 CONNECT_ATTEMPTS = 3
 PROGRESS_DECKS = 8
@@ -35,17 +36,19 @@ def _load(path, deck):
     """The cached run of deck, or None when the entry lacks a measure or the vectors that deck needs."""
     with np.load(path, allow_pickle=False) as stored:
         printed = json.loads(str(stored[PRINTED_KEY]))
-        vectors = {name: stored[name] for name in stored.files if name != PRINTED_KEY}
+        vectors = {name: stored[name] for name in stored.files if name not in (PRINTED_KEY, CPU_KEY)}
+        first = float(stored[CPU_KEY]) if CPU_KEY in stored.files else None
     if any(name.lower() not in printed for name in deck.measures) or (deck.raw and not vectors):
         return None
     return Result(measures={name: printed[name.lower()] for name in deck.measures}, vectors=vectors,
-                  printed=printed, cached=True)
+                  printed=printed, cached=True, first_cpu_seconds=first)
 
 
 def _store(path, result):
     partial = path.with_name(path.name + f".{socket.gethostname()}.{os.getpid()}.part")
     with open(partial, "wb") as handle:
-        np.savez(handle, **{PRINTED_KEY: json.dumps(result.printed)}, **result.vectors)
+        np.savez(handle, **{PRINTED_KEY: json.dumps(result.printed), CPU_KEY: np.float64(result.cpu_seconds)},
+                 **result.vectors)
     partial.replace(path)
 
 

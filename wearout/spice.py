@@ -46,6 +46,12 @@ class Result:
     printed: dict = field(default_factory=dict)     # every finite value, by lower-case name
     cpu_seconds: float = 0.0                        # ngspice's own, none for a cached run
     cached: bool = False
+    first_cpu_seconds: float | None = None          # a cached run's CPU when it was made, None if unrecorded
+
+    @property
+    def spent_cpu_seconds(self):
+        """ngspice CPU of the run that made this result, here or when its cache entry was written."""
+        return self.first_cpu_seconds if self.cached else self.cpu_seconds
 
 
 # -- Templates -----------------------------------------------------------------
