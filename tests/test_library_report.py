@@ -12,7 +12,7 @@ import pytest
 from wearout import kit
 from wearout.liberty import Cell, CellPin, read_header
 from wearout.library import library_name
-from wearout.report import ReportError, aging_changes, library_report
+from wearout.report import ReportError, _lvf_benches, _seed_entries, aging_changes, library_report, lvf_cost_section
 from wearout.writer import WrittenCell, WrittenGroup, liberty_text
 
 HEADER = Path(__file__).resolve().parent / "cases" / "liberty" / "header_20_80.lib"
@@ -114,3 +114,93 @@ def test_report_needs_the_signoff_figure(tmp_path):
     assert "in 2 decks" in text and "0 came from the result cache" in text
     assert "| this build | 8 | 10 | 10 | 2 | 0.50 |" in text
     assert "| nokit_inv_1 | cell_rise | 4 | +7.00 | +20.00 | +10.00 | +10.00 |" in text
+
+
+# -- LVF cost ------------------------------------------------------------------
+
+def lvf_cost(sessions=40, cached=10, cpu=3000.0, built=3600.0, unrecorded=0):
+    return {"sessions": sessions, "cached": cached, "transients": 9600, "cpu_seconds": cpu,
+            "built_cpu_seconds": built, "unrecorded": unrecorded, "samples": 200, "left_out": []}
+
+
+def test_lvf_cost_by_hand():
+    lvf = {"cells": {"sky130_fd_sc_hd__inv_1": lvf_cost(),
+                     "sky130_fd_sc_hd__buf_1": dict(lvf_cost(20, 20, 0.0, 3600.0, 2), left_out=["fall_transition"])},
+           "without_grids": ["sky130_fd_sc_hd__fa_1"], "wall_seconds": 500.0, "workers": 6, "cpu_seconds": 3000.0}
+    text = "\n".join(lvf_cost_section(lvf))
+
+    # 3000 s over 500 s on 6 workers; 7200 s of the sessions' own CPU is two hours
+    assert "500 s on 6 workers, 3000 s of ngspice CPU, CPU use 1.00" in text
+    assert "Of 60 sessions, 30 came from the result cache" in text
+    assert "adds up to 2.00 CPU hours for 19200 transients, leaving out 2 sessions" in text
+    assert "| inv_1 | 200 | 40 | 10 | 9600 | 3000 | 3600 | none |" in text
+    assert "| buf_1 | 200 | 20 | 20 | 9600 | 0 | 3600 (2 unrecorded) | fall_transition |" in text
+    assert "stands on the pending list: fa_1." in text
+
+
+def test_lvf_cost_of_a_build_without_lvf():
+    assert lvf_cost_section(None) == ["## 5. LVF cost", "", "The build asked for no LVF.", ""]
+
+
+@pytest.mark.parametrize("edit", [lambda lvf: lvf.pop("without_grids"),
+                                  lambda lvf: lvf["cells"]["sky130_fd_sc_hd__inv_1"].pop("built_cpu_seconds"),
+                                  lambda lvf: lvf.update(cells=None)])
+def test_garbled_lvf_summary_refused(edit):
+    lvf = {"cells": {"sky130_fd_sc_hd__inv_1": lvf_cost()}, "without_grids": [], "wall_seconds": 1.0,
+           "workers": 1, "cpu_seconds": 1.0}
+    edit(lvf)
+    with pytest.raises(ReportError, match="LVF summary cannot be read"):
+        lvf_cost_section(lvf)
+
+
+# -- LVF bench entries ---------------------------------------------------------
+
+def bench_entries(signoff, bench, record, corner=kit.AGED.name):
+    folder = signoff / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lvf_entries.json").write_text(json.dumps(
+        {"record": str(record), "figures": {}, "noise_residuals_fs": [], "between": {}, "midpoint_class": "cell_rise"}))
+
+
+def test_lvf_bench_entries_by_record(tmp_path):
+    signoff = tmp_path / "signoff"
+    with pytest.raises(ReportError, match="report.json not found"):
+        _lvf_benches(signoff, kit.AGED.name)
+    signoff.mkdir()
+    (signoff / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN"}))
+    with pytest.raises(ReportError, match="holds no lvf bench entries"):
+        _lvf_benches(signoff, kit.AGED.name)
+    bench_entries(signoff, "lvf_inv_1", tmp_path / "inv_1.json")
+    bench_entries(signoff, "lvf_buf_1", tmp_path / "buf_1.json")
+    bench_entries(signoff, "lvf_buf_1", tmp_path / "fresh.json", kit.FRESH.name)
+    verdict, benches = _lvf_benches(signoff, kit.AGED.name)
+    assert verdict == "SIGNOFF OPEN"
+    assert {record.name: kept["bench"] for record, kept in benches.items()} == {"inv_1.json": "lvf_inv_1",
+                                                                                "buf_1.json": "lvf_buf_1"}
+
+    # two benches that read one record
+    bench_entries(signoff, "lvf_nand2_1", tmp_path / "buf_1.json")
+    with pytest.raises(ReportError, match="two lvf benches read"):
+        _lvf_benches(signoff, kit.AGED.name)
+
+
+def test_garbled_lvf_bench_entries_refused(tmp_path):
+    signoff = tmp_path / "signoff"
+    (signoff / "spec" / "lvf" / kit.AGED.name).mkdir(parents=True)
+    (signoff / "report.json").write_text(json.dumps({"verdict": "SIGNOFF PASS"}))
+    (signoff / "spec" / "lvf" / kit.AGED.name / "lvf_entries.json").write_text('{"record": "x"}')
+    with pytest.raises(ReportError, match="cannot be read"):
+        _lvf_benches(signoff, kit.AGED.name)
+
+
+def test_seed_entries(tmp_path):
+    assert _seed_entries(tmp_path, kit.AGED.name) is None
+    folder = tmp_path / "spec" / "lvf_seed" / kit.AGED.name
+    folder.mkdir(parents=True)
+    with pytest.raises(ReportError, match="not found, although the run has an lvf_seed bench"):
+        _seed_entries(tmp_path, kit.AGED.name)
+    (folder / "seed_entries.json").write_text('{"cells": [{"cell": "inv_1"}]}')
+    assert _seed_entries(tmp_path, kit.AGED.name) == [{"cell": "inv_1"}]
+    (folder / "seed_entries.json").write_text('{"cell": []}')
+    with pytest.raises(ReportError, match="cannot be read"):
+        _seed_entries(tmp_path, kit.AGED.name)

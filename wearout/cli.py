@@ -23,8 +23,9 @@ from wearout.lvf_grids import MAX_ROUNDS, START_POINTS, study_cell, write_study
 from wearout.inject import InjectError
 from wearout.kit import KitError
 from wearout.liberty import LibertyError
-from wearout.library import (GRID_DIR, LIBERTY_DIR, LvfJob, characterise, committed_grids, committed_lvf_grids,
-                             liberty_path, shipped_grids, write_library)
+from wearout.library import (GRID_DIR, LIBERTY_DIR, LVF_SUFFIX, LvfJob, characterise, committed_grids,
+                             committed_lvf_grids, grid_file, liberty_path, plan_cell, run_lvf, shipped_grids,
+                             write_library)
 from wearout.logic import LogicError
 from wearout.nldm import ArcError
 from wearout.paths import PathError, load_path_set
@@ -181,7 +182,8 @@ def job(arguments):
 # -- Library -------------------------------------------------------------------
 
 def lvf_job(arguments, corners, label, grids=committed_grids):
-    """Monte Carlo settings of the library command, with the job's calibration; None without --lvf.
+    """Monte Carlo settings of the library command, with the job's calibration; None without --lvf, or where
+    no cell of --lvf has its LVF grids.
 
     The LVF grids are the committed ones of --lvf-grids, or --lvf-points of each NLDM axis where given."""
     if not arguments.lvf:
@@ -199,12 +201,41 @@ def lvf_job(arguments, corners, label, grids=committed_grids):
     points = lvf.Settings.points if arguments.lvf_points is None else arguments.lvf_points
     settings = lvf.Settings(samples=arguments.samples, seed=arguments.lvf_seed, step=arguments.step * 1e-3,
                             points=points, batch=arguments.batch).check()
-    grids_of = None
+    grids_of, cells = None, tuple(kit.cell_name(short) for short in arguments.lvf)
     if arguments.lvf_points is None:
         def grids_of(cell):
             return committed_lvf_grids(cell, grids(cell), arguments.lvf_grids)
-    return LvfJob(tuple(kit.cell_name(short) for short in arguments.lvf), settings, card, calibrations, ranges,
-                  arguments.out, label, aged[0].name, grids_of)
+        cells = cells_with_grids(cells, arguments.lvf_grids, pending_keys())
+        if not cells:
+            return None
+    return LvfJob(cells, settings, card, calibrations, ranges, arguments.out, label, aged[0].name, grids_of)
+
+
+def cells_with_grids(cells, directory, keys):
+    """The cells of --lvf whose LVF grids are committed.
+
+    A cell without them is left out of the LVF only where signoff/pending holds lvf:CELL for it; a cell with
+    them must not stand there, because a row under which nothing is missing is stale."""
+    kept, unlisted, stale = [], [], []
+    for name in cells:
+        short = name.replace(kit.LIBRARY + "__", "")
+        listed = f"lvf:{short}" in keys
+        if grid_file(name, directory, LVF_SUFFIX).is_file():
+            kept.append(name)
+            if listed:
+                stale.append(short)
+        elif listed:
+            print(f"wearout: {short}: no LVF grid in {directory}, so its LVF is left out as signoff/pending "
+                  f"lvf:{short} says", file=sys.stderr)
+        else:
+            unlisted.append(short)
+    if unlisted:
+        raise lvf.LvfError(f"{', '.join(unlisted)}: no LVF grid in {directory}; run wearout lvf-grids, or list "
+                           f"{', '.join(f'lvf:{short}' for short in unlisted)} on signoff/pending with the reason")
+    if stale:
+        raise lvf.LvfError(f"{', '.join(stale)}: LVF grids are committed, so signoff/pending must not hold "
+                           f"{', '.join(f'lvf:{short}' for short in stale)}")
+    return tuple(kept)
 
 
 def pending_keys(path=None):
@@ -302,8 +333,9 @@ def library(arguments):
     usage = pool.take_usage()
     print(usage.summary(f"library, {transients} transients"))
     arguments.out.mkdir(parents=True, exist_ok=True)
-    (arguments.out / "summary.json").write_text(json.dumps(library_summary(written, transients, usage, label),
-                                                           indent=1))
+    asked = [kit.cell_name(short) for short in arguments.lvf]
+    (arguments.out / "summary.json").write_text(json.dumps(
+        library_summary(written, transients, usage, label, job, asked), indent=1))
     for corner in corners:
         report_lvf(written[corner.name])
         seed = job.settings.seed if job is not None and job.corner == corner.name else None
@@ -317,7 +349,32 @@ def library(arguments):
     return 0
 
 
-def library_summary(written, transients, usage, label):
+LVF_COST_KEYS = ("sessions", "cached", "transients", "cpu_seconds", "built_cpu_seconds", "unrecorded")
+
+
+def lvf_summary(written, job, asked):
+    """LVF cost of a library build: each cell's sessions and CPU, and the LVF pool runs' wall time; None where
+    no cell was asked for LVF."""
+    if not asked:
+        return None
+    cells, runs = {}, set()
+    for corner_cells in written.values():
+        for cell in corner_cells:
+            if cell.lvf is None:
+                continue
+            cost = cell.lvf.cost
+            cells[cell.cell.name] = {key: cost[key] for key in LVF_COST_KEYS}
+            cells[cell.cell.name]["samples"] = job.settings.samples
+            cells[cell.cell.name]["left_out"] = [result.kind for result in cell.lvf.left_out]
+            runs.add((cost["run_wall_seconds"], cost["run_workers"], cost["run_cpu_seconds"]))
+    if len(runs) > 1:
+        raise lvf.LvfError(f"the LVF records of one build name {len(runs)} pool runs")
+    wall, workers, cpu = runs.pop() if runs else (0.0, 0, 0.0)
+    return {"cells": cells, "without_grids": [name for name in asked if name not in cells],
+            "wall_seconds": wall, "workers": workers, "cpu_seconds": cpu}
+
+
+def library_summary(written, transients, usage, label, job=None, asked=()):
     """What the library report needs of a build besides its Liberty files."""
     cells = {}
     for corner, corner_cells in written.items():
@@ -331,7 +388,7 @@ def library_summary(written, transients, usage, label):
                           for group in shipped}})
     return {"run": label, "corners": sorted(written), "cells": cells, "transients": transients,
             "decks": usage.runs, "cached": usage.cached, "workers": usage.workers, "cpu_seconds": usage.cpu_seconds,
-            "wall_seconds": usage.wall_seconds}
+            "wall_seconds": usage.wall_seconds, "lvf": lvf_summary(written, job, asked)}
 
 
 def library_report_command(arguments):
@@ -436,6 +493,47 @@ def lvf_grid_study(arguments):
     return 0
 
 
+# -- Seed check ----------------------------------------------------------------
+
+SEED_DIR = Path("build/lvf_seed")
+SECOND_SEED = 2
+
+
+def lvf_seed(arguments):
+    """Monte Carlo of cells at a second base seed on their committed LVF grids, for the lvf_seed bench.
+
+    Its sensitivity and midpoint decks do not depend on the seed, so they come from the cache of the library
+    build; the samples are new."""
+    names = kit.kit_cell_names(arguments.cells)
+    profile = load_profile(arguments.profile)
+    corner = profile_corner(profile)
+    card = load_card(arguments.card)
+    calibrations, ranges = load_calibrations(calibration_path(corner), card_name=card.name, vdd=corner.vdd)
+    settings = lvf.Settings(samples=arguments.samples, seed=arguments.lvf_seed, step=arguments.step * 1e-3,
+                            batch=arguments.batch).check()
+    label = run_label("wearout lvf-seed " + " ".join(arguments.cells))
+    names = cells_with_grids(names, arguments.lvf_grids, pending_keys())
+    if not names:
+        raise lvf.LvfError("no cell of the seed check has committed LVF grids")
+    header = read_header()
+    plans = []
+    for name in names:
+        cell = read_shipped_cell(name)
+        nldm = committed_grids(cell, arguments.grids)
+        netlist = Path("build") / corner.name / f"{name}.sp"
+        run = plan_cell(cell, corner, netlist, nldm, header)
+        plans.append(lvf.plan_cell(name, corner, netlist, run.arcs, header, card, calibrations, ranges, settings,
+                                   arguments.out, committed_lvf_grids(cell, nldm, arguments.lvf_grids)))
+    job = LvfJob(names, settings, card, calibrations, ranges, arguments.out, label, corner.name)
+    pool = Pool("build", workers=arguments.workers, scheduler=arguments.scheduler)
+    for record, outcome in run_lvf(plans, header, job, pool):
+        cost = outcome.cost
+        print(f"{record.cell}: base seed {settings.seed}, {settings.samples} samples, {cost['sessions']:.0f} "
+              f"sessions ({cost['cached']:.0f} from the cache), {cost['cpu_seconds']:.1f} s of ngspice CPU; wrote "
+              f"{outcome.record}")
+    return 0
+
+
 # -- Kit median study ----------------------------------------------------------
 
 KIT_MEDIAN_CELLS = "inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8"
@@ -514,10 +612,21 @@ def classify(arguments):
     return 0
 
 
+# options of the benches that take any: command-line name -> keyword of the bench's run
+BENCH_OPTIONS = {"paths": {"paths": "path_set"}, "lvf": {"lib": "lib_dir"},
+                 "lvf_seed": {"lib": "lib_dir", "second": "second_dir"}}
+
+
 def run_bench(arguments):
-    if arguments.paths is not None and arguments.name != "paths":
-        raise bench.BenchError(f"--paths is an option of the paths bench, not of {arguments.name}")
-    options = {} if arguments.paths is None else {"path_set": arguments.paths}
+    options = {}
+    for option in ("paths", "lib", "second"):
+        value = getattr(arguments, option)
+        if value is None:
+            continue
+        if option not in BENCH_OPTIONS.get(arguments.name, {}):
+            owners = " and ".join(name for name, known in BENCH_OPTIONS.items() if option in known)
+            raise bench.BenchError(f"--{option} is an option of the {owners} bench, not of {arguments.name}")
+        options[BENCH_OPTIONS[arguments.name][option]] = value
     figures, notes = bench.BENCHES[arguments.name](**options)
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
@@ -590,11 +699,11 @@ def sdf_libraries(arguments):
 
 # -- Entry ---------------------------------------------------------------------
 
-def lvf_options(command):
+def lvf_options(command, seed=lvf.Settings.seed):
     """Monte Carlo and sensitivity settings of the commands that run LVF decks."""
     command.add_argument("--samples", type=int, default=lvf.Settings.samples,
                          help=f"Monte Carlo samples per arc, {lvf.SAMPLES_MIN} to {lvf.SAMPLES_MAX}")
-    command.add_argument("--lvf-seed", type=int, default=lvf.Settings.seed, help="base seed of the trap draws")
+    command.add_argument("--lvf-seed", type=int, default=seed, help=f"base seed of the trap draws (default {seed})")
     command.add_argument("--step", type=float, default=lvf.Settings.step * 1e3,
                          help="sensitivity step of one device, in mV")
     command.add_argument("--batch", type=int, default=lvf.Settings.batch, help="cases per ngspice session")
@@ -708,6 +817,18 @@ def parser():
     variation_grids.add_argument("--scheduler", metavar="ADDRESS", help=scheduler_help)
     variation_grids.set_defaults(handler=lvf_grid_study)
 
+    second = commands.add_parser("lvf-seed", help="run the Monte Carlo of cells again at a second base seed")
+    second.add_argument("cells", nargs="+", metavar="CELL",
+                        help=f"{cells_help}, with the aged netlist and calibration of wearout job")
+    second.add_argument("--grids", type=Path, default=GRID_DIR, help="folder of the committed NLDM grids")
+    second.add_argument("--lvf-grids", type=Path, default=GRID_DIR, help="folder of the committed LVF grids")
+    second.add_argument("--out", type=Path, default=SEED_DIR, help="folder whose lvf/ gets the records")
+    second.add_argument("--profile", type=Path, default=DEFAULT_PROFILE, help="activity profile of the aged corner")
+    lvf_options(second, seed=SECOND_SEED)
+    second.add_argument("--workers", type=int, help=workers_help)
+    second.add_argument("--scheduler", metavar="ADDRESS", help=scheduler_help)
+    second.set_defaults(handler=lvf_seed)
+
     median = commands.add_parser("kit-median", help="report the kit median study from signoff's reference check")
     median.add_argument("--signoff", type=Path, default=KIT_MEDIAN_SIGNOFF, metavar="DIR",
                         help="signoff's out folder of the study")
@@ -732,6 +853,10 @@ def parser():
     benches = commands.add_parser("bench", help="a signoff bench; reads the SIGNOFF_ variables")
     benches.add_argument("name", choices=sorted(bench.BENCHES), help="bench to run")
     benches.add_argument("--paths", type=Path, help="path set of the paths bench (default designs/paths_ci.toml)")
+    benches.add_argument("--lib", type=Path, help="folder of the library build whose Liberty files and lvf/ "
+                         "records the lvf and lvf_seed benches read (default build/liberty)")
+    benches.add_argument("--second", type=Path, help="folder of the second Monte Carlo run that the lvf_seed bench "
+                         "compares (default build/lvf_seed)")
     benches.set_defaults(handler=run_bench)
 
     mapping = commands.add_parser("map", help="map a design with Yosys and abc onto each Liberty")

@@ -690,32 +690,108 @@ def library_report(summary, lib_dir, signoff_dir, run):
     for kind in sorted({kind for _, kind in changes}):
         pooled = [value for (name, other), change in changes.items() if other == kind for value in change["pct"]]
         lines += [f"Change of {kind} from fresh to aged, every cell:", "", "```", *histogram(pooled, "%"), "```", ""]
+    lines += lvf_cost_section(summary.get("lvf"))
     return "\n".join(lines)
+
+
+# the plan's estimate of the full LVF on 3 by 3 grids, before batching, in CPU hours
+PLAN_LVF_HOURS = (25, 28)
+
+
+def lvf_cost_section(lvf):
+    """Section 5 of the library report: what the LVF of the build cost, cell by cell."""
+    lines = ["## 5. LVF cost", ""]
+    if lvf is None:
+        return lines + ["The build asked for no LVF.", ""]
+    try:
+        cells, wall, workers, cpu = lvf["cells"], lvf["wall_seconds"], lvf["workers"], lvf["cpu_seconds"]
+        without = lvf["without_grids"]
+        rows, own, sessions, cached, transients, unrecorded = [], 0.0, 0, 0, 0, 0
+        for name, cost in cells.items():
+            short = name.replace("sky130_fd_sc_hd__", "")
+            rows.append([short, str(cost["samples"]), f"{cost['sessions']:.0f}", f"{cost['cached']:.0f}",
+                         f"{cost['transients']:.0f}", f"{cost['cpu_seconds']:.0f}",
+                         f"{cost['built_cpu_seconds']:.0f}" + (f" ({cost['unrecorded']:.0f} unrecorded)"
+                                                                if cost["unrecorded"] else ""),
+                         ", ".join(cost["left_out"]) or "none"])
+            own += cost["built_cpu_seconds"]
+            sessions += cost["sessions"]
+            cached += cost["cached"]
+            transients += cost["transients"]
+            unrecorded += cost["unrecorded"]
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ReportError(f"the build's LVF summary cannot be read: {error!r}") from None
+    lines += [f"The LVF ran Monte Carlo, sensitivity and midpoint sessions on {len(cells)} cells at the aged corner, "
+              f"in two pool runs after the NLDM ({wall:.0f} s on {workers:.0f} workers, {cpu:.0f} s of ngspice CPU"
+              + (f", CPU use {cpu / (wall * workers):.2f})." if wall > 0 and cpu > 0 else ").")
+              + f" Of {sessions} sessions, {cached} came from the result cache, which keeps the CPU of the run "
+              f"that made each entry, so the sessions' own CPU is the cost of the LVF wherever it was run.", "",
+              "The table gives each cell's cost. A session is one ngspice run of up to the batch's cases on one "
+              "slew row.", "",
+              _table(["Cell", "Samples", "Sessions", "From the cache", "Transients", "CPU, this run (s)",
+                      "Sessions' own CPU (s)", "Classes left out"], rows), ""]
+    hours = own / 3600
+    lines += [f"The sessions' own CPU adds up to {hours:.2f} CPU hours for {transients} transients"
+              + (f", leaving out {unrecorded} sessions whose cache entries predate the CPU record" if unrecorded
+                 else "")
+              + f". The plan's estimate for the full LVF of the ten cells on 3 by 3 grids, before batching, was "
+              f"{PLAN_LVF_HOURS[0]} to {PLAN_LVF_HOURS[1]} CPU hours. Batching puts up to 50 cases in one session, "
+              f"so the {transients} transients started {sessions} ngspice sessions, one per slew row and batch.", ""]
+    if without:
+        lines += ["These cells were asked for LVF but have no committed LVF grids, so their LVF is left out and "
+                  "each stands on the pending list: " + ", ".join(name.replace("sky130_fd_sc_hd__", "")
+                                                                  for name in without) + ".", ""]
+    return lines
 
 
 # -- LVF -----------------------------------------------------------------------
 
 LVF_BENCH_ENTRIES = "lvf_entries.json"
+SEED_ENTRIES = "seed_entries.json"
 
 
-def _lvf_bench(signoff_dir, corner):
-    """Figures and noise residuals that the lvf bench kept in its signoff folder, and signoff's verdict."""
+def _lvf_benches(signoff_dir, corner):
+    """signoff's verdict, and what each lvf bench of its folder kept, by the resolved record it read."""
     signoff_dir = Path(signoff_dir)
     report = signoff_dir / "report.json"
-    entries = signoff_dir / "spec" / "lvf" / corner / LVF_BENCH_ENTRIES
-    for path in (report, entries):
-        if not path.is_file():
-            raise ReportError(f"{path} not found; run signoff on the library with the lvf bench first")
+    if not report.is_file():
+        raise ReportError(f"{report} not found; run signoff on the library with the lvf bench first")
     try:
         verdict = json.loads(report.read_text()).get("verdict")
-        bench = json.loads(entries.read_text())
-        figures, residuals, between = bench["figures"], bench["noise_residuals_fs"], bench["between"]
-        between["midpoint_class"] = bench["midpoint_class"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ReportError(f"{entries} or {report} cannot be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{report} cannot be read: {error}") from None
     if not verdict:
         raise ReportError(f"{report} gives no verdict")
-    return verdict, figures, residuals, bench.get("record"), between
+    benches = {}
+    for entries in sorted((signoff_dir / "spec").glob(f"lvf*/{corner}/{LVF_BENCH_ENTRIES}")):
+        try:
+            bench = json.loads(entries.read_text())
+            kept = {"bench": entries.parent.parent.name, "figures": bench["figures"],
+                    "residuals": bench["noise_residuals_fs"], "between": bench["between"],
+                    "midpoint_class": bench["midpoint_class"]}
+            record = Path(bench["record"]).resolve()
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ReportError(f"{entries} cannot be read: {error}") from None
+        if record in benches:
+            raise ReportError(f"two lvf benches read {record}")
+        benches[record] = kept
+    if not benches:
+        raise ReportError(f"{signoff_dir / 'spec'} holds no lvf bench entries at {corner}; run signoff on the "
+                          f"library with the lvf bench first")
+    return verdict, benches
+
+
+def _seed_entries(signoff_dir, corner):
+    """What the lvf_seed bench kept, or None where the run had no such bench."""
+    path = Path(signoff_dir) / "spec" / "lvf_seed" / corner / SEED_ENTRIES
+    if not path.parent.parent.is_dir():
+        return None
+    try:
+        return json.loads(path.read_text())["cells"]
+    except FileNotFoundError:
+        raise ReportError(f"{path} not found, although the run has an lvf_seed bench") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} cannot be read: {error}") from None
 
 
 def _study_rows(short, cell_name):
@@ -745,19 +821,20 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
     paths = sorted((lib_dir / "lvf" / aged.name).glob("*.json"))
     if not paths:
         raise ReportError(f"{lib_dir / 'lvf' / aged.name} holds no LVF record; run wearout library with --lvf first")
-    summary_path = lib_dir / "summary.json"
-    if not summary_path.is_file():
-        raise ReportError(f"{summary_path} not found")
-    summary = json.loads(summary_path.read_text())
-    verdict, figures, residuals, bench_record, between = _lvf_bench(signoff_dir, aged.name)
-    midpoint_class = between.pop("midpoint_class")
+    verdict, benches = _lvf_benches(signoff_dir, aged.name)
+    seeds = _seed_entries(signoff_dir, aged.name)
     try:
         records = [read_record(path) for path in paths]
         library = read_library(liberty_path(aged, lib_dir), cells=[record.cell for record in records])
     except (LvfError, LibertyError) as error:
         raise ReportError(str(error)) from None
-    if bench_record is not None and Path(bench_record).resolve() not in [path.resolve() for path in paths]:
-        raise ReportError(f"the lvf bench read {bench_record}, which is not among {', '.join(map(str, paths))}")
+    resolved = [path.resolve() for path in paths]
+    strays = [str(record) for record in benches if record not in resolved]
+    if strays:
+        raise ReportError(f"lvf benches read {', '.join(strays)}, which are not among {', '.join(map(str, paths))}")
+    unjudged = [str(path) for path in paths if path.resolve() not in benches]
+    if unjudged:
+        raise ReportError(f"no lvf bench of {signoff_dir} read {', '.join(unjudged)}")
     fs = records[0].time_scale / 1e-15
 
     lines = ["<!-- Generated by wearout lvf-report (wearout/report.py); copied from build/reports/. -->",
@@ -783,8 +860,21 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
 
     class_rows, device_rows, cost_rows, between_rows, study_rounds, walls = [], [], [], [], [], set()
     linearity_errors, agreement_errors, ratios, written_errors, mean_errors = [], [], [], [], []
+    midpoint_rows, noise_rows, residuals, between_values, hand_figures = [], [], [], [], []
     for record in records:
         short = record.cell.replace("sky130_fd_sc_hd__", "")
+        kept = benches[record.path.resolve()]
+        figures = kept["figures"]
+        residuals += kept["residuals"]
+        between_values += list(kept["between"].values())
+        if "lvf_hand_ratio" in figures:
+            hand_figures.append((short, figures))
+        midpoint_rows.append([short, kept["midpoint_class"], f"{figures['lvf_midpoint_slew_ns']:g}",
+                              f"{figures['lvf_midpoint_load_pf']:g}", f"{figures['lvf_midpoint_monte_carlo_fs']:.1f}",
+                              f"{figures['lvf_midpoint_first_order_fs']:.1f}", f"{figures['lvf_midpoint_written_fs']:.1f}",
+                              f"{figures['lvf_midpoint_mc_ratio']:.3f}"])
+        noise_rows.append([short, f"{figures['lvf_noise_floor_fs']:.4f}", f"{figures['lvf_smallest_sigma_fs']:.3f}",
+                           f"{figures['lvf_noise_floor_ratio']:.4f}"])
         for index, device in enumerate(record.devices):
             drawn = record.draws[:, index]
             device_rows.append([short, device.name, f"{device.type} {device.w:g}/{device.l:g}",
@@ -819,9 +909,13 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
         mean_errors += [error * fs / 1e3 for error, _ in bench.mean_errors(library, cell, record, written)]
         cost = record.cost
         midpoint_runs = sum(len(arc.between) for arc in record.arcs)
-        cost_rows.append([short, str(settings.samples), str(midpoint_runs), f"{cost['sessions']:.0f}",
+        built = cost["built_cpu_seconds"]
+        recorded = cost["sessions"] - cost["unrecorded"]
+        cost_rows.append([short, str(record.settings.samples), str(midpoint_runs), f"{cost['sessions']:.0f}",
                           f"{cost['transients']:.0f}", f"{cost['cached']:.0f}", f"{cost['cpu_seconds']:.0f}",
-                          f"{cost['cpu_seconds'] / cost['transients']:.3f}"])
+                          f"{built:.0f}" + (f" ({cost['unrecorded']:.0f} unrecorded)" if cost["unrecorded"] else ""),
+                          f"{built / cost['transients']:.3f}" if not cost["unrecorded"] and cost["transients"]
+                          else f"{recorded:.0f} sessions recorded"])
         walls.add((cost["run_wall_seconds"], cost["run_workers"], cost["run_cpu_seconds"]))
         study_rounds += _study_rows(short, record.cell)
 
@@ -838,16 +932,20 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
               "allowance.", "",
               _table(["Cell", "Class", "Entries", "Monte Carlo (fs)", "Sensitivity (fs)", "Agreement",
                       "Median ratio", "Linearity", "State"], class_rows), ""]
+    if len(hand_figures) != 1:
+        raise ReportError(f"{len(hand_figures)} lvf benches kept a hand point, expected the one of inv_1")
+    hand_cell, figures = hand_figures[0]
     hand = [[kind, f"{figures[f'lvf_hand_{kind}_fs']:.1f}", f"{figures[f'lvf_hand_sensitivity_{kind}_fs']:.1f}",
              f"{figures[f'lvf_hand_monte_carlo_{kind}_fs']:.1f}", f"{figures[f'lvf_hand_{kind}_ratio']:.4f}"]
             for kind in ("cell_rise", "cell_fall") if f"lvf_hand_{kind}_fs" in figures]
     if not hand:
         raise ReportError("the lvf bench kept no hand point")
     lines += ["## 4. Hand point", "",
-              f"The hand point takes eta from the card's values by hand (0.194 mV for the 1/0.15 pfet, 0.293 mV "
-              f"for the 0.65/0.15 nfet) and the slopes of two runs of each device, at slew "
+              f"The hand point of {hand_cell} takes eta from the card's values by hand (0.194 mV for the 1/0.15 "
+              f"pfet, 0.293 mV for the 0.65/0.15 nfet) and the slopes of two runs of each device, at slew "
               f"{figures['lvf_hand_slew_ns']:g} ns and load {figures['lvf_hand_load_pf']:g} pF. It is held to "
-              "the sensitivity sigma within 10%, given below as the error over that allowance.", "",
+              "the sensitivity sigma within 10%, given below as the error over that allowance. The other cells' "
+              "devices have no eta worked out by hand, so they have no hand point.", "",
               _table(["Delay", "Hand (fs)", "Sensitivity (fs)", "Monte Carlo (fs)", "Error"], hand), ""]
     lines += ["## 5. Between the points", "",
               "At the middle of every LVF interval on each axis, at the other axis's points, and at the centre of "
@@ -858,35 +956,61 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
               "first-order sigma within 15%. Both are given below, the worst midpoint as its error over the "
               "allowance.", "",
               _table(["Cell", "Class", "Worst", "Median ratio", "Worst midpoint"], between_rows), "",
-              f"The Monte Carlo of the same draws was run a second time at the worst midpoint of the worst class "
-              f"({midpoint_class} at {figures['lvf_midpoint_slew_ns']:g} ns and "
-              f"{figures['lvf_midpoint_load_pf']:g} pF). There it gave {figures['lvf_midpoint_monte_carlo_fs']:.1f} "
-              f"fs against a first-order sigma of {figures['lvf_midpoint_first_order_fs']:.1f} fs and a written "
-              f"lookup of {figures['lvf_midpoint_written_fs']:.1f} fs, {figures['lvf_midpoint_mc_ratio']:.3f} of "
-              "the same-draw allowance of 15% or 3 fs.", ""]
+              "The Monte Carlo of the same draws was run a second time at the worst midpoint of each cell's "
+              "worst class, and is held to the first-order sigma there within 15% or 3 fs, given as the error "
+              "over that allowance.", "",
+              _table(["Cell", "Class", "Slew (ns)", "Load (pF)", "Monte Carlo (fs)", "First-order (fs)",
+                      "Written (fs)", "Error"], midpoint_rows), ""]
     if study_rounds:
         lines += ["The LVF grids were set by the LVF grid study (`wearout lvf-grids`), whose rounds are kept in "
                   "the committed grid files. Each round ran the cell on its grids and split the intervals whose "
                   "midpoints missed, until every class held.", "",
                   _table(["Cell", "Round", "Grids", "Class", "Worst", "Median ratio"], study_rounds), ""]
     lines += ["## 6. Noise floor", "",
-              f"The nominal deck was run again with every device moved by 0.1 uV. With its first-order part "
-              f"taken out, no entry moved by more than {figures['lvf_noise_floor_fs']:.4f} fs, against a tenth "
-              f"of the smallest written sigma, {figures['lvf_smallest_sigma_fs'] / 10:.3f} fs "
-              f"(ratio {figures['lvf_noise_floor_ratio']:.4f}).", ""]
+              "The nominal deck of each cell was run again with every device moved by 0.1 uV. With its "
+              "first-order part taken out, the largest move of an entry is held to a tenth of the cell's smallest "
+              "written sigma.", "",
+              _table(["Cell", "Largest residual (fs)", "Smallest sigma (fs)", "Ratio"], noise_rows), ""]
+    lines += ["## 7. Seed check", ""]
+    if seeds is None:
+        lines += ["The run that made this report had no lvf_seed bench, so no second base seed was run; the seed "
+                  "check belongs to the main job (`make library`).", ""]
+    else:
+        draw_rows, seed_rows = [], []
+        for cell in seeds:
+            draw_rows.append([cell["cell"], f"{cell['seeds'][0]} and {cell['seeds'][1]}", str(cell["samples"]),
+                              f"{cell['correlation']:.3f} ({cell['device']})", f"{cell['limit']:.3f}",
+                              str(cell["shared"]), "yes" if cell["identical"] else "no"])
+            seed_rows += [[cell["cell"], item["kind"], str(item["entries"]), f"{item['sigmas_fs'][0]:.1f}",
+                           f"{item['sigmas_fs'][1]:.1f}", f"{item['figure']:.3f}", item["where"]]
+                          for item in cell["classes"]]
+        lines += ["The Monte Carlo of the cells below was run again at a second base seed (`wearout lvf-seed`). "
+                  "Their drawn shifts must differ, each device's draws must be uncorrelated between the runs, and "
+                  "no sample's vector of shifts in one run may appear anywhere in the other, compared by hash.", "",
+                  _table(["Cell", "Base seeds", "Samples", "Largest correlation", "Limit", "Shared samples",
+                          "Identical"], draw_rows), "",
+                  "One pooled figure per arc class: at every entry the two runs' sigmas apart, over four combined "
+                  "standard errors (each from its entry's own fourth moment) plus 3 fs, with no 0.5 ps allowance; "
+                  "the worst entry is given with both sigmas.", "",
+                  _table(["Cell", "Class", "Entries", "Sigma, first (fs)", "Sigma, second (fs)", "Figure",
+                          "Worst entry"], seed_rows), ""]
     if len(walls) != 1:
         raise ReportError(f"the records name {len(walls)} LVF pool runs, expected the one of a library build")
     wall, workers, lvf_cpu = walls.pop()
-    lines += ["## 7. Cost", "",
+    use = f"CPU use {lvf_cpu / (wall * workers):.2f}" if wall > 0 and lvf_cpu > 0 else "every session from the cache"
+    lines += ["## 8. Cost", "",
               f"The LVF decks ran after the NLDM decks of the library build, in two pool runs of their own: the "
               f"grid points first, then the midpoints, whose devices the grid runs choose. Together they took "
-              f"{wall:.0f} s on {workers:.0f} workers for {lvf_cpu:.0f} s of ngspice CPU (CPU use "
-              f"{lvf_cpu / (wall * workers):.2f}). A session is one ngspice run of several cases on one slew row, "
-              "each case running both edges of every point of the row, and a case is a sample, the nominal or "
-              "one device moved by the step. A session from the cache cost no simulation here.", "",
+              f"{wall:.0f} s on {workers:.0f} workers for {lvf_cpu:.0f} s of ngspice CPU ({use}"
+              "). A session is one ngspice run of several cases on one slew row, each case running both edges of "
+              "every point of the row, and a case is a sample, the nominal or one device moved by the step. A "
+              "session from the cache cost no simulation in this run; the cache keeps the CPU of the run that "
+              "made it, which the column of sessions' own CPU gives, except for entries written before the cache "
+              "kept it (unrecorded).", "",
               _table(["Cell", "Samples", "Midpoints", "Sessions", "Transients", "From the cache",
-                      "ngspice CPU (s)", "CPU per transient (s)"], cost_rows), ""]
-    lines += ["## 8. Histograms", ""]
+                      "ngspice CPU, this run (s)", "Sessions' own CPU (s)", "Own CPU per transient (s)"],
+                     cost_rows), ""]
+    lines += ["## 9. Histograms", ""]
     for title, values, unit in (("Monte Carlo against first-order sigma, every entry", linearity_errors, "%"),
                                 ("Monte Carlo against sensitivity sigma, every entry", agreement_errors, "%"),
                                 ("Monte Carlo over sensitivity sigma, every entry", ratios, ""),
@@ -894,9 +1018,12 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
                                 ("Monte Carlo mean against the aged NLDM entry", mean_errors, "ps"),
                                 ("Noise floor residual, every entry", residuals, "fs"),
                                 ("Written over first-order sigma, every midpoint",
-                                 [value for item in between.values() for value in item["ratios"]], ""),
+                                 [value for item in between_values for value in item["ratios"]], ""),
                                 ("Written against first-order sigma at every midpoint, over its allowance",
-                                 [value for item in between.values() for value in item["errors"]], "")):
+                                 [value for item in between_values for value in item["errors"]], ""),
+                                *((("Seed figure, the worst entry of every arc class",
+                                    [item["figure"] for cell in seeds for item in cell["classes"]], ""),)
+                                  if seeds is not None else ())):
         if not values:
             raise ReportError(f"no value for the histogram of {title.lower()}")
         lines += [f"{title}:", "", "```", *histogram(values, unit), "```", ""]

@@ -244,17 +244,24 @@ def hand_point(record, header, corner, netlist, devices, calibrations, ranges, p
 
 # -- Bench ---------------------------------------------------------------------
 
-def fresh_figures(cell_name, corner):
-    library = read_library(liberty_path(corner), cells=[cell_name])
+def fresh_figures(cell_name, corner, lib_dir=LIBERTY_DIR):
+    library = read_library(liberty_path(corner, lib_dir), cells=[cell_name])
     count = sum(kind in group.tables for group in library.cell(cell_name).groups for kind in LVF_KINDS)
     return {"lvf_fresh_tables": count}
 
 
-def aged_figures(cell_name, corner, netlist, workdir):
-    record = read_record(record_path(LIBERTY_DIR, corner.name, cell_name))
+def hand_devices(devices):
+    """Whether every device has a hand eta, so that the hand point can be formed."""
+    return all((device.type, device.w, device.l) in HAND_ETA for device in devices)
+
+
+def aged_figures(cell_name, corner, netlist, workdir, lib_dir=LIBERTY_DIR):
+    """Figures of one cell's written LVF; notes say what was left out."""
+    notes = []
+    record = read_record(record_path(lib_dir, corner.name, cell_name))
     if (record.cell, record.corner) != (cell_name, corner.name):
         raise BenchError(f"{record.path} holds {record.cell} at {record.corner}, not {cell_name} at {corner.name}")
-    library = read_library(liberty_path(corner), cells=[cell_name])
+    library = read_library(liberty_path(corner, lib_dir), cells=[cell_name])
     cell = library.cell(cell_name)
     kinds = written_classes(cell)
     if not kinds:
@@ -298,7 +305,11 @@ def aged_figures(cell_name, corner, netlist, workdir):
     figures["lvf_noise_floor_fs"] = floor * record.time_scale / 1e-15
     figures["lvf_smallest_sigma_fs"] = smallest * record.time_scale / 1e-15
     figures["lvf_noise_floor_ratio"] = floor / (NOISE_SHARE * smallest)
-    figures.update(hand_point(record, header, corner, parametrised, devices, calibrations, ranges, pool))
+    if hand_devices(devices):
+        figures.update(hand_point(record, header, corner, parametrised, devices, calibrations, ranges, pool))
+    else:
+        notes.append(f"hand point left out: {cell_name} has a device whose eta was not worked out by hand; the "
+                     f"hand row belongs to inv_1")
 
     # second simulation at the worst midpoint of the worst class
     kind = max(between, key=lambda item: between[item][0])
@@ -324,21 +335,22 @@ def aged_figures(cell_name, corner, netlist, workdir):
                            "ratios": [item.written / item.reference for item in points]}
                     for kind, (_, where, _, points) in between.items()},
         "midpoint_class": kind}, indent=1))
-    return figures
+    return figures, notes
 
 
-def run():
+def run(lib_dir=LIBERTY_DIR):
     netlist, _, vdd, workdir = signoff_inputs()
     corner = signoff_corner(vdd)
     cell_name = read_cell(netlist).name
     workdir.mkdir(parents=True, exist_ok=True)
+    notes = []
     try:
         if corner.lifetime_years == 0:
-            figures = fresh_figures(cell_name, corner)
+            figures = fresh_figures(cell_name, corner, lib_dir)
         else:
-            figures = aged_figures(cell_name, corner, netlist, workdir)
+            figures, notes = aged_figures(cell_name, corner, netlist, workdir, lib_dir)
     except (LibertyError, LvfError, CalibrationError) as error:
         raise BenchError(str(error)) from None
     if not all(math.isfinite(value) for value in figures.values()):
         raise BenchError("a figure of the LVF bench is not finite")
-    return figures, []
+    return figures, notes
