@@ -699,6 +699,22 @@ are M1 to M3.
        2 mV, and holds the sigma to the sensitivity sigma within 10%.
      - Spec row ``lvf_hand``; ``tests/test_card.py`` (the card module's eta
        held to both values within 0.3%); ``tests/test_lvf_bench.py``.
+   * - V3
+     - The seed row cannot see a shifted draw stream. Pairing sample k of
+       one run with sample k of the other misses a stream repeated at an
+       offset of one sample, which shares 199 of 200 draws.
+     - medium
+     - Every sample's vector of shifts in the second run is looked up among
+       all samples of the first by its SHA-256, and any match fails, beside
+       the correlation of each device's draws (below 0.28 at 200 samples)
+       and a check that the runs differ at all.
+     - ``tests/test_seed_check.py`` (a stream shared at an offset of one in
+       both directions, a run that ignores the base seed, correlation just
+       past the limit, signed zero in the hash);
+       ``tests/test_lvf_seed_bench.py`` (the same faults through the bench
+       on records of two runs); spec rows ``lvf_seed_shared_rows``,
+       ``lvf_seed_identical`` and ``lvf_seed_correlation`` of
+       ``signoff/wearout.toml`` on the second run of ``make library``.
    * - V4
      - The median ratio, held within 15% with no allowance, is 2.99
        standard errors of a 200-sample sigma, a 0.28% chance of a false

@@ -2,11 +2,12 @@
 # test_lvf_library.py
 # LVF cells of a library build and their cost
 # -----------------------------------------------------------------------------
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from wearout import cli, kit, lvf
+from wearout import cli, kit, library, lvf, lvf_grids
 from wearout.bench.lvf import hand_devices
 from wearout.library import LvfOutcome
 
@@ -72,3 +73,37 @@ def test_hand_point_only_where_every_device_has_a_hand_eta():
     assert hand_devices([device("nfet", 0.65, 0.15), device("pfet", 1.0, 0.15)])
     assert not hand_devices([device("nfet", 0.65, 0.15), device("pfet", 0.42, 0.15)])
     assert not hand_devices([device("pfet", 0.42, 0.15), device("nfet", 0.65, 0.15)])
+
+
+# -- Parametrised netlists -----------------------------------------------------
+
+class Planned(Exception):
+    pass
+
+
+def capture(work):
+    def plan_cell(cell_name, corner, netlist, arcs, header, card, calibrations, ranges, settings, work_dir,
+                  grids=None):
+        work.append(Path(work_dir))
+        raise Planned
+    return plan_cell
+
+
+def test_every_lvf_run_includes_one_parametrised_netlist(monkeypatch, tmp_path):
+    """The study, the library build and the second seed must plan their decks on the same netlist path, or
+    the cache keys differ and no session is shared."""
+    aged = tmp_path / "build" / kit.AGED.name / f"{INV_1}.sp"
+    work = []
+    monkeypatch.setattr(lvf, "plan_cell", capture(work))
+    monkeypatch.setattr(library, "plan_cell", lambda *arguments: SimpleNamespace(arcs=[], decks=[]))
+    monkeypatch.setattr(library, "read_cell", lambda name: SimpleNamespace(name=name))
+    monkeypatch.setattr(lvf_grids, "plan_cell", lambda *arguments: SimpleNamespace(arcs=[], decks=[]))
+    monkeypatch.setattr(lvf_grids, "read_cell", lambda name: SimpleNamespace(name=name))
+    job = library.LvfJob((INV_1,), lvf.Settings(), None, {}, {}, tmp_path / "records", "run", kit.AGED.name)
+    with pytest.raises(Planned):
+        library.characterise([INV_1], [kit.AGED], None, lambda cell: {}, lambda corner, name: aged, header="h",
+                             lvf_job=job)
+    with pytest.raises(Planned):
+        lvf_grids.study_cell(INV_1, kit.AGED, aged, {}, "h", job, None)
+    assert work == [aged.parent / "lvf"] * 2
+    assert library.lvf_netlist_dir(aged) == tmp_path / "build" / kit.AGED.name / "lvf"

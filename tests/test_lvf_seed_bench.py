@@ -148,7 +148,8 @@ def test_bench_run_writes_its_entries(folders, tmp_path, monkeypatch):
     assert bench.run(*folders) == ({"lvf_seed_fresh_records": 0}, [])
 
 
-@pytest.mark.parametrize("name, option, owner", [("lvf", "--second", "lvf_seed"), ("paths", "--lib", "lvf and lvf_seed")])
+@pytest.mark.parametrize("name, option, owner", [("lvf", "--second", "lvf_seed"),
+                                                 ("paths", "--lib", "lvf and lvf_seed")])
 def test_bench_option_of_another_bench_refused(name, option, owner, capsys):
     assert cli.main(["bench", name, option, "somewhere"]) != 0
     assert f"{option} is an option of the {owner} bench, not of {name}" in capsys.readouterr().err

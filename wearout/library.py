@@ -146,7 +146,7 @@ class LvfJob:
     card: object
     calibrations: dict
     ranges: dict
-    directory: Path             # run records and parametrised netlists
+    directory: Path             # run records
     run: str
     corner: str                 # the aged corner whose calibration the job carries
     grids_of: object = None     # cell -> LVF grid of each group, None for settings.points of the NLDM grid
@@ -214,6 +214,14 @@ def deck_cost(deck, arc):
     return len(arc.grid.slews) * len(arc.grid.loads)
 
 
+def lvf_netlist_dir(aged_netlist):
+    """Folder of the parametrised netlists that LVF decks include, beside the aged netlist.
+
+    A deck's cache key holds the path of every file it includes, so the library build, a cell built on its
+    own, the grid study and the second seed share their sessions only where they include one file."""
+    return Path(aged_netlist).parent / "lvf"
+
+
 def run_lvf(plans, header, job, pool):
     """Records and outcomes of the plans' cells: the grid decks in one pool run, then the midpoints in another.
 
@@ -267,7 +275,8 @@ def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, l
             runs.append(run)
             wanted = lvf_job is not None and name in lvf_job.cells and corner.name == lvf_job.corner
             plans.append(lvf.plan_cell(name, corner, netlist_of(corner, name), run.arcs, header, lvf_job.card,
-                                       lvf_job.calibrations, lvf_job.ranges, lvf_job.settings, lvf_job.directory,
+                                       lvf_job.calibrations, lvf_job.ranges, lvf_job.settings,
+                                       lvf_netlist_dir(netlist_of(corner, name)),
                                        None if lvf_job.grids_of is None else lvf_job.grids_of(cell))
                          if wanted else None)
     decks = [deck for run in runs for deck in run.decks]

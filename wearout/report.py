@@ -871,7 +871,8 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
             hand_figures.append((short, figures))
         midpoint_rows.append([short, kept["midpoint_class"], f"{figures['lvf_midpoint_slew_ns']:g}",
                               f"{figures['lvf_midpoint_load_pf']:g}", f"{figures['lvf_midpoint_monte_carlo_fs']:.1f}",
-                              f"{figures['lvf_midpoint_first_order_fs']:.1f}", f"{figures['lvf_midpoint_written_fs']:.1f}",
+                              f"{figures['lvf_midpoint_first_order_fs']:.1f}",
+                              f"{figures['lvf_midpoint_written_fs']:.1f}",
                               f"{figures['lvf_midpoint_mc_ratio']:.3f}"])
         noise_rows.append([short, f"{figures['lvf_noise_floor_fs']:.4f}", f"{figures['lvf_smallest_sigma_fs']:.3f}",
                            f"{figures['lvf_noise_floor_ratio']:.4f}"])

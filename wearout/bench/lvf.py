@@ -13,7 +13,7 @@ from wearout.inject import parametrised_cell
 from wearout.liberty import LVF_KINDS, TABLE_KINDS, LibertyError, read_header, read_library
 from wearout.library import LIBERTY_DIR, liberty_path
 from wearout.logic import SideState
-from wearout.lvf import (BETWEEN_FLOOR_S, LINEARITY_FLOOR_S, LINEARITY_SHARE, MEDIAN_SHARE, SIGMA_KINDS, Case, LvfError,
+from wearout.lvf import (BETWEEN_FLOOR_S, BETWEEN_SHARE, LINEARITY_FLOOR_S, LINEARITY_SHARE, SIGMA_KINDS, Case, LvfError,
                          WrittenSigma, batches, between_figures, between_points, case_values, class_results,
                          device_steps, error_ratio, largest_sigma, lvf_deck, read_record, record_arc, record_path,
                          sample_cases, sensitivity_cases, spread)
@@ -286,7 +286,7 @@ def aged_figures(cell_name, corner, netlist, workdir, lib_dir=LIBERTY_DIR):
         figures[f"lvf_between_{kind}_ratio"] = worst
         figures[f"lvf_between_median_{kind}"] = ratio
     figures["lvf_between_ratio"] = max(worst for worst, _, _, _ in between.values())
-    figures["lvf_between_median_error"] = max(abs(ratio - 1) / MEDIAN_SHARE for _, _, ratio, _ in between.values())
+    figures["lvf_between_median_error"] = max(abs(ratio - 1) / BETWEEN_SHARE for _, _, ratio, _ in between.values())
 
     # runs of the bench's own, on the netlist signoff hands over
     header = read_header()
