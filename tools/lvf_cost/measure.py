@@ -1,15 +1,12 @@
 # -----------------------------------------------------------------------------
 # measure.py
-# ngspice CPU of LVF decks, per cell and side state
+# ngspice CPU of LVF decks per side state
 # -----------------------------------------------------------------------------
-# Run from the work tree: taskset -c 4-7 build/venv/bin/python /tmp/lvfcost/measure.py MODE OUT.json
-# MODE: middle (middle row of the 6 by 6 grid: 10 samples, 1 sample, 10 sensitivity cases),
-#       rows (every row of the 6 by 6 grid: 10 samples, 1 sample),
-#       coarse (every row of the 3 by 3 grid: 10 samples, 1 sample)
+import argparse
 import json
+import os
 import platform
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -22,9 +19,23 @@ from wearout.pool import Pool
 
 CELLS = "inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8 nand2_1 nor2_1 buf_1".split()
 CASES = 10
-WORK = Path("/tmp/lvfcost/work")
+ROOT = Path(__file__).resolve().parents[2]
+MODES = {"middle": "middle row of the 6 by 6 grid: 10 samples, 1 sample, 10 sensitivity cases",
+         "rows": "every row of the 6 by 6 grid: 10 samples, 1 sample",
+         "coarse": "every row of the 3 by 3 grid: 10 samples, 1 sample"}
 
-mode, out = sys.argv[1], Path(sys.argv[2])
+parser = argparse.ArgumentParser(description="ngspice CPU of the LVF decks of the ten cells",
+                                 epilog="; ".join(f"{mode}: {text}" for mode, text in MODES.items()))
+parser.add_argument("mode", choices=MODES)
+parser.add_argument("out", type=Path, help="record to write; its folder also holds work/ and pool/")
+arguments = parser.parse_args()
+mode, out = arguments.mode, arguments.out.resolve()
+WORK = out.parent / "work"
+
+# The project's modules read models/ and build/ from the working folder.
+os.chdir(ROOT)
+
+# corner, card and calibrations
 corner = kit.AGED
 header = read_header()
 card = load_card("models/ageing/sky130_default.toml")
@@ -74,7 +85,7 @@ for short in CELLS:
                          [case.label for case in cases]})
 
 # runs
-pool = Pool("/tmp/lvfcost/pool", workers=4, cache=False)
+pool = Pool(out.parent / "pool", workers=4, cache=False)
 costs = [row["cases"] * row["points"] for row in rows]
 started = time.monotonic()
 results = pool.run(decks, costs)

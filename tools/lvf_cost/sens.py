@@ -1,11 +1,11 @@
 # -----------------------------------------------------------------------------
 # sens.py
-# Sensitivity decks of the middle LVF row, and the devices stepped there
+# Sensitivity decks of the middle LVF row
 # -----------------------------------------------------------------------------
-# Run from the work tree: taskset -c 4-7 build/venv/bin/python /tmp/lvfcost/sens.py OUT.json
+import argparse
 import json
+import os
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -16,10 +16,22 @@ from wearout.library import committed_grids, plan_cell
 from wearout.liberty import read_cell, read_header
 from wearout.pool import Pool
 
-CELLS = sys.argv[2:] or "inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8 nand2_1 nor2_1 buf_1".split()
-WORK = Path("/tmp/lvfcost/work")
+ROOT = Path(__file__).resolve().parents[2]
 
-out = Path(sys.argv[1])
+parser = argparse.ArgumentParser(description="sensitivity decks of the middle LVF row and the devices stepped there")
+parser.add_argument("out", type=Path, help="record to write; its folder also holds work/ and pool/")
+parser.add_argument("cells", nargs="*",
+                    default="inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8 nand2_1 nor2_1 buf_1".split())
+arguments = parser.parse_args()
+CELLS = arguments.cells
+out = arguments.out.resolve()
+WORK = out.parent / "work"
+WORK.mkdir(parents=True, exist_ok=True)
+
+# The project's modules read models/ and build/ from the working folder.
+os.chdir(ROOT)
+
+# corner, card and calibrations
 corner = kit.AGED
 header = read_header()
 card = load_card("models/ageing/sky130_default.toml")
@@ -54,7 +66,7 @@ for short in CELLS:
                          "labels": [case.label for case in group]})
         states.append(state)
 
-pool = Pool("/tmp/lvfcost/pool", workers=4, cache=False)
+pool = Pool(out.parent / "pool", workers=4, cache=False)
 started = time.monotonic()
 results = pool.run(decks, [row["cases"] * row["points"] for row in rows])
 wall = time.monotonic() - started
