@@ -486,4 +486,5 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest suites; `tests/cases/` self-written inputs; `tests/fixtures/` files from elsewhere; `tests/faults/` planted faults |
 | `reports/` | short committed reports, each naming the run that made it |
+| `tools/lvf_cost/` | scripts of the LVF cost measurement (`measure.py`, `sens.py`) and their records in `records/`, made at commit bfec360; `analyse.py` remakes the tables of the LVF cost report and `records/figures.json` from them |
 | `doc/` | design review table |

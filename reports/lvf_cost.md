@@ -1,4 +1,4 @@
-<!-- Written from a measurement at commit bfec360, 2026-12-20 18:40 to 21:40 UTC: after `signoff extract signoff/wearout.toml` and `wearout job inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8 nand2_1 nor2_1 buf_1 --workers 4`, the scripts /tmp/lvfcost/measure.py (modes middle, rows and coarse) and /tmp/lvfcost/sens.py were run with `taskset -c 4-7 build/venv/bin/python`, and /tmp/lvfcost/analyse.py turned their records into the tables below. The scripts are measurements and are not kept in the repository; section 1 gives what they ran. -->
+<!-- Measured at commit bfec360, 2026-12-20 18:40 to 21:40 UTC. After `signoff extract signoff/wearout.toml` and `wearout job inv_1 a21oi_1 mux2i_1 xnor2_1 fa_1 nand3b_4 clkinv_8 nand2_1 nor2_1 buf_1 --workers 4`, tools/lvf_cost/measure.py (modes middle, rows and coarse) and tools/lvf_cost/sens.py were run with `taskset -c 4-7 build/venv/bin/python`, and their records are committed in tools/lvf_cost/records/. Every table below except the one of how each part is reckoned is printed, as it stands here, by `build/venv/bin/python tools/lvf_cost/analyse.py` from the committed records without simulation, and most figures of the text are printed beside them. The scripts differ from those of the measurement only in their command line, their folders, the checks of the records and the layout of what analyse.py prints, and the commit that brought them into the repository holds them as the measurement left them. -->
 # Cost of LVF on the ten cells
 
 ## 1. Measurement
