@@ -116,6 +116,6 @@ The following were not measured, and the figures above stand on the assumptions 
 - The full run, and every sample past the tenth. A sample is taken to cost what the first ten cost.
 - Any midpoint. The CPU of a midpoint is taken from the grid rows, and the devices that carry 99% of the variance were picked on the load midpoints of the middle row only.
 - The spread of CPU over the loads of a row, since each row's figure is a mean over its six loads.
-- Python time outside ngspice, except the deck writing of `lvf.plan_cell`, which took 322 to 342 s for the ten cells on one thread, 205 to 217 s of it on fa_1. Collecting the results, writing the records, the class rows and `lvf.plan_between` were not timed.
+- Python time outside ngspice, except the deck writing of `lvf.plan_cell`, which took 322 to 342 s for the ten cells on one thread, 205 to 216 s of it on fa_1. Collecting the results, writing the records, the class rows and `lvf.plan_between` were not timed.
 - A run on eight workers, on the Dask farm or on CI's two cores. The CPU use of 0.95 is assumed, against the 0.98 to 0.99 of the four-worker runs above.
 - The NLDM characterisation, the benches, signoff and the statistical paths of `designs/paths.v`.
