@@ -21,8 +21,8 @@ from wearout.lvf import (ArcRecord, BetweenPlan, BetweenPoint, Case, CellPlan, C
                          MidpointRun, Record, Settings, Spread, WrittenSigma, add_between, aged_devices, batches,
                          between_costs, between_figures, between_points, check_knobs, class_results, collect,
                          collect_between, deck_costs, device_steps, error_ratio, grid_positions, knob_values,
-                         largest_sigma, lvf_deck, lvf_grid, midpoint_run, midpoint_sigma, midpoints, plan_between,
-                         plan_cell, read_record, record_tables, sample_cases, sensitivity_cases, spread,
+                         largest_sigma, lvf_deck, lvf_grid, midpoint_rows, midpoint_run, midpoint_sigma, midpoints,
+                         plan_between, plan_cell, read_record, record_tables, sample_cases, sensitivity_cases, spread,
                          stepped_devices, subset, write_record)
 from wearout.netlist import read_cell
 from wearout.nldm import Arc, ArcError, Grid
@@ -681,7 +681,6 @@ def midpoint_timing(arc_index, label, slew, load, edge):
 def fake_between(record):
     """Midpoint decks of the NAND record, one per midpoint slew, with their results: arc A steps X1 at every
     midpoint, arc B X0 and X2 at the centre alone."""
-    by_label = {case.label: case for case in sensitivity_cases(record.devices, record.settings.step)}
     plan = BetweenPlan([], [], [], [], [])
     results = []
     for index, arc in enumerate(record.arcs):
@@ -689,11 +688,7 @@ def fake_between(record):
         stepped = {point: ({"X1"} if index == 0 else {"X0", "X2"} if len(point.neighbours) == 4 else set())
                    for point in points}
         plan.stepped.append(stepped)
-        for slew in sorted({point.slew for point in points}):
-            row = sorted((point for point in points if point.slew == slew), key=lambda point: point.load)
-            names = set().union(*(stepped[point] for point in row))
-            cases = [by_label["nominal"]] + [by_label[f"{sign}_{device.name.lower()}"] for device in record.devices
-                                             if device.name in names for sign in ("plus", "minus")]
+        for slew, row, cases in midpoint_rows(stepped, record.devices, record.settings.step):
             measures = {}
             for case in cases:
                 for j, point in enumerate(row):

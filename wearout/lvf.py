@@ -384,22 +384,29 @@ def record_arc(record, arc_record, grid=None):
                grid)
 
 
+def midpoint_rows(stepped, devices, step):
+    """Each midpoint slew with its midpoints by load and the cases of its sessions: the nominal and both
+    steps of every device that one of them steps."""
+    by_label = {case.label: case for case in sensitivity_cases(devices, step)}
+    for slew in sorted({midpoint.slew for midpoint in stepped}):
+        row = sorted((midpoint for midpoint in stepped if midpoint.slew == slew), key=lambda item: item.load)
+        names = set().union(*(stepped[midpoint] for midpoint in row))
+        cases = [by_label["nominal"]] + [by_label[f"{sign}_{device.name.lower()}"] for device in devices
+                                         if device.name in names for sign in ("plus", "minus")]
+        yield slew, row, cases
+
+
 def plan_between(record, header, corner, netlist, calibrations, ranges):
     """Sensitivity decks at the midpoints of every arc's LVF grid, one midpoint slew to a deck.
 
     A midpoint steps only the devices that carry STEPPED_SHARE of the first-order variance at its grid
     points, and a deck runs the nominal and the steps of every device that one of its midpoints needs."""
-    by_label = {case.label: case for case in sensitivity_cases(record.devices, record.settings.step)}
     plan = BetweenPlan([], [], [], [], [])
     for index, arc_record in enumerate(record.arcs):
         stepped = {midpoint: stepped_devices(grid_variances(record, arc_record, midpoint))
                    for midpoint in midpoints(arc_record.index_1, arc_record.index_2)}
         plan.stepped.append(stepped)
-        for slew in sorted({midpoint.slew for midpoint in stepped}):
-            row = sorted((midpoint for midpoint in stepped if midpoint.slew == slew), key=lambda item: item.load)
-            names = set().union(*(stepped[midpoint] for midpoint in row))
-            cases = [by_label["nominal"]] + [by_label[f"{sign}_{device.name.lower()}"] for device in record.devices
-                                             if device.name in names for sign in ("plus", "minus")]
+        for slew, row, cases in midpoint_rows(stepped, record.devices, record.settings.step):
             loads = tuple(midpoint.load for midpoint in row)
             arc = record_arc(record, arc_record, Grid((slew,), loads))
             for number, group in enumerate(batches(cases, record.settings.batch)):
