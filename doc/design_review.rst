@@ -723,8 +723,11 @@ are M1 to M3.
      - No change: 15% is the specification's bound. A class that misses is
        left out of the written file, and the library command refuses to
        write it unless ``signoff/pending`` holds ``lvf:CELL/KIND`` for it.
-     - Spec row ``lvf_agreement_median``; ``tests/test_cli.py`` (a left-out
-       class without its row).
+     - Spec row ``lvf_agreement_median`` of ``signoff/wearout_ci.toml`` and
+       the rows ``lvf_CELL_agreement_median`` of ``signoff/wearout.toml``
+       for every cell with LVF; ``tests/test_cli.py`` (a left-out class
+       without its row); the seed check's pooled figure per class in
+       ``reports/lvf.md``, which tells whether sampling explains a miss.
    * - F1
      - Sigma written as variance, the planted fault of the plan. At the hand
        point the rise sigma is 700.9 fs, 7.009e-4 ns in the library's time
