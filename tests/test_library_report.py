@@ -119,7 +119,7 @@ def test_report_needs_the_signoff_figure(tmp_path):
 # -- LVF cost ------------------------------------------------------------------
 
 def lvf_cost(sessions=40, cached=10, cpu=3000.0, built=3600.0, unrecorded=0):
-    return {"sessions": sessions, "cached": cached, "transients": 9600, "cpu_seconds": cpu,
+    return {"sessions": sessions, "cases": 25 * sessions, "cached": cached, "transients": 9600, "cpu_seconds": cpu,
             "built_cpu_seconds": built, "unrecorded": unrecorded, "samples": 200, "left_out": []}
 
 
@@ -136,6 +136,10 @@ def test_lvf_cost_by_hand():
     assert "| inv_1 | 200 | 40 | 10 | 9600 | 3000 | 3600 | none |" in text
     assert "| buf_1 | 200 | 20 | 20 | 9600 | 0 | 3600 (2 unrecorded) | fall_transition |" in text
     assert "stands on the pending list: fa_1." in text
+
+    # 1500 cases in 60 sessions: 1440 more starts of 6.5 s or 10.7 s are 2.6 or 4.3 hours
+    assert "ran the 1500 cases" in text and "in 60 ngspice sessions" in text and "started 1440 more" in text
+    assert "would have cost 2.6 to 4.3 CPU hours more" in text
 
 
 def test_lvf_cost_of_a_build_without_lvf():

@@ -576,7 +576,8 @@ def test_record_round_trip(tmp_path, header, record_data):
 
     # no midpoint runs yet; twelve decks of 1.5 s each
     assert all(arc.between == () for arc in record.arcs)
-    assert record.cost == {"sessions": 12, "cached": 0, "transients": 0, "cpu_seconds": 18.0,
+    # 50 samples and 7 sensitivity cases on each of two rows of two arcs
+    assert record.cost == {"sessions": 12, "cases": 228, "cached": 0, "transients": 0, "cpu_seconds": 18.0,
                            "built_cpu_seconds": 18.0, "unrecorded": 0, "run_wall_seconds": 12.5, "run_workers": 3, "run_cpu_seconds": 31.0}
 
 
@@ -779,7 +780,9 @@ def test_record_round_trip_with_midpoints(tmp_path, between_data):
 
     # twelve grid decks of 1.5 s, six midpoint decks of 0.25 s, the first of them cached from an entry
     # that kept no CPU, so the sessions' own CPU leaves it out and counts it as unrecorded
-    assert record.cost == {"sessions": 18, "cached": 1, "transients": 0, "cpu_seconds": 19.5,
+    # arc A runs the nominal and X1's two steps at three midpoint slews, arc B the nominal at two and the
+    # nominal with the steps of X0 and X2 at the slew of the centre
+    assert record.cost == {"sessions": 18, "cases": 244, "cached": 1, "transients": 0, "cpu_seconds": 19.5,
                            "built_cpu_seconds": 19.25, "unrecorded": 1, "run_wall_seconds": 12.5, "run_workers": 3, "run_cpu_seconds": 31.0}
 
 

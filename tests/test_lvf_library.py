@@ -36,7 +36,7 @@ def test_stale_row_refused(grids):
 
 
 def written(name, sessions, run=(100.0, 4, 350.0), left_out=()):
-    cost = {"sessions": sessions, "cached": 1, "transients": 10 * sessions, "cpu_seconds": 2.0 * sessions,
+    cost = {"sessions": sessions, "cases": 50 * sessions, "cached": 1, "transients": 10 * sessions, "cpu_seconds": 2.0 * sessions,
             "built_cpu_seconds": 3.0 * sessions, "unrecorded": 0, "run_wall_seconds": run[0],
             "run_workers": run[1], "run_cpu_seconds": run[2]}
     classes = [SimpleNamespace(kind=kind, passed=kind not in left_out) for kind in lvf.SIGMA_KINDS]
@@ -52,7 +52,7 @@ def test_lvf_summary():
     summary = cli.lvf_summary(cells, job, [INV_1, BUF_1, FA_1])
     assert summary["without_grids"] == [FA_1]
     assert (summary["wall_seconds"], summary["workers"], summary["cpu_seconds"]) == (100.0, 4, 350.0)
-    assert summary["cells"][INV_1] == {"sessions": 10, "cached": 1, "transients": 100, "cpu_seconds": 20.0,
+    assert summary["cells"][INV_1] == {"sessions": 10, "cases": 500, "cached": 1, "transients": 100, "cpu_seconds": 20.0,
                                        "built_cpu_seconds": 30.0, "unrecorded": 0, "samples": 150, "left_out": []}
     assert summary["cells"][BUF_1]["left_out"] == ["fall_transition"]
     assert cli.lvf_summary(cells, job, []) is None

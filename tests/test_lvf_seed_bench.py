@@ -41,7 +41,7 @@ def place(folder, seed, draws=None, samples=None, cell=INV_1):
     record = {"format": lvf.RECORD_FORMAT, "cell": cell, "corner": kit.AGED.name, "run": "hand",
               "time_unit_s": 1e-9, "settings": dataclasses.asdict(Settings(samples=SAMPLES, seed=seed)),
               "devices": DEVICES, "draws": draws.tolist(),
-              "cost": {"sessions": 1, "cached": 0, "transients": 2, "cpu_seconds": 1.0, "built_cpu_seconds": 1.0,
+              "cost": {"sessions": 1, "cases": 3, "cached": 0, "transients": 2, "cpu_seconds": 1.0, "built_cpu_seconds": 1.0,
                        "unrecorded": 0, "run_wall_seconds": 1.0, "run_workers": 1, "run_cpu_seconds": 1.0},
               "arcs": [{"output": "Y", "related": "A", "levels": [], "sense": "negative_unate", "when": None,
                         "index_1": [0.01, 1.5], "index_2": [0.0005, 0.181284],

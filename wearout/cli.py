@@ -349,7 +349,7 @@ def library(arguments):
     return 0
 
 
-LVF_COST_KEYS = ("sessions", "cached", "transients", "cpu_seconds", "built_cpu_seconds", "unrecorded")
+LVF_COST_KEYS = ("sessions", "cases", "cached", "transients", "cpu_seconds", "built_cpu_seconds", "unrecorded")
 
 
 def lvf_summary(written, job, asked):

@@ -498,7 +498,8 @@ def collect(plan, header, results, run, usage=None):
                      "when": when(arc.state) if arc.state.levels else None,
                      "index_1": list(arc.grid.slews), "index_2": list(arc.grid.loads), "tables": tables,
                      "between": []})
-    cost = {"sessions": len(plan.decks), "cached": sum(result.cached for result in results),
+    cost = {"sessions": len(plan.decks), "cases": sum(len(cases) for cases in plan.deck_cases),
+            "cached": sum(result.cached for result in results),
             "transients": sum(deck.text.count("\ntran ") for deck in plan.decks),
             "cpu_seconds": sum(result.cpu_seconds for result in results),
             "built_cpu_seconds": built_cpu(results), "unrecorded": unrecorded(results),
@@ -517,6 +518,7 @@ def add_between(data, plan, results, between):
         arc["between"] = entries
     cost = data["cost"]
     cost["sessions"] += len(plan.decks)
+    cost["cases"] += sum(len(cases) for cases in plan.deck_cases)
     cost["cached"] += sum(result.cached for result in results)
     cost["transients"] += sum(deck.text.count("\ntran ") for deck in plan.decks)
     cost["cpu_seconds"] += sum(result.cpu_seconds for result in results)
@@ -680,7 +682,7 @@ def read_record(path):
         time_scale = float(data["time_unit_s"])
         if not (math.isfinite(time_scale) and time_scale > 0):
             raise LvfError(f"{path}: time unit {time_scale!r} s is not positive")
-        cost = {key: float(data["cost"][key]) for key in ("sessions", "cached", "transients", "cpu_seconds",
+        cost = {key: float(data["cost"][key]) for key in ("sessions", "cases", "cached", "transients", "cpu_seconds",
                                                            "built_cpu_seconds", "unrecorded", "run_wall_seconds",
                                                            "run_workers", "run_cpu_seconds")}
         return Record(path, data["cell"], data["corner"], data["run"], time_scale, settings, devices, draws,

@@ -697,6 +697,10 @@ def library_report(summary, lib_dir, signoff_dir, run):
 # the plan's estimate of the full LVF on 3 by 3 grids, before batching, in CPU hours
 PLAN_LVF_HOURS = (25, 28)
 
+# least and greatest mean start of an ngspice session of one cell's LVF decks, in seconds of ngspice CPU,
+# as the LVF cost report measured them at commit bfec360 (tools/lvf_cost)
+SESSION_START_S = (6.5, 10.7)
+
 
 def lvf_cost_section(lvf):
     """Section 5 of the library report: what the LVF of the build cost, cell by cell."""
@@ -706,7 +710,7 @@ def lvf_cost_section(lvf):
     try:
         cells, wall, workers, cpu = lvf["cells"], lvf["wall_seconds"], lvf["workers"], lvf["cpu_seconds"]
         without = lvf["without_grids"]
-        rows, own, sessions, cached, transients, unrecorded = [], 0.0, 0, 0, 0, 0
+        rows, own, sessions, cases, cached, transients, unrecorded = [], 0.0, 0, 0, 0, 0, 0
         for name, cost in cells.items():
             short = name.replace("sky130_fd_sc_hd__", "")
             rows.append([short, str(cost["samples"]), f"{cost['sessions']:.0f}", f"{cost['cached']:.0f}",
@@ -716,6 +720,7 @@ def lvf_cost_section(lvf):
                          ", ".join(cost["left_out"]) or "none"])
             own += cost["built_cpu_seconds"]
             sessions += cost["sessions"]
+            cases += cost["cases"]
             cached += cost["cached"]
             transients += cost["transients"]
             unrecorded += cost["unrecorded"]
@@ -735,8 +740,13 @@ def lvf_cost_section(lvf):
               + (f", leaving out {unrecorded} sessions whose cache entries predate the CPU record" if unrecorded
                  else "")
               + f". The plan's estimate for the full LVF of the ten cells on 3 by 3 grids, before batching, was "
-              f"{PLAN_LVF_HOURS[0]} to {PLAN_LVF_HOURS[1]} CPU hours. Batching puts up to 50 cases in one session, "
-              f"so the {transients} transients started {sessions} ngspice sessions, one per slew row and batch.", ""]
+              f"{PLAN_LVF_HOURS[0]} to {PLAN_LVF_HOURS[1]} CPU hours. Batching ran the {cases} cases (a sample, "
+              f"the nominal or one device moved by the step) in {sessions} ngspice sessions of one slew row each. "
+              f"One session per case would have started {cases - sessions} more, and at the mean start of a "
+              f"session, {SESSION_START_S[0]:g} to {SESSION_START_S[1]:g} s of ngspice CPU by cell in the LVF "
+              f"cost report (section 2), those starts alone would have cost "
+              f"{(cases - sessions) * SESSION_START_S[0] / 3600:.1f} to "
+              f"{(cases - sessions) * SESSION_START_S[1] / 3600:.1f} CPU hours more.", ""]
     if without:
         lines += ["These cells were asked for LVF but have no committed LVF grids, so their LVF is left out and "
                   "each stands on the pending list: " + ", ".join(name.replace("sky130_fd_sc_hd__", "")
@@ -912,8 +922,8 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
         midpoint_runs = sum(len(arc.between) for arc in record.arcs)
         built = cost["built_cpu_seconds"]
         recorded = cost["sessions"] - cost["unrecorded"]
-        cost_rows.append([short, str(record.settings.samples), str(midpoint_runs), f"{cost['sessions']:.0f}",
-                          f"{cost['transients']:.0f}", f"{cost['cached']:.0f}", f"{cost['cpu_seconds']:.0f}",
+        cost_rows.append([short, str(record.settings.samples), str(midpoint_runs), f"{cost['cases']:.0f}",
+                          f"{cost['sessions']:.0f}", f"{cost['transients']:.0f}", f"{cost['cached']:.0f}", f"{cost['cpu_seconds']:.0f}",
                           f"{built:.0f}" + (f" ({cost['unrecorded']:.0f} unrecorded)" if cost["unrecorded"] else ""),
                           f"{built / cost['transients']:.3f}" if not cost["unrecorded"] and cost["transients"]
                           else f"{recorded:.0f} sessions recorded"])
@@ -1008,7 +1018,7 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
               "session from the cache cost no simulation in this run; the cache keeps the CPU of the run that "
               "made it, which the column of sessions' own CPU gives, except for entries written before the cache "
               "kept it (unrecorded).", "",
-              _table(["Cell", "Samples", "Midpoints", "Sessions", "Transients", "From the cache",
+              _table(["Cell", "Samples", "Midpoints", "Cases", "Sessions", "Transients", "From the cache",
                       "ngspice CPU, this run (s)", "Sessions' own CPU (s)", "Own CPU per transient (s)"],
                      cost_rows), ""]
     lines += ["## 9. Histograms", ""]

@@ -476,7 +476,7 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 | Path | Contents |
 |---|---|
 | `wearout/` | Python package: kit, netlist, card, profile, provenance, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, sampler, lvf, lvf_grids, seed_check, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
-| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, lvf, paths |
+| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, lvf, lvf_seed, paths |
 | `decks/` | SPICE deck templates |
 | `designs/` | Verilog designs for the mapping check, and the gate-level designs and path sets of the timed paths |
 | `sta/` | OpenSTA Tcl of the timed paths and the SDF check |
