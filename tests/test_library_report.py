@@ -199,12 +199,15 @@ def test_garbled_lvf_bench_entries_refused(tmp_path):
 
 def test_seed_entries(tmp_path):
     assert _seed_entries(tmp_path, kit.AGED.name) is None
-    folder = tmp_path / "spec" / "lvf_seed" / kit.AGED.name
+    folder = tmp_path / "spec" / "lvf_seed_inv_1" / kit.AGED.name
     folder.mkdir(parents=True)
-    with pytest.raises(ReportError, match="not found, although the run has an lvf_seed bench"):
+    with pytest.raises(ReportError, match="not found, although the run has the bench lvf_seed_inv_1"):
         _seed_entries(tmp_path, kit.AGED.name)
-    (folder / "seed_entries.json").write_text('{"cells": [{"cell": "inv_1"}]}')
-    assert _seed_entries(tmp_path, kit.AGED.name) == [{"cell": "inv_1"}]
-    (folder / "seed_entries.json").write_text('{"cell": []}')
+    (folder / "seed_entries.json").write_text('{"cell": "inv_1", "classes": []}')
+    other = tmp_path / "spec" / "lvf_seed_buf_1" / kit.AGED.name
+    other.mkdir(parents=True)
+    (other / "seed_entries.json").write_text('{"cell": "buf_1", "classes": []}')
+    assert [entry["cell"] for entry in _seed_entries(tmp_path, kit.AGED.name)] == ["buf_1", "inv_1"]
+    (folder / "seed_entries.json").write_text('{"cells": []}')
     with pytest.raises(ReportError, match="cannot be read"):
         _seed_entries(tmp_path, kit.AGED.name)

@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 import dataclasses
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -52,26 +53,29 @@ def place(folder, seed, draws=None, samples=None, cell=INV_1):
     return path
 
 
+ROOT = Path(__file__).resolve().parents[1]
+INVERTER = ROOT / "tests" / "fixtures" / "extracted" / f"{INV_1}.spice"
+
+
 @pytest.fixture
 def folders(tmp_path):
     return tmp_path / "library", tmp_path / "second"
 
 
-def figures_of(folders):
-    return bench.seed_figures(*folders, kit.AGED.name)[0]
+def figures_of(folders, devices=("X0", "X1")):
+    return bench.seed_figures(*folders, kit.AGED.name, INV_1, list(devices))[0]
 
 
 def test_two_base_seeds_pass(folders):
     place(folders[0], 1)
     place(folders[1], 2)
-    figures, entries = bench.seed_figures(*folders, kit.AGED.name)
-    assert (figures["lvf_seed_cells"], figures["lvf_seed_samples"]) == (1, SAMPLES)
+    figures, entry = bench.seed_figures(*folders, kit.AGED.name, INV_1)
+    assert figures["lvf_seed_samples"] == SAMPLES
     assert figures["lvf_seed_shared_rows"] == 0 and figures["lvf_seed_identical"] == 0
     assert figures["lvf_seed_correlation_ratio"] < 1
     assert figures["lvf_seed_ratio"] < 1
-    assert figures["lvf_seed_ratio"] == max(figures[f"lvf_seed_inv_1_{kind}_ratio"] for kind in TABLE_KINDS)
-    cell, = entries["cells"]
-    assert cell["seeds"] == [1, 2] and len(cell["classes"]) == 4
+    assert figures["lvf_seed_ratio"] == max(figures[f"lvf_seed_{kind}_ratio"] for kind in TABLE_KINDS)
+    assert entry["cell"] == "inv_1" and entry["seeds"] == [1, 2] and len(entry["classes"]) == 4
 
 
 def test_second_run_that_ignores_the_base_seed(folders):
@@ -99,8 +103,7 @@ def test_sigma_of_zero_or_twice_fails(folders, sigma):
 
 
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
-def test_worst_class_in_both_orders(folders, order):
-    """The pooled figure is the worst class, whichever run holds the larger sigma."""
+def test_larger_sigma_in_either_run_fails(folders, order):
     place(folders[0], order[0], samples=samples_of(order[0], SIGMA * (1.6 if order[0] == 1 else 1)))
     place(folders[1], order[1], samples=samples_of(order[1], SIGMA * (1.6 if order[1] == 1 else 1)))
     assert figures_of(folders)["lvf_seed_ratio"] > 1
@@ -113,18 +116,19 @@ def test_same_base_seed_refused(folders):
         figures_of(folders)
 
 
-def test_missing_second_run_refused(folders):
-    place(folders[0], 1)
-    with pytest.raises(BenchError, match="holds no LVF record; run wearout lvf-seed first"):
+@pytest.mark.parametrize("missing, message", [(1, "not found; run wearout lvf-seed first"),
+                                              (0, "not found; run wearout library with --lvf first")])
+def test_missing_run_refused(folders, missing, message):
+    place(folders[1 - missing], 1 + (1 - missing))
+    with pytest.raises(BenchError, match=message):
         figures_of(folders)
 
 
-def test_cell_missing_from_the_library_refused(folders):
+def test_records_of_other_devices_refused(folders):
     place(folders[0], 1)
     place(folders[1], 2)
-    place(folders[1], 2, cell="sky130_fd_sc_hd__buf_1")
-    with pytest.raises(BenchError, match="sky130_fd_sc_hd__buf_1: in .* but not in"):
-        figures_of(folders)
+    with pytest.raises(BenchError, match="holds the devices X0, X1, the netlist X0, X1, X2"):
+        figures_of(folders, ("X0", "X1", "X2"))
 
 
 def test_garbled_record_refused(folders):
@@ -134,18 +138,23 @@ def test_garbled_record_refused(folders):
         figures_of(folders)
 
 
-def test_bench_run_writes_its_entries(folders, tmp_path, monkeypatch):
+def test_bench_run_writes_its_entry(folders, tmp_path, monkeypatch):
     place(folders[0], 1)
     place(folders[1], 2)
-    for name, value in {"SIGNOFF_CORNER": kit.AGED.name, "SIGNOFF_NETLIST": "unused.sp", "SIGNOFF_HEADER": "h.sp",
-                        "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(tmp_path / "bench")}.items():
+    for name, value in {"SIGNOFF_CORNER": kit.AGED.name, "SIGNOFF_NETLIST": str(INVERTER),
+                        "SIGNOFF_HEADER": "h.sp", "SIGNOFF_VDD": "1.8",
+                        "SIGNOFF_DIR": str(tmp_path / "bench")}.items():
         monkeypatch.setenv(name, value)
     figures, notes = bench.run(*folders)
-    assert figures["lvf_seed_cells"] == 1 and notes == []
-    assert json.loads((tmp_path / "bench" / bench.ENTRIES_FILE).read_text())["cells"][0]["cell"] == "inv_1"
+    assert figures["lvf_seed_samples"] == SAMPLES and notes == []
+    assert json.loads((tmp_path / "bench" / bench.ENTRIES_FILE).read_text())["cell"] == "inv_1"
 
     monkeypatch.setenv("SIGNOFF_CORNER", kit.FRESH.name)
     assert bench.run(*folders) == ({"lvf_seed_fresh_records": 0}, [])
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(BenchError):
+        bench.run(*folders)
 
 
 @pytest.mark.parametrize("name, option, owner", [("lvf", "--second", "lvf_seed"),

@@ -792,16 +792,22 @@ def _lvf_benches(signoff_dir, corner):
 
 
 def _seed_entries(signoff_dir, corner):
-    """What the lvf_seed bench kept, or None where the run had no such bench."""
-    path = Path(signoff_dir) / "spec" / "lvf_seed" / corner / SEED_ENTRIES
-    if not path.parent.parent.is_dir():
+    """What the lvf_seed benches kept, one entry per cell, or None where the run had no such bench."""
+    folders = sorted((Path(signoff_dir) / "spec").glob("lvf_seed_*"))
+    if not folders:
         return None
-    try:
-        return json.loads(path.read_text())["cells"]
-    except FileNotFoundError:
-        raise ReportError(f"{path} not found, although the run has an lvf_seed bench") from None
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ReportError(f"{path} cannot be read: {error}") from None
+    entries = []
+    for folder in folders:
+        path = folder / corner / SEED_ENTRIES
+        try:
+            entry = json.loads(path.read_text())
+            entry["cell"], entry["classes"]
+        except FileNotFoundError:
+            raise ReportError(f"{path} not found, although the run has the bench {folder.name}") from None
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ReportError(f"{path} cannot be read: {error!r}") from None
+        entries.append(entry)
+    return entries
 
 
 def _study_rows(short, cell_name):
