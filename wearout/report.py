@@ -949,21 +949,23 @@ def lvf_report(lib_dir, signoff_dir, run, corner_name=None):
               "allowance.", "",
               _table(["Cell", "Class", "Entries", "Monte Carlo (fs)", "Sensitivity (fs)", "Agreement",
                       "Median ratio", "Linearity", "State"], class_rows), ""]
-    if len(hand_figures) != 1:
-        raise ReportError(f"{len(hand_figures)} lvf benches kept a hand point, expected the one of inv_1")
-    hand_cell, figures = hand_figures[0]
-    hand = [[kind, f"{figures[f'lvf_hand_{kind}_fs']:.1f}", f"{figures[f'lvf_hand_sensitivity_{kind}_fs']:.1f}",
+    if not hand_figures:
+        raise ReportError("no lvf bench kept a hand point")
+    hand = [[cell, kind, f"{figures['lvf_hand_slew_ns']:g}", f"{figures['lvf_hand_load_pf']:g}",
+             f"{figures[f'lvf_hand_{kind}_fs']:.1f}", f"{figures[f'lvf_hand_sensitivity_{kind}_fs']:.1f}",
              f"{figures[f'lvf_hand_monte_carlo_{kind}_fs']:.1f}", f"{figures[f'lvf_hand_{kind}_ratio']:.4f}"]
-            for kind in ("cell_rise", "cell_fall") if f"lvf_hand_{kind}_fs" in figures]
-    if not hand:
-        raise ReportError("the lvf bench kept no hand point")
+            for cell, figures in hand_figures for kind in ("cell_rise", "cell_fall") if f"lvf_hand_{kind}_fs" in figures]
+    without = [record.cell.replace("sky130_fd_sc_hd__", "") for record in records
+               if record.cell.replace("sky130_fd_sc_hd__", "") not in {cell for cell, _ in hand_figures}]
     lines += ["## 4. Hand point", "",
-              f"The hand point of {hand_cell} takes eta from the card's values by hand (0.194 mV for the 1/0.15 "
-              f"pfet, 0.293 mV for the 0.65/0.15 nfet) and the slopes of two runs of each device, at slew "
-              f"{figures['lvf_hand_slew_ns']:g} ns and load {figures['lvf_hand_load_pf']:g} pF. It is held to "
-              "the sensitivity sigma within 10%, given below as the error over that allowance. The other cells' "
-              "devices have no eta worked out by hand, so they have no hand point.", "",
-              _table(["Delay", "Hand (fs)", "Sensitivity (fs)", "Monte Carlo (fs)", "Error"], hand), ""]
+              "The hand point takes eta from the card's values by hand (0.194 mV for the 1/0.15 pfet, 0.293 mV "
+              "for the 0.65/0.15 nfet) and the slopes of two runs of each device, at the first interior point of "
+              "the cell's first arc, and is held to the sensitivity sigma within 10%. It is formed on every cell "
+              "whose devices all have those two sizes, and the table gives its error over that allowance."
+              + (f" The devices of {', '.join(without)} have other sizes, so they have no hand point." if without
+                 else ""), "",
+              _table(["Cell", "Delay", "Slew (ns)", "Load (pF)", "Hand (fs)", "Sensitivity (fs)", "Monte Carlo (fs)",
+                      "Error"], hand), ""]
     lines += ["## 5. Between the points", "",
               "At the middle of every LVF interval on each axis, at the other axis's points, and at the centre of "
               "every grid cell, the last interval included, sensitivity runs give the first-order sigma on the "
