@@ -219,7 +219,7 @@ Every when-conditioned timing group of section 1.6 carries an `sdf_cond` of the 
 
 ### 1.10 LVF
 
-The aged corner carries ocv_sigma tables for the cells named by `wearout library ... --lvf CELL`. In this release that is inv_1, which `make job` builds and CI signs off, and the other nine cells stand on `signoff/pending`. The fresh corner carries no LVF, because no trap is charged at time zero, and the lvf bench holds it to none.
+The aged corner carries ocv_sigma tables for the cells named by `wearout library ... --lvf CELL` whose LVF grids are committed (`models/grids/CELL.lvf.toml`). `make library` names all ten cells. A cell without committed LVF grids is written without ocv_sigma tables, and the library command does so only where `signoff/pending` holds `lvf:CELL` for it, and refuses a cell that has its grids and still stands there. `make job` builds the LVF of inv_1, which CI signs off. The fresh corner carries no LVF, because no trap is charged at time zero, and the lvf bench holds it to none.
 
 Each Monte Carlo sample draws every aged device's threshold shift from the defect-centric law of the Hot-carrier ageing of nano-devices, equations 3 and 4: a Poisson trap count of mean Nt = mean / eta, and one exponential shift of mean eta per trap. The mean is the device's requested dVth from the aged netlist, and the mobility loss stays at its requested mean. eta is the card's defect reference scaled by oxide thickness over gate area (section 1.3), so the closed-form sigma of a device is sqrt(2 eta mean). The seed of a sample derives from the base seed, the cell name and the sample index through numpy's SeedSequence, so that any one sample can be drawn again alone. The devices of the aged inv_1 are given below.
 
@@ -298,6 +298,19 @@ The figures below come from the CI run of a clean clone of commit 2594897 (`task
 
 In the same run the read-back matched the run's sigma to 4.3e-10, the Monte Carlo mean lay at 0.368 of its allowance from the aged NLDM entry, and the noise floor was 0.0031 fs against a tenth of the smallest written sigma (1.14 fs). At the hand point (0.0531329 ns, 1.34 fF) the rise sigma was 235.4 fs by hand, 235.3 fs by sensitivity and 229.6 fs by Monte Carlo, and the fall sigma 113.5, 113.5 and 114.2 fs. The worst midpoint of the worst class, rise_transition at 1.5 ns and 46.7 fF, reads 1976.7 fs from the written table against a first-order sigma of 1560.9 fs, inside the 0.5 ps allowance, and the 200 samples simulated again there gave 1562.2 fs, 0.006 of the same-draw allowance. The planted fault `sigma_as_variance` is caught by `lvf_written`, as every fault of the configuration was caught in that run. The LVF of that run, 15 610 transients in 41 sessions, took 1 494 s of ngspice CPU in 769 s on two workers (CPU use 0.97), with a measurement on four other cores of the machine at the same time.
 
+`make library` runs the LVF of every cell with committed grids after the NLDM of both corners, runs the Monte Carlo of the CI sample's cells again at base seed 2 (`wearout lvf-seed`, into `build/lvf_seed`), and signs off `signoff/wearout.toml`. That configuration has one lvf bench per cell with LVF (`wearout bench lvf --lib build/library`), whose rows are those of the table above with the cell's name (`lvf_nand2_1_between_points`, for example), and one seed bench per cell of the CI sample with LVF. The hand row stands on the cells whose devices all have the two sizes whose eta was worked out by hand (inv_1, nand2_1 and nor2_1). The cost of a full run is why the cells come one at a time. Every LVF session goes through the result cache, and the parametrised netlist that the decks include lies beside the aged netlist (`build/CORNER/lvf/`), so the LVF grid study, `make lvf-CELL` (the LVF of one cell on its own, into `build/lvf/CELL`), `make library` and the second seed share every session that they hold in common. A run that is cut short and started again loses only its unfinished sessions. The cache keeps the ngspice CPU of the run that wrote each entry, so a build from the cache still reports what its LVF cost, in `reports/library.md` (section 5) and `reports/lvf.md` (section 8). On a farm the same targets take `WEAROUT_SCHEDULER` (section 1.5).
+
+The table below gives the cells that carry LVF and what their LVF grid study found, from the studies named in each grid file and the library build of `make library` at commit 40a2f99 (`build/reports/lvf.md` of that run), where `signoff/wearout.toml` gave SIGNOFF PASS. Each figure is the worst of the cell's four classes, written or not, as its error over the allowance. Every grid held the between-points row in the study's first round at 6 by 6. A class that misses a row is left out of the written file and stands on `signoff/pending` with its figures.
+
+| Cell | LVF grids | Linearity | Agreement | Median ratio, furthest from 1 | Between points | Classes written | Sessions' own CPU (s) |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 6 by 6 | 0.234 | 0.166 | 0.9756 | 0.832 | 4 of 4 | 1 461 |
+| nand2_1 | two of 6 by 6 | 0.326 | 0.414 | 0.9434 | 0.878 | 4 of 4 | 3 947 |
+| nor2_1 | two of 6 by 6 | 0.429 | 0.518 | 0.9420 | 0.758 | 4 of 4 | 4 091 |
+| buf_1 | 6 by 6 | 2.158 | 0.302 | 1.0391 | 0.223 | 2 of 4 | 2 492 |
+
+buf_1's rise_transition and fall_transition miss the linearity row at 1.5 ns and 1.26 fF, where the Monte Carlo sigma of rise_transition is 102.1 fs against a first-order 77.1 fs on the same draws, beside a valley of the sigma (58.9 fs at 0.65 ns and 0.5 fF). The cause was not isolated by a run of its own. Both classes stand on `signoff/pending` as `lvf:buf_1/rise_transition` and `lvf:buf_1/fall_transition`.
+
 The seed check compares two Monte Carlo runs of one cell at two base seeds, 200 samples each. The drawn shifts must differ, every device's sample correlation between the runs must lie below 0.28, and no sample's row of shifts in one run may appear anywhere in the other, compared by the SHA-256 of its float bytes. The limit of 0.28 is about four standard errors (1 / sqrt(n - 1), 0.071 at 200 samples) of the correlation of two independent columns, and at another sample count it scales with 1 / sqrt(n - 1). Every row is looked up, not only sample k against sample k, because a generator seeded with the base seed plus the sample index repeats the other run's stream one sample later and leaves the paired correlation near zero. Each arc class then gets one pooled figure, the worst entry over its arcs of |sigma_a - sigma_b| / (4 sqrt(se_a^2 + se_b^2) + 3 fs), which must be 1 or below. The standard error of a sigma comes from its entry's own samples, sqrt((m4 - s^4) / n) / (2 s), so that the skew of the draws is counted, and an entry without spread takes an error of zero, so that a collapsed sigma is held to the other run's error alone. No 0.5 ps allowance is added, because at a 50 ps entry with a sigma of 0.2 ps it would pass a sigma of zero or of twice the first. Arcs are matched by output, related pin, side levels and sense, and two records of different cells, corners, devices, grids, table kinds, sample counts or time units are refused, as are two records of one base seed. The check is `wearout/seed_check.py`.
 
 The draw part needs no simulation, so it runs in CI with the pytest suite (`tests/test_seed_check.py`), on the devices of the aged inv_1 given above. The table below gives the figures that the suite holds at commit df65292 (`build/venv/bin/python -m pytest -q tests/test_seed_check.py`, 79 passed). The first run is base seed 1 in every case.
@@ -309,7 +322,15 @@ The draw part needs no simulation, so it runs in CI with the pytest suite (`test
 | base seed 1 one sample ahead, last row from base seed 3 | 0.059 (X0) | 199 | fail |
 | base seed 1 one sample behind, first row from base seed 3 | 0.058 (X0) | 199 | fail |
 
-The sigma figure is tested on self-made samples and records only (a figure just inside and just past 1, sigmas of zero and of twice the first, the worst entry and arc picked in both orders, and every refusal). The simulation part is not built. No second 200-sample run at another base seed has been made on the five cells of the CI sample, and four of them carry no LVF yet, so the check stands on `signoff/pending` as `plan:lvf:seed` and is wired into neither signoff nor the lvf bench.
+The sigma figure is tested on self-made samples and records only (a figure just inside and just past 1, sigmas of zero and of twice the first, the worst entry and arc picked in both orders, and every refusal), and `tests/test_lvf_seed_bench.py` runs the same faults through the seed bench on records of two runs. In `make library` the seed bench of each cell reads its record of base seed 1 from `build/library` and of base seed 2 from `build/lvf_seed`. The second run's sensitivity and midpoint sessions are those of the first in text, so they come from the cache, and only its samples are simulated. The figures of the run of commit 40a2f99 are given below, each pooled figure at the worst class of the cell.
+
+| Cell | Largest correlation (device) | Shared samples | Worst class, figure |
+|---|---|---|---|
+| inv_1 | 0.090 (X0) | 0 | fall_transition, 0.277 |
+| nand2_1 | 0.147 (X3) | 0 | fall_transition, 0.500 |
+| buf_1 | 0.054 (X1) | 0 | cell_fall, 0.411 |
+
+a21oi_1 and nand3b_4, the other two cells of the CI sample, carry no LVF yet, so their seed check waits with their grids on `signoff/pending`.
 
 ### 1.11 Corners of other profiles
 
@@ -422,12 +443,13 @@ nor3_1 meets the kit median bar with a margin of only 0.69 points. The median er
 
 ## 3. Sign-off
 
-`signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. CI runs two configurations whole, each with the locked limits of `signoff/wearout_ci.limits.toml`.
+`signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. CI runs two configurations whole, each with the locked limits of `signoff/wearout_ci.limits.toml`, and `make library` runs the third, the main job's, with the locked limits of `signoff/wearout.limits.toml`.
 
 | Configuration | Cells | What it judges |
 |---|---|---|
 | `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check on inv_1 and buf_1, the inverter bench on inv_1, the aged arc check, the LVF rows of inv_1 (section 1.10), the timed paths of `designs/paths_ci.v`, and the planted faults |
 | `signoff/wearout_classifier.toml` | fa_1, mux2i_1 | the classifier cases and the injector DC check of the two cells that are not characterised yet; signoff judges every cell of a configuration at every corner, so without Liberty they take a configuration with `no_liberty` |
+| `signoff/wearout.toml` | the ten cells of the library | both written Liberty corners of `build/library` as above, the timed paths of `designs/paths.v`, the LVF rows of every cell that carries LVF and the seed check of the CI sample's cells (section 1.10); `make library` runs it, and CI does not |
 
 The aged corner is not compared with the kit's tables, and its configuration says why (`unlike_kit`). The project writes no check of its own for anything that signoff judges. Every figure, step, cell, arc, corner and fault of the plan that is not met or not built yet stands on `signoff/pending`, with its reason. The findings of the design review and the tests that cover them are kept in `doc/design_review.rst`.
 
