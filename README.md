@@ -298,7 +298,7 @@ The figures below come from the CI run of a clean clone of commit 2594897 (`task
 
 In the same run the read-back matched the run's sigma to 4.3e-10, the Monte Carlo mean lay at 0.368 of its allowance from the aged NLDM entry, and the noise floor was 0.0031 fs against a tenth of the smallest written sigma (1.14 fs). At the hand point (0.0531329 ns, 1.34 fF) the rise sigma was 235.4 fs by hand, 235.3 fs by sensitivity and 229.6 fs by Monte Carlo, and the fall sigma 113.5, 113.5 and 114.2 fs. The worst midpoint of the worst class, rise_transition at 1.5 ns and 46.7 fF, reads 1976.7 fs from the written table against a first-order sigma of 1560.9 fs, inside the 0.5 ps allowance, and the 200 samples simulated again there gave 1562.2 fs, 0.006 of the same-draw allowance. The planted fault `sigma_as_variance` is caught by `lvf_written`, as every fault of the configuration was caught in that run. The LVF of that run, 15 610 transients in 41 sessions, took 1 494 s of ngspice CPU in 769 s on two workers (CPU use 0.97), with a measurement on four other cores of the machine at the same time.
 
-`make library` runs the LVF of every cell with committed grids after the NLDM of both corners, runs the Monte Carlo of the CI sample's cells again at base seed 2 (`wearout lvf-seed`, into `build/lvf_seed`), and signs off `signoff/wearout.toml`. That configuration has one lvf bench per cell with LVF (`wearout bench lvf --lib build/library`), whose rows are those of the table above with the cell's name (`lvf_nand2_1_between_points`, for example), and one seed bench per cell of the CI sample with LVF. The hand row stands on the cells whose devices all have the two sizes whose eta was worked out by hand (inv_1, nand2_1 and nor2_1). The cost of a full run is why the cells come one at a time. Every LVF session goes through the result cache, and the parametrised netlist that the decks include lies beside the aged netlist (`build/CORNER/lvf/`), so the LVF grid study, `make lvf-CELL` (the LVF of one cell on its own, into `build/lvf/CELL`), `make library` and the second seed share every session that they hold in common. A run that is cut short and started again loses only its unfinished sessions. The cache keeps the ngspice CPU of the run that wrote each entry, so a build from the cache still reports what its LVF cost, in `reports/library.md` (section 5) and `reports/lvf.md` (section 8). On a farm the same targets take `WEAROUT_SCHEDULER` (section 1.5).
+`make library` runs the LVF of every cell with committed grids after the NLDM of both corners, runs the Monte Carlo of the CI sample's cells again at base seed 2 (`wearout lvf-seed`, into `build/lvf_seed`), and signs off `signoff/wearout.toml`. That configuration has one lvf bench per cell with LVF (`wearout bench lvf --lib build/library`), whose rows are those of the table above with the cell's name (`lvf_nand2_1_between_points`, for example), and one seed bench per cell of the CI sample with LVF. The hand row stands on the cells whose devices all have the two sizes whose eta was worked out by hand (inv_1, a21oi_1, nand2_1, nor2_1 and xnor2_1). The cost of a full run is why the cells come one at a time. Every LVF session goes through the result cache, and the parametrised netlist that the decks include lies beside the aged netlist (`build/CORNER/lvf/`), so the LVF grid study, `make lvf-CELL` (the LVF of one cell on its own, into `build/lvf/CELL`), `make library` and the second seed share every session that they hold in common. A run that is cut short and started again loses only its unfinished sessions. The cache keeps the ngspice CPU of the run that wrote each entry, so a build from the cache still reports what its LVF cost, in `reports/library.md` (section 5) and `reports/lvf.md` (section 8). On a farm the same targets take `WEAROUT_SCHEDULER` (section 1.5).
 
 The table below gives the cells that carry LVF and what their LVF grid study found, from the studies named in each grid file and the library build of `make library` at commit 40a2f99 (`build/reports/lvf.md` of that run), where `signoff/wearout.toml` gave SIGNOFF PASS. Each figure is the worst of the cell's four classes, written or not, as its error over the allowance. Every grid held the between-points row in the study's first round at 6 by 6. A class that misses a row is left out of the written file and stands on `signoff/pending` with its figures.
 
