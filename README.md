@@ -309,7 +309,7 @@ The table below gives the cells that carry LVF and what their LVF grid study fou
 | nor2_1 | two of 6 by 6 | 0.429 | 0.518 | 0.9420 | 0.758 | 4 of 4 | 4 091 |
 | buf_1 | 6 by 6 | 2.158 | 0.302 | 1.0391 | 0.223 | 2 of 4 | 2 492 |
 
-buf_1's rise_transition and fall_transition miss the linearity row at 1.5 ns and 1.26 fF, where the Monte Carlo sigma of rise_transition is 102.1 fs against a first-order 77.1 fs on the same draws. `tools/lvf_probe/buf1_linearity.py` ran the same 200 samples there again with every drawn shift scaled about its mean by 1, 0.5 and 0.25, and its output is kept beside it. The first-order sigma scales with the shifts (77.1, 38.6 and 19.3 fs), while the Monte Carlo sigma falls only to 62.2 and 34.3 fs, so the miss does not shrink as a second-order part would, and a part of the spread at that slow input ramp does not follow the shifts at all. That points at the simulator's step control. The noise floor row moves every device by 0.1 uV only, which leaves the steps as they were, so it does not see this. Both classes stand on `signoff/pending` as `lvf:buf_1/rise_transition` and `lvf:buf_1/fall_transition`.
+buf_1's rise_transition and fall_transition miss the linearity row at 1.5 ns and 1.26 fF, where the Monte Carlo sigma of rise_transition is 102.1 fs against a first-order 77.1 fs on the same draws. `tools/lvf_probe/linearity.py buf_1 1.5 0.0005 0.00126321` ran the same 200 samples there again with every drawn shift scaled about its mean by 1, 0.5 and 0.25, and its output is kept beside it (`linearity_buf_1.txt`). The first-order sigma scales with the shifts (77.1, 38.6 and 19.3 fs), while the Monte Carlo sigma falls only to 62.2 and 34.3 fs, so the miss does not shrink as a second-order part would, and a part of the spread at that slow input ramp does not follow the shifts at all. That points at the simulator's step control. The noise floor row moves every device by 0.1 uV only, which leaves the steps as they were, so it does not see this. Both classes stand on `signoff/pending` as `lvf:buf_1/rise_transition` and `lvf:buf_1/fall_transition`. clkinv_8's rise_transition misses the same row just past its bound (1.047, Monte Carlo 33.3 fs against 39.5 fs at 0.467 ns and 26.3 fF), and there the same probe (`linearity_clkinv_8.txt`) shows the ratio of the two sigmas going from 0.843 to 0.916 and 0.981 as the shifts shrink, the mark of a part beyond first order. It stands on `signoff/pending` as `lvf:clkinv_8/rise_transition`.
 
 The seed check compares two Monte Carlo runs of one cell at two base seeds, 200 samples each. The drawn shifts must differ, every device's sample correlation between the runs must lie below 0.28, and no sample's row of shifts in one run may appear anywhere in the other, compared by the SHA-256 of its float bytes. The limit of 0.28 is about four standard errors (1 / sqrt(n - 1), 0.071 at 200 samples) of the correlation of two independent columns, and at another sample count it scales with 1 / sqrt(n - 1). Every row is looked up, not only sample k against sample k, because a generator seeded with the base seed plus the sample index repeats the other run's stream one sample later and leaves the paired correlation near zero. Each arc class then gets one pooled figure, the worst entry over its arcs of |sigma_a - sigma_b| / (4 sqrt(se_a^2 + se_b^2) + 3 fs), which must be 1 or below. The standard error of a sigma comes from its entry's own samples, sqrt((m4 - s^4) / n) / (2 s), so that the skew of the draws is counted, and an entry without spread takes an error of zero, so that a collapsed sigma is held to the other run's error alone. No 0.5 ps allowance is added, because at a 50 ps entry with a sigma of 0.2 ps it would pass a sigma of zero or of twice the first. Arcs are matched by output, related pin, side levels and sense, and two records of different cells, corners, devices, grids, table kinds, sample counts or time units are refused, as are two records of one base seed. The check is `wearout/seed_check.py`.
 
@@ -508,6 +508,6 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 | `signoff/` | signoff configuration, locked limits, pending list |
 | `tests/` | pytest suites; `tests/cases/` self-written inputs; `tests/fixtures/` files from elsewhere; `tests/faults/` planted faults |
 | `reports/` | short committed reports, each naming the run that made it |
-| `tools/lvf_probe/` | the buf_1 linearity probe of section 1.10 and its output |
+| `tools/lvf_probe/` | the linearity probe of section 1.10 and its output on buf_1 and clkinv_8 |
 | `tools/lvf_cost/` | scripts of the LVF cost measurement (`measure.py`, `sens.py`) and their records in `records/`, made at commit bfec360; `analyse.py` remakes the tables of the LVF cost report and `records/figures.json` from them |
 | `doc/` | design review table |
