@@ -119,8 +119,10 @@ def test_report_needs_the_signoff_figure(tmp_path):
 # -- LVF cost ------------------------------------------------------------------
 
 def lvf_cost(sessions=40, cached=10, cpu=3000.0, built=3600.0, unrecorded=0):
-    return {"sessions": sessions, "cases": 25 * sessions, "cached": cached, "transients": 9600, "cpu_seconds": cpu,
-            "built_cpu_seconds": built, "unrecorded": unrecorded, "samples": 200, "left_out": []}
+    """A cell's LVF cost as the summary holds it, every count a float as the record gives it."""
+    return {"sessions": float(sessions), "cases": 25.0 * sessions, "cached": float(cached), "transients": 9600.0,
+            "cpu_seconds": cpu, "built_cpu_seconds": built, "unrecorded": float(unrecorded), "samples": 200,
+            "left_out": []}
 
 
 def test_lvf_cost_by_hand():

@@ -729,20 +729,20 @@ def lvf_cost_section(lvf):
     lines += [f"The LVF ran Monte Carlo, sensitivity and midpoint sessions on {len(cells)} cells at the aged corner, "
               f"in two pool runs after the NLDM ({wall:.0f} s on {workers:.0f} workers, {cpu:.0f} s of ngspice CPU"
               + (f", CPU use {cpu / (wall * workers):.2f})." if wall > 0 and cpu > 0 else ").")
-              + f" Of {sessions} sessions, {cached} came from the result cache, which keeps the CPU of the run "
+              + f" Of {sessions:.0f} sessions, {cached:.0f} came from the result cache, which keeps the CPU of the run "
               f"that made each entry, so the sessions' own CPU is the cost of the LVF wherever it was run.", "",
               "The table gives each cell's cost. A session is one ngspice run of up to the batch's cases on one "
               "slew row.", "",
               _table(["Cell", "Samples", "Sessions", "From the cache", "Transients", "CPU, this run (s)",
                       "Sessions' own CPU (s)", "Classes left out"], rows), ""]
     hours = own / 3600
-    lines += [f"The sessions' own CPU adds up to {hours:.2f} CPU hours for {transients} transients"
-              + (f", leaving out {unrecorded} sessions whose cache entries predate the CPU record" if unrecorded
+    lines += [f"The sessions' own CPU adds up to {hours:.2f} CPU hours for {transients:.0f} transients"
+              + (f", leaving out {unrecorded:.0f} sessions whose cache entries predate the CPU record" if unrecorded
                  else "")
               + f". The plan's estimate for the full LVF of the ten cells on 3 by 3 grids, before batching, was "
-              f"{PLAN_LVF_HOURS[0]} to {PLAN_LVF_HOURS[1]} CPU hours. Batching ran the {cases} cases (a sample, "
-              f"the nominal or one device moved by the step) in {sessions} ngspice sessions of one slew row each. "
-              f"One session per case would have started {cases - sessions} more, and at the mean start of a "
+              f"{PLAN_LVF_HOURS[0]} to {PLAN_LVF_HOURS[1]} CPU hours. Batching ran the {cases:.0f} cases (a sample, "
+              f"the nominal or one device moved by the step) in {sessions:.0f} ngspice sessions of one slew row each. "
+              f"One session per case would have started {cases - sessions:.0f} more, and at the mean start of a "
               f"session, {SESSION_START_S[0]:g} to {SESSION_START_S[1]:g} s of ngspice CPU by cell in the LVF "
               f"cost report (section 2), those starts alone would have cost "
               f"{(cases - sessions) * SESSION_START_S[0] / 3600:.1f} to "

@@ -305,8 +305,10 @@ The table below gives the cells that carry LVF and what their LVF grid study fou
 | Cell | LVF grids | Linearity | Agreement | Median ratio, furthest from 1 | Between points | Classes written | Sessions' own CPU (s) |
 |---|---|---|---|---|---|---|---|
 | inv_1 | 6 by 6 | 0.234 | 0.166 | 0.9756 | 0.832 | 4 of 4 | 1 461 |
+| a21oi_1 | three of 6 by 6 | 0.312 | 0.738 | 1.1229 | 0.683 | 4 of 4 | 14 588 |
 | nand2_1 | two of 6 by 6 | 0.326 | 0.414 | 0.9434 | 0.878 | 4 of 4 | 3 947 |
 | nor2_1 | two of 6 by 6 | 0.429 | 0.518 | 0.9420 | 0.758 | 4 of 4 | 4 091 |
+| clkinv_8 | 6 by 6 | 1.047 | 0.288 | 1.0546 | 0.836 | 3 of 4 | 8 100 |
 | buf_1 | 6 by 6 | 2.158 | 0.302 | 1.0391 | 0.223 | 2 of 4 | 2 492 |
 
 buf_1's rise_transition and fall_transition miss the linearity row at 1.5 ns and 1.26 fF, where the Monte Carlo sigma of rise_transition is 102.1 fs against a first-order 77.1 fs on the same draws. `tools/lvf_probe/linearity.py buf_1 1.5 0.0005 0.00126321` ran the same 200 samples there again with every drawn shift scaled about its mean by 1, 0.5 and 0.25, and its output is kept beside it (`linearity_buf_1.txt`). The first-order sigma scales with the shifts (77.1, 38.6 and 19.3 fs), while the Monte Carlo sigma falls only to 62.2 and 34.3 fs, so the miss does not shrink as a second-order part would, and a part of the spread at that slow input ramp does not follow the shifts at all. That points at the simulator's step control. The noise floor row moves every device by 0.1 uV only, which leaves the steps as they were, so it does not see this. Both classes stand on `signoff/pending` as `lvf:buf_1/rise_transition` and `lvf:buf_1/fall_transition`. clkinv_8's rise_transition misses the same row just past its bound (1.047, Monte Carlo 33.3 fs against 39.5 fs at 0.467 ns and 26.3 fF), and there the same probe (`linearity_clkinv_8.txt`) shows the ratio of the two sigmas going from 0.843 to 0.916 and 0.981 as the shifts shrink, the mark of a part beyond first order. It stands on `signoff/pending` as `lvf:clkinv_8/rise_transition`.
