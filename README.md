@@ -287,7 +287,7 @@ signoff reads the tables and does not simulate them, so every LVF figure is prov
 
 The first-order estimate of a sample is the nominal delay plus sum dD/dVth_i (dVth_i - mean_i) on that sample's own draws, so both sigmas share its sampling error. At a midpoint the sensitivity runs step only the devices that carry 99% of the first-order variance at the grid points around it, and every other device takes the mean of those points' slopes, which is their straight-line interpolation at the middle. A 28-device cell such as fa_1 would otherwise need 57 cases at every midpoint. The between-points row is held against the first-order sigma on the run's own draws, not the closed-form sigma, so that both carry the same sampling error and the row sees the interpolation alone. A pure 15% bound, or 15% or 3 fs, cannot be met short of the full grid, because a transition sigma passes through a valley where the slew's sensitivity to one device changes sign, so the row keeps the specification's 15% or 0.5 ps and each class's median. The linearity, agreement and between-points rows are accuracy rows. The agreement rows decide only at 200 samples, because below that a sample sigma's standard error exceeds 5%, and a run of fewer samples says that its agreement was not judged. `wearout library` leaves an arc class that misses any of them out of the written file, and it refuses to write the library unless `signoff/pending` holds `lvf:CELL/KIND` for that class, with the row to add in its message. The rows then judge every class that is written. The planted fault `sigma_as_variance` writes every sigma squared, so a sigma of 0.5 ps (5e-4 ns) is written as 2.5e-7 and the read-back misses by about 1000 times its bound.
 
-The figures below come from the CI run of a clean clone of commit 2594897 (`taskset -c 0,1 .ci/run`, section 4), whose lvf bench held every LVF row on the committed 6 by 6 grid; the run of commit 7585bd8 gave the same figures. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md` gives the devices, the hand point, the midpoints, the cost and a histogram of every error.
+The figures below come from the CI run of a clean clone of commit 2594897 (`taskset -c 0,1 .ci/run`, section 4), whose lvf bench held every LVF row on the committed 6 by 6 grid; the run of commit 7585bd8 gave the same figures. The Monte Carlo and sensitivity sigma are given at each class's worst entry of the agreement row, and every error as its ratio to the row's allowance. `reports/lvf.md`, which `make library` made at commit 54b4145, gives the devices, the hand points, the midpoints, the seed check, the cost and a histogram of every error for every cell with LVF, inv_1 among them with the same figures.
 
 | Class | Monte Carlo (fs) | Sensitivity (fs) | Agreement | Median ratio | Linearity | Between points | Median between |
 |---|---|---|---|---|---|---|---|
@@ -300,7 +300,7 @@ In the same run the read-back matched the run's sigma to 4.3e-10, the Monte Carl
 
 `make library` runs the LVF of every cell with committed grids after the NLDM of both corners, runs the Monte Carlo of the CI sample's cells again at base seed 2 (`wearout lvf-seed`, into `build/lvf_seed`), and signs off `signoff/wearout.toml`. That configuration has one lvf bench per cell with LVF (`wearout bench lvf --lib build/library`), whose rows are those of the table above with the cell's name (`lvf_nand2_1_between_points`, for example), and one seed bench per cell of the CI sample with LVF. The hand row stands on the cells whose devices all have the two sizes whose eta was worked out by hand (inv_1, a21oi_1, nand2_1, nor2_1 and xnor2_1). The cost of a full run is why the cells come one at a time. Every LVF session goes through the result cache, and the parametrised netlist that the decks include lies beside the aged netlist (`build/CORNER/lvf/`), so the LVF grid study, `make lvf-CELL` (the LVF of one cell on its own, into `build/lvf/CELL`), `make library` and the second seed share every session that they hold in common. A run that is cut short and started again loses only its unfinished sessions. The cache keeps the ngspice CPU of the run that wrote each entry, so a build from the cache still reports what its LVF cost, in `reports/library.md` (section 5) and `reports/lvf.md` (section 8). On a farm the same targets take `WEAROUT_SCHEDULER` (section 1.5).
 
-The table below gives the cells that carry LVF and what their LVF grid study found, from the studies named in each grid file and the library build of `make library` at commit 40a2f99 (`build/reports/lvf.md` of that run), where `signoff/wearout.toml` gave SIGNOFF PASS. Each figure is the worst of the cell's four classes, written or not, as its error over the allowance. Every grid held the between-points row in the study's first round at 6 by 6. A class that misses a row is left out of the written file and stands on `signoff/pending` with its figures.
+The table below gives the cells that carry LVF and what their LVF grid study found, from the studies named in each grid file and the library build of `make library` at commit 54b4145 (`reports/lvf.md`), where `signoff/wearout.toml` gave SIGNOFF PASS. The sessions' own CPU is each study's, which the build took from the cache. Each figure is the worst of the cell's four classes, written or not, as its error over the allowance. Every grid held the between-points row in the study's first round at 6 by 6. A class that misses a row is left out of the written file and stands on `signoff/pending` with its figures.
 
 | Cell | LVF grids | Linearity | Agreement | Median ratio, furthest from 1 | Between points | Classes written | Sessions' own CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -324,15 +324,16 @@ The draw part needs no simulation, so it runs in CI with the pytest suite (`test
 | base seed 1 one sample ahead, last row from base seed 3 | 0.059 (X0) | 199 | fail |
 | base seed 1 one sample behind, first row from base seed 3 | 0.058 (X0) | 199 | fail |
 
-The sigma figure is tested on self-made samples and records only (a figure just inside and just past 1, sigmas of zero and of twice the first, the worst entry and arc picked in both orders, and every refusal), and `tests/test_lvf_seed_bench.py` runs the same faults through the seed bench on records of two runs. In `make library` the seed bench of each cell reads its record of base seed 1 from `build/library` and of base seed 2 from `build/lvf_seed`. The second run's sensitivity and midpoint sessions are those of the first in text, so they come from the cache, and only its samples are simulated. The figures of the run of commit 40a2f99 are given below, each pooled figure at the worst class of the cell.
+The sigma figure is tested on self-made samples and records only (a figure just inside and just past 1, sigmas of zero and of twice the first, the worst entry and arc picked in both orders, and every refusal), and `tests/test_lvf_seed_bench.py` runs the same faults through the seed bench on records of two runs. In `make library` the seed bench of each cell reads its record of base seed 1 from `build/library` and of base seed 2 from `build/lvf_seed`. The second run's sensitivity and midpoint sessions are those of the first in text, so they come from the cache, and only its samples are simulated. The figures of the run of commit 54b4145 are given below, each pooled figure at the worst class of the cell.
 
 | Cell | Largest correlation (device) | Shared samples | Worst class, figure |
 |---|---|---|---|
 | inv_1 | 0.090 (X0) | 0 | fall_transition, 0.277 |
+| a21oi_1 | 0.180 (X0) | 0 | fall_transition, 0.417 |
 | nand2_1 | 0.147 (X3) | 0 | fall_transition, 0.500 |
 | buf_1 | 0.054 (X1) | 0 | cell_fall, 0.411 |
 
-a21oi_1 and nand3b_4, the other two cells of the CI sample, carry no LVF yet, so their seed check waits with their grids on `signoff/pending`.
+nand3b_4, the fifth cell of the CI sample, carries no LVF yet, so its seed check waits with its grids on `signoff/pending`. The second run of a21oi_1 took 12 086 s of ngspice CPU for its samples, and 85 of its 205 sessions came from the cache.
 
 ### 1.11 Corners of other profiles
 
