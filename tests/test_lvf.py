@@ -398,7 +398,7 @@ def test_plan_gives_one_deck_per_row_and_batch(tmp_path, header):
     arc = inverter_arc(FIVE_SLEWS, FIVE_LOADS)
     settings = Settings(samples=50, batch=25)
     plan = plan_cell(INVERTER, kit.AGED, aged_inverter(tmp_path), [arc], header, load_card(CARD), CALIBRATIONS,
-                     RANGES, settings, tmp_path)
+                     RANGES, settings)
 
     # 50 samples, the nominal case and two per device: 55 cases in batches of 25, for each of four rows
     assert plan.draws.shape == (50, 2)
@@ -420,16 +420,17 @@ def test_plan_gives_one_deck_per_row_and_batch(tmp_path, header):
         assert {name.split("_x_")[1][:3] for name in deck.measures} == {"0_0", "0_1", "0_2", "0_3"}
         assert deck.text.count("\nreset\n") == len(cases)
     assert deck_costs(plan) == [25 * 4, 25 * 4, 5 * 4] * 4
-    assert (tmp_path / f"{INVERTER}.param.sp").is_file()
+    # beside the aged netlist, whichever run plans it, so that every run shares its cache entries
+    assert plan.netlist == tmp_path / "lvf" / "inv_1.param.sp" and plan.netlist.is_file()
 
 
 def test_row_decks_at_their_own_slew(tmp_path, header):
     arc = inverter_arc((0.01, 1.5), (0.001, 0.1))
     plan = plan_cell(INVERTER, kit.AGED, aged_inverter(tmp_path), [arc], header, load_card(CARD), CALIBRATIONS,
-                     RANGES, Settings(samples=50), tmp_path)
+                     RANGES, Settings(samples=50))
     assert plan.deck_rows == [0, 0, 1, 1]
     assert lvf.row_arc(plan.arcs[0], 1).grid == Grid((1.5,), (0.001, 0.1))
-    netlist = tmp_path / f"{INVERTER}.param.sp"
+    netlist = tmp_path / "lvf" / "inv_1.param.sp"
     for row, cases, deck in zip(plan.deck_rows, plan.deck_cases, plan.decks):
         alone = lvf_deck(lvf.row_arc(plan.arcs[0], row), header, kit.AGED, netlist, plan.devices, cases,
                          CALIBRATIONS, RANGES, "alone")
@@ -441,7 +442,7 @@ def test_plan_on_given_lvf_grids(tmp_path, header):
     arc = inverter_arc(FIVE_SLEWS, FIVE_LOADS)
     grids = {("Y", "A"): Grid((0.01, 1.5), (0.001, 0.005, 0.1))}
     plan = plan_cell(INVERTER, kit.AGED, aged_inverter(tmp_path), [arc], header, load_card(CARD), CALIBRATIONS,
-                     RANGES, Settings(samples=50), tmp_path, grids)
+                     RANGES, Settings(samples=50), grids)
 
     # 55 cases in a batch of 50 and one of 5, on each of two rows of three loads
     assert plan.arcs[0].grid == grids[("Y", "A")]
@@ -458,7 +459,7 @@ def test_plan_refuses_a_missing_or_foreign_lvf_grid(tmp_path, header, grids, mes
     arc = inverter_arc(FIVE_SLEWS, FIVE_LOADS)
     with pytest.raises(LvfError, match=re.escape(message)):
         plan_cell(INVERTER, kit.AGED, aged_inverter(tmp_path), [arc], header, load_card(CARD), CALIBRATIONS,
-                  RANGES, Settings(samples=50), tmp_path, grids)
+                  RANGES, Settings(samples=50), grids)
 
 
 # -- Record --------------------------------------------------------------------

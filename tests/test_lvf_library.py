@@ -2,12 +2,11 @@
 # test_lvf_library.py
 # LVF cells of a library build and their cost
 # -----------------------------------------------------------------------------
-from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from wearout import cli, kit, library, lvf, lvf_grids
+from wearout import cli, kit, lvf
 from wearout.bench.lvf import hand_devices
 from wearout.library import LvfOutcome
 
@@ -77,33 +76,6 @@ def test_hand_point_only_where_every_device_has_a_hand_eta():
 
 # -- Parametrised netlists -----------------------------------------------------
 
-class Planned(Exception):
-    pass
-
-
-def capture(work):
-    def plan_cell(cell_name, corner, netlist, arcs, header, card, calibrations, ranges, settings, work_dir,
-                  grids=None):
-        work.append(Path(work_dir))
-        raise Planned
-    return plan_cell
-
-
-def test_every_lvf_run_includes_one_parametrised_netlist(monkeypatch, tmp_path):
-    """The study, the library build and the second seed must plan their decks on the same netlist path, or
-    the cache keys differ and no session is shared."""
+def test_parametrised_netlist_lies_beside_the_aged_netlist(tmp_path):
     aged = tmp_path / "build" / kit.AGED.name / f"{INV_1}.sp"
-    work = []
-    monkeypatch.setattr(lvf, "plan_cell", capture(work))
-    monkeypatch.setattr(library, "plan_cell", lambda *arguments: SimpleNamespace(arcs=[], decks=[]))
-    monkeypatch.setattr(library, "read_cell", lambda name: SimpleNamespace(name=name))
-    monkeypatch.setattr(lvf_grids, "plan_cell", lambda *arguments: SimpleNamespace(arcs=[], decks=[]))
-    monkeypatch.setattr(lvf_grids, "read_cell", lambda name: SimpleNamespace(name=name))
-    job = library.LvfJob((INV_1,), lvf.Settings(), None, {}, {}, tmp_path / "records", "run", kit.AGED.name)
-    with pytest.raises(Planned):
-        library.characterise([INV_1], [kit.AGED], None, lambda cell: {}, lambda corner, name: aged, header="h",
-                             lvf_job=job)
-    with pytest.raises(Planned):
-        lvf_grids.study_cell(INV_1, kit.AGED, aged, {}, "h", job, None)
-    assert work == [aged.parent / "lvf"] * 2
-    assert library.lvf_netlist_dir(aged) == tmp_path / "build" / kit.AGED.name / "lvf"
+    assert lvf.parametrised_path(aged) == tmp_path / "build" / kit.AGED.name / "lvf" / f"{INV_1}.param.sp"

@@ -24,8 +24,8 @@ from wearout.inject import InjectError
 from wearout.kit import KitError
 from wearout.liberty import LibertyError
 from wearout.library import (GRID_DIR, LIBERTY_DIR, LVF_SUFFIX, LvfJob, characterise, committed_grids,
-                             committed_lvf_grids, grid_file, liberty_path, lvf_netlist_dir, plan_cell, run_lvf,
-                             shipped_grids, write_library)
+                             committed_lvf_grids, grid_file, liberty_path, plan_cell, run_lvf, shipped_grids,
+                             write_library)
 from wearout.logic import LogicError
 from wearout.nldm import ArcError
 from wearout.paths import PathError, load_path_set
@@ -523,7 +523,7 @@ def lvf_seed(arguments):
         netlist = Path("build") / corner.name / f"{name}.sp"
         run = plan_cell(cell, corner, netlist, nldm, header)
         plans.append(lvf.plan_cell(name, corner, netlist, run.arcs, header, card, calibrations, ranges, settings,
-                                   lvf_netlist_dir(netlist), committed_lvf_grids(cell, nldm, arguments.lvf_grids)))
+                                   committed_lvf_grids(cell, nldm, arguments.lvf_grids)))
     job = LvfJob(names, settings, card, calibrations, ranges, arguments.out, label, corner.name)
     pool = Pool("build", workers=arguments.workers, scheduler=arguments.scheduler)
     for record, outcome in run_lvf(plans, header, job, pool):

@@ -214,14 +214,6 @@ def deck_cost(deck, arc):
     return len(arc.grid.slews) * len(arc.grid.loads)
 
 
-def lvf_netlist_dir(aged_netlist):
-    """Folder of the parametrised netlists that LVF decks include, beside the aged netlist.
-
-    A deck's cache key holds the path of every file it includes, so the library build, a cell built on its
-    own, the grid study and the second seed share their sessions only where they include one file."""
-    return Path(aged_netlist).parent / "lvf"
-
-
 def run_lvf(plans, header, job, pool):
     """Records and outcomes of the plans' cells: the grid decks in one pool run, then the midpoints in another.
 
@@ -276,7 +268,6 @@ def characterise(cell_names, corners, pool, grids_of, netlist_of, header=None, l
             wanted = lvf_job is not None and name in lvf_job.cells and corner.name == lvf_job.corner
             plans.append(lvf.plan_cell(name, corner, netlist_of(corner, name), run.arcs, header, lvf_job.card,
                                        lvf_job.calibrations, lvf_job.ranges, lvf_job.settings,
-                                       lvf_netlist_dir(netlist_of(corner, name)),
                                        None if lvf_job.grids_of is None else lvf_job.grids_of(cell))
                          if wanted else None)
     decks = [deck for run in runs for deck in run.decks]

@@ -308,8 +308,17 @@ def row_arc(arc, row):
     return Arc(arc.cell, arc.output, arc.related, arc.state, Grid((arc.grid.slews[row],), arc.grid.loads))
 
 
-def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations, ranges, settings, work_dir,
-              lvf_grids=None):
+def parametrised_path(aged_netlist):
+    """The parametrised netlist that the LVF decks of an aged netlist include, in a folder beside it.
+
+    A deck's cache key holds the path of every file it includes, so every run of one aged netlist (the grid
+    study, a cell built on its own, the library build, the second seed) must include this one file to share
+    its sessions."""
+    aged_netlist = Path(aged_netlist)
+    return aged_netlist.parent / "lvf" / f"{aged_netlist.stem}.param.sp"
+
+
+def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations, ranges, settings, lvf_grids=None):
     """Monte Carlo and sensitivity decks of one cell's arcs on their LVF grids, one slew row to a deck.
 
     lvf_grids maps (output, related pin) to the LVF grid of a group, a subset of its NLDM grid; without it
@@ -320,7 +329,8 @@ def plan_cell(cell_name, corner, aged_netlist, arcs, header, card, calibrations,
     if cell.name != cell_name:
         raise LvfError(f"{aged_netlist} holds {cell.name}, not {cell_name}")
     check_knobs(cell, devices, calibrations, ranges)
-    netlist = Path(work_dir) / f"{cell_name}.param.sp"
+    netlist = parametrised_path(aged_netlist)
+    netlist.parent.mkdir(parents=True, exist_ok=True)
     parametrised_cell(cell, netlist)
     try:
         draws = draw_run([(device.mean, device.eta) for device in devices], settings.seed, cell_name,

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from wearout import lvf
 from wearout.grids import GridError, grid_text
-from wearout.library import GRID_DIR, LVF_SUFFIX, grid_file, lvf_netlist_dir, plan_cell, run_lvf
+from wearout.library import GRID_DIR, LVF_SUFFIX, grid_file, plan_cell, run_lvf
 from wearout.liberty import read_cell
 from wearout.nldm import Grid
 
@@ -98,7 +98,7 @@ def study_cell(cell_name, corner, netlist, nldm, header, job, pool, start_points
     for _ in range(max_rounds):
         run = plan_cell(cell, corner, netlist, nldm, header)
         plan = lvf.plan_cell(cell_name, corner, netlist, run.arcs, header, job.card, job.calibrations, job.ranges,
-                             job.settings, lvf_netlist_dir(netlist), grids)
+                             job.settings, grids)
         (record, outcome), = run_lvf([plan], header, job, pool)
         missed = []
         for result in outcome.classes:

@@ -27,10 +27,9 @@ MODES = {"middle": "middle row of the 6 by 6 grid: 10 samples, 1 sample, 10 sens
 parser = argparse.ArgumentParser(description="ngspice CPU of the LVF decks of the ten cells",
                                  epilog="; ".join(f"{mode}: {text}" for mode, text in MODES.items()))
 parser.add_argument("mode", choices=MODES)
-parser.add_argument("out", type=Path, help="record to write; its folder also holds work/ and pool/")
+parser.add_argument("out", type=Path, help="record to write; its folder also holds pool/")
 arguments = parser.parse_args()
 mode, out = arguments.mode, arguments.out.resolve()
-WORK = out.parent / "work"
 
 # The project's modules read models/ and build/ from the working folder.
 os.chdir(ROOT)
@@ -41,7 +40,6 @@ header = read_header()
 card = load_card("models/ageing/sky130_default.toml")
 calibrations, ranges = load_calibrations(calibration_path(corner), card_name=card.name, vdd=corner.vdd)
 settings = lvf.Settings(points=6)
-WORK.mkdir(parents=True, exist_ok=True)
 
 # decks
 decks, rows = [], []
@@ -52,7 +50,7 @@ for short in CELLS:
     netlist = Path("build") / corner.name / f"{name}.sp"
     run = plan_cell(cell, corner, netlist, committed_grids(cell), header)
     started = time.monotonic()
-    plan = lvf.plan_cell(name, corner, netlist, run.arcs, header, card, calibrations, ranges, settings, WORK)
+    plan = lvf.plan_cell(name, corner, netlist, run.arcs, header, card, calibrations, ranges, settings)
     planning = time.monotonic() - started
     samples = lvf.sample_cases(plan.draws)
     sensitivity = lvf.sensitivity_cases(plan.devices, settings.step)

@@ -11,7 +11,6 @@ import numpy as np
 
 from wearout import kit, lvf
 from wearout.calibrate import calibration_path, load_calibrations
-from wearout.library import lvf_netlist_dir
 from wearout.liberty import read_header
 from wearout.nldm import Grid
 from wearout.pool import Pool
@@ -29,7 +28,7 @@ record = lvf.read_record(arguments.record or lvf.record_path("build/library", co
 header = read_header()
 calibrations, ranges = load_calibrations(calibration_path(corner))
 arc_record = record.arcs[0]
-netlist = lvf_netlist_dir(Path("build") / corner.name / f"{record.cell}.sp") / f"{record.cell}.param.sp"
+netlist = lvf.parametrised_path(Path("build") / corner.name / f"{record.cell}.sp")
 means = np.array([device.mean for device in record.devices])
 i = arc_record.index_1.index(arguments.slew)
 columns = [arc_record.index_2.index(load) for load in arguments.loads]

@@ -308,8 +308,8 @@ def aged_figures(cell_name, corner, netlist, workdir, lib_dir=LIBERTY_DIR):
     if hand_devices(devices):
         figures.update(hand_point(record, header, corner, parametrised, devices, calibrations, ranges, pool))
     else:
-        notes.append(f"hand point left out: {cell_name} has a device whose eta was not worked out by hand; the "
-                     f"hand row belongs to inv_1")
+        notes.append(f"hand point left out: {cell_name} has a device whose eta was not worked out by hand, so "
+                     f"its configuration holds no hand row")
 
     # second simulation at the worst midpoint of the worst class
     kind = max(between, key=lambda item: between[item][0])
