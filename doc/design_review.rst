@@ -581,14 +581,12 @@ below came up, and each is covered as listed.
        0.61 of the bound.
      - ``tests/test_grids.py``; ``reports/grid_study.md``.
    * - L5
-     - The when-conditioned groups carried no ``sdf_cond``, so OpenSTA
-       wrote a21oi_1 B1 to Y four times without COND, and a read-back gave
-       the fast state ``!A1&!A2`` a rise of 333.7 ps where its own entry
-       holds 235.2 ps.
+     - With the default group first, OpenSTA 3.1 writes its entry after
+       the COND entries; read back, every a21oi_1 B1 to Y state took the
+       default's delay.
      - high
-     - Every conditioned group carries the ``sdf_cond`` of its levels.
-     - ``tests/test_writer.py``; ``wearout sdf`` in CI on
-       ``designs/paths_ci.v``.
+     - Now that entry precedes them.
+     - Rows ``sdf_fast_state``, ``sdf_states``; fault ``sdf_default_last``.
 
 8. LVF step
 -----------

@@ -44,12 +44,21 @@ proc wearout_sdf_write {liberty design top spef slew load sdf cell from to insta
 
 # -- Read-back session ---------------------------------------------------------
 
-proc wearout_sdf_read {liberty design top sdf} {
+# Each pair is {instance from to}; report_edges prints the annotated delay of
+# every timing arc set of that pin pair, with the when of a conditioned set,
+# in the command units, set here to ns.
+proc wearout_sdf_read {liberty design top sdf pairs} {
     read_liberty $liberty
     read_verilog $design
     link_design $top
+    set_cmd_units -time ns -capacitance pF
     read_sdf $sdf
     puts "wearout annotation:"
     report_annotated_delay
+    foreach pair $pairs {
+        lassign $pair instance from to
+        puts "wearout edges: $instance $from $to"
+        report_edges -from [get_pins $instance/$from] -to [get_pins $instance/$to] -digits 9
+    }
     puts "wearout sdf: end"
 }

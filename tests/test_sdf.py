@@ -12,8 +12,9 @@ import pytest
 
 from wearout.cli import main
 from wearout.liberty import LibertyError
-from wearout.sdf import (IoPath, Lookup, SdfError, allowance, check_sdf, compare_iopath, liberty_arc, read_back,
-                         read_sdf, write_sdf)
+from wearout.sdf import (EdgeDelays, IoPath, Lookup, SdfError, allowance, check_sdf, compare_iopath, compare_states,
+                         dcalc_lookups, edge_delays, liberty_arc, liberty_arcs, order_conditioned, read_back, read_sdf,
+                         sdf_levels, when_levels, write_sdf)
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = CASES / "liberty" / "sdf_inv.lib"
@@ -22,6 +23,20 @@ SPEF = CASES / "spef" / "inv_chain.spef"
 SDF = CASES / "sdf"
 TOP = "inv_chain"
 PS = 1e-12
+ROOT = Path(__file__).resolve().parents[1]
+A21OI_LIBERTY = CASES / "liberty" / "sdf_a21oi.lib"
+A21OI_DESIGN = ROOT / "designs" / "sdf_a21oi.v"
+A21OI_TOP = "sdf_a21oi"
+A21OI_SDF = SDF / "a21oi_default_last.sdf"
+B1_Y = ("u_a21oi", "B1", "Y")
+
+# Hand lookups of sdf_a21oi.lib at slew 0.2 ns, load 0.01 pF: u = 1/2 in 0.1..0.3, v = 1/3 in 0.005..0.02.
+# State A1 = A2 = 0, rise: (0.20 + 0.24) / 2 = 0.22 and (0.26 + 0.33) / 2 = 0.295, 0.22 + 0.075 / 3 = 0.245 ns;
+# fall: (0.08 + 0.10) / 2 = 0.09 and (0.11 + 0.17) / 2 = 0.14, 0.09 + 0.05 / 3 = 0.1066667 ns.
+# The default group, as the state A1 = 1 A2 = 0: rise 0.32 + 0.075 / 3 = 0.345 ns, fall 0.10 + 0.05 / 3 = 0.1166667 ns.
+FAST = frozenset({("A1", 0), ("A2", 0)})
+HAND_FAST = {"rise": 245.0 * PS, "fall": 106.6666667 * PS}
+HAND_SLOW = {"rise": 345.0 * PS, "fall": 116.6666667 * PS}
 
 # Hand lookups of sdf_inv.lib: slew 100 ps, rise load 6 fF (two rise pin caps), fall load 4 fF.
 # Rise, slew in 50..250 at u = 1/4, load in 5..20 at v = 1/15:
@@ -239,10 +254,262 @@ def test_sdf_command(tmp_path, monkeypatch, capsys):
     arguments = ["--design", str(DESIGN), "--top", TOP, "--spef", str(SPEF), "--slew", "0.1", "--load", "0.005"]
     assert main(["sdf", str(LIBERTY)] + arguments) == 0
     assert re.fullmatch(r"sdf_inv: u1 A->Y max rise \d+\.\d{3} ps, fall \d+\.\d{3} ps, within 0\.\d{4} ps of the "
-                        r"table, 8 of 8 arcs annotated on read-back, wrote build/sdf/sdf_inv\.sdf\n",
-                        capsys.readouterr().out)
+                        r"table, 8 of 8 arcs annotated on read-back, 0 arc sets of 0 conditioned pin pairs read back "
+                        r"with their own entries, wrote build/sdf/sdf_inv\.sdf\n", capsys.readouterr().out)
     assert (tmp_path / "build" / "sdf" / "sdf_inv.sdf").stat().st_size > 0
+
+    conditioned = ["--design", str(CASES / "verilog" / "sdf_a21oi_inv.v"), "--top", "sdf_a21oi_inv", "--slew", "0.2",
+                   "--load", "0.01"]
+    assert main(["sdf", str(A21OI_LIBERTY)] + conditioned) == 0
+    assert ", 13 of 13 arcs annotated on read-back, 4 arc sets of 1 conditioned pin pairs read back with their own " \
+        "entries, wrote build/sdf/sdf_a21oi.sdf\n" in capsys.readouterr().out
 
     assert main(["sdf", str(LIBERTY), str(CASES / "liberty" / "nokit.lib")] + arguments) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("sdf_inv: u1 ") and lines[1].startswith("nokit: failed, Liberty ")
+
+
+# -- Order of conditioned entries ----------------------------------------------
+
+def test_entry_without_cond_moves_ahead_of_its_cond_entries(tmp_path):
+    path = tmp_path / "a21oi.sdf"
+    path.write_text(A21OI_SDF.read_text())
+    assert order_conditioned(path) == 1
+    lines = path.read_text().splitlines()
+    b1 = [index for index, line in enumerate(lines) if "IOPATH B1 Y" in line]
+    assert lines[b1[0]] == "    (IOPATH B1 Y (0.345000::0.345000) (0.116667::0.116667))"
+    assert lines[b1[0] + 1] == "    (COND A1 == 1'b1 && A2 == 1'b0"
+    assert [lines[index].split("(IOPATH")[1] for index in b1[1:]] == \
+        [" B1 Y (0.345000::0.345000) (0.116667::0.116667)))", " B1 Y (0.295000::0.295000) (0.111667::0.111667)))",
+         " B1 Y (0.245000::0.245000) (0.106667::0.106667)))"]
+    assert sorted(lines) == sorted(A21OI_SDF.read_text().splitlines())
+    assert order_conditioned(path) == 0
+
+
+def test_entries_in_order_are_left_alone(tmp_path):
+    path = tmp_path / "forms.sdf"
+    path.write_text((SDF / "forms.sdf").read_text())
+    assert order_conditioned(path) == 0
+    assert path.read_text() == (SDF / "forms.sdf").read_text()
+
+
+def test_cond_entries_split_by_another_pair(tmp_path):
+    path = tmp_path / "split.sdf"
+    path.write_text('(DELAYFILE (CELL (CELLTYPE "c") (INSTANCE u1) (DELAY (ABSOLUTE\n'
+                    '  (COND A1 == 1\'b0 (IOPATH B1 Y (1) (2)))\n  (IOPATH A1 Y (3) (4))\n'
+                    '  (COND A1 == 1\'b1 (IOPATH B1 Y (5) (6)))\n  (IOPATH B1 Y (7) (8))\n))))\n')
+    assert order_conditioned(path) == 1
+    assert [line.strip()[:20] for line in path.read_text().splitlines()[1:5]] == \
+        ["(IOPATH B1 Y (7) (8)", "(COND A1 == 1'b0 (IO", "(IOPATH A1 Y (3) (4)", "(COND A1 == 1'b1 (IO"]
+
+
+@pytest.mark.parametrize("name, message", [("cut_off", "the file is cut off"), ("nokit", "not found")])
+def test_ordering_a_garbled_sdf_fails(tmp_path, name, message):
+    path = tmp_path / f"{name}.sdf"
+    if (SDF / f"{name}.sdf").is_file():
+        path.write_text((SDF / f"{name}.sdf").read_text())
+    with pytest.raises(SdfError, match=message):
+        order_conditioned(path)
+
+
+# -- Conditions ----------------------------------------------------------------
+
+@pytest.mark.parametrize("text, levels", [
+    ("A1 == 1'b0 && A2 == 1'b1", {("A1", 0), ("A2", 1)}),
+    ("!A1&!A2", {("A1", 0), ("A2", 0)}),
+    ("~A1 && A2 === 1'B1", {("A1", 0), ("A2", 1)}),
+    ("B", {("B", 1)}),
+])
+def test_sdf_conditions(text, levels):
+    assert sdf_levels(text) == frozenset(levels)
+
+
+@pytest.mark.parametrize("text, levels", [
+    ("!A1&A2", {("A1", 0), ("A2", 1)}),
+    ("!A1*!A2", {("A1", 0), ("A2", 0)}),
+    ("A1' & A2", {("A1", 0), ("A2", 1)}),
+])
+def test_liberty_and_sta_conditions(text, levels):
+    assert when_levels(text) == frozenset(levels)
+
+
+@pytest.mark.parametrize("reader, text, message", [
+    (sdf_levels, "A1 == 1'b0 || A2 == 1'b0", "not a product of pin levels"),
+    (sdf_levels, "A1 == 1'b0 && A1 == 1'b1", "holds pin A1 at both levels"),
+    (sdf_levels, "", "not a product of pin levels"),
+    (when_levels, "(A1&A2)", "not a product of pin levels"),
+    (when_levels, "A1+A2", "not a product of pin levels"),
+    (when_levels, "!!A1", "not a product of pin levels"),
+    (when_levels, "A1&!A1", "holds pin A1 at both levels"),
+])
+def test_other_conditions_fail(reader, text, message):
+    with pytest.raises(SdfError, match=message):
+        reader(text)
+
+
+# -- report_edges and report_dcalc ---------------------------------------------
+
+EDGES_TEXT = """B1 -> Y combinational
+  Condition: !A1*!A2
+  ^ -> v 0.106667000:0.107000000
+  v -> ^ 0.245000000:0.246000000
+B1 -> Y combinational
+  ^ -> v 0.116667000:0.116667000
+  v -> ^ 0.345000000:0.345000000
+"""
+
+
+def test_report_edges_read():
+    found = edge_delays(EDGES_TEXT.splitlines(), "B1", "Y", "log")
+    assert [item.cond for item in found] == ["!A1*!A2", None]
+    assert found[0].rise == pytest.approx((245.0 * PS, 246.0 * PS)) and found[0].fall[1] == pytest.approx(107.0 * PS)
+    assert found[1].fall == pytest.approx((116.667 * PS,) * 2)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  v -> ^ 0.245000000:0.246000000\n", "", "shows output edges \\['fall'\\], not both"),
+    ("  ^ -> v 0.116667000:0.116667000", "  Disabled by constant", "has an unread line 'Disabled by constant'"),
+    ("0.345000000:0.345000000", "0.345000000", "has an unread line"),
+    ("B1 -> Y combinational\n  ^", "A1 -> Y combinational\n  ^", "shows 'A1 -> Y combinational', not a"),
+    ("  v -> ^ 0.245000000", "  ^ -> v 0.245000000", "shows two fall arcs in one set"),
+    (EDGES_TEXT, "", "shows no arc set of B1->Y"),
+])
+def test_garbled_report_edges_fails(old, new, message):
+    assert old in EDGES_TEXT
+    with pytest.raises(SdfError, match=message):
+        edge_delays(EDGES_TEXT.replace(old, new, 1).splitlines(), "B1", "Y", "log")
+
+
+DCALC_TEXT = """B1 ^ -> Y v
+------- input_net_transition = {slew}
+|       total_output_net_capacitance = 0.010000
+Delay = 0.112442
+B1 v -> Y ^
+------- input_net_transition = 0.200000
+|       total_output_net_capacitance = 0.010000
+Delay = 0.313666
+"""
+
+
+def test_arc_sets_of_one_pair_share_the_lookup_point():
+    text = (DCALC_TEXT.format(slew="0.200000") * 2).splitlines()
+    found = dcalc_lookups(text, "min", "B1", "Y", "log")
+    assert (found["fall"].slew, found["fall"].load, found["fall"].delay) == (0.2, 0.01, 0.112442)
+    with pytest.raises(SdfError, match=r"fall looks its arc sets up at two points, 0.2, 0.01 and 0.3, 0.01"):
+        dcalc_lookups((DCALC_TEXT.format(slew="0.200000") + DCALC_TEXT.format(slew="0.300000")).splitlines(),
+                      "min", "B1", "Y", "log")
+
+
+# -- Conditioned states after read-back ----------------------------------------
+
+def test_liberty_states_with_hand_values():
+    arcs = liberty_arcs(A21OI_LIBERTY, "sky130_fd_sc_hd__a21oi_1", "B1", "Y")
+    assert set(arcs) == {None, FAST, frozenset({("A1", 0), ("A2", 1)}), frozenset({("A1", 1), ("A2", 0)})}
+    for edge in ("rise", "fall"):
+        assert arcs[FAST].table_value(edge, 0.2, 0.01) == pytest.approx(HAND_FAST[edge], abs=1e-6 * PS)
+        assert arcs[None].table_value(edge, 0.2, 0.01) == pytest.approx(HAND_SLOW[edge], abs=1e-6 * PS)
+    assert arcs[FAST].when == "!A1&!A2" and arcs[None].when is None
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('when         : "!A1&A2";', 'when         : "A2&!A1";', "has two timing groups when !A1&A2"),
+    ('when         : "!A1&A2";', 'when         : "!A1|A2";', "not a product of pin levels"),
+])
+def test_garbled_liberty_states_fail(tmp_path, old, new, message):
+    text = A21OI_LIBERTY.read_text().replace('when         : "!A1&!A2";', 'when         : "!A1&A2";', 1)
+    assert text.count(old) == 2
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises((LibertyError, SdfError), match=message):
+        liberty_arcs(path, "sky130_fd_sc_hd__a21oi_1", "B1", "Y")
+
+
+def test_pin_pair_without_groups_fails():
+    with pytest.raises(LibertyError, match="has no timing group Y->Y"):
+        liberty_arcs(A21OI_LIBERTY, "sky130_fd_sc_hd__a21oi_1", "Y", "Y")
+
+
+def test_states_read_back_in_the_order_sta_writes_fail(tmp_path):
+    back = read_back(A21OI_LIBERTY, A21OI_DESIGN, A21OI_TOP, A21OI_SDF, tmp_path, [B1_Y])
+    assert (back.annotated, back.not_annotated) == (10, 0)
+    assert all(item.rise == pytest.approx((HAND_SLOW["rise"],) * 2, abs=1e-3 * PS) for item in back.edges[B1_Y])
+    with pytest.raises(SdfError, match=r"on read-back 8 of 16 delays of conditioned pin pairs are not their own "
+                                       r"entry's, by 100\.000 ps at worst: u_a21oi B1->Y !A1\*!A2 \w+ rise read back "
+                                       r"345\.000 ps, own entry 245\.000 ps; .*; and 5 more"):
+        compare_states(read_sdf(A21OI_SDF), back.edges)
+
+
+def test_states_read_back_after_ordering_hold(tmp_path):
+    path = tmp_path / "ordered.sdf"
+    path.write_text(A21OI_SDF.read_text())
+    order_conditioned(path)
+    back = read_back(A21OI_LIBERTY, A21OI_DESIGN, A21OI_TOP, path, tmp_path, [B1_Y])
+    states = compare_states(read_sdf(path), back.edges)
+    assert len(states) == 16 and max(item.error for item in states) < 1e-3 * PS
+    fast = [item for item in states if item.state == "!A1*!A2"]
+    assert sorted((item.side, item.edge, round(item.annotated / PS, 3)) for item in fast) == \
+        [("max", "fall", 106.667), ("max", "rise", 245.0), ("min", "fall", 106.667), ("min", "rise", 245.0)]
+
+
+def edges_of(shift_fast=0.0, shift_default=0.0):
+    """Arc sets as sta would read the ordered case SDF back, with shifts in seconds."""
+    sdf = read_sdf(A21OI_SDF)
+    found = []
+    for entry in sdf.entries(*B1_Y):
+        shift = shift_default if entry.cond is None else shift_fast if "A1 == 1'b0 && A2 == 1'b0" in entry.cond else 0
+        cond = None if entry.cond is None else "*".join(("!" if level == 0 else "") + pin
+                                                        for pin, level in sorted(sdf_levels(entry.cond)))
+        found.append(EdgeDelays(cond, (entry.rise[0] + shift, entry.rise[2] + shift), (entry.fall[0], entry.fall[2])))
+    return sdf, {B1_Y: tuple(found)}
+
+
+def test_read_back_bound_just_past_and_within():
+    sdf, edges = edges_of(shift_fast=0.00099 * PS, shift_default=-0.00099 * PS)
+    assert len(compare_states(sdf, edges)) == 16
+    for shift in ({"shift_fast": 0.00101 * PS}, {"shift_default": -0.00101 * PS}):
+        sdf, edges = edges_of(**shift)
+        with pytest.raises(SdfError, match=r"2 of 16 delays .* by 0\.001 ps at worst"):
+            compare_states(sdf, edges)
+
+
+def test_worst_read_back_miss_named_first_in_both_orders():
+    for fast, default, first in ((2 * PS, 1 * PS, r"!A1\*!A2"), (1 * PS, 2 * PS, "default")):
+        sdf, edges = edges_of(shift_fast=fast, shift_default=default)
+        with pytest.raises(SdfError, match=rf"by 2\.000 ps at worst: u_a21oi B1->Y {first} min rise"):
+            compare_states(sdf, edges)
+
+
+def test_state_without_an_entry_of_its_own_fails(tmp_path):
+    text = A21OI_SDF.read_text()
+    cut = "    (COND A1 == 1'b0 && A2 == 1'b0\n     (IOPATH B1 Y (0.245000::0.245000) (0.106667::0.106667)))\n"
+    assert cut in text
+    path = tmp_path / "cut.sdf"
+    path.write_text(text.replace(cut, ""))
+    _, edges = edges_of()
+    with pytest.raises(SdfError, match=r"has no COND entry of the state !A1\*!A2, so its arc set reads another"):
+        compare_states(read_sdf(path), edges)
+    default = "    (IOPATH B1 Y (0.345000::0.345000) (0.116667::0.116667))\n"
+    path.write_text(text.replace(default, ""))
+    with pytest.raises(SdfError, match="has no entry without COND for its default arc set"):
+        compare_states(read_sdf(path), edges)
+    path.write_text(text.replace(default, default * 2))
+    with pytest.raises(SdfError, match="is written 2 times without COND"):
+        compare_states(read_sdf(path), edges)
+
+
+def test_check_holds_every_conditioned_pair_of_a_design(tmp_path, monkeypatch):
+    arguments = (A21OI_LIBERTY, CASES / "verilog" / "sdf_a21oi_inv.v", "sdf_a21oi_inv", tmp_path / "a.sdf", tmp_path,
+                 0.2, 0.01)
+    result = check_sdf(*arguments)
+    assert sorted((item.instance, item.state) for item in result.states[::4]) == \
+        [("u_a21oi", "!A1*!A2"), ("u_a21oi", "!A1*A2"), ("u_a21oi", "A1*!A2"), ("u_a21oi", "default")]
+    assert max(item.error for item in result.states) < 1e-3 * PS
+    # y carries 0.01 pF and the inverter's 0.0024 pF: v = 0.0074 / 0.015, 0.22 + 0.075 * v = 0.257 ns
+    fast = next(item for item in result.states if item.state == "!A1*!A2" and item.edge == "rise")
+    assert fast.annotated == pytest.approx(257.0 * PS, abs=1e-3 * PS)
+
+    # the SDF as sta writes it, not reordered
+    monkeypatch.setattr("wearout.sdf.order_conditioned", lambda path: 0)
+    with pytest.raises(SdfError, match=r"8 of 16 delays of conditioned pin pairs are not their own entry's, by "
+                                       r"100\.000 ps at worst"):
+        check_sdf(*arguments)

@@ -673,7 +673,9 @@ def sdf_line(stem, sdf, result):
     error = max(item.error for item in result.comparisons)
     line = (f"{stem}: {result.instance} {result.arc.related_pin}->{result.arc.pin} max rise "
             f"{rise.sdf * 1e12:.3f} ps, fall {fall.sdf * 1e12:.3f} ps, within {error * 1e12:.4f} ps of the table, "
-            f"{result.read_back.annotated} of {result.read_back.annotated} arcs annotated on read-back, wrote {sdf}")
+            f"{result.read_back.annotated} of {result.read_back.annotated} arcs annotated on read-back, "
+            f"{sum(len(sets) for sets in result.read_back.edges.values())} arc sets of "
+            f"{len(result.read_back.edges)} conditioned pin pairs read back with their own entries, wrote {sdf}")
     for (instance, input, output), count in sorted(result.repeated.items()):
         line += f", {instance} {input}->{output} written {count} times without COND"
     return line

@@ -4,7 +4,7 @@
 # -----------------------------------------------------------------------------
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from wearout import kit
@@ -23,6 +23,8 @@ INVERTER    = kit.cell_name("inv_1")
 BOUND_PCT   = 0.5
 BOUND_PS    = 0.1
 SWAP_FACTOR = 10.0
+SHOWN       = 3                 # misses named in a message, worst first
+READBACK_PS = 0.001             # read-back against the file's own entry: SDF digits and sta's single precision
 
 SIDES = ("min", "max")
 EDGES = ("rise", "fall")
@@ -75,6 +77,22 @@ class SdfFile:
             raise SdfError(f"{self.path}: {len(found)} IOPATH {input} {output} entries of {instance}, expected one")
         return found[0]
 
+    def entries(self, instance, input, output):
+        """Every IOPATH of a pin pair of an instance, in file order, with or without COND."""
+        cells = [cell for cell in self.cells if cell.instance == instance]
+        if len(cells) != 1:
+            raise SdfError(f"{self.path}: {len(cells)} CELL entries of instance {instance}, expected one")
+        return [path for path in cells[0].iopaths if path.input == input and path.output == output]
+
+    def conditioned(self):
+        """Instance and pin pair of every IOPATH written under a COND, in file order."""
+        pairs = {}
+        for cell in self.cells:
+            for path in cell.iopaths:
+                if path.cond is not None:
+                    pairs[(cell.instance, path.input, path.output)] = None
+        return list(pairs)
+
     def repeated(self):
         """Pin pairs of an instance written more than once without COND, with their count."""
         counts = {}
@@ -89,9 +107,23 @@ class SdfFile:
 _TOKEN = re.compile(r'\s+|//[^\n]*|/\*.*?\*/|(\()|(\))|("(?:[^"\\]|\\.)*")|((?:[^\s()"\\]|\\.)+)', re.S)
 
 
-def _tree(text, path):
-    """Nested lists of the parenthesised SDF text."""
-    stack, position = [[]], 0
+@dataclass
+class _Group:
+    start: int                  # character span of the group, its parentheses included
+    end: int = -1
+    items: list = field(default_factory=list)     # atoms as str, inner groups as _Group
+
+    @property
+    def head(self):
+        return self.items[0] if self.items and isinstance(self.items[0], str) else None
+
+    def lists(self):
+        return [item.lists() if isinstance(item, _Group) else item for item in self.items]
+
+
+def _groups(text, path):
+    """Every parenthesised group of the SDF text with its span, under one outermost group."""
+    stack, position = [_Group(0)], 0
     while position < len(text):
         match = _TOKEN.match(text, position)
         if match is None:
@@ -99,20 +131,27 @@ def _tree(text, path):
             raise SdfError(f"{path} line {line}: unreadable text {text[position:position + 20]!r}")
         opening, closing, quoted, atom = match.groups()
         if opening:
-            stack.append([])
+            stack.append(_Group(match.start()))
         elif closing:
             if len(stack) == 1:
                 raise SdfError(f"{path} line {text.count(chr(10), 0, position) + 1}: unmatched ')'")
             done = stack.pop()
-            stack[-1].append(done)
+            done.end = match.end()
+            stack[-1].items.append(done)
         elif quoted or atom:
-            stack[-1].append(quoted or atom)
+            stack[-1].items.append(quoted or atom)
         position = match.end()
     if len(stack) != 1:
         raise SdfError(f"{path}: {len(stack) - 1} groups are not closed, the file is cut off")
-    if len(stack[0]) != 1 or not isinstance(stack[0][0], list) or stack[0][0][:1] != ["DELAYFILE"]:
+    return stack[0]
+
+
+def _tree(text, path):
+    """Nested lists of the parenthesised SDF text."""
+    top = _groups(text, path).lists()
+    if len(top) != 1 or not isinstance(top[0], list) or top[0][:1] != ["DELAYFILE"]:
         raise SdfError(f"{path}: not one DELAYFILE group")
-    return stack[0][0]
+    return top[0]
 
 
 def _timescale(items, path):
@@ -212,6 +251,140 @@ def read_sdf(path):
     return SdfFile(path, design, scale, tuple(cells))
 
 
+# -- Order of conditioned entries ----------------------------------------------
+# OpenSTA 3.1 write_sdf writes the arc sets of a pin pair in the reverse of
+# their Liberty order, so with the default group first, as the Liberty writer
+# puts it, the IOPATH without COND comes after the pair's COND entries. A
+# reader applies an IOPATH without COND to every arc set of its pin pair,
+# conditioned or not, and a later entry overrides an earlier one (OpenSTA's
+# read_sdf does both), so each state would read the default group's delay.
+# Ahead of the COND entries, the entry without COND sets every arc set first
+# and each COND entry then sets its own state, whatever order sta chose.
+
+def _flat(item):
+    return " ".join(_flat(part) for part in item.items) if isinstance(item, _Group) else item
+
+
+def _pair(entry):
+    """(input, output, conditioned) of an IOPATH or COND entry, None for any other entry."""
+    if entry.head == "IOPATH" and len(entry.items) >= 3:
+        return _flat(entry.items[1]), _flat(entry.items[2]), False
+    if entry.head == "COND" and isinstance(entry.items[-1], _Group) and entry.items[-1].head == "IOPATH":
+        inner = entry.items[-1]
+        if len(inner.items) >= 3:
+            return _flat(inner.items[1]), _flat(inner.items[2]), True
+    return None
+
+
+def _reordered(text, block):
+    """The text of one ABSOLUTE block with each entry without COND of a conditioned pair ahead of its COND
+    entries, and the count of entries moved."""
+    entries = [item for item in block.items if isinstance(item, _Group)]
+    if not entries:
+        return text[block.start:block.end], 0
+
+    # each entry keeps the blank text before it, so the file's layout stays
+    first = text.index("ABSOLUTE", block.start) + len("ABSOLUTE")
+    chunks, previous = [], first
+    for entry in entries:
+        chunks.append((_pair(entry), text[previous:entry.end]))
+        previous = entry.end
+    ordered, moved = [], 0
+    for pair, chunk in chunks:
+        if pair is not None and not pair[2]:
+            conditioned = [index for index, (other, _) in enumerate(ordered)
+                           if other is not None and other[2] and other[:2] == pair[:2]]
+            if conditioned:
+                ordered.insert(conditioned[0], (pair, chunk))
+                moved += 1
+                continue
+        ordered.append((pair, chunk))
+    body = "".join(chunk for _, chunk in ordered)
+    return text[block.start:first] + body + text[previous:block.end], moved
+
+
+def order_conditioned(path):
+    """Moves each IOPATH without COND of a conditioned pin pair ahead of that pair's COND entries, in place;
+    returns the count of entries moved."""
+    path = Path(path)
+    before = read_sdf(path)
+    text = path.read_text()
+    blocks = []
+
+    def collect(group):
+        for item in group.items:
+            if isinstance(item, _Group):
+                if item.head == "ABSOLUTE":
+                    blocks.append(item)
+                else:
+                    collect(item)
+
+    collect(_groups(text, path))
+    pieces, position, moved = [], 0, 0
+    for block in blocks:
+        block_text, count = _reordered(text, block)
+        pieces += [text[position:block.start], block_text]
+        position, moved = block.end, moved + count
+    if not moved:
+        return 0
+    path.write_text("".join(pieces) + text[position:])
+
+    # the same entries, cell by cell, only in another order
+    after = read_sdf(path)
+    if [sorted(map(repr, cell.iopaths)) for cell in before.cells] != \
+            [sorted(map(repr, cell.iopaths)) for cell in after.cells]:
+        raise SdfError(f"{path}: reordering the conditioned entries changed the entries themselves")
+    return moved
+
+
+# -- Conditions ----------------------------------------------------------------
+# A state is compared as the set of its pin levels, so that an SDF COND
+# (A1 == 1'b0 && A2 == 1'b1), a Liberty when (!A1&A2) and the condition sta
+# prints (!A1*A2) name the same state. Only a product of pin levels is read.
+
+_PIN = re.compile(r"[A-Za-z_][\w$\[\]]*")
+_SDF_LEVEL = re.compile(r"^([A-Za-z_][\w$\[\]]*)\s*===?\s*1'[bB]([01])$")
+
+
+def _levels(pairs, text):
+    levels = {}
+    for pin, level in pairs:
+        if levels.get(pin, level) != level:
+            raise SdfError(f"condition {text!r} holds pin {pin} at both levels")
+        levels[pin] = level
+    if not levels:
+        raise SdfError(f"condition {text!r} names no pin")
+    return frozenset(levels.items())
+
+
+def sdf_levels(text):
+    """Pin levels of an SDF COND expression that is a product of pin levels."""
+    pairs = []
+    for term in (part.strip() for part in re.split(r"&&?", text)):
+        level = _SDF_LEVEL.match(term)
+        if level:
+            pairs.append((level.group(1), int(level.group(2))))
+        elif term[:1] in "!~" and _PIN.fullmatch(term[1:].strip()):
+            pairs.append((term[1:].strip(), 0))
+        elif _PIN.fullmatch(term):
+            pairs.append((term, 1))
+        else:
+            raise SdfError(f"SDF condition {text!r} is not a product of pin levels at {term!r}")
+    return _levels(pairs, text)
+
+
+def when_levels(text):
+    """Pin levels of a Liberty when, or of the condition sta prints, that is a product of pin levels."""
+    pairs = []
+    for term in (part.strip() for part in re.split(r"[&*]", text)):
+        negated = term.startswith("!") or term.endswith("'")
+        name = term.lstrip("!").rstrip("'").strip()
+        if not _PIN.fullmatch(name) or term.count("!") + term.count("'") > 1:
+            raise SdfError(f"condition {text!r} is not a product of pin levels at {term!r}")
+        pairs.append((name, 0 if negated else 1))
+    return _levels(pairs, text)
+
+
 # -- Liberty tables ------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -223,6 +396,7 @@ class LibertyArc:
     time_scale: float           # seconds per Liberty time unit
     capacitance_scale: float    # farads per Liberty capacitance unit
     tables: dict                # cell_rise and cell_fall, LibraryTable
+    when: str | None = None
 
     def table_value(self, edge, slew, load):
         """Delay in seconds of one output edge, with slew and load in the Liberty's units."""
@@ -237,12 +411,33 @@ def liberty_arc(liberty, cell=INVERTER):
     if len(defaults) != 1:
         raise LibertyError(f"{library.path}: cell {cell} has {len(defaults)} timing groups without when, "
                            f"expected one")
-    group = defaults[0]
+    return _arc(library, cell, defaults[0])
+
+
+def liberty_arcs(liberty, cell, related_pin, pin):
+    """cell_rise and cell_fall of every timing group of a pin pair, by the pin levels of its when (None: default)."""
+    library = read_library(liberty, cells=[cell])
+    arcs = {}
+    for group in library.cell(cell).groups:
+        if (group.related_pin, group.pin) != (related_pin, pin):
+            continue
+        key = None if group.when is None else when_levels(group.when)
+        if key in arcs:
+            raise LibertyError(f"{library.path}: cell {cell} {related_pin}->{pin} has two timing groups "
+                               f"{'without when' if key is None else 'when ' + group.when}")
+        arcs[key] = _arc(library, cell, group)
+    if not arcs:
+        raise LibertyError(f"{library.path}: cell {cell} has no timing group {related_pin}->{pin}")
+    return arcs
+
+
+def _arc(library, cell, group):
     for kind in TABLE_OF_EDGE.values():
         if kind not in group.tables:
             raise LibertyError(f"{library.path}: cell {cell} {group.related_pin}->{group.pin} has no {kind} table")
     return LibertyArc(library.path, cell, group.related_pin, group.pin, library.time_scale,
-                      library.capacitance_scale, {kind: group.tables[kind] for kind in TABLE_OF_EDGE.values()})
+                      library.capacitance_scale, {kind: group.tables[kind] for kind in TABLE_OF_EDGE.values()},
+                      group.when)
 
 
 # -- OpenSTA sessions ----------------------------------------------------------
@@ -262,6 +457,14 @@ class Written:
     log: Path
     instance: str
     lookups: dict               # (side, edge) -> Lookup
+    moved: int = 0              # entries without COND moved ahead of their pair's COND entries
+
+
+@dataclass(frozen=True)
+class EdgeDelays:
+    cond: str | None            # as sta prints the when of the arc set; None for the default set
+    rise: tuple                 # output rise (min, max) in seconds
+    fall: tuple
 
 
 @dataclass(frozen=True)
@@ -269,6 +472,7 @@ class ReadBack:
     log: Path
     annotated: int
     not_annotated: int
+    edges: dict = field(default_factory=dict)   # (instance, from, to) -> EdgeDelays of each arc set
 
 
 def _quoted(path):
@@ -309,7 +513,9 @@ _VALUE = re.compile(r"^[\s|-]*(\w[\w ]*?) = (-?[\d.]+(?:e[-+]?\d+)?)$")
 
 
 def dcalc_lookups(lines, side, related, pin, log):
-    """Slew, load and delay of each output edge from one report_dcalc of an arc."""
+    """Slew, load and delay of each output edge from one report_dcalc of an arc.
+
+    The arc sets of a conditioned pin pair are looked up at one slew and load; the delay kept is the first set's."""
     found, edge, values = {}, None, {}
 
     def close():
@@ -319,9 +525,12 @@ def dcalc_lookups(lines, side, related, pin, log):
         if missing:
             raise SdfError(f"sta log {log}: report_dcalc {side} of {related}->{pin} {edge} has no "
                            f"{', '.join(missing)}")
-        if edge in found:
-            raise SdfError(f"sta log {log}: report_dcalc {side} shows more than one {edge} arc of {related}->{pin}")
-        found[edge] = Lookup(side, edge, values[AXES[0]], values[AXES[1]], values["Delay"])
+        lookup = Lookup(side, edge, values[AXES[0]], values[AXES[1]], values["Delay"])
+        if edge in found and (found[edge].slew, found[edge].load) != (lookup.slew, lookup.load):
+            raise SdfError(f"sta log {log}: report_dcalc {side} of {related}->{pin} {edge} looks its arc sets up at "
+                           f"two points, {found[edge].slew:g}, {found[edge].load:g} and {lookup.slew:g}, "
+                           f"{lookup.load:g}")
+        found.setdefault(edge, lookup)
 
     for line in lines:
         arc = _ARC_LINE.match(line.strip())
@@ -368,6 +577,7 @@ def write_sdf(liberty, design, top, sdf, work_dir, slew, load, spef=None, cell=I
     text = _run(script, log, work_dir, f"{liberty.name}: SDF write")
     if not sdf.is_file() or sdf.stat().st_size == 0:
         raise SdfError(f"{liberty.name}: sta wrote {'an empty' if sdf.is_file() else 'no'} SDF {sdf}")
+    moved = order_conditioned(sdf)
     names = [line.split(": ", 1)[1] for line in text.splitlines() if line.startswith("wearout instance: ")]
     if len(names) != 1:
         raise SdfError(f"sta log {log} names {len(names)} chosen instances, expected one")
@@ -376,14 +586,60 @@ def write_sdf(liberty, design, top, sdf, work_dir, slew, load, spef=None, cell=I
         for edge, lookup in dcalc_lookups(_section(text, f"wearout dcalc: {side}", log), side, arc.related_pin,
                                           arc.pin, log).items():
             lookups[(side, edge)] = lookup
-    return Written(sdf, log, names[0], lookups)
+    return Written(sdf, log, names[0], lookups, moved)
 
 
 _TOTAL_LINE = re.compile(r"^\s*(\d+)\s+(\d+)\s+(\d+)\s*$")
+_EDGE_HEAD = re.compile(r"^(\S+) -> (\S+) (\S+)$")
+_EDGE_ARC = re.compile(r"^\s+([\^v]) -> ([\^v]) (-?[\d.]+(?:e[-+]?\d+)?):(-?[\d.]+(?:e[-+]?\d+)?)$")
 
 
-def read_back(liberty, design, top, sdf, work_dir):
-    """Reads the Liberty, the design and an SDF into a fresh sta session; every arc must be annotated."""
+def edge_delays(lines, pin_from, pin_to, log):
+    """Arc sets of one report_edges of a pin pair, with the delays in ns that sta holds."""
+    found, current = [], None
+
+    def close():
+        if current is None:
+            return
+        edges = {edge for edge in EDGES}
+        if set(current["delays"]) != edges:
+            raise SdfError(f"sta log {log}: report_edges of {pin_from}->{pin_to} shows output edges "
+                           f"{sorted(current['delays'])}, not both")
+        found.append(EdgeDelays(current["cond"], current["delays"]["rise"], current["delays"]["fall"]))
+
+    for line in lines:
+        if not line.strip():
+            continue
+        head = _EDGE_HEAD.match(line)
+        if head:
+            close()
+            if (head.group(1), head.group(2)) != (pin_from, pin_to) or head.group(3) != "combinational":
+                raise SdfError(f"sta log {log}: report_edges shows {line.strip()!r}, not a combinational "
+                               f"{pin_from} -> {pin_to}")
+            current = {"cond": None, "delays": {}}
+            continue
+        if current is not None and line.startswith("  Condition: ") and current["cond"] is None \
+                and not current["delays"]:
+            current["cond"] = line.split(": ", 1)[1].strip()
+            continue
+        arc = _EDGE_ARC.match(line)
+        if current is not None and arc:
+            edge = "rise" if arc.group(2) == "^" else "fall"
+            if edge in current["delays"]:
+                raise SdfError(f"sta log {log}: report_edges of {pin_from}->{pin_to} shows two {edge} arcs in one set")
+            current["delays"][edge] = (float(arc.group(3)) * 1e-9, float(arc.group(4)) * 1e-9)
+            continue
+        raise SdfError(f"sta log {log}: report_edges of {pin_from}->{pin_to} has an unread line {line.strip()!r}")
+    close()
+    if not found:
+        raise SdfError(f"sta log {log}: report_edges shows no arc set of {pin_from}->{pin_to}")
+    return tuple(found)
+
+
+def read_back(liberty, design, top, sdf, work_dir, pairs=()):
+    """Reads the Liberty, the design and an SDF into a fresh sta session; every arc must be annotated.
+
+    pairs are (instance, from, to) whose annotated arc sets sta reports."""
     liberty, design, sdf, work_dir = (Path(path).resolve() for path in (liberty, design, sdf, work_dir))
     for path, what in ((liberty, "Liberty"), (design, "design"), (sdf, "SDF")):
         if not path.is_file():
@@ -392,10 +648,15 @@ def read_back(liberty, design, top, sdf, work_dir):
         raise SdfError(f"SDF {sdf} is empty")
     if not _NAME.fullmatch(top):
         raise SdfError(f"top module name {top!r} is not a plain Verilog name")
+    pairs = list(dict.fromkeys(tuple(pair) for pair in pairs))
+    for instance, pin_from, pin_to in pairs:
+        if not (_INSTANCE.fullmatch(instance) and _NAME.fullmatch(pin_from) and _NAME.fullmatch(pin_to)):
+            raise SdfError(f"pin pair {instance} {pin_from} {pin_to} is not a plain instance and two pin names")
+    listed = " ".join("{" + " ".join(pair) + "}" for pair in pairs)
     work_dir.mkdir(parents=True, exist_ok=True)
     script, log = work_dir / READ_FILE, work_dir / READ_LOG
     script.write_text(f"source {_quoted(SCRIPT)}\n"
-                      f"wearout_sdf_read {_quoted(liberty)} {_quoted(design)} {top} {_quoted(sdf)}\n")
+                      f"wearout_sdf_read {_quoted(liberty)} {_quoted(design)} {top} {_quoted(sdf)} {{{listed}}}\n")
 
     text = _run(script, log, work_dir, f"{sdf.name}: SDF read-back")
     totals = [_TOTAL_LINE.match(line) for line in _section(text, "wearout annotation:", log)]
@@ -407,7 +668,9 @@ def read_back(liberty, design, top, sdf, work_dir):
         raise SdfError(f"sta log {log}: report_annotated_delay totals {total}, {annotated}, {missing} do not add up")
     if missing:
         raise SdfError(f"{sdf.name}: {missing} of {total} arcs are not annotated (log {log})")
-    return ReadBack(log, annotated, missing)
+    edges = {pair: edge_delays(_section(text, f"wearout edges: {' '.join(pair)}", log), pair[1], pair[2], log)
+             for pair in pairs}
+    return ReadBack(log, annotated, missing, edges)
 
 
 # -- IOPATH against the table --------------------------------------------------
@@ -461,6 +724,74 @@ def compare_iopath(arc, lookups, iopath, instance=""):
     return comparisons
 
 
+# -- Conditioned states after read-back ----------------------------------------
+
+@dataclass(frozen=True)
+class StateComparison:
+    instance: str
+    input: str
+    output: str
+    state: str                  # the condition sta prints, or 'default'
+    side: str
+    edge: str
+    annotated: float            # seconds, as sta holds it after read-back
+    entry: float                # the SDF entry meant for this arc set
+
+    @property
+    def error(self):
+        return abs(self.annotated - self.entry)
+
+
+def compare_states(parsed, edges):
+    """Each arc set of a conditioned pin pair, as read back, against the SDF entry meant for it.
+
+    A conditioned set must take the COND entry of its own pin levels, the default set the entry
+    without COND; a set without an entry of its own fails."""
+    comparisons, missed = [], []
+    for (instance, pin_from, pin_to), found in edges.items():
+        label = f"{instance} {pin_from}->{pin_to}"
+        entries = parsed.entries(instance, pin_from, pin_to)
+        conditioned = {}
+        for entry in entries:
+            if entry.cond is not None:
+                key = sdf_levels(entry.cond)
+                if key in conditioned:
+                    raise SdfError(f"{parsed.path}: {label} has two COND entries of {entry.cond}")
+                conditioned[key] = entry
+        plain = [entry for entry in entries if entry.cond is None]
+        if len(plain) > 1:
+            raise SdfError(f"{parsed.path}: {label} is written {len(plain)} times without COND")
+        for delays in found:
+            if delays.cond is None:
+                if not plain:
+                    raise SdfError(f"{parsed.path}: {label} has no entry without COND for its default arc set")
+                entry, state = plain[0], "default"
+            else:
+                entry, state = conditioned.get(when_levels(delays.cond)), delays.cond
+                if entry is None:
+                    raise SdfError(f"{parsed.path}: {label} has no COND entry of the state {delays.cond}, "
+                                   f"so its arc set reads another state's delay")
+            for edge in EDGES:
+                for side, (position, index) in zip(SIDES, ((0, 0), (2, 1))):
+                    value = getattr(entry, edge)[position]
+                    if value is None:
+                        raise SdfError(f"{parsed.path}: {label} {state} has no {side} {edge} delay")
+                    item = StateComparison(instance, pin_from, pin_to, state, side, edge,
+                                           getattr(delays, edge)[index], value)
+                    comparisons.append(item)
+                    if item.error > READBACK_PS * 1e-12:
+                        missed.append(item)
+    if missed:
+        worst = sorted(missed, key=lambda item: -item.error)
+        listed = "; ".join(f"{item.instance} {item.input}->{item.output} {item.state} {item.side} {item.edge} read "
+                           f"back {item.annotated * 1e12:.3f} ps, own entry {item.entry * 1e12:.3f} ps"
+                           for item in worst[:SHOWN])
+        more = f"; and {len(worst) - SHOWN} more" if len(worst) > SHOWN else ""
+        raise SdfError(f"{parsed.path}: on read-back {len(missed)} of {len(comparisons)} delays of conditioned pin "
+                       f"pairs are not their own entry's, by {worst[0].error * 1e12:.3f} ps at worst: {listed}{more}")
+    return tuple(comparisons)
+
+
 # -- Whole check ---------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -473,15 +804,18 @@ class SdfCheck:
     comparisons: tuple
     read_back: ReadBack
     repeated: dict
+    states: tuple               # StateComparison of every arc set of a conditioned pin pair
 
 
 def check_sdf(liberty, design, top, sdf, work_dir, slew, load, spef=None, cell=INVERTER, instance=None):
-    """SDF of a design on one Liberty: written, read back, and one IOPATH held to the Liberty table."""
+    """SDF of a design on one Liberty: written, read back, one IOPATH held to the Liberty table, and
+    every arc set of a conditioned pin pair held to its own entry after read-back."""
     arc = liberty_arc(liberty, cell)
     written = write_sdf(liberty, design, top, sdf, work_dir, slew, load, spef, cell, instance, arc)
-    back = read_back(liberty, design, top, written.sdf, work_dir)
     parsed = read_sdf(written.sdf)
+    back = read_back(liberty, design, top, written.sdf, work_dir, parsed.conditioned())
+    states = compare_states(parsed, back.edges)
     iopath = parsed.iopath(written.instance, arc.related_pin, arc.pin)
     comparisons = compare_iopath(arc, written.lookups, iopath, written.instance)
     return SdfCheck(Path(liberty), written.sdf, written.instance, arc, written.lookups, tuple(comparisons), back,
-                    parsed.repeated())
+                    parsed.repeated(), states)
