@@ -190,7 +190,9 @@ The table below gives the delays of `signoff run signoff/wearout_ci.toml` at com
 
 ### 1.9 SDF
 
-`wearout sdf LIB [LIB ...] --design D --top T [--spef S] --slew X --load Y` checks the delays that OpenSTA 3.1 (`sta`) derives from each written Liberty for a gate-level design. A first sta session reads the Liberty, the design and the SPEF where one is given, sets the input transition of every input (ns) and the load of every output (pF), and writes the SDF to `build/sdf/<file stem>.sdf` with six decimals. A second, fresh session reads the Liberty, the design and that SDF back and reports the annotated arcs. The Tcl of both sessions is `sta/sdf.tcl`, and their scripts and logs are kept in `build/sdf/<file stem>/`.
+`wearout sdf LIB [LIB ...] --design D --top T [--spef S] --slew X --load Y` writes the SDF of a gate-level design on each written Liberty with OpenSTA 3.1 (`sta`) and checks the delays that a reader of that file gets. A first sta session reads the Liberty, the design and the SPEF where one is given, sets the input transition of every input (ns) and the load of every output (pF), and writes the SDF to `build/sdf/<file stem>.sdf` with six decimals. The project then puts the conditioned entries of that file in order, as the next paragraph tells. A second, fresh session reads the Liberty, the design and the SDF back, reports the annotated arcs, and reports with report_edges the annotated delay of every arc set of each pin pair that has a COND entry. The Tcl of both sessions is `sta/sdf.tcl`, and their scripts and logs are kept in `build/sdf/<file stem>/`.
+
+Every when-conditioned timing group of section 1.6 carries an `sdf_cond` of the same levels (`A1 == 1'b0 && A2 == 1'b0`), and sta writes it as a COND entry. sta writes the arc sets of a pin pair in the reverse of their Liberty order, so with the default group first, as the Liberty writer puts it, the IOPATH without COND comes after the pair's COND entries. A reader applies an IOPATH without COND to every arc set of its pin pair, and a later entry overrides an earlier one; OpenSTA's read_sdf does both. In each CELL, the IOPATH without COND of a pin pair that has COND entries is therefore moved ahead of the first of them, and the file is read again to show that it holds the same entries. On read-back, every arc set of such a pin pair must then hold the entry meant for it, its own COND entry or, for the default set, the entry without COND, within 0.001 ps, min and max, both edges. A set whose state has no COND entry fails. The command names every pin pair that is written more than once without COND.
 
 One instance of inv_1 (the first by name, or `--instance`) is then checked by hand. Its IOPATH is read from the SDF by the project's own reader, and report_dcalc of the write session gives the input slew and the load at which sta looked the arc up, on the min and the max side. Where a SPEF is read, that load is the effective capacitance. The cell_rise and cell_fall tables of the written Liberty are read with liberty-parser and interpolated with the project's bilinear lookup. Every min and max value of the IOPATH must agree with the table within 0.5% or 0.1 ps, whichever is larger. The rise and fall tables must also differ by more than ten times that allowance at the point, because otherwise a swapped rise and fall would pass, and such a point is refused.
 
@@ -210,12 +212,20 @@ A library fails when any of the conditions below holds. The command prints one l
 | a log has no end mark `wearout sdf: end` | a session stopped by a Tcl error |
 | the SDF is missing, empty or cut off | an SDF cut off inside a CELL |
 | an arc of the design is not annotated on read-back | a CELL left out |
+| an arc set of a conditioned pin pair reads back another entry's delay, or has no entry of its own | every a21oi_1 B1 to Y state read back with the default group's delay |
 | the IOPATH misses the table, or the point cannot show a swap | rise and fall swapped |
 | `sta`, the Liberty, the design or the SPEF is missing | |
 
-At commit 37b0890, `wearout sdf build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib --design tests/cases/verilog/sdf_small.v --top sdf_small --spef tests/cases/spef/sdf_small.spef --slew 0.1 --load 0.005` on the CI library gave for u_inv a rise of 205.824 ps and a fall of 113.520 ps fresh, and 222.084 ps and 119.446 ps aged, each within 0.0004 ps of the table, with 27 of 27 arcs annotated at both corners.
+The sdf bench of `signoff/wearout_ci.toml` (`wearout bench sdf`, rows `sdf_fast_state` and `sdf_states`) holds each state to its own table. At each corner it writes the SDF of `designs/sdf_a21oi.v`, one a21oi_1 whose pins are ports, with the write session above at 0.2 ns and 0.01 pF, reads it back, and compares each of the four arc sets of B1 to Y, min and max, both edges, with the table of its own timing group at the slew and load of sta's report_dcalc, within 0.5% or 0.1 ps. The row `sdf_fast_state` takes the state A1 = A2 = 0, the row `sdf_states` the worst set. The fault `sdf_default_last` leaves the file in sta's order.
 
-Every when-conditioned timing group of section 1.6 carries an `sdf_cond` of the same levels (`A1 == 1'b0 && A2 == 1'b0`), so sta writes each state's IOPATH under its own COND. Before it did (commit 37b0890), a21oi_1 B1 to Y was written four times without COND, and on read-back the fast state `!A1&!A2` was annotated with a rise of 333.7 ps (min) where its own entry holds 235.2 ps. The command still names every pin pair that is written more than once without COND.
+At commit b940071, `signoff sim signoff/wearout_ci.toml sdf` on the CI library of `make job` gave the figures below for the state A1 = A2 = 0, min and max alike; the worst of the four sets, `sdf_states`, was 0.00051 fresh and 0.00087 aged. Under the fault, in `signoff run signoff/wearout_ci.toml --only faults` at the same commit, the row read 58.544 fresh and 60.395 aged: the state took the default group's rise, 294.00 ps and 313.67 ps. One ngspice transient on each netlist that the Liberty was characterised on, with B1 falling by the library's ramp for 0.2 ns (a full swing of 333 ps), A1 = A2 = 0 and 10 fF on Y, gave a Y rise of 227.416 ps fresh and 240.905 ps aged between the 50% crossings.
+
+| Corner | Rise read back (ps) | Rise table (ps) | Fall read back (ps) | Fall table (ps) | Ratio `sdf_fast_state` |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 227.426 | 227.426 | 108.562 | 108.562 | 0.00051 |
+| tt_025C_1v80_10y | 240.916 | 240.916 | 111.720 | 111.720 | 0.00038 |
+
+At the same commit, `wearout sdf build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib --design tests/cases/verilog/sdf_small.v --top sdf_small --spef tests/cases/spef/sdf_small.spef --slew 0.1 --load 0.005` gave for u_inv a rise of 205.824 ps and a fall of 113.520 ps fresh, and 222.302 ps and 119.546 ps aged, each within 0.0004 ps of the table, with 27 of 27 arcs annotated and the 4 arc sets of u_a21oi B1 to Y read back with their own entries at both corners. `make sdf` on `designs/paths_ci.v` read back 16 arc sets of 4 conditioned pin pairs with their own entries at each corner.
 
 ### 1.10 LVF
 
@@ -450,7 +460,7 @@ nor3_1 meets the kit median bar with a margin of only 0.69 points. The median er
 
 | Configuration | Cells | What it judges |
 |---|---|---|
-| `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check on inv_1 and buf_1, the inverter bench on inv_1, the aged arc check, the LVF rows of inv_1 (section 1.10), the timed paths of `designs/paths_ci.v`, and the planted faults |
+| `signoff/wearout_ci.toml` | inv_1, a21oi_1, nand3b_4, nand2_1, buf_1 | both written Liberty corners (reading by OpenSTA and Yosys, logic, arcs on and between grid points against the netlists characterised, pin capacitance, the kit comparison of the fresh corner), the classifier cases of inv_1, a21oi_1 and nand3b_4, the injector DC check on inv_1 and buf_1, the inverter bench on inv_1, the aged arc check, the LVF rows of inv_1 (section 1.10), the timed paths of `designs/paths_ci.v`, the SDF read-back of a21oi_1's states (section 1.9), and the planted faults |
 | `signoff/wearout_classifier.toml` | fa_1, mux2i_1 | the classifier cases and the injector DC check of the two cells that are not characterised yet; signoff judges every cell of a configuration at every corner, so without Liberty they take a configuration with `no_liberty` |
 | `signoff/wearout.toml` | the ten cells of the library | both written Liberty corners of `build/library` as above, the timed paths of `designs/paths.v`, the LVF rows of every cell that carries LVF and the seed check of the CI sample's cells (section 1.10); `make library` runs it, and CI does not |
 
@@ -466,6 +476,7 @@ The planted faults below are patches under `tests/faults/` that signoff applies 
 | n and m exchanged in the time mapping | spec rows `partial_1v62_nfet_off_vth` and `direct_vinv`, and `tests/test_card.py::test_hand_value_and_direct_check` |
 | PBTI and NBTI applied to the wrong device type | spec row `aged_arc` |
 | sigma written as variance | spec row `lvf_written` |
+| SDF left in the order sta writes it, the entry without COND after the COND entries | spec row `sdf_fast_state` |
 
 ## 4. Continuous integration
 
@@ -501,9 +512,9 @@ The main job's CPU use is its ngspice CPU time over its wall time times the work
 | Path | Contents |
 |---|---|
 | `wearout/` | Python package: kit, netlist, card, profile, provenance, extract, stress, inject, calibrate, study, inverter, fit, recovery, spice, pool, logic, liberty, nldm, grids, sampler, lvf, lvf_grids, seed_check, library, writer, mapping, design, spef, sta, paths, sdf, report, cli |
-| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, lvf, lvf_seed, paths |
+| `wearout/bench/` | signoff benches, one module each: classifier, injector, inverter, aged_arc, lvf, lvf_seed, paths, sdf |
 | `decks/` | SPICE deck templates |
-| `designs/` | Verilog designs for the mapping check, and the gate-level designs and path sets of the timed paths |
+| `designs/` | Verilog designs for the mapping check, the gate-level designs and path sets of the timed paths, and the one-cell design of the SDF read-back bench |
 | `sta/` | OpenSTA Tcl of the timed paths and the SDF check |
 | `models/grids/` | committed index grids of every cell, from the grid study, and the LVF grids (`CELL.lvf.toml`) from the LVF grid study |
 | `liberty/` | committed Liberty sample of inv_1 at both corners |
