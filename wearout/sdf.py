@@ -457,7 +457,6 @@ class Written:
     log: Path
     instance: str
     lookups: dict               # (side, edge) -> Lookup
-    moved: int = 0              # entries without COND moved ahead of their pair's COND entries
 
 
 @dataclass(frozen=True)
@@ -577,7 +576,7 @@ def write_sdf(liberty, design, top, sdf, work_dir, slew, load, spef=None, cell=I
     text = _run(script, log, work_dir, f"{liberty.name}: SDF write")
     if not sdf.is_file() or sdf.stat().st_size == 0:
         raise SdfError(f"{liberty.name}: sta wrote {'an empty' if sdf.is_file() else 'no'} SDF {sdf}")
-    moved = order_conditioned(sdf)
+    order_conditioned(sdf)
     names = [line.split(": ", 1)[1] for line in text.splitlines() if line.startswith("wearout instance: ")]
     if len(names) != 1:
         raise SdfError(f"sta log {log} names {len(names)} chosen instances, expected one")
@@ -586,7 +585,7 @@ def write_sdf(liberty, design, top, sdf, work_dir, slew, load, spef=None, cell=I
         for edge, lookup in dcalc_lookups(_section(text, f"wearout dcalc: {side}", log), side, arc.related_pin,
                                           arc.pin, log).items():
             lookups[(side, edge)] = lookup
-    return Written(sdf, log, names[0], lookups, moved)
+    return Written(sdf, log, names[0], lookups)
 
 
 _TOTAL_LINE = re.compile(r"^\s*(\d+)\s+(\d+)\s+(\d+)\s*$")
@@ -601,8 +600,7 @@ def edge_delays(lines, pin_from, pin_to, log):
     def close():
         if current is None:
             return
-        edges = {edge for edge in EDGES}
-        if set(current["delays"]) != edges:
+        if set(current["delays"]) != set(EDGES):
             raise SdfError(f"sta log {log}: report_edges of {pin_from}->{pin_to} shows output edges "
                            f"{sorted(current['delays'])}, not both")
         found.append(EdgeDelays(current["cond"], current["delays"]["rise"], current["delays"]["fall"]))
