@@ -218,7 +218,7 @@ A library fails when any of the conditions below holds. The command prints one l
 
 The sdf bench of `signoff/wearout_ci.toml` (`wearout bench sdf`, rows `sdf_fast_state` and `sdf_states`) holds each state to its own table. At each corner it writes the SDF of `designs/sdf_a21oi.v`, one a21oi_1 whose pins are ports, with the write session above at 0.2 ns and 0.01 pF, reads it back, and compares each of the four arc sets of B1 to Y, min and max, both edges, with the table of its own timing group at the slew and load of sta's report_dcalc, within 0.5% or 0.1 ps. The row `sdf_fast_state` takes the state A1 = A2 = 0, the row `sdf_states` the worst set. The fault `sdf_default_last` leaves the file in sta's order.
 
-At commit b940071, `signoff sim signoff/wearout_ci.toml sdf` on the CI library of `make job` gave the figures below for the state A1 = A2 = 0, min and max alike; the worst of the four sets, `sdf_states`, was 0.00051 fresh and 0.00087 aged. Under the fault, in `signoff run signoff/wearout_ci.toml --only faults` at the same commit, the row read 58.544 fresh and 60.395 aged: the state took the default group's rise, 294.00 ps and 313.67 ps. One ngspice transient on each netlist that the Liberty was characterised on, with B1 falling by the library's ramp for 0.2 ns (a full swing of 333 ps), A1 = A2 = 0 and 10 fF on Y, gave a Y rise of 227.416 ps fresh and 240.905 ps aged between the 50% crossings.
+At commit b940071, `signoff sim signoff/wearout_ci.toml sdf` on the CI library of `make job` gave the figures below for the state A1 = A2 = 0, min and max alike; the worst of the four sets, `sdf_states`, was 0.00051 fresh and 0.00087 aged. Under the fault, in `signoff run signoff/wearout_ci.toml --only faults` at commit 07e90bf, the row read 58.544 fresh and 60.395 aged: the state took the default group's rise, 294.00 ps and 313.67 ps. One ngspice transient on each netlist that the Liberty was characterised on, with B1 falling by the library's ramp for 0.2 ns (a full swing of 333 ps), A1 = A2 = 0 and 10 fF on Y, gave a Y rise of 227.416 ps fresh and 240.905 ps aged between the 50% crossings.
 
 | Corner | Rise read back (ps) | Rise table (ps) | Fall read back (ps) | Fall table (ps) | Ratio `sdf_fast_state` |
 |---|---|---|---|---|---|
