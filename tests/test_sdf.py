@@ -264,6 +264,20 @@ def test_sdf_command(tmp_path, monkeypatch, capsys):
     assert ", 13 of 13 arcs annotated on read-back, 4 arc sets of 1 conditioned pin pairs read back with their own " \
         "entries, wrote build/sdf/sdf_a21oi.sdf\n" in capsys.readouterr().out
 
+    # a second default group of B1, of the other sense, as a non-unate arc is written
+    text = A21OI_LIBERTY.read_text()
+    default = text.index('related_pin  : "B1";')
+    start = text.rindex("            timing () {", 0, default)
+    end = text.index("\n            }\n", default) + len("\n            }\n")
+    group = text[start:end].replace("negative_unate", "positive_unate")
+    (tmp_path / "twice").mkdir()
+    twice = tmp_path / "twice" / "sdf_a21oi.lib"
+    twice.write_text(text[:end] + group + text[end:])
+    assert main(["sdf", str(twice)] + conditioned) == 0
+    assert capsys.readouterr().out.endswith(
+        ", 3 arc sets of 1 conditioned pin pairs read back with their own entries, wrote build/sdf/sdf_a21oi.sdf, "
+        "u_a21oi B1->Y written 2 times without COND (its default arc sets not compared)\n")
+
     assert main(["sdf", str(LIBERTY), str(CASES / "liberty" / "nokit.lib")] + arguments) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("sdf_inv: u1 ") and lines[1].startswith("nokit: failed, Liberty ")
@@ -492,8 +506,20 @@ def test_state_without_an_entry_of_its_own_fails(tmp_path):
     path.write_text(text.replace(default, ""))
     with pytest.raises(SdfError, match="has no entry without COND for its default arc set"):
         compare_states(read_sdf(path), edges)
-    path.write_text(text.replace(default, default * 2))
-    with pytest.raises(SdfError, match="is written 2 times without COND"):
+
+
+def test_default_sets_of_a_pair_written_twice_without_cond_are_not_compared(tmp_path):
+    # as the two senses of a non-unate arc are written: neither entry is the default sets' own
+    default = "    (IOPATH B1 Y (0.345000::0.345000) (0.116667::0.116667))\n"
+    other = "    (IOPATH B1 Y (0.100000::0.100000) (0.200000::0.200000))\n"
+    path = tmp_path / "twice.sdf"
+    path.write_text(A21OI_SDF.read_text().replace(default, default + other))
+    _, edges = edges_of()
+    states = compare_states(read_sdf(path), edges)
+    assert len(states) == 12 and "default" not in {item.state for item in states}
+    assert read_sdf(path).repeated() == {B1_Y: 2}
+    _, edges = edges_of(shift_fast=0.00101 * PS)
+    with pytest.raises(SdfError, match="2 of 12 delays"):
         compare_states(read_sdf(path), edges)
 
 

@@ -40,7 +40,7 @@ from wearout.recovery import recovery_rows
 from wearout.report import (ReportError, ageing_report, grid_report, inverter_report, kit_median_report,
                             commit_label, library_report, library_run, lvf_report, read_reference, read_signoff, run_label,
                             seed_report)
-from wearout.sdf import SdfError, check_sdf
+from wearout.sdf import EDGES, SIDES, SdfError, check_sdf
 from wearout.spice import SpiceError
 from wearout.sta import StaError
 from wearout.study import StudyError
@@ -674,10 +674,12 @@ def sdf_line(stem, sdf, result):
     line = (f"{stem}: {result.instance} {result.arc.related_pin}->{result.arc.pin} max rise "
             f"{rise.sdf * 1e12:.3f} ps, fall {fall.sdf * 1e12:.3f} ps, within {error * 1e12:.4f} ps of the table, "
             f"{result.read_back.annotated} of {result.read_back.annotated} arcs annotated on read-back, "
-            f"{sum(len(sets) for sets in result.read_back.edges.values())} arc sets of "
-            f"{len(result.read_back.edges)} conditioned pin pairs read back with their own entries, wrote {sdf}")
+            f"{len(result.states) // (len(SIDES) * len(EDGES))} arc sets of {len(result.read_back.edges)} "
+            f"conditioned pin pairs read back with their own entries, wrote {sdf}")
     for (instance, input, output), count in sorted(result.repeated.items()):
         line += f", {instance} {input}->{output} written {count} times without COND"
+        if (instance, input, output) in result.read_back.edges:
+            line += " (its default arc sets not compared)"
     return line
 
 

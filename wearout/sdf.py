@@ -744,7 +744,9 @@ def compare_states(parsed, edges):
     """Each arc set of a conditioned pin pair, as read back, against the SDF entry meant for it.
 
     A conditioned set must take the COND entry of its own pin levels, the default set the entry
-    without COND; a set without an entry of its own fails."""
+    without COND; a set without an entry of its own fails. Where a pin pair is written more than once
+    without COND, as the two senses of a non-unate arc are, no entry is its default sets' own, and
+    those sets are not compared; SdfFile.repeated names such pairs."""
     comparisons, missed = [], []
     for (instance, pin_from, pin_to), found in edges.items():
         label = f"{instance} {pin_from}->{pin_to}"
@@ -757,10 +759,10 @@ def compare_states(parsed, edges):
                     raise SdfError(f"{parsed.path}: {label} has two COND entries of {entry.cond}")
                 conditioned[key] = entry
         plain = [entry for entry in entries if entry.cond is None]
-        if len(plain) > 1:
-            raise SdfError(f"{parsed.path}: {label} is written {len(plain)} times without COND")
         for delays in found:
             if delays.cond is None:
+                if len(plain) > 1:
+                    continue
                 if not plain:
                     raise SdfError(f"{parsed.path}: {label} has no entry without COND for its default arc set")
                 entry, state = plain[0], "default"
