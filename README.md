@@ -192,7 +192,7 @@ The table below gives the delays of `signoff run signoff/wearout_ci.toml` at com
 
 `wearout sdf LIB [LIB ...] --design D --top T [--spef S] --slew X --load Y` writes the SDF of a gate-level design on each written Liberty with OpenSTA 3.1 (`sta`) and checks the delays that a reader of that file gets. A first sta session reads the Liberty, the design and the SPEF where one is given, sets the input transition of every input (ns) and the load of every output (pF), and writes the SDF to `build/sdf/<file stem>.sdf` with six decimals. The project then puts the conditioned entries of that file in order, as the next paragraph tells. A second, fresh session reads the Liberty, the design and the SDF back, reports the annotated arcs, and reports with report_edges the annotated delay of every arc set of each pin pair that has a COND entry. The Tcl of both sessions is `sta/sdf.tcl`, and their scripts and logs are kept in `build/sdf/<file stem>/`.
 
-Every when-conditioned timing group of section 1.6 carries an `sdf_cond` of the same levels (`A1 == 1'b0 && A2 == 1'b0`), and sta writes it as a COND entry. sta writes the arc sets of a pin pair in the reverse of their Liberty order, so with the default group first, as the Liberty writer puts it, the IOPATH without COND comes after the pair's COND entries. A reader applies an IOPATH without COND to every arc set of its pin pair, and a later entry overrides an earlier one; OpenSTA's read_sdf does both. In each CELL, the IOPATH without COND of a pin pair that has COND entries is therefore moved ahead of the first of them, and the file is read again to show that it holds the same entries. On read-back, every arc set of such a pin pair must then hold the entry meant for it, its own COND entry or, for the default set, the entry without COND, within 0.001 ps, min and max, both edges. A set whose state has no COND entry fails. The command names every pin pair that is written more than once without COND.
+Every when-conditioned timing group of section 1.6 carries an `sdf_cond` of the same levels (`A1 == 1'b0 && A2 == 1'b0`), and sta writes it as a COND entry. sta writes the arc sets of a pin pair in the reverse of their Liberty order, so with the default group first, as the Liberty writer puts it, the IOPATH without COND comes after the pair's COND entries. A reader applies an IOPATH without COND to every arc set of its pin pair, and a later entry overrides an earlier one; OpenSTA's read_sdf does both. In each CELL, the IOPATH without COND of a pin pair that has COND entries is therefore moved ahead of the first of them, and the file is read again to show that it holds the same entries. On read-back, every arc set of such a pin pair must then hold the entry meant for it, its own COND entry or, for the default set, the entry without COND, within 0.001 ps, min and max, both edges. A set whose state has no COND entry fails. The command names every pin pair that is written more than once without COND. The two senses of a non-unate arc are written so, with neither COND nor edge, and the default sets of such a pair are not compared, because neither entry is theirs; `signoff/pending` holds this as `plan:sdf:non_unate`.
 
 One instance of inv_1 (the first by name, or `--instance`) is then checked by hand. Its IOPATH is read from the SDF by the project's own reader, and report_dcalc of the write session gives the input slew and the load at which sta looked the arc up, on the min and the max side. Where a SPEF is read, that load is the effective capacitance. The cell_rise and cell_fall tables of the written Liberty are read with liberty-parser and interpolated with the project's bilinear lookup. Every min and max value of the IOPATH must agree with the table within 0.5% or 0.1 ps, whichever is larger. The rise and fall tables must also differ by more than ten times that allowance at the point, because otherwise a swapped rise and fall would pass, and such a point is refused.
 
@@ -225,7 +225,7 @@ At commit b940071, `signoff sim signoff/wearout_ci.toml sdf` on the CI library o
 | tt_025C_1v80 | 227.426 | 227.426 | 108.562 | 108.562 | 0.00051 |
 | tt_025C_1v80_10y | 240.916 | 240.916 | 111.720 | 111.720 | 0.00038 |
 
-At the same commit, `wearout sdf build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib --design tests/cases/verilog/sdf_small.v --top sdf_small --spef tests/cases/spef/sdf_small.spef --slew 0.1 --load 0.005` gave for u_inv a rise of 205.824 ps and a fall of 113.520 ps fresh, and 222.302 ps and 119.546 ps aged, each within 0.0004 ps of the table, with 27 of 27 arcs annotated and the 4 arc sets of u_a21oi B1 to Y read back with their own entries at both corners. `make sdf` on `designs/paths_ci.v` read back 16 arc sets of 4 conditioned pin pairs with their own entries at each corner.
+At the same commit, `wearout sdf build/liberty/wearout_hd__tt_025C_1v80.lib build/liberty/wearout_hd__tt_025C_1v80_10y.lib --design tests/cases/verilog/sdf_small.v --top sdf_small --spef tests/cases/spef/sdf_small.spef --slew 0.1 --load 0.005` gave for u_inv a rise of 205.824 ps and a fall of 113.520 ps fresh, and 222.302 ps and 119.546 ps aged, each within 0.0004 ps of the table, with 27 of 27 arcs annotated and the 4 arc sets of u_a21oi B1 to Y read back with their own entries at both corners. `make sdf` on `designs/paths_ci.v` read back 16 arc sets of 4 conditioned pin pairs with their own entries at each corner. At commit b0c8624, on the ten cells written without LVF by `wearout library` (all ten cells, `--out build/probe10`), `wearout sdf` on `designs/paths.v` with its SPEF at 0.1 ns and 0.005 pF read back 112 arc sets of 33 conditioned pin pairs with their own entries at each corner, and named 18 pin pairs written twice without COND, those of fa_1, mux2i_1 and xnor2_1, whose default sets it did not compare.
 
 ### 1.10 LVF
 
