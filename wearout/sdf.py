@@ -68,11 +68,7 @@ class SdfFile:
 
     def iopath(self, instance, input, output):
         """The one unconditioned IOPATH of a pin pair of an instance."""
-        cells = [cell for cell in self.cells if cell.instance == instance]
-        if len(cells) != 1:
-            raise SdfError(f"{self.path}: {len(cells)} CELL entries of instance {instance}, expected one")
-        found = [path for path in cells[0].iopaths
-                 if path.input == input and path.output == output and path.cond is None]
+        found = [path for path in self.entries(instance, input, output) if path.cond is None]
         if len(found) != 1:
             raise SdfError(f"{self.path}: {len(found)} IOPATH {input} {output} entries of {instance}, expected one")
         return found[0]
@@ -261,18 +257,14 @@ def read_sdf(path):
 # Ahead of the COND entries, the entry without COND sets every arc set first
 # and each COND entry then sets its own state, whatever order sta chose.
 
-def _flat(item):
-    return " ".join(_flat(part) for part in item.items) if isinstance(item, _Group) else item
-
-
 def _pair(entry):
-    """(input, output, conditioned) of an IOPATH or COND entry, None for any other entry."""
-    if entry.head == "IOPATH" and len(entry.items) >= 3:
-        return _flat(entry.items[1]), _flat(entry.items[2]), False
-    if entry.head == "COND" and isinstance(entry.items[-1], _Group) and entry.items[-1].head == "IOPATH":
-        inner = entry.items[-1]
-        if len(inner.items) >= 3:
-            return _flat(inner.items[1]), _flat(inner.items[2]), True
+    """(input, output, conditioned) of an IOPATH or COND entry, named as read_sdf names its ports, None for any
+    other entry."""
+    items = entry.lists()
+    if items[:1] == ["IOPATH"] and len(items) >= 3:
+        return _port(items[1]), _port(items[2]), False
+    if items[:1] == ["COND"] and isinstance(items[-1], list) and items[-1][:1] == ["IOPATH"] and len(items[-1]) >= 3:
+        return _port(items[-1][1]), _port(items[-1][2]), True
     return None
 
 
